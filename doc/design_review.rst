@@ -1,0 +1,119 @@
+=============
+Design review
+=============
+
+1 Findings
+==========
+
+The review of the architecture found the faults below before any design work. Each row gives the failing case, the fix taken and the test or run that covers it. A finding whose part is not built yet names the part that will carry its test, and that part stands on signoff/pending.
+
+.. list-table:: Findings of the first review
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - DR-01
+     - high
+     - signoff fills ``{corner}`` with the library corner, while netlists were planned per interconnect corner, so no check could find a netlist.
+     - Stage 3 writes build/netlists/LIBRARY_CORNER/, each netlist headed by its library and interconnect corner.
+     - Run: ``signoff run signoff/rawcorner.toml`` finds the tt_025C_1v80 netlists. The test of every locked corner's netlists and headers comes with the corner netlists.
+   * - DR-02
+     - high
+     - ABC finds no inverter in the six-cell library and ``dfflibmap`` refuses the scan flop, so no design maps.
+     - ``extract_fa`` and a project techmap file, then ``stat -liberty``.
+     - Not built yet: the Yosys mapping stage carries the test; it stands on the pending list.
+   * - DR-03
+     - high
+     - Values rebuilt from class parts cannot match Magic's text, because the parts carry the .ext's rounding.
+     - C' = C_Magic + sum of (k - 1) part, with one formatter that reproduces ext2spice.
+     - Not built yet: the corner netlists carry the byte-for-byte test. The nominal netlists of this release are Magic's text with a two-line header.
+   * - DR-04
+     - high
+     - Bilinear interpolation on the kit's grid misses delay and constraint values by far more than the bounds.
+     - Refinement at every edge midpoint, the last interval included, and every cell centre, at most three rounds, misses listed by table.
+     - tests/test_grids.py (synthetic tables off the grid in both axes and in the last interval); grids/tt.toml from ``rawcorner grids --process tt``. Held-out setup and hold come with the sequential cell.
+   * - DR-05
+     - high
+     - The met1 wire model misses its 10% gate on the plan's own figures.
+     - A layer that misses keeps k = 1, stands on the pending list with its median, and the libraries say so.
+     - Not built yet: the wire study carries the run and the test; it stands on the pending list.
+   * - DR-06
+     - high
+     - A missing crossing is the normal outcome of a failing search probe and of a disable arc.
+     - Probes are classified by Q's level after checks on the clock edge and tstop; the disable arc uses a pull resistor and a 10% threshold.
+     - Not built yet: the constraint search and the three-state cell carry the tests. For delay tables a missing crossing fails the deck (tests/test_measure.py).
+   * - DR-07
+     - high
+     - ngspice exits 0 after an aborted transient or a failed ``alter``.
+     - A deck fails on an error or abort line in its log, on a plot count unequal to its points, or on a plot that ends before its tstop, naming the grid point.
+     - tests/test_spice.py: a failed ``alter``, an aborted transient, a short plot and a missing plot.
+   * - DR-08
+     - high
+     - A hold probe that passes when Q takes the new value makes hold the negated setup.
+     - Hold passes when Q keeps the old value with no glitch beyond 10% of the swing.
+     - Not built yet: the constraint search carries the test with a behavioural flop.
+   * - DR-09
+     - medium
+     - Magic writes the .ext beside the kit's .mag when run as root, and parallel runs read each other's files.
+     - ``extract path`` and ``ext2spice -p`` into a run folder per cell.
+     - tests/test_extract.py: the kit's mag folder is unchanged after extracting all six cells.
+   * - DR-10
+     - medium
+     - max_capacitance at the last load index allows slews far beyond max_transition.
+     - The largest load whose transition at the smallest slew stays within default_max_transition.
+     - tests/test_liberty.py: a limit between points, a case just past it, a row that dips back under it, and garbled rows.
+   * - DR-11
+     - high
+     - The kit median sits near or past 10% at every shipped corner.
+     - No design fix; the median is judged per cell as well as per corner, fixed before any library was measured.
+     - Run: ``rawcorner characterise --corner tt_025C_1v80`` writes reports/kit_median_tt_025C_1v80.md; signoff's reference check judges the corner.
+   * - DR-12
+     - high
+     - The kit ships a different grid at each corner.
+     - One frozen grid per device corner.
+     - grids/tt.toml starts from the shipped tt indices of each arc. The ss and ff grids come with their corners.
+   * - DR-13
+     - high
+     - A left-out corner turns CI green, and nothing stops an accuracy gate from standing on the pending list.
+     - .ci/run fails when a pending row names an accuracy gate itself.
+     - tests/test_pending.py: the guard fails on gate rows and passes on presence rows.
+   * - DR-14
+     - low
+     - The part-sum tolerance of 0.5 aF may fail on large nets.
+     - 0.5 aF plus 1e-5 of the value per part.
+     - Not built yet: the class split carries the run over all six cells.
+   * - DR-15
+     - medium
+     - The CI budget tightens once the grids are refined.
+     - .ci/run prints its time per step.
+     - Run: every CI log.
+
+2 Cases of the second review
+============================
+
+The second review read the plan and the specification without simulating. The cases that held are listed below.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - case
+     - failing case
+     - fix
+     - test or state
+   * - 1
+     - The deck cache was keyed by the deck's text, which names the corner netlist by path only, so a changed netlist reused old results.
+     - The key hashes the deck's text and the contents of every file it reads: the corner netlist and the combined model folder.
+     - Fixed. tests/test_spice.py: the key changes with an included file, and a changed file reruns the deck.
+   * - 2
+     - SCE constraints and clock pulse widths searched for one captured value state too short a limit for the other.
+     - Search both captured values for each SCE edge and each clock pulse, write the greater at each point, and cover both in the held-out check.
+     - Not built yet: the rule stands in the pending row of the sequential cell.
+   * - 3
+     - The setup and hold and timed-path gates reach only the CI sample, not every committed library.
+     - Run stage 5 on every committed library, and check setup and hold in each by probes 5 ps either side of the interpolated limit, within the CI budget.
+     - Not built yet: the rule stands in the pending rows of those checks.

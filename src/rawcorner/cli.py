@@ -1,0 +1,126 @@
+# ----------------------------------------------------------------------
+# cli.py  The rawcorner command
+# ----------------------------------------------------------------------
+
+import argparse
+import os
+import shutil
+import sys
+import time
+from pathlib import Path
+
+from . import kit
+
+
+def _cells(names):
+    return [kit.full_name(name) for name in names] if names else None
+
+
+def command_extract(arguments):
+    from .extract import extract_cells
+
+    cells = _cells(arguments.cells) or list(kit.CELLS)
+    done = extract_cells(cells, Path(arguments.build) / "extract", arguments.jobs)
+    for cell, path in done.items():
+        print(f"extract {kit.short_name(cell)}: {path}")
+
+
+def command_netlists(arguments):
+    from .netlists import write_nominal
+
+    cells = _cells(arguments.cells) or list(kit.CELLS)
+    for corner in arguments.corner:
+        for path in write_nominal(corner, cells, arguments.build):
+            print(f"netlist {corner}: {path}")
+
+
+def command_grids(arguments):
+    from .library import CORNER_CELLS, refine_grids
+
+    device = next(name for name, conditions in kit.DEVICE_CORNERS.items()
+                  if conditions["process"] == arguments.process)
+    cells = _cells(arguments.cells) or list(CORNER_CELLS[device])
+    command = "rawcorner grids --process " + arguments.process
+    if arguments.cells:
+        command += " --cells " + " ".join(arguments.cells)
+    for key, result in refine_grids(arguments.process, cells, arguments.build, arguments.jobs, command):
+        status = "misses " + ", ".join(sorted(result.misses)) if result.misses else "meets the limit"
+        print(f"grid {' '.join(key)}: {len(result.index_1)} x {len(result.index_2)} "
+              f"after {result.rounds_run} rounds, {status}")
+
+
+def command_characterise(arguments):
+    from .library import CORNER_CELLS, build_corner
+
+    for corner in arguments.corner:
+        cells = _cells(arguments.cells) or list(CORNER_CELLS.get(corner, ()))
+        if not cells:
+            raise SystemExit(f"rawcorner: no cells are built at corner {corner}")
+        started = time.monotonic()
+        path, errors, kept = build_corner(corner, cells, arguments.build, arguments.jobs,
+                                          f"rawcorner characterise --corner {corner}")
+        for error in errors:
+            verdict = "kept" if error.cell in kept else "left out"
+            print(f"kit median {kit.short_name(error.cell)} at {corner}: {100 * error.median:.2f}% ({verdict})")
+        print(f"library {corner}: {path} in {time.monotonic() - started:.0f} s")
+        if arguments.install:
+            target = Path("lib") / path.name
+            target.parent.mkdir(exist_ok=True)
+            shutil.copyfile(path, target)
+            print(f"installed {target}")
+
+
+def command_pending(arguments):
+    from .pending import gate_rows, rows
+
+    text = Path(arguments.file).read_text()
+    listed = rows(text)
+    print(f"pending: {len(listed)} rows in {arguments.file}")
+    for key, reason in listed:
+        print(f"  {key}  {reason}")
+    offending = gate_rows(text)
+    if offending:
+        raise ValueError("an accuracy gate stands on the pending list: " + ", ".join(offending))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="rawcorner", description=__doc__)
+    parser.add_argument("--build", default="build", help="build folder (default: build)")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="worker processes")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    extract = commands.add_parser("extract", help="stage 1: Magic extraction")
+    extract.add_argument("--cells", nargs="+")
+    extract.set_defaults(run=command_extract)
+
+    netlists = commands.add_parser("netlists", help="stage 3: corner netlists")
+    netlists.add_argument("--corner", nargs="+", default=["tt_025C_1v80"])
+    netlists.add_argument("--cells", nargs="+")
+    netlists.set_defaults(run=command_netlists)
+
+    refine = commands.add_parser("grids", help="refine and freeze index grids")
+    refine.add_argument("--process", default="tt", choices=["tt", "ss", "ff"])
+    refine.add_argument("--cells", nargs="+")
+    refine.set_defaults(run=command_grids)
+
+    characterise = commands.add_parser("characterise", help="stage 4: Liberty by ngspice")
+    characterise.add_argument("--corner", nargs="+", default=["tt_025C_1v80"])
+    characterise.add_argument("--cells", nargs="+")
+    characterise.add_argument("--install", action="store_true", help="copy the library into lib/")
+    characterise.set_defaults(run=command_characterise)
+
+    pending = commands.add_parser("pending", help="print the pending list; fail on a gate row")
+    pending.add_argument("--file", default="signoff/pending")
+    pending.set_defaults(run=command_pending)
+
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"rawcorner: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

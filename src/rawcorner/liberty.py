@@ -1,0 +1,210 @@
+# ----------------------------------------------------------------------
+# liberty.py  Liberty writer on the shipped header
+# ----------------------------------------------------------------------
+
+import copy
+from dataclasses import dataclass, field
+
+import numpy as np
+from liberty.types import Attribute, EscapedString, Group
+
+NS = 1e-9
+PF = 1e-12
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+class WriterError(ValueError):
+    pass
+
+
+@dataclass
+class TimingModel:
+    related: str
+    sense: str
+    when: str
+    index_1: list          # ns
+    index_2: list          # pF
+    tables: dict           # name -> 2-D array in ns
+
+
+@dataclass
+class PinModel:
+    name: str
+    direction: str
+    function: str = ""
+    rise_capacitance: float = 0.0    # pF
+    fall_capacitance: float = 0.0
+    max_capacitance: float = 0.0
+    timing: list = field(default_factory=list)
+
+
+@dataclass
+class CellModel:
+    name: str
+    area: float
+    pg_pins: list
+    pins: list
+
+
+# ---- formatting --------------------------------------------------------
+
+def _number(value):
+    return f"{value:.7f}"
+
+
+def _quoted(text):
+    return EscapedString(text)
+
+
+def _index(values):
+    return [_quoted(", ".join(_number(value) for value in values))]
+
+
+def _values(table):
+    table = np.atleast_2d(np.asarray(table, dtype=float))
+    if not np.all(np.isfinite(table)):
+        raise WriterError("a table holds NaN or infinity")
+    return [_quoted(", ".join(_number(value) for value in row)) for row in table]
+
+
+def template_name(index_1, index_2):
+    return f"del_1_{len(index_1)}_{len(index_2)}"
+
+
+# ---- max_capacitance ---------------------------------------------------
+
+def max_capacitance(index_2, transitions, limit):
+    """Largest load whose transition stays within limit, on the smallest-slew row.
+
+    transitions holds one row of output transitions (ns) over index_2 (pF).
+    """
+    loads = np.asarray(index_2, dtype=float)
+    values = np.asarray(transitions, dtype=float)
+    if loads.shape != values.shape or len(loads) < 2:
+        raise WriterError("transition row and load index differ in length")
+    if not np.all(np.isfinite(values)):
+        raise WriterError("transition row holds NaN")
+    if values[0] > limit:
+        raise WriterError(f"transition {values[0]:.4g} ns at the smallest load exceeds {limit} ns")
+    for position in range(1, len(loads)):
+        if values[position] > limit:
+            lower, upper = values[position - 1], values[position]
+            share = (limit - lower) / (upper - lower)
+            return float(loads[position - 1] + share * (loads[position] - loads[position - 1]))
+    return float(loads[-1])
+
+
+# ---- header ------------------------------------------------------------
+
+def header(shipped, corner, comment, templates):
+    library = copy.deepcopy(shipped)
+    library.args = [_quoted(f"rawcorner_sky130_fd_sc_hd__{corner.name}")]
+    library.groups = [group for group in library.groups if group.group_name != "cell"]
+
+    conditions = library.get_groups("operating_conditions")
+    if len(conditions) != 1:
+        raise WriterError("the shipped header must hold one operating_conditions group")
+    conditions[0].args = [_quoted(corner.name)]
+    conditions[0]["voltage"] = corner.vdd
+    conditions[0]["temperature"] = corner.temp
+    library["default_operating_conditions"] = _quoted(corner.name)
+    library["nom_voltage"] = corner.vdd
+    library["nom_temperature"] = corner.temp
+    library.attributes = [
+        _voltage_map(attribute, corner.vdd) if attribute.name == "voltage_map" else attribute
+        for attribute in library.attributes
+    ]
+    library.attributes.insert(0, Attribute("comment", _quoted(comment)))
+
+    existing = {str(group.args[0]).strip('"') for group in library.get_groups("lu_table_template")}
+    position = max(
+        (number for number, group in enumerate(library.groups) if group.group_name == "lu_table_template"),
+        default=len(library.groups) - 1,
+    )
+    for (size_1, size_2) in sorted(templates):
+        name = template_name(range(size_1), range(size_2))
+        if name in existing:
+            continue
+        group = Group("lu_table_template", [_quoted(name)], [
+            Attribute("variable_1", _quoted("input_net_transition")),
+            Attribute("variable_2", _quoted("total_output_net_capacitance")),
+            Attribute("index_1", _index(range(1, size_1 + 1))),
+            Attribute("index_2", _index(range(1, size_2 + 1))),
+        ], [])
+        position += 1
+        library.groups.insert(position, group)
+        existing.add(name)
+    return library
+
+
+def _voltage_map(attribute, vdd):
+    # voltage_map holds (name, value); supplies at the shipped supply move to the corner's
+    name, value = attribute.value
+    if float(value) > 0:
+        value = vdd
+    return Attribute("voltage_map", [name, value])
+
+
+# ---- cells -------------------------------------------------------------
+
+def _table_group(name, index_1, index_2, table):
+    group = Group(name, [template_name(index_1, index_2)], [
+        Attribute("index_1", _index(index_1)),
+        Attribute("index_2", _index(index_2)),
+        Attribute("values", _values(table)),
+    ], [])
+    return group
+
+
+def _timing_group(model):
+    attributes = [Attribute("related_pin", _quoted(model.related))]
+    attributes.append(Attribute("timing_sense", _quoted(model.sense)))
+    attributes.append(Attribute("timing_type", _quoted("combinational")))
+    if model.when:
+        attributes.append(Attribute("when", _quoted(model.when)))
+    groups = [
+        _table_group(name, model.index_1, model.index_2, model.tables[name])
+        for name in DELAY_TABLES
+    ]
+    return Group("timing", [], attributes, groups)
+
+
+def _pin_group(pin):
+    attributes = [Attribute("direction", _quoted(pin.direction))]
+    if pin.direction == "input":
+        capacitance = max(pin.rise_capacitance, pin.fall_capacitance)
+        if capacitance <= 0:
+            raise WriterError(f"pin {pin.name} has no capacitance")
+        attributes += [
+            Attribute("capacitance", _number(capacitance)),
+            Attribute("rise_capacitance", _number(pin.rise_capacitance)),
+            Attribute("fall_capacitance", _number(pin.fall_capacitance)),
+        ]
+    else:
+        attributes.append(Attribute("function", _quoted(pin.function)))
+        attributes.append(Attribute("max_capacitance", _number(pin.max_capacitance)))
+    attributes += [
+        Attribute("related_ground_pin", _quoted("VGND")),
+        Attribute("related_power_pin", _quoted("VPWR")),
+    ]
+    groups = [_timing_group(model) for model in pin.timing]
+    return Group("pin", [_quoted(pin.name)], attributes, groups)
+
+
+def cell_group(cell):
+    groups = [copy.deepcopy(group) for group in cell.pg_pins]
+    groups += [_pin_group(pin) for pin in cell.pins]
+    return Group("cell", [_quoted(cell.name)], [Attribute("area", cell.area)], groups)
+
+
+def write(path, shipped, corner, comment, cells):
+    templates = {
+        (len(model.index_1), len(model.index_2))
+        for cell in cells for pin in cell.pins for model in pin.timing
+    }
+    library = header(shipped, corner, comment, templates)
+    library.groups += [cell_group(cell) for cell in cells]
+    text = str(library)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text + ("\n" if not text.endswith("\n") else ""))
+    return path

@@ -1,0 +1,257 @@
+# ----------------------------------------------------------------------
+# library.py  One corner's library from characterised arcs
+# ----------------------------------------------------------------------
+
+import csv
+from collections import defaultdict
+from pathlib import Path
+
+import numpy as np
+
+from . import arcs, characterise, grids, kit, liberty, reference, shipped
+
+CORNER_CELLS = {
+    "tt_025C_1v80": ("sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__a2bb2o_1"),
+}
+
+
+class LibraryError(RuntimeError):
+    pass
+
+
+def library_path(folder, corner_name):
+    return Path(folder) / f"rawcorner_sky130_fd_sc_hd__{corner_name}.lib"
+
+
+def grid_file(process):
+    return Path("grids") / f"{process}.toml"
+
+
+def load_grid(process):
+    path = grid_file(process)
+    if not path.exists():
+        raise LibraryError(f"no frozen grid {path}; run rawcorner grids --process {process}")
+    frozen = grids.read_grid_toml(path)
+    return {key: (entry["index_1"], entry["index_2"]) for key, entry in frozen.items()}
+
+
+# ---- models ------------------------------------------------------------
+
+def timing_models(results):
+    """A `when` group for each side state, and one worst group per pin and sense."""
+    by_pin = defaultdict(list)
+    for result in results:
+        by_pin[(result.arc.related, result.arc.sense)].append(result)
+
+    models = []
+    for (related, sense), group in sorted(by_pin.items()):
+        first = group[0]
+        for result in group:
+            if (result.index_1, result.index_2) != (first.index_1, first.index_2):
+                raise LibraryError(f"{result.arc.cell} {related}: side states differ in grid")
+        if any(result.arc.side for result in group):
+            models += [
+                liberty.TimingModel(related, sense, result.arc.when, result.index_1, result.index_2, result.tables)
+                for result in group
+            ]
+        worst = {
+            name: arcs.worst_tables([result.tables[name] for result in group])
+            for name in liberty.DELAY_TABLES
+        }
+        models.append(liberty.TimingModel(related, sense, "", first.index_1, first.index_2, worst))
+    return models
+
+
+def cell_model(plan, results, vdd, max_transition):
+    cell = plan.cell
+    pg_pins = cell.group.get_groups("pg_pin")
+    pins = []
+    for name in cell.inputs:
+        related = [result for result in results if result.arc.related == name]
+        if not related:
+            raise LibraryError(f"{cell.name} input {name} has no arc")
+        rise = max(result.rise_charge for result in related) / vdd / 1e-12
+        fall = max(result.fall_charge for result in related) / vdd / 1e-12
+        pins.append(liberty.PinModel(name, "input", rise_capacitance=rise, fall_capacitance=fall))
+
+    for name in cell.outputs:
+        own = [result for result in results if result.arc.output == name]
+        models = timing_models(own)
+        limit = min(
+            liberty.max_capacitance(model.index_2, model.tables[table][0], max_transition)
+            for model in models if not model.when
+            for table in ("rise_transition", "fall_transition")
+        )
+        pins.append(liberty.PinModel(
+            name, "output", function=cell.pins[name].function, max_capacitance=limit, timing=models,
+        ))
+    return liberty.CellModel(cell.name, cell.area, pg_pins, pins)
+
+
+def default_tables(results):
+    """Worst tables by (output, related), the groups without `when`."""
+    grouped = defaultdict(list)
+    for result in results:
+        grouped[(result.arc.output, result.arc.related)].append(result)
+    tables = {}
+    for key, group in grouped.items():
+        worst = {name: arcs.worst_tables([result.tables[name] for result in group]) for name in liberty.DELAY_TABLES}
+        tables[key] = (group[0].index_1, group[0].index_2, worst)
+    return tables
+
+
+# ---- outputs -----------------------------------------------------------
+
+def write_tables(path, results):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cell", "output", "related", "when", "sense", "table", "slew_ns", "load_pf", "value_ns"])
+        for result in results:
+            arc = result.arc
+            for name in liberty.DELAY_TABLES:
+                for row, slew in enumerate(result.index_1):
+                    for column, load in enumerate(result.index_2):
+                        writer.writerow([arc.cell, arc.output, arc.related, arc.when, arc.sense, name,
+                                         slew, load, f"{result.tables[name][row][column]:.7f}"])
+
+
+def kit_report(path, corner, command, errors, kept):
+    lines = [
+        f"# Kit median at {corner.name}",
+        "",
+        f"Made by `{command}`. Each figure is the median of |table / kit - 1| over every entry of the "
+        "cell's delay and transition tables (the groups without `when`), interpolated at the kit's "
+        "index points. A cell whose median exceeds 10% is left out of the library.",
+        "",
+        "| cell | entries | median (%) | worst (%) | in the library |",
+        "|---|---|---|---|---|",
+    ]
+    for error in errors:
+        lines.append(
+            f"| {kit.short_name(error.cell)} | {error.entries} | {100 * error.median:.2f} | "
+            f"{100 * error.worst:.1f} | {'yes' if error.cell in kept else 'no'} |"
+        )
+    kept_errors = [error for error in errors if error.cell in kept]
+    if kept_errors:
+        median, entries = reference.corner_median(kept_errors)
+        lines += ["", f"Corner median over the cells kept: {100 * median:.2f}% of {entries} entries."]
+    else:
+        lines += ["", "No cell is kept, so the corner has no median."]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+# ---- corner ------------------------------------------------------------
+
+def build_corner(corner_name, cells, build, workers=None, command=None):
+    corner = kit.library_corner(corner_name)
+    build = Path(build)
+    command = command or f"rawcorner characterise --corner {corner_name}"
+    shipped_library, shipped_cells = shipped.read(corner.device, list(cells))
+    max_transition = float(shipped_library["default_max_transition"])
+    grid = load_grid(corner.grid_name)
+
+    plans = []
+    for cell in cells:
+        netlist = build / "netlists" / corner.name / f"{cell}.spice"
+        if not netlist.exists():
+            raise LibraryError(f"no netlist {netlist}; run rawcorner netlists first")
+        plans.append(characterise.plan_cell(shipped_cells[cell], netlist))
+
+    results = characterise.characterise_cells(plans, corner, grid, build, workers)
+    by_cell = defaultdict(list)
+    for result in results:
+        by_cell[result.arc.cell].append(result)
+
+    # cells that miss the kit median stay out of a shipped corner's library
+    kept = list(cells)
+    errors = []
+    if corner.interconnect == "nominal" and corner.temp == kit.DEVICE_CORNERS[corner.device]["temp"]:
+        errors = [reference.cell_error(shipped_cells[cell], default_tables(by_cell[cell])) for cell in cells]
+        kept = [error.cell for error in errors if error.passes]
+        kit_report(build / "reports" / f"kit_median_{corner.name}.md", corner, command, errors, kept)
+
+    models = [cell_model(plan, by_cell[plan.cell.name], corner.vdd, max_transition)
+              for plan in plans if plan.cell.name in kept]
+    for cell in cells:
+        write_tables(build / "char" / corner.name / f"{cell}.csv", by_cell[cell])
+    path = library_path(build / "lib", corner.name)
+    comment = f"Generated by {command} from Magic extraction and ngspice runs of the rawcorner project"
+    liberty.write(path, shipped_library, corner, comment, models)
+    return path, errors, kept
+
+
+# ---- grid refinement ---------------------------------------------------
+
+REFINE_CHUNK = 40
+
+
+def refine_grids(process, cells, build, workers=None, command=None):
+    """Refine every arc's grid on the nominal netlist of the device corner."""
+    from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+
+    device = next(name for name, conditions in kit.DEVICE_CORNERS.items() if conditions["process"] == process)
+    corner = kit.library_corner(device)
+    build = Path(build)
+    command = command or f"rawcorner grids --process {process}"
+    _, shipped_cells = shipped.read(device, list(cells))
+
+    plans = []
+    for cell in cells:
+        netlist = build / "netlists" / device / f"{cell}.spice"
+        if not netlist.exists():
+            raise LibraryError(f"no netlist {netlist}; run rawcorner netlists first")
+        plans.append(characterise.plan_cell(shipped_cells[cell], netlist))
+
+    pool = ProcessPoolExecutor(max_workers=workers)
+
+    def simulate_pin(plan, related, output, points):
+        states = [arc for arc in plan.arcs if arc.related == related and arc.output == output]
+        jobs = []
+        for arc in states:
+            for start in range(0, len(points), REFINE_CHUNK):
+                chunk = points[start:start + REFINE_CHUNK]
+                jobs.append(characterise.Job(
+                    arc=arc, corner=corner, netlist=str(plan.netlist.resolve()), ports=list(plan.ports),
+                    points=[(slew * 1e-9, load * 1e-12) for slew, load in chunk],
+                    run_root=str((build / "runs").resolve()), cache_dir=str((build / "cache").resolve()),
+                ))
+        finished = list(pool.map(characterise.run_job, jobs))
+        tables = defaultdict(list)
+        for job, values, _ in finished:
+            for name, series in values.items():
+                tables[f"{job.arc.label}/{name}"].extend(series * 1e9)
+        merged = {name: np.array(series) for name, series in tables.items()}
+        for name in liberty.DELAY_TABLES:
+            merged[f"worst/{name}"] = np.max([merged[f"{arc.label}/{name}"] for arc in states], axis=0)
+        return merged
+
+    def refine_pin(plan, related, output):
+        kit_tables = shipped.timing_tables(plan.cell, output, related)
+        index_1, index_2, _ = kit_tables["cell_rise"]
+        result = grids.refine(
+            [float(value) for value in index_1], [float(value) for value in index_2],
+            lambda points: simulate_pin(plan, related, output, points),
+        )
+        return (plan.cell.name, related, output), result
+
+    keys = {(plan.cell.name, arc.related, arc.output): (plan, arc.related, arc.output)
+            for plan in plans for arc in plan.arcs}
+    keys = [keys[key] for key in sorted(keys)]
+    try:
+        with ThreadPoolExecutor(max_workers=len(keys)) as threads:
+            refined = list(threads.map(lambda item: refine_pin(*item), keys))
+    finally:
+        pool.shutdown()
+
+    path = grid_file(process)
+    existing = grids.read_grid_toml(path) if path.exists() else {}
+    for key, result in refined:
+        existing[key] = {
+            "index_1": result.index_1,
+            "index_2": result.index_2,
+            "misses": sorted(result.misses),
+        }
+    grids.write_grid_toml(path, existing, command)
+    return refined

@@ -1,0 +1,55 @@
+# ----------------------------------------------------------------------
+# reference.py  Error of written tables against the kit's tables
+# ----------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import grids, shipped
+
+KIT_MEDIAN_LIMIT = 0.10
+
+
+@dataclass
+class CellError:
+    cell: str
+    entries: int
+    median: float
+    worst: float
+    errors: np.ndarray
+
+    @property
+    def passes(self):
+        return self.median <= KIT_MEDIAN_LIMIT
+
+
+def table_errors(index_1, index_2, table, kit_index_1, kit_index_2, kit_table):
+    """Relative error of a table, interpolated at the kit's points, against the kit's."""
+    errors = []
+    for row, slew in enumerate(kit_index_1):
+        for column, load in enumerate(kit_index_2):
+            ours = grids.interpolate(index_1, index_2, table, slew, load)
+            theirs = kit_table[row][column]
+            if theirs <= 0:
+                raise ValueError(f"kit table entry {theirs} at ({slew}, {load}) is not positive")
+            errors.append(abs(ours - theirs) / theirs)
+    return errors
+
+
+def cell_error(shipped_cell, defaults):
+    """defaults maps (output, related) to (index_1, index_2, {table: values}) in ns and pF."""
+    errors = []
+    for (output, related), (index_1, index_2, tables) in sorted(defaults.items()):
+        kit_tables = shipped.timing_tables(shipped_cell, output, related)
+        for name, (kit_index_1, kit_index_2, kit_values) in kit_tables.items():
+            errors += table_errors(index_1, index_2, tables[name], kit_index_1, kit_index_2, kit_values)
+    if not errors:
+        raise ValueError(f"{shipped_cell.name}: no table to compare")
+    values = np.array(errors)
+    return CellError(shipped_cell.name, len(values), float(np.median(values)), float(values.max()), values)
+
+
+def corner_median(cell_errors):
+    values = np.concatenate([error.errors for error in cell_errors])
+    return float(np.median(values)), len(values)

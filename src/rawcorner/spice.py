@@ -1,0 +1,171 @@
+# ----------------------------------------------------------------------
+# spice.py  ngspice decks, batch runs and the deck cache
+# ----------------------------------------------------------------------
+
+import hashlib
+import os
+import re
+import shutil
+import string
+import subprocess
+from dataclasses import dataclass, field
+from importlib import resources
+from pathlib import Path
+
+from . import kit
+from .raw import RawFileError, read_raw
+
+# ngspice prints these on a failed alter, a bad node or an aborted
+# transient, and still exits 0
+LOG_FAILURES = re.compile(
+    r"error|abort|timestep too small|singular matrix|no such vector|"
+    r"no such device|unknown parameter|cannot|fatal",
+    re.IGNORECASE,
+)
+
+# a hung process is a failure; no deck of this project needs this long
+RUN_LIMIT_SECONDS = 3600
+
+
+class DeckError(RuntimeError):
+    pass
+
+
+@dataclass
+class Deck:
+    name: str
+    text: str
+    points: list
+    tstops: list
+    includes: list = field(default_factory=list)
+    raw_name: str = "out.raw"
+
+
+# ---- templates ---------------------------------------------------------
+
+def template(name):
+    source = resources.files("rawcorner").joinpath("decks", name)
+    return string.Template(source.read_text())
+
+
+def render(name, **fields):
+    try:
+        return template(name).substitute(**fields)
+    except KeyError as missing:
+        raise DeckError(f"deck template {name} needs field {missing}") from None
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+# ---- cache key ---------------------------------------------------------
+
+_file_digests = {}
+
+
+def file_digest(path):
+    path = Path(path)
+    if path.is_dir():
+        digest = hashlib.sha256()
+        for member in sorted(path.rglob("*")):
+            if member.is_file():
+                digest.update(str(member.relative_to(path)).encode())
+                digest.update(file_digest(member).encode())
+        return digest.hexdigest()
+    stat = path.stat()
+    token = (str(path.resolve()), stat.st_size, stat.st_mtime_ns)
+    if token not in _file_digests:
+        _file_digests[token] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return _file_digests[token]
+
+
+def deck_key(deck):
+    # The key covers every file the deck reads, not just its text, because
+    # the text names the corner netlist by path only.
+    digest = hashlib.sha256(deck.text.encode())
+    for include in deck.includes:
+        digest.update(file_digest(include).encode())
+    return digest.hexdigest()[:32]
+
+
+# ---- checks ------------------------------------------------------------
+
+def check_log(deck, log_text):
+    finished = 0
+    for line in log_text.splitlines():
+        if LOG_FAILURES.search(line):
+            point = deck.points[min(finished, len(deck.points) - 1)]
+            raise DeckError(f"deck {deck.name}, grid point {point}: ngspice reports: {line.strip()}")
+        if line.startswith("No. of Data Rows"):
+            finished += 1
+
+
+def check_plots(deck, plots):
+    if len(plots) != len(deck.points):
+        raise DeckError(
+            f"deck {deck.name}: {len(plots)} plots for {len(deck.points)} grid points; "
+            f"the first point without a plot is {deck.points[min(len(plots), len(deck.points) - 1)]}"
+        )
+    for point, plot, tstop in zip(deck.points, plots, deck.tstops):
+        time = plot["time"]
+        if len(time) < 2 or time[-1] < tstop * (1 - 1e-9):
+            raise DeckError(
+                f"deck {deck.name}: the plot of point {point} ends at {time[-1]:.4g} s "
+                f"before its tstop {tstop:.4g} s"
+            )
+
+
+# ---- runs --------------------------------------------------------------
+
+def run_deck(deck, run_root, cache_dir=None):
+    key = deck_key(deck)
+    cached = Path(cache_dir) / f"{key}.raw" if cache_dir else None
+    if cached is not None and cached.exists():
+        plots = read_raw(cached)
+        check_plots(deck, plots)
+        return plots
+
+    # one folder a deck: chunks of one arc run side by side
+    run_dir = Path(run_root) / f"{deck.name}-{key[:10]}"
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    (run_dir / "deck.sp").write_text(deck.text)
+
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        # -o keeps messages and errors in one file in the order they happened,
+        # which names the failing grid point
+        result = subprocess.run(
+            ["ngspice", "-b", "-o", "ngspice.log", "deck.sp"], cwd=run_dir, env=environment,
+            capture_output=True, text=True, timeout=RUN_LIMIT_SECONDS,
+        )
+    except FileNotFoundError:
+        raise DeckError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise DeckError(f"deck {deck.name}: ngspice did not finish") from None
+
+    log_path = run_dir / "ngspice.log"
+    log_text = log_path.read_text() if log_path.exists() else ""
+    if result.returncode != 0:
+        raise DeckError(f"deck {deck.name}: ngspice exit status {result.returncode}")
+    check_log(deck, log_text + result.stderr)
+
+    raw_path = run_dir / deck.raw_name
+    if not raw_path.exists():
+        raise DeckError(f"deck {deck.name}: no raw file written")
+    try:
+        plots = read_raw(raw_path)
+    except RawFileError as error:
+        raise DeckError(f"deck {deck.name}: {error}") from None
+    check_plots(deck, plots)
+
+    if cached is not None:
+        cached.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(raw_path, cached)
+    return plots
+
+
+def model_includes(netlist):
+    return [kit.combined_models().parent, Path(netlist)]

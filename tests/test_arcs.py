@@ -1,0 +1,88 @@
+# ----------------------------------------------------------------------
+# test_arcs.py  Side states, senses and worst tables
+# ----------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from rawcorner.arcs import Function, FunctionError, combinational_arcs, worst_tables
+
+A2BB2O = "(B1&B2) | (!A1_N&!A2_N)"
+A2BB2O_INPUTS = ["A1_N", "A2_N", "B1", "B2"]
+
+
+# ---- function strings --------------------------------------------------
+
+@pytest.mark.parametrize("text, state, expected", [
+    ("A", {"A": True}, True),
+    ("!A", {"A": True}, False),
+    ("A'", {"A": False}, True),
+    ("A B", {"A": True, "B": False}, False),
+    ("A*B + C", {"A": False, "B": True, "C": True}, True),
+    ("A ^ B", {"A": True, "B": True}, False),
+    ("(A1&!S) | (A0&S)", {"A0": True, "A1": False, "S": True}, True),
+    ("!(A | B)", {"A": False, "B": False}, True),
+])
+def test_function_values(text, state, expected):
+    assert Function(text)(state) is expected
+
+
+@pytest.mark.parametrize("text", ["", "(A & B", "A &", "A % B", "A )"])
+def test_garbled_function_fails(text):
+    with pytest.raises(FunctionError):
+        Function(text)({"A": True, "B": True})
+
+
+# ---- arcs --------------------------------------------------------------
+
+def test_a2bb2o_has_three_states_per_input():
+    arcs = combinational_arcs("a2bb2o_1", "X", A2BB2O, A2BB2O_INPUTS)
+    assert len(arcs) == 12
+    for pin in A2BB2O_INPUTS:
+        assert len([arc for arc in arcs if arc.related == pin]) == 3
+
+
+def test_a2bb2o_senses():
+    arcs = combinational_arcs("a2bb2o_1", "X", A2BB2O, A2BB2O_INPUTS)
+    senses = {arc.related: arc.sense for arc in arcs}
+    assert senses == {
+        "A1_N": "negative_unate", "A2_N": "negative_unate",
+        "B1": "positive_unate", "B2": "positive_unate",
+    }
+
+
+def test_a2bb2o_states_sensitise():
+    arcs = combinational_arcs("a2bb2o_1", "X", A2BB2O, A2BB2O_INPUTS)
+    whens = sorted(arc.when for arc in arcs if arc.related == "A1_N")
+    # A1_N steers X only with A2_N low and B1 & B2 false
+    assert whens == ["!A2_N&!B1&!B2", "!A2_N&!B1&B2", "!A2_N&B1&!B2"]
+
+
+def test_buffer_has_one_arc_without_side_state():
+    arcs = combinational_arcs("buf_8", "X", "A", ["A"])
+    assert len(arcs) == 1
+    assert arcs[0].when == "" and arcs[0].sense == "positive_unate"
+
+
+def test_function_with_unknown_pin_fails():
+    with pytest.raises(FunctionError):
+        combinational_arcs("cell", "X", "A & C", ["A", "B"])
+
+
+# ---- worst -------------------------------------------------------------
+
+def test_worst_takes_greater_entry_in_either_order():
+    first = np.array([[1.0, 5.0], [3.0, 2.0]])
+    second = np.array([[2.0, 4.0], [3.5, 1.0]])
+    expected = np.array([[2.0, 5.0], [3.5, 2.0]])
+    assert np.array_equal(worst_tables([first, second]), expected)
+    assert np.array_equal(worst_tables([second, first]), expected)
+
+
+def test_worst_of_garbled_tables_fails():
+    with pytest.raises(ValueError):
+        worst_tables([])
+    with pytest.raises(ValueError):
+        worst_tables([np.ones((2, 2)), np.ones((2, 3))])
+    with pytest.raises(ValueError):
+        worst_tables([np.array([[1.0, float("nan")]])])

@@ -1,0 +1,484 @@
+# ----------------------------------------------------------------------
+# test_grids.py  Interpolation, miss rule, refinement and grid files
+# ----------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from rawcorner import grids
+
+INDEX_1 = [1.0, 2.0, 4.0, 8.0]
+INDEX_2 = [10.0, 20.0, 40.0]
+
+
+def bilinear_function(x, y):
+    return 1 + 2 * x + 3 * y + 4 * x * y
+
+
+def curved_function(x, y):
+    return x**2 + y**2 + x * y
+
+
+def table_of(function, index_1=INDEX_1, index_2=INDEX_2):
+    return [[function(x, y) for y in index_2] for x in index_1]
+
+
+# ---- interpolation ------------------------------------------------------
+
+@pytest.mark.parametrize("function", [bilinear_function, curved_function])
+def test_every_entry_differs(function):
+    values = np.array(table_of(function))
+    assert len(np.unique(values)) == values.size
+
+
+@pytest.mark.parametrize(
+    "x, y, expected",
+    [
+        (3.0, 15.0, 1 + 6 + 45 + 180),  # interior cell
+        (6.0, 30.0, 1 + 12 + 90 + 720),  # last interval of both axes
+        (4.0, 20.0, 1 + 8 + 60 + 320),  # grid point
+        (1.0, 10.0, 1 + 2 + 30 + 40),  # first corner
+        (8.0, 40.0, 1 + 16 + 120 + 1280),  # last corner
+        (10.0, 50.0, 1 + 20 + 150 + 2000),  # beyond the last point
+        (0.5, 5.0, 1 + 1 + 15 + 10),  # before the first point
+    ],
+)
+def test_bilinear_function_is_exact(x, y, expected):
+    values = table_of(bilinear_function)
+    assert grids.interpolate(INDEX_1, INDEX_2, values, x, y) == pytest.approx(expected, rel=1e-12)
+
+
+def test_curvature_interior_cell():
+    values = table_of(curved_function)
+
+    # cell [2, 4] x [10, 20] at s = 0.5, t = 0.25
+    # corners 124, 156, 444, 496:
+    # 0.375 * 124 + 0.375 * 156 + 0.125 * 444 + 0.125 * 496 = 222.5
+    result = grids.interpolate(INDEX_1, INDEX_2, values, 3.0, 12.5)
+    assert result == pytest.approx(222.5, rel=1e-12)
+    assert curved_function(3.0, 12.5) == 202.75
+
+
+def test_curvature_last_interval():
+    values = table_of(curved_function)
+
+    # cell [4, 8] x [20, 40] at s = 0.5, t = 0.5
+    # corners 496, 624, 1776, 1984: (496 + 624 + 1776 + 1984) / 4 = 1220
+    assert grids.interpolate(INDEX_1, INDEX_2, values, 6.0, 30.0) == pytest.approx(1220.0)
+    assert curved_function(6.0, 30.0) == 1116.0
+
+
+def test_curvature_on_grid_points():
+    values = table_of(curved_function)
+    for i, x in enumerate(INDEX_1):
+        for j, y in enumerate(INDEX_2):
+            assert grids.interpolate(INDEX_1, INDEX_2, values, x, y) == values[i][j]
+
+
+def test_curvature_extrapolation_uses_last_interval():
+    values = table_of(curved_function)
+
+    # on the y = 40 line, from 1776 at x = 4 and 1984 at x = 8: 1984 + 2 * 52
+    assert grids.interpolate(INDEX_1, INDEX_2, values, 10.0, 40.0) == pytest.approx(2088.0)
+
+    # on the x = 1 line, from 111 at y = 10 and 421 at y = 20: 111 - 0.5 * 310
+    assert grids.interpolate(INDEX_1, INDEX_2, values, 1.0, 5.0) == pytest.approx(-44.0)
+
+
+def test_single_point_axis_is_constant():
+    assert grids.interpolate([1.0], [10.0, 20.0], [[1.0, 3.0]], 5.0, 15.0) == 2.0
+
+
+def test_interpolate_1d():
+    index = [1.0, 2.0, 4.0]
+    values = [10.0, 30.0, 20.0]
+    assert grids.interpolate_1d(index, values, 3.0) == 25.0
+    assert grids.interpolate_1d(index, values, 2.0) == 30.0
+    assert grids.interpolate_1d(index, values, 6.0) == 10.0
+    assert grids.interpolate_1d(index, values, 0.0) == -10.0
+
+
+@pytest.mark.parametrize("index_1", [[1.0, 4.0, 2.0, 8.0], [1.0, 2.0, 2.0, 8.0], [8.0, 4.0, 2.0, 1.0]])
+def test_non_increasing_index_raises(index_1):
+    values = table_of(bilinear_function)
+    with pytest.raises(ValueError, match="increasing"):
+        grids.interpolate(index_1, INDEX_2, values, 3.0, 15.0)
+    with pytest.raises(ValueError, match="increasing"):
+        grids.interpolate_1d(index_1, [1.0, 2.0, 3.0, 4.0], 3.0)
+
+
+def test_nan_raises():
+    values = table_of(bilinear_function)
+    values[1][1] = math.nan
+    with pytest.raises(ValueError):
+        grids.interpolate(INDEX_1, INDEX_2, values, 3.0, 15.0)
+    with pytest.raises(ValueError):
+        grids.interpolate(INDEX_1, INDEX_2, table_of(bilinear_function), math.nan, 15.0)
+    with pytest.raises(ValueError):
+        grids.interpolate([1.0, math.nan, 4.0, 8.0], INDEX_2, table_of(bilinear_function), 3.0, 15.0)
+    with pytest.raises(ValueError):
+        grids.interpolate_1d([1.0, 2.0], [1.0, math.nan], 1.5)
+
+
+def test_wrong_shape_raises():
+    values = np.array(table_of(bilinear_function))
+    with pytest.raises(ValueError, match="shape"):
+        grids.interpolate(INDEX_1, INDEX_2, values.T, 3.0, 15.0)
+    with pytest.raises(ValueError, match="shape"):
+        grids.interpolate_1d([1.0, 2.0, 3.0], [1.0, 2.0], 1.5)
+
+
+# ---- test points --------------------------------------------------------
+
+def test_point_counts():
+    points = grids.test_points([1.0, 2.0, 4.0], [0.5, 1.0, 2.0, 8.0])
+    kinds = [kind for kind, _, _ in points]
+    assert kinds.count("edge1") == 2 * 4
+    assert kinds.count("edge2") == 3 * 3
+    assert kinds.count("centre") == 2 * 3
+    assert len(points) == len(set(points))
+
+
+def test_last_interval_midpoints_present():
+    points = set(grids.test_points([1.0, 2.0, 4.0], [0.5, 1.0, 2.0, 8.0]))
+    for y in [0.5, 1.0, 2.0, 8.0]:
+        assert ("edge1", 3.0, y) in points
+    for x in [1.0, 2.0, 4.0]:
+        assert ("edge2", x, 5.0) in points
+    assert ("centre", 3.0, 5.0) in points
+    assert ("centre", 1.5, 0.75) in points
+
+
+# ---- miss rule ----------------------------------------------------------
+
+# simulated value, limit that applies, rel, abs_
+LIMIT_CASES = [
+    pytest.param(100e-12, 1.25e-12, 0.0125, 0.5e-12, id="relative"),
+    pytest.param(10e-12, 0.5e-12, 0.0125, 0.5e-12, id="absolute"),
+    pytest.param(-100e-12, 1.25e-12, 0.0125, 0.5e-12, id="negative"),
+    pytest.param(50e-12, 2.5e-12, 0.0125, 2.5e-12, id="constraint"),
+]
+
+
+@pytest.mark.parametrize("simulated, limit, rel, abs_", LIMIT_CASES)
+@pytest.mark.parametrize("sign", [1, -1], ids=["above", "below"])
+def test_miss_limits(simulated, limit, rel, abs_, sign):
+    def check(factor):
+        return grids.misses(simulated + sign * factor * limit, simulated, rel=rel, abs_=abs_)
+
+    assert check(1 + 1e-6) is True
+    assert check(1.0) is False
+    assert check(1 - 1e-6) is False
+    assert check(0.0) is False
+
+
+def test_default_limits_are_for_delay():
+    assert grids.misses(100e-12 + 1.26e-12, 100e-12) is True
+    assert grids.misses(10e-12 + 0.51e-12, 10e-12) is True
+    assert grids.misses(10e-12 + 0.49e-12, 10e-12) is False
+
+
+def test_misses_on_arrays():
+    simulated = np.array([100e-12, 100e-12, 10e-12])
+    interpolated = np.array([101e-12, 102e-12, 9e-12])
+    assert grids.misses(interpolated, simulated).tolist() == [False, True, True]
+
+
+def test_misses_nan_raises():
+    with pytest.raises(ValueError):
+        grids.misses(math.nan, 1e-10)
+
+
+# ---- refinement ---------------------------------------------------------
+
+SLEWS = [0.01, 0.1, 0.5, 1.5]
+LOADS = [0.0005, 0.005, 0.05, 0.2]
+
+
+def spec_delay(x, y):
+    return 1e-10 + 1e-9 * x**2 + 2e-9 * y + 5e-10 * np.sqrt(x * y)
+
+
+def upper_delay(x, y):
+    return 1e-10 + 2e-10 * x + 3e-9 * y + 1e-9 * x * y + 2e-9 * np.maximum(x - 0.5, 0) ** 2
+
+
+def kink_delay(x, y):
+    return 1e-10 + 2e-9 * np.abs(x - 1 / 3) + 1e-9 * y
+
+
+def flat_transition(x, y):
+    return 2e-11 + 1e-10 * x + 3e-9 * y + 4e-10 * x * y
+
+
+class Simulator:
+    def __init__(self, delay, transition=flat_transition):
+        self.delay = delay
+        self.transition = transition
+        self.calls = []
+
+    def __call__(self, points):
+        self.calls.append(list(points))
+        x = np.array([point[0] for point in points])
+        y = np.array([point[1] for point in points])
+        return {"cell_rise": self.delay(x, y), "rise_transition": self.transition(x, y)}
+
+    def simulated(self):
+        return [point for call in self.calls for point in call]
+
+
+def assert_no_point_twice(simulator):
+    points = simulator.simulated()
+    assert len(points) == len(set(points))
+
+
+def assert_grid_meets_limit(result, function):
+    table = table_of(function, result.index_1, result.index_2)
+    for _, x, y in grids.test_points(result.index_1, result.index_2):
+        interpolated = grids.interpolate(result.index_1, result.index_2, table, x, y)
+        assert not grids.misses(interpolated, function(x, y))
+
+
+def test_refine_meets_limit():
+    simulator = Simulator(spec_delay)
+    result = grids.refine(SLEWS, LOADS, simulator)
+
+    assert result.misses == {}
+    assert result.rounds_run == 3
+    assert set(SLEWS) <= set(result.index_1)
+    assert set(LOADS) <= set(result.index_2)
+    assert len(result.index_1) > len(SLEWS)
+    assert len(result.index_2) > len(LOADS)
+    assert_grid_meets_limit(result, spec_delay)
+    assert_no_point_twice(simulator)
+
+    assert result.worst["cell_rise"].fraction <= 0.0125
+    assert result.worst["rise_transition"].seconds < 1e-20
+
+
+def test_refine_inserts_where_curvature_is():
+    simulator = Simulator(upper_delay)
+    result = grids.refine(SLEWS, LOADS, simulator, rounds=5)
+
+    inserted = sorted(set(result.index_1) - set(SLEWS))
+    assert inserted
+    assert all(0.5 < x < 1.5 for x in inserted)
+    assert result.misses == {}
+    assert_grid_meets_limit(result, upper_delay)
+    assert_no_point_twice(simulator)
+
+
+def test_refine_only_axis_2_curvature():
+    def delay(x, y):
+        return 1e-10 + 5e-10 * x + 1e-9 * x * y + 1e-8 * y**2
+
+    result = grids.refine(SLEWS, LOADS, Simulator(delay))
+    assert set(result.index_2) > set(LOADS)
+    assert_grid_meets_limit(result, delay)
+
+
+def test_refine_stops_at_round_limit_and_reports_misses():
+    simulator = Simulator(kink_delay)
+    result = grids.refine(SLEWS, LOADS, simulator, rounds=3)
+
+    assert result.rounds_run == 3
+    assert set(result.misses) == {"cell_rise"}
+    for x, y, interpolated, simulated in result.misses["cell_rise"]:
+        assert 0.1 < x < 0.5
+        assert simulated == pytest.approx(kink_delay(x, y))
+        assert grids.misses(interpolated, simulated)
+    assert result.worst["cell_rise"].fraction > 0.0125
+    assert_no_point_twice(simulator)
+
+
+def test_refine_rounds_argument():
+    once = grids.refine(SLEWS, LOADS, Simulator(kink_delay), rounds=1)
+    assert once.rounds_run == 1
+    assert once.misses
+
+    unchanged = grids.refine(SLEWS, LOADS, Simulator(kink_delay), rounds=0)
+    assert unchanged.rounds_run == 0
+    assert unchanged.index_1 == SLEWS
+    assert unchanged.index_2 == LOADS
+    assert unchanged.misses
+
+
+def test_refine_stops_after_a_clean_round():
+    simulator = Simulator(flat_transition)
+    result = grids.refine(SLEWS, LOADS, simulator)
+
+    assert result.rounds_run == 1
+    assert result.index_1 == SLEWS
+    assert result.index_2 == LOADS
+    assert result.misses == {}
+    assert len(simulator.calls) == 1
+
+
+def test_refine_constraint_limit_is_looser():
+    # 1.25 ps off at x = 1.0, the middle of the last slew interval
+    def small(x, y):
+        return 5e-12 * x**2
+
+    delay = grids.refine(SLEWS, LOADS, Simulator(small))
+    constraint = grids.refine(SLEWS, LOADS, Simulator(small), abs_=grids.CONSTRAINT_ABS)
+
+    assert 1.0 in delay.index_1
+    assert constraint.rounds_run == 1
+    assert constraint.index_1 == SLEWS
+    assert constraint.worst["cell_rise"].seconds == pytest.approx(1.25e-12)
+
+
+def test_refine_rounds_inserted_values():
+    simulator = Simulator(kink_delay)
+    result = grids.refine([0.0123456, 0.0987654, 0.7777777], [0.0012345, 0.0876543], simulator)
+
+    for value in result.index_1 + result.index_2:
+        assert float(f"{value:.7g}") == value
+    assert all(a < b for a, b in zip(result.index_1, result.index_1[1:]))
+    assert all(a < b for a, b in zip(result.index_2, result.index_2[1:]))
+
+    # an inserted point is one already simulated
+    simulated = set(simulator.simulated())
+    assert {(x, y) for x in result.index_1 for y in result.index_2} <= simulated
+    assert_no_point_twice(simulator)
+
+
+def test_refine_wrong_length_raises():
+    def simulate(points):
+        return {"cell_rise": np.ones(len(points) - 1) * 1e-10}
+
+    with pytest.raises(ValueError, match="shape"):
+        grids.refine(SLEWS, LOADS, simulate)
+
+
+def test_refine_nan_raises():
+    def simulate(points):
+        values = np.full(len(points), 1e-10)
+        values[3] = math.nan
+        return {"cell_rise": values}
+
+    with pytest.raises(ValueError, match="NaN"):
+        grids.refine(SLEWS, LOADS, simulate)
+
+
+def test_refine_changing_tables_raises():
+    calls = []
+
+    def simulate(points):
+        calls.append(points)
+        x = np.array([point[0] for point in points])
+        name = "cell_rise" if len(calls) == 1 else "cell_fall"
+        return {name: 1e-10 + 1e-9 * x**2}
+
+    with pytest.raises(ValueError, match="tables"):
+        grids.refine(SLEWS, LOADS, simulate)
+
+
+def test_refine_bad_index_raises():
+    with pytest.raises(ValueError, match="increasing"):
+        grids.refine([0.1, 0.01], LOADS, Simulator(spec_delay))
+
+
+# ---- grid file ----------------------------------------------------------
+
+GRIDS = {
+    ("sky130_fd_sc_hd__buf_8", "A", "X"): {
+        "index_1": [0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5],
+        "index_2": [0.0005, 0.00122, 1e-05, 0.0018],
+        "misses": [],
+    },
+    ("sky130_fd_sc_hd__sdfxtp_1", "CLK", "D"): {
+        "index_1": [0.01, 0.5, 1.5],
+        "index_2": [0.01, 0.5, 1.5],
+        "misses": ["rise_constraint", "fall_constraint"],
+    },
+    ("sky130_fd_sc_hd__mux2i_2", "A.0", "Y"): {
+        "index_1": [0.01, 1.5],
+        "index_2": [0.0005, 0.2],
+        "misses": [],
+    },
+}
+
+
+def sorted_grids():
+    result = {}
+    for key, grid in GRIDS.items():
+        result[key] = dict(grid, index_2=sorted(grid["index_2"]))
+    return result
+
+
+def test_toml_round_trip(tmp_path):
+    path = tmp_path / "tt.toml"
+    grids.write_grid_toml(path, sorted_grids(), "rawcorner grids --corner tt_025C_1v80")
+
+    assert grids.read_grid_toml(path) == sorted_grids()
+
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("#") and "Generated" in lines[0]
+    assert lines[1] == "#   rawcorner grids --corner tt_025C_1v80"
+    assert '["sky130_fd_sc_hd__buf_8".A.X]' in lines
+    assert 'misses = ["rise_constraint", "fall_constraint"]' in lines
+    assert sum(line.startswith("misses") for line in lines) == 1
+
+
+def test_toml_missing_misses_reads_empty(tmp_path):
+    path = tmp_path / "tt.toml"
+    path.write_text('["sky130_fd_sc_hd__buf_8".A.X]\nindex_1 = [0.01, 1]\nindex_2 = [0.5, 2.0]\n')
+    assert grids.read_grid_toml(path) == {
+        ("sky130_fd_sc_hd__buf_8", "A", "X"): {
+            "index_1": [0.01, 1.0],
+            "index_2": [0.5, 2.0],
+            "misses": [],
+        }
+    }
+
+
+def test_toml_missing_file_raises(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        grids.read_grid_toml(tmp_path / "absent.toml")
+
+
+def test_toml_garbled_raises(tmp_path):
+    path = tmp_path / "tt.toml"
+    path.write_text('["sky130_fd_sc_hd__buf_8".A.X\nindex_1 = [0.01, 1.5\n')
+    with pytest.raises(grids.GridFileError):
+        grids.read_grid_toml(path)
+
+
+@pytest.mark.parametrize(
+    "body",
+    [
+        "index_1 = [0.01, 1.5]\n",
+        'index_2 = [0.01, 1.5]\nmisses = ["cell_rise"]\n',
+        'misses = ["cell_rise"]\n',
+        "index_1 = [0.01, 1.5]\nindex_2 = [1.5, 0.01]\n",
+        "index_1 = [0.01, true]\nindex_2 = [0.01, 1.5]\n",
+        "index_1 = [0.01, 1.5]\nindex_2 = [0.01, 1.5]\nvalues = [1.0]\n",
+    ],
+    ids=["no index_2", "no index_1", "misses only", "decreasing", "boolean", "unknown key"],
+)
+def test_toml_bad_grid_raises(tmp_path, body):
+    path = tmp_path / "tt.toml"
+    path.write_text('["sky130_fd_sc_hd__buf_8".A.X]\n' + body)
+    with pytest.raises(grids.GridFileError):
+        grids.read_grid_toml(path)
+
+
+def test_toml_write_rejects_bad_grids(tmp_path):
+    path = tmp_path / "tt.toml"
+    with pytest.raises(ValueError):
+        grids.write_grid_toml(path, {("c", "A", "X"): {"index_1": [1.0, 0.5], "index_2": [1.0]}}, "cmd")
+    with pytest.raises(ValueError):
+        grids.write_grid_toml(
+            path,
+            {
+                ("c", "A"): {"index_1": [1.0], "index_2": [1.0]},
+                ("c", "A", "X"): {"index_1": [1.0], "index_2": [1.0]},
+            },
+            "cmd",
+        )
+    with pytest.raises(ValueError):
+        grids.write_grid_toml(path, {}, " ")
+    assert not path.exists()

@@ -1,0 +1,111 @@
+# ----------------------------------------------------------------------
+# test_liberty.py  Liberty writer, max_capacitance and kit error
+# ----------------------------------------------------------------------
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from rawcorner import kit, liberty, reference, shipped
+from rawcorner.liberty import WriterError
+
+LOADS = [0.001, 0.01, 0.1, 0.2]
+
+
+# ---- max_capacitance ---------------------------------------------------
+
+def test_max_capacitance_interpolates_the_limit():
+    # 1.5 ns lies halfway between 1.0 ns at 0.1 pF and 2.0 ns at 0.2 pF
+    assert liberty.max_capacitance(LOADS, [0.02, 0.2, 1.0, 2.0], 1.5) == pytest.approx(0.15)
+
+
+def test_max_capacitance_just_past_the_limit():
+    limit = liberty.max_capacitance(LOADS, [0.02, 0.2, 1.0, 1.5001], 1.5)
+    assert limit < 0.2
+    assert liberty.max_capacitance(LOADS, [0.02, 0.2, 1.0, 1.5], 1.5) == pytest.approx(0.2)
+
+
+def test_max_capacitance_takes_first_crossing_whatever_follows():
+    # a later row dipping back under the limit must not extend it
+    assert liberty.max_capacitance(LOADS, [0.02, 2.0, 1.0, 1.2], 1.5) == pytest.approx(
+        0.001 + (1.5 - 0.02) / (2.0 - 0.02) * 0.009)
+    assert liberty.max_capacitance(LOADS, [0.02, 0.2, 1.0, 1.2], 1.5) == pytest.approx(0.2)
+
+
+def test_max_capacitance_of_garbled_row_fails():
+    with pytest.raises(WriterError):
+        liberty.max_capacitance(LOADS, [0.02, 0.2, 1.0], 1.5)
+    with pytest.raises(WriterError):
+        liberty.max_capacitance(LOADS, [0.02, float("nan"), 1.0, 2.0], 1.5)
+    with pytest.raises(WriterError):
+        liberty.max_capacitance(LOADS, [1.6, 1.7, 1.8, 1.9], 1.5)
+
+
+# ---- writer ------------------------------------------------------------
+
+def small_cell(shipped_cell):
+    index_1, index_2 = [0.01, 0.1], [0.001, 0.01, 0.1]
+    table = np.array([[0.1, 0.2, 0.3], [0.15, 0.25, 0.35]])
+    tables = {name: table + number for number, name in enumerate(liberty.DELAY_TABLES)}
+    timing = [liberty.TimingModel("A", "positive_unate", "", index_1, index_2, tables)]
+    pins = [
+        liberty.PinModel("A", "input", rise_capacitance=0.0061, fall_capacitance=0.0062),
+        liberty.PinModel("X", "output", function="A", max_capacitance=0.5, timing=timing),
+    ]
+    return liberty.CellModel(shipped_cell.name, shipped_cell.area, shipped_cell.group.get_groups("pg_pin"), pins)
+
+
+def test_written_library_reads_back(tmp_path):
+    corner = kit.library_corner("tt_025C_1v80")
+    library, cells = shipped.read("tt_025C_1v80", ["sky130_fd_sc_hd__buf_8"])
+    path = liberty.write(tmp_path / "out.lib", library, corner, "made by a test",
+                         [small_cell(cells["sky130_fd_sc_hd__buf_8"])])
+    text = path.read_text()
+    parsed = parse_liberty(text)
+    assert str(parsed.args[0]).strip('"') == "rawcorner_sky130_fd_sc_hd__tt_025C_1v80"
+    assert 'comment : "made by a test"' in text
+    assert "del_1_2_3" in text
+
+    cell = parsed.get_groups("cell")[0]
+    pin = [group for group in cell.get_groups("pin") if str(group.args[0]).strip('"') == "X"][0]
+    timing = pin.get_groups("timing")[0]
+    index_1, index_2, values = shipped.table(timing.get_groups("fall_transition")[0])
+    assert list(index_2) == [0.001, 0.01, 0.1]
+    # fall_transition is the fourth table, offset by 3 in small_cell
+    assert values[1][2] == pytest.approx(3.35)
+
+
+def test_written_library_takes_corner_conditions(tmp_path):
+    corner = kit.library_corner("ss_150C_1v60_cmax")
+    library, cells = shipped.read("ss_100C_1v60", ["sky130_fd_sc_hd__buf_8"])
+    path = liberty.write(tmp_path / "out.lib", library, corner, "c",
+                         [small_cell(cells["sky130_fd_sc_hd__buf_8"])])
+    conditions = parse_liberty(path.read_text()).get_groups("operating_conditions")[0]
+    assert float(conditions["temperature"]) == 150.0
+    assert float(conditions["voltage"]) == pytest.approx(1.6)
+
+
+def test_nan_table_fails(tmp_path):
+    corner = kit.library_corner("tt_025C_1v80")
+    library, cells = shipped.read("tt_025C_1v80", ["sky130_fd_sc_hd__buf_8"])
+    cell = small_cell(cells["sky130_fd_sc_hd__buf_8"])
+    cell.pins[1].timing[0].tables["cell_rise"][0][0] = float("nan")
+    with pytest.raises(WriterError):
+        liberty.write(tmp_path / "out.lib", library, corner, "c", [cell])
+
+
+# ---- kit error ---------------------------------------------------------
+
+def test_table_error_by_hand():
+    kit_table = [[1.0, 2.0], [4.0, 8.0]]
+    ours = [[1.1, 2.0], [4.0, 6.0]]
+    errors = reference.table_errors([0.1, 0.2], [1.0, 2.0], ours, [0.1, 0.2], [1.0, 2.0], kit_table)
+    assert errors == pytest.approx([0.1, 0.0, 0.0, 0.25])
+
+
+def test_table_error_interpolates_our_finer_grid():
+    # our grid holds an extra point at 0.15; the kit's points are matched exactly
+    ours = [[1.0, 2.0], [9.0, 9.0], [4.0, 8.0]]
+    errors = reference.table_errors([0.1, 0.15, 0.2], [1.0, 2.0], ours, [0.1, 0.2], [1.0, 2.0],
+                                    [[1.0, 2.0], [4.0, 8.0]])
+    assert errors == pytest.approx([0.0, 0.0, 0.0, 0.0])

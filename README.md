@@ -1,0 +1,52 @@
+# rawcorner
+
+rawcorner writes Liberty timing for sky130_fd_sc_hd cells at interconnect corners that the kit does not ship. Each cell is extracted from the kit's layout with Magic, and the extracted netlists are characterised with ngspice in batch. Every delay, transition and capacitance in a written library comes from the project's own Magic and ngspice runs, measured from ngspice's binary raw files with NumPy and SciPy. The kit's shipped Liberty supplies the header, the thresholds, the starting index grids and the function strings, and its tables serve only as the reference at the corners that the kit ships.
+
+## 1 Fresh machine
+
+Two commands are needed. The first installs the Python packages that the project imports and runs the default job. The second runs the tests.
+
+```sh
+make
+make test
+```
+
+The default job extracts the six cells, writes the nominal netlists of tt_025C_1v80 and characterises that corner's library into build/lib/. `make libs` rebuilds the committed libraries in lib/, and `make grids` refines and freezes the index grids in grids/.
+
+## 2 Tools and packages
+
+The tools that the project needs are given in the following table. They are used where they are installed and are not part of the repository.
+
+| tool | use |
+|---|---|
+| ngspice 45 | every simulation, one process a deck, one thread each |
+| Magic 8.3 | extraction of the kit's layout |
+| OpenSTA (sta) | reading the written libraries |
+| Yosys | reading the written libraries and mapping designs |
+| signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
+
+The sky130A kit is read in place through $PDK_ROOT. The Python packages imported are numpy, scipy, pandas, matplotlib and liberty-parser, with pytest and spicelib for the tests (spicelib only cross-checks the raw reader).
+
+## 3 Stages
+
+Each stage writes only under its own folder of build/, as the following table shows.
+
+| stage | command | writes |
+|---|---|---|
+| 1 extract | `rawcorner extract` | build/extract/CELL/ |
+| 3 netlists | `rawcorner netlists --corner CORNER` | build/netlists/CORNER/CELL.spice |
+| 4 characterise | `rawcorner characterise --corner CORNER` | build/lib/, build/char/, build/reports/ |
+
+Stage 2 (the wire study) and stage 5 (timed paths) are not built yet, and the netlists stage writes only nominal netlists. `rawcorner grids --process tt` refines the index grids on the nominal netlists and writes grids/tt.toml.
+
+## 4 Sign-off
+
+`signoff run signoff/rawcorner.toml` judges the committed libraries against fresh ngspice runs on the same netlists. Its last line is the verdict, and only SIGNOFF PASS is signed off. signoff/pending lists every corner, cell, fault and check that is not built or not met yet, each with its reason, and `rawcorner pending` prints it and fails if an accuracy gate stands on it. CI runs .ci/run, which installs what it uses, runs the tests, the default job and the sign-off, and prints the time of each step.
+
+## 5 Libraries
+
+The libraries written so far are given in the following table. The kit median of each cell is in reports/, with the command that made it.
+
+| library | cells |
+|---|---|
+| lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80.lib | buf_8, a2bb2o_1 (where each meets the kit median) |
