@@ -62,6 +62,25 @@ def timing_models(results):
     return models
 
 
+def pin_capacitance(charges, vdd):
+    """Greatest charge over the side states, over the swing, in pF."""
+    if not charges:
+        raise LibraryError("no charge to take a capacitance from")
+    return max(charges) / vdd / 1e-12
+
+
+def output_max_capacitance(models, max_transition):
+    """The least of the limits that the worst groups' rise and fall transitions give."""
+    limits = [
+        liberty.max_capacitance(model.index_2, model.tables[table][0], max_transition)
+        for model in models if not model.when
+        for table in ("rise_transition", "fall_transition")
+    ]
+    if not limits:
+        raise LibraryError("no timing group to take max_capacitance from")
+    return min(limits)
+
+
 def cell_model(plan, results, vdd, max_transition):
     cell = plan.cell
     pg_pins = cell.group.get_groups("pg_pin")
@@ -70,20 +89,15 @@ def cell_model(plan, results, vdd, max_transition):
         related = [result for result in results if result.arc.related == name]
         if not related:
             raise LibraryError(f"{cell.name} input {name} has no arc")
-        rise = max(result.rise_charge for result in related) / vdd / 1e-12
-        fall = max(result.fall_charge for result in related) / vdd / 1e-12
+        rise = pin_capacitance([result.rise_charge for result in related], vdd)
+        fall = pin_capacitance([result.fall_charge for result in related], vdd)
         pins.append(liberty.PinModel(name, "input", rise_capacitance=rise, fall_capacitance=fall))
 
     for name in cell.outputs:
-        own = [result for result in results if result.arc.output == name]
-        models = timing_models(own)
-        limit = min(
-            liberty.max_capacitance(model.index_2, model.tables[table][0], max_transition)
-            for model in models if not model.when
-            for table in ("rise_transition", "fall_transition")
-        )
+        models = timing_models([result for result in results if result.arc.output == name])
         pins.append(liberty.PinModel(
-            name, "output", function=cell.pins[name].function, max_capacitance=limit, timing=models,
+            name, "output", function=cell.pins[name].function,
+            max_capacitance=output_max_capacitance(models, max_transition), timing=models,
         ))
     return liberty.CellModel(cell.name, cell.area, pg_pins, pins)
 

@@ -1,0 +1,10 @@
+# Kit median at tt_025C_1v80
+
+Made by `rawcorner characterise --corner tt_025C_1v80`. Each figure is the median of |table / kit - 1| over every entry of the cell's delay and transition tables (the groups without `when`), interpolated at the kit's index points. A cell whose median exceeds 10% is left out of the library.
+
+| cell | entries | median (%) | worst (%) | in the library |
+|---|---|---|---|---|
+| buf_8 | 196 | 9.32 | 189.5 | yes |
+| a2bb2o_1 | 784 | 9.87 | 18.4 | yes |
+
+Corner median over the cells kept: 9.76% of 980 entries.
