@@ -3,9 +3,8 @@
 # ----------------------------------------------------------------------
 
 PYTHON ?= python3
-JOBS   ?= $(shell nproc)
 CORNER ?= tt_025C_1v80
-RUN     = rawcorner --jobs $(JOBS)
+RUN     = rawcorner $(if $(JOBS),--jobs $(JOBS))
 
 .PHONY: all install job test grids libs signoff
 

@@ -35,7 +35,7 @@ The review of the architecture found the faults below before any design work. Ea
      - high
      - Bilinear interpolation on the kit's grid misses delay and constraint values by far more than the bounds.
      - Refinement at every edge midpoint, the last interval included, and every cell centre, at most three rounds, misses listed by table.
-     - tests/test_grids.py (synthetic tables off the grid in both axes and in the last interval); grids/tt.toml from ``rawcorner grids --process tt``. Held-out setup and hold come with the sequential cell.
+     - tests/test_grids.py (synthetic tables off the grid in both axes and in the last interval); grids/tt.toml from ``rawcorner grids --process tt``. Setup and hold at unseen points come with the sequential cell.
    * - DR-05
      - high
      - The met1 wire model misses its 10% gate on the plan's own figures.
@@ -111,7 +111,7 @@ The second review read the plan and the specification without simulating. The ca
      - Fixed. tests/test_spice.py: the key changes with an included file, and a changed file reruns the deck.
    * - 2
      - SCE constraints and clock pulse widths searched for one captured value state too short a limit for the other.
-     - Search both captured values for each SCE edge and each clock pulse, write the greater at each point, and cover both in the held-out check.
+     - Search both captured values for each SCE edge and each clock pulse, write the greater at each point, and cover both in the check at unseen points.
      - Not built yet: the rule stands in the pending row of the sequential cell.
    * - 3
      - The setup and hold and timed-path gates reach only the CI sample, not every committed library.

@@ -279,6 +279,32 @@ def test_refine_only_axis_2_curvature():
     assert_grid_meets_limit(result, delay)
 
 
+def test_refine_curvature_along_one_axis_leaves_the_other():
+    # the centres miss too, but the edge misses along index_1 explain them
+    result = grids.refine(SLEWS, LOADS, Simulator(kink_delay), rounds=3)
+    assert result.index_2 == LOADS
+    assert len(result.index_1) > len(SLEWS)
+
+    def swapped(x, y):
+        return kink_delay(y * 7.5, x / 7.5)
+
+    result = grids.refine(SLEWS, LOADS, Simulator(swapped, flat_transition), rounds=3)
+    assert result.index_1 == SLEWS
+    assert len(result.index_2) > len(LOADS)
+
+
+def test_refine_centre_miss_alone_inserts_both_axes():
+    # a bump that vanishes on every grid line shows only at the centre
+    def bump(x, y):
+        return 1e-10 + 1e-9 * np.sin(np.pi * x / 0.3) * np.sin(np.pi * y / 0.1)
+
+    simulator = Simulator(bump, flat_transition)
+    result = grids.refine([0.0, 0.3], [0.0, 0.1], simulator, rounds=1)
+    edges = [(x, y) for kind, x, y in grids.test_points([0.0, 0.3], [0.0, 0.1]) if kind != "centre"]
+    assert all(bump(x, y) == pytest.approx(1e-10, abs=1e-20) for x, y in edges)
+    assert result.index_1 == [0.0, 0.15, 0.3] and result.index_2 == [0.0, 0.05, 0.1]
+
+
 def test_refine_stops_at_round_limit_and_reports_misses():
     simulator = Simulator(kink_delay)
     result = grids.refine(SLEWS, LOADS, simulator, rounds=3)

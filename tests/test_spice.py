@@ -29,7 +29,8 @@ def rc_deck(tmp_path, points, alter_target="c1", tmax=None, name="rc"):
     blocks = []
     for capacitance, tstop in points:
         step = tmax or "10p"
-        blocks.append(f"alter c1 {capacitance}\ntran {step} {tstop} 0 {step}\nwrite out.raw v(in) v(out)")
+        blocks.append(f"echo {spice.POINT_MARK} {len(blocks)}\n"
+                      f"alter c1 {capacitance}\ntran {step} {tstop} 0 {step}\nwrite out.raw v(in) v(out)")
     text = RC_DECK.format(include=include, alter_target=alter_target, points="\n".join(blocks))
     return Deck(name=name, text=text, points=[point[0] for point in points],
                 tstops=[float(point[1].rstrip("n")) * 1e-9 for point in points], includes=[include])
@@ -64,6 +65,7 @@ vin A 0 pulse(0 1.8 0.1n 16.67p 16.67p 5n 20n)
 cload X 0 1f
 .control
 set filetype=binary
+echo {mark} 0
 tran 1p 10n 0 1e-18
 write out.raw v(a) v(x)
 quit
@@ -76,7 +78,7 @@ quit
 def test_aborted_transient_fails(tmp_path):
     # ngspice stops this transient with "Timestep too small" and exits 0
     cells = kit.cell_library() / "spice" / "sky130_fd_sc_hd.spice"
-    text = ABORT_DECK.format(models=kit.combined_models(), cells=cells)
+    text = ABORT_DECK.format(models=kit.combined_models(), cells=cells, mark=spice.POINT_MARK)
     deck = Deck(name="abort", text=text, points=["1f"], tstops=[10e-9])
     with pytest.raises(DeckError, match=r"grid point 1f.*(?i:timestep too small|abort)"):
         spice.run_deck(deck, tmp_path / "runs")
@@ -98,8 +100,19 @@ def test_short_plot_fails():
 
 def test_log_with_error_names_the_point():
     deck = Deck(name="d", text="", points=["p0", "p1"], tstops=[1.0, 1.0])
-    log = "No. of Data Rows : 10\nError: no such device or model name cx\n"
+    log = (f"{spice.POINT_MARK} 0\nNo. of Data Rows : 10\n"
+           f"{spice.POINT_MARK} 1\nError: no such device or model name cx\n")
     with pytest.raises(DeckError, match="grid point p1"):
+        spice.check_log(deck, log)
+
+
+def test_abort_after_row_count_names_its_own_point():
+    # ngspice prints the row count of an aborted transient before the abort
+    deck = Deck(name="d", text="", points=["p0", "p1"], tstops=[1.0, 1.0])
+    log = (f"{spice.POINT_MARK} 0\nNo. of Data Rows : 4413\n"
+           "doAnalyses: TRAN:  Timestep too small; time = 8.79e-08\n"
+           f"{spice.POINT_MARK} 1\nNo. of Data Rows : 22285\n")
+    with pytest.raises(DeckError, match="grid point p0"):
         spice.check_log(deck, log)
 
 

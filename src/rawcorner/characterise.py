@@ -23,11 +23,12 @@ SETTLE_PER_FARAD = {"tt": 6.0e4, "ff": 4.0e4, "ss": 1.5e5}
 SLEW_PER_FARAD = 7.5e3
 SLEW_FLOOR = 15e-12
 
-# time step bound: a tenth of the faster edge, as the first runs showed
-# delays within 0.1 ps of a step five times finer
+# Time step bound: a tenth of the faster edge. A step three times finer moved
+# buf_8's delays and transitions at 16 points of its tt grid by 0.23 ps at most.
 STEPS_PER_EDGE = 10
 TMAX_FLOOR = 0.5e-12
 TMAX_CEILING = 20e-12
+TSTOP_OFFSET = 0.37
 
 SETTLE_TOLERANCE = 0.02
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -89,7 +90,10 @@ def waveform(slew, load, strength, process):
     # every figure as the deck prints it, so checks see the simulated times
     ramp, window, tmax = (float(spice.number(value)) for value in (ramp, window, tmax))
     fall_start = EDGE_DELAY + ramp + window
-    tstop = float(spice.number(fall_start + ramp + window))
+
+    # ngspice stopped with "timestep too small" at a round tstop reached in
+    # steps of tmax (87.9 ns in 20 ps steps), so tstop is moved off that grid
+    tstop = float(spice.number(fall_start + ramp + window + TSTOP_OFFSET * tmax))
     return Waveform(EDGE_DELAY, ramp, window, 2 * tstop, tstop, tmax, fall_start)
 
 
@@ -108,6 +112,7 @@ def arc_deck(job):
         pulse = " ".join(spice.number(value) for value in (
             0.0, corner.vdd, shape.edge_delay, shape.ramp, shape.ramp, shape.width, shape.period))
         blocks.append(
+            f"echo {spice.POINT_MARK} {len(blocks)}\n"
             f"alter cload {spice.number(load)}\n"
             f"alter @vin[pulse] [ {pulse} ]\n"
             f"tran {spice.number(shape.tmax)} {spice.number(shape.tstop)} 0 {spice.number(shape.tmax)}\n"

@@ -86,7 +86,8 @@ def command_pending(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rawcorner", description=__doc__)
     parser.add_argument("--build", default="build", help="build folder (default: build)")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="worker processes")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                        help="worker processes (default: the cores this process may run on)")
     commands = parser.add_subparsers(dest="command", required=True)
 
     extract = commands.add_parser("extract", help="stage 1: Magic extraction")

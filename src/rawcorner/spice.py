@@ -91,14 +91,18 @@ def deck_key(deck):
 
 # ---- checks ------------------------------------------------------------
 
+# each grid point's block of a deck starts by echoing this and its number
+POINT_MARK = "rawcorner-point"
+
+
 def check_log(deck, log_text):
-    finished = 0
+    current = None
     for line in log_text.splitlines():
-        if LOG_FAILURES.search(line):
-            point = deck.points[min(finished, len(deck.points) - 1)]
-            raise DeckError(f"deck {deck.name}, grid point {point}: ngspice reports: {line.strip()}")
-        if line.startswith("No. of Data Rows"):
-            finished += 1
+        if line.startswith(POINT_MARK):
+            current = int(line.split()[1])
+        elif LOG_FAILURES.search(line):
+            where = f", grid point {deck.points[current]}" if current is not None else ""
+            raise DeckError(f"deck {deck.name}{where}: ngspice reports: {line.strip()}")
 
 
 def check_plots(deck, plots):
