@@ -65,7 +65,7 @@ The review of the architecture found the faults below before any design work. Ea
      - medium
      - max_capacitance at the last load index allows slews far beyond max_transition.
      - The largest load whose transition at the smallest slew stays within default_max_transition.
-     - tests/test_liberty.py: a limit between points, a case just past it, a row that dips back under it, and garbled rows.
+     - tests/test_liberty.py: a limit between points, a case just past it, a row that dips back under it, and garbled rows; the planted fault max_capacitance_last_load. tests/test_max_capacitance.py simulates buf_8 again at its committed max_capacitance.
    * - DR-11
      - high
      - The kit median sits near or past 10% at every shipped corner.
@@ -108,7 +108,7 @@ The second review read the plan and the specification without simulating. The ca
    * - 1
      - The deck cache was keyed by the deck's text, which names the corner netlist by path only, so a changed netlist reused old results.
      - The key hashes the deck's text and the contents of every file it reads: the corner netlist and the combined model folder.
-     - Fixed. tests/test_spice.py: the key changes with an included file, and a changed file reruns the deck.
+     - Fixed. tests/test_spice.py: the key changes with an included file, and a changed file reruns the deck. The planted fault cache_key_text_only keeps the case in signoff/rawcorner.toml.
    * - 2
      - SCE constraints and clock pulse widths searched for one captured value state too short a limit for the other.
      - Search both captured values for each SCE edge and each clock pulse, write the greater at each point, and cover both in the check at unseen points.

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import arcs, kit, measure, spice
+from .extract import subckt_ports
 
 EDGE_DELAY = 0.1e-9
 SETTLE_FLOOR = 0.5e-9
@@ -222,8 +223,6 @@ class CellPlan:
 
 
 def plan_cell(shipped_cell, netlist):
-    from .extract import subckt_ports
-
     ports = subckt_ports(netlist)
     found = []
     for output in shipped_cell.outputs:
@@ -236,6 +235,16 @@ def plan_cell(shipped_cell, netlist):
     return CellPlan(shipped_cell, Path(netlist), ports, found)
 
 
+def plan_job(plan, arc, corner, points, build):
+    """A deck's job over points given in Liberty units (ns, pF)."""
+    return Job(
+        arc=arc, corner=corner, netlist=str(plan.netlist.resolve()), ports=list(plan.ports),
+        points=[(slew * 1e-9, load * 1e-12) for slew, load in points],
+        run_root=str(Path(build, "runs").resolve()),
+        cache_dir=str(Path(build, "cache").resolve()),
+    )
+
+
 def characterise_cells(plans, corner, grid, build, workers=None):
     """ArcResult for every arc of every cell, each arc on its frozen grid (ns, pF)."""
     jobs = []
@@ -244,13 +253,7 @@ def characterise_cells(plans, corner, grid, build, workers=None):
             key = (arc.cell, arc.related, arc.output)
             if key not in grid:
                 raise CharacteriseError(f"no frozen grid for {' '.join(key)}")
-            index_1, index_2 = grid[key]
-            jobs.append(Job(
-                arc=arc, corner=corner, netlist=str(plan.netlist.resolve()), ports=list(plan.ports),
-                points=[(slew * 1e-9, load * 1e-12) for slew, load in grid_points(index_1, index_2)],
-                run_root=str(Path(build, "runs").resolve()),
-                cache_dir=str(Path(build, "cache").resolve()),
-            ))
+            jobs.append(plan_job(plan, arc, corner, grid_points(*grid[key]), build))
 
     results = []
     for job, values, charges in run_jobs(jobs, workers):

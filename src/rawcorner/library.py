@@ -4,6 +4,7 @@
 
 import csv
 from collections import defaultdict
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -203,8 +204,6 @@ REFINE_CHUNK = 40
 
 def refine_grids(process, cells, build, workers=None, command=None):
     """Refine every arc's grid on the nominal netlist of the device corner."""
-    from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
-
     device = next(name for name, conditions in kit.DEVICE_CORNERS.items() if conditions["process"] == process)
     corner = kit.library_corner(device)
     build = Path(build)
@@ -226,11 +225,7 @@ def refine_grids(process, cells, build, workers=None, command=None):
         for arc in states:
             for start in range(0, len(points), REFINE_CHUNK):
                 chunk = points[start:start + REFINE_CHUNK]
-                jobs.append(characterise.Job(
-                    arc=arc, corner=corner, netlist=str(plan.netlist.resolve()), ports=list(plan.ports),
-                    points=[(slew * 1e-9, load * 1e-12) for slew, load in chunk],
-                    run_root=str((build / "runs").resolve()), cache_dir=str((build / "cache").resolve()),
-                ))
+                jobs.append(characterise.plan_job(plan, arc, corner, chunk, build))
         finished = list(pool.map(characterise.run_job, jobs))
         tables = defaultdict(list)
         for job, values, _ in finished:

@@ -45,8 +45,12 @@ Stage 2 (the wire study) and stage 5 (timed paths) are not built yet, and the ne
 
 ## 5 Libraries
 
-The libraries written so far are given in the following table. The kit median of each cell is in reports/, with the command that made it.
+The libraries written so far are given in the following table.
 
-| library | cells |
-|---|---|
-| lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80.lib | buf_8, a2bb2o_1 (where each meets the kit median) |
+| library | cells | arcs |
+|---|---|---|
+| lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80.lib | buf_8, a2bb2o_1 | every side state with `when`, and one worst group per pin and sense |
+
+Each arc has its own index grid, frozen in grids/tt.toml. The grids start from the kit's tt indices and gain points until bilinear interpolation meets every edge midpoint and cell centre to 1.25% or 0.5 ps (`rawcorner grids --process tt`: buf_8 17 by 15 points, a2bb2o_1 9 by 7 to 11 by 7, no table left missing).
+
+The kit median of each cell is in reports/kit_median_tt_025C_1v80.md, made by `rawcorner characterise --corner tt_025C_1v80`: buf_8 9.32% and a2bb2o_1 9.87% over the worst groups, both within the 10% that keeps a cell in the library. `signoff run signoff/rawcorner.toml` puts the corner at 8.83% over 5548 entries and passes its arcs check on all 141 items.
