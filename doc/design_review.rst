@@ -60,7 +60,7 @@ The review of the architecture found the faults below before any design work. Ea
      - medium
      - Magic writes the .ext beside the kit's .mag when run as root, and parallel runs read each other's files.
      - ``extract path`` and ``ext2spice -p`` into a run folder per cell.
-     - tests/test_extract.py: the kit's mag folder is unchanged after extracting all six cells.
+     - tests/test_extract.py: every file under $PDK_ROOT/sky130A keeps its size and time after extracting all six cells, and no file is added.
    * - DR-10
      - medium
      - max_capacitance at the last load index allows slews far beyond max_transition.

@@ -36,3 +36,8 @@ def test_point_that_stopped_ngspice_runs(tmp_path):
     )
     _, values, _ = characterise.run_job(job)
     assert 1e-9 < values["rise_transition"][0] < 20e-9
+
+
+def test_process_without_settling_figure_fails():
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.waveform(0.1e-9, 1e-15, 1, "nokit")

@@ -39,9 +39,9 @@ def kit_netlist():
 
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
-    before = snapshot(kit.mag_dir())
+    before = snapshot(kit.pdk_root())
     netlists = extract_cells(kit.CELLS, tmp_path_factory.mktemp("extract"), jobs=JOBS)
-    after = snapshot(kit.mag_dir())
+    after = snapshot(kit.pdk_root())
     return {"netlists": netlists, "before": before, "after": after}
 
 
@@ -100,13 +100,13 @@ def test_second_extraction_identical(extracted, tmp_path):
 @needs_magic
 def test_unknown_cell_fails(tmp_path):
     cell = "sky130_fd_sc_hd__nocell_1"
-    before = snapshot(kit.mag_dir())
+    before = snapshot(kit.pdk_root())
 
     with pytest.raises(ExtractError, match=cell):
         extract_cell(cell, tmp_path)
 
     assert not (tmp_path / cell / f"{cell}.spice").exists()
-    assert snapshot(kit.mag_dir()) == before
+    assert snapshot(kit.pdk_root()) == before
 
 
 @pytest.mark.slow

@@ -16,9 +16,10 @@ EDGE_DELAY = 0.1e-9
 SETTLE_FLOOR = 0.5e-9
 
 # Settling time per farad of load for a drive-1 cell, divided by the drive
-# strength. Chosen well beyond the slowest edge seen in the first runs; the
-# settle check below fails a point whose window was still too short.
-SETTLE_PER_FARAD = {"tt": 6.0e4, "ff": 4.0e4, "ss": 1.5e5}
+# strength. At tt it leaves every edge of the frozen grid settled to 2%; the
+# settle check fails a point whose window was still too short. The ss and
+# ff figures come with their corners.
+SETTLE_PER_FARAD = {"tt": 6.0e4}
 
 # expected output slew per farad, used only to bound the time step
 SLEW_PER_FARAD = 7.5e3
@@ -82,6 +83,8 @@ def drive_strength(cell):
 # ---- stimulus timing ---------------------------------------------------
 
 def waveform(slew, load, strength, process):
+    if process not in SETTLE_PER_FARAD:
+        raise CharacteriseError(f"no settling figure for process {process}")
     ramp = slew / (measure.SLEW_UPPER - measure.SLEW_LOWER)
     settle = SETTLE_FLOOR + SETTLE_PER_FARAD[process] * load / strength
     window = ramp + settle
