@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from rawcorner import arcs, grids, kit, liberty, library, reference, shipped
+from rawcorner import arcs, kit, liberty, library, reference, shipped
 from rawcorner.characterise import ArcResult
 
 INDEX_1 = [0.01, 0.1]

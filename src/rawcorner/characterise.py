@@ -4,7 +4,7 @@
 
 import os
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -70,7 +70,6 @@ class Job:
     points: list
     run_root: str
     cache_dir: str
-    extra: dict = field(default_factory=dict)
 
 
 def drive_strength(cell):
