@@ -116,6 +116,13 @@ def test_abort_after_row_count_names_its_own_point():
         spice.check_log(deck, log)
 
 
+@pytest.mark.parametrize("mark", ["", " x", " 2", " 1 extra"])
+def test_garbled_point_mark_fails(mark):
+    deck = Deck(name="d", text="", points=["p0", "p1"], tstops=[1.0, 1.0])
+    with pytest.raises(DeckError, match="garbled point mark"):
+        spice.check_log(deck, f"{spice.POINT_MARK}{mark}\nNo. of Data Rows : 10\n")
+
+
 # ---- cache -------------------------------------------------------------
 
 def test_cache_key_follows_included_file(tmp_path):

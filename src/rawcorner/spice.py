@@ -99,7 +99,10 @@ def check_log(deck, log_text):
     current = None
     for line in log_text.splitlines():
         if line.startswith(POINT_MARK):
-            current = int(line.split()[1])
+            fields = line.split()
+            if len(fields) != 2 or not fields[1].isdigit() or int(fields[1]) >= len(deck.points):
+                raise DeckError(f"deck {deck.name}: garbled point mark in the log: {line.strip()}")
+            current = int(fields[1])
         elif LOG_FAILURES.search(line):
             where = f", grid point {deck.points[current]}" if current is not None else ""
             raise DeckError(f"deck {deck.name}{where}: ngspice reports: {line.strip()}")
