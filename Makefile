@@ -6,7 +6,7 @@ PYTHON ?= python3
 CORNER ?= tt_025C_1v80
 RUN     = rawcorner $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: all install job test grids libs signoff
+.PHONY: all install job test grids libs reports signoff
 
 all: install job
 
@@ -15,6 +15,7 @@ install:
 
 job:
 	$(RUN) extract
+	$(RUN) wires
 	$(RUN) netlists --corner $(CORNER)
 	$(RUN) characterise --corner $(CORNER)
 
@@ -23,6 +24,9 @@ test: install
 
 grids:
 	$(RUN) grids --process tt
+
+reports:
+	$(RUN) wires --install
 
 libs:
 	$(RUN) extract

@@ -39,8 +39,8 @@ The review of the architecture found the faults below before any design work. Ea
    * - DR-05
      - high
      - The met1 wire model misses its 10% gate on the plan's own figures.
-     - A layer that misses keeps k = 1, stands on the pending list with its median, and the libraries say so.
-     - Not built yet: the wire study carries the run and the test; it stands on the pending list.
+     - A layer that misses keeps k = 1 and stands on the pending list with its median; ``rawcorner wires`` fails when a layer that misses has no row, or a layer that passes has one.
+     - Run: ``rawcorner wires`` in the default job, so in every CI run: li1 8.7% over 75 pieces (met), met1 12.0% over 19 pieces (missed, listed as own:layer:met1). tests/test_wires.py: the gate just past 10% and the claims against the pending list in every combination.
    * - DR-06
      - high
      - A missing crossing is the normal outcome of a failing search probe and of a disable arc.

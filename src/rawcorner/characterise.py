@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------
 
 import os
-from concurrent.futures import ProcessPoolExecutor
+import sys
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -200,12 +201,23 @@ def run_job(job):
     return job, {name: np.array(series) for name, series in values.items()}, charges
 
 
+def progress(done, total):
+    print(f"decks {done} of {total}", file=sys.stderr, flush=True)
+
+
 def run_jobs(jobs, workers=None):
     workers = workers or os.cpu_count() or 1
     if workers == 1 or len(jobs) == 1:
-        return [run_job(job) for job in jobs]
+        finished = []
+        for job in jobs:
+            finished.append(run_job(job))
+            progress(len(finished), len(jobs))
+        return finished
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(run_job, jobs))
+        futures = [pool.submit(run_job, job) for job in jobs]
+        for done, _ in enumerate(as_completed(futures), start=1):
+            progress(done, len(jobs))
+        return [future.result() for future in futures]
 
 
 # ---- grids -------------------------------------------------------------

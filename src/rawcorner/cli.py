@@ -25,6 +25,28 @@ def command_extract(arguments):
         print(f"extract {kit.short_name(cell)}: {path}")
 
 
+def command_wires(arguments):
+    from .pending import rows
+    from .wires import run_study
+
+    cells = _cells(arguments.cells) or list(kit.CELLS)
+    command = "rawcorner wires"
+    pending = rows(Path(arguments.pending).read_text())
+    study = run_study(cells, arguments.build, pending, command)
+    for layer, summary in study.summaries.items():
+        verdict = "claimed" if layer in study.claimed else "left out (listed)"
+        print(f"wires {layer}: {summary.count} pieces, median {100 * summary.median:+.1f}%, "
+              f"median |EFD/Magic - 1| {100 * summary.median_abs:.1f}%, {verdict}")
+    for path in study.outputs:
+        print(f"wrote {path}")
+    if arguments.install:
+        for name in ("wires.md", "table1.md"):
+            target = Path("reports") / name
+            target.parent.mkdir(exist_ok=True)
+            shutil.copyfile(Path(arguments.build) / "reports" / name, target)
+            print(f"installed {target}")
+
+
 def command_netlists(arguments):
     from .netlists import write_nominal
 
@@ -93,6 +115,12 @@ def main(argv=None):
     extract = commands.add_parser("extract", help="stage 1: Magic extraction")
     extract.add_argument("--cells", nargs="+")
     extract.set_defaults(run=command_extract)
+
+    study = commands.add_parser("wires", help="stage 2: EFD against Magic on every wire piece")
+    study.add_argument("--cells", nargs="+")
+    study.add_argument("--pending", default="signoff/pending", help="pending list naming left-out layers")
+    study.add_argument("--install", action="store_true", help="copy the reports into reports/")
+    study.set_defaults(run=command_wires)
 
     netlists = commands.add_parser("netlists", help="stage 3: corner netlists")
     netlists.add_argument("--corner", nargs="+", default=["tt_025C_1v80"])

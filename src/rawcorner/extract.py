@@ -65,15 +65,11 @@ def fresh_folder(path):
     path.mkdir(parents=True)
 
 
-def run_magic(cell, run_dir):
+def run_magic(label, run_dir, script, variables):
+    """Magic in batch on one Tcl script, in its own run folder."""
     log = run_dir / "magic.log"
-    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(TEMPLATE)]
-    env = dict(
-        os.environ,
-        RAWCORNER_CELL=cell,
-        RAWCORNER_RUNDIR=str(run_dir),
-        RAWCORNER_MAGDIR=str(kit.mag_dir()),
-    )
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(script)]
+    env = dict(os.environ, **variables)
 
     # Close stdin, or a script that stops before quit leaves Magic waiting at its prompt.
     try:
@@ -88,16 +84,16 @@ def run_magic(cell, run_dir):
                 timeout=TIMEOUT,
             )
     except subprocess.TimeoutExpired:
-        raise ExtractError(f"{cell}: Magic timed out after {TIMEOUT} s, see {log}") from None
+        raise ExtractError(f"{label}: Magic timed out after {TIMEOUT} s, see {log}") from None
     except FileNotFoundError:
-        raise ExtractError(f"{cell}: magic is not on PATH") from None
+        raise ExtractError(f"{label}: magic is not on PATH") from None
 
     if result.returncode != 0:
-        raise ExtractError(f"{cell}: Magic exited with {result.returncode}, see {log}")
+        raise ExtractError(f"{label}: Magic exited with {result.returncode}, see {log}")
 
     errors = ERROR_LINE.findall(log.read_text(errors="replace"))
     if errors:
-        raise ExtractError(f"{cell}: Magic reported '{errors[0]}', see {log}")
+        raise ExtractError(f"{label}: Magic reported '{errors[0]}', see {log}")
 
 
 # ---- extraction ------------------------------------------------------
@@ -119,7 +115,11 @@ def extract_cell(cell, out_dir):
     for name in outputs:
         (cell_dir / name).unlink(missing_ok=True)
 
-    run_magic(cell, run_dir)
+    run_magic(cell, run_dir, TEMPLATE, {
+        "RAWCORNER_CELL": cell,
+        "RAWCORNER_RUNDIR": str(run_dir),
+        "RAWCORNER_MAGDIR": str(kit.mag_dir()),
+    })
 
     for name in outputs:
         path = run_dir / name

@@ -11,7 +11,7 @@ make
 make test
 ```
 
-The default job extracts the six cells, writes the nominal netlists of tt_025C_1v80 and characterises that corner's library into build/lib/. `make libs` rebuilds the committed libraries in lib/, and `make grids` refines and freezes the index grids in grids/.
+The default job extracts the six cells, measures the wire model against Magic on every li1 and met1 piece, writes the nominal netlists of tt_025C_1v80 and characterises that corner's library into build/lib/. `make libs` rebuilds the committed libraries in lib/, `make reports` the committed wire-study reports in reports/, and `make grids` refines and freezes the index grids in grids/.
 
 ## 2 Tools and packages
 
@@ -25,7 +25,7 @@ The tools that the project needs are given in the following table. They are used
 | Yosys | reading the written libraries and mapping designs |
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 
-The sky130A kit is read in place through $PDK_ROOT. The Python packages imported are numpy, scipy, pandas, matplotlib and liberty-parser, with pytest and spicelib for the tests (spicelib only cross-checks the raw reader).
+The sky130A kit is read in place through $PDK_ROOT. The Python packages imported are numpy, scipy, matplotlib, klayout (its klayout.db module reads the kit's GDS) and liberty-parser, with pytest and spicelib for the tests (spicelib only cross-checks the raw reader).
 
 ## 3 Stages
 
@@ -34,10 +34,11 @@ Each stage writes only under its own folder of build/, as the following table sh
 | stage | command | writes |
 |---|---|---|
 | 1 extract | `rawcorner extract` | build/extract/CELL/ |
+| 2 wires | `rawcorner wires` | build/wires/ (layout, Magic run, CSV per layer), build/reports/ (histograms, reports) |
 | 3 netlists | `rawcorner netlists --corner CORNER` | build/netlists/CORNER/CELL.spice |
 | 4 characterise | `rawcorner characterise --corner CORNER` | build/lib/, build/char/, build/reports/ |
 
-Stage 2 (the wire study) and stage 5 (timed paths) are not built yet, and the netlists stage writes only nominal netlists. `rawcorner grids --process tt` refines the index grids on the nominal netlists and writes grids/tt.toml.
+Stage 5 (timed paths) is not built yet, and the netlists stage writes only nominal netlists. `rawcorner grids --process tt` refines the index grids on the nominal netlists and writes grids/tt.toml.
 
 ## 4 Sign-off
 
@@ -54,3 +55,7 @@ The libraries written so far are given in the following table.
 Each arc has its own index grid, frozen in grids/tt.toml. The grids start from the kit's tt indices and gain points until bilinear interpolation meets every edge midpoint and cell centre to 1.25% or 0.5 ps (`rawcorner grids --process tt`: buf_8 17 by 15 points, a2bb2o_1 9 by 7 to 11 by 7, no table left missing).
 
 The kit median of each cell is in reports/kit_median_tt_025C_1v80.md, made by `rawcorner characterise --corner tt_025C_1v80`: buf_8 9.32% and a2bb2o_1 9.87% over the worst groups, both within the 10% that keeps a cell in the library. `signoff run signoff/rawcorner.toml` puts the corner at 8.83% over 5548 entries and passes its arcs check on all 141 items.
+
+## 6 Wire model
+
+The EFD model of a finite wire over a plate is described in doc/wire_model.rst. `rawcorner wires` places every connected li1 and met1 piece of the six cells alone in one layout, extracts it with Magic and compares the model with Magic's value on each piece. The gate is a median of |EFD/Magic - 1| of at most 10% per layer. The run `rawcorner wires` put li1 at 8.7% over 75 pieces, which meets it, and met1 at 12.0% over 19 pieces, which misses it, so met1 is left out of the corner scaling and stands on signoff/pending with its median (reports/wires.md). The command fails when a layer that misses is not on the pending list. The same run compares the model with the five wires of the reference paper's Table I (reports/table1.md): the project's values lie 0.34% to 3.53% below the paper's field solutions.
