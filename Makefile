@@ -2,11 +2,11 @@
 # Makefile  Install, default job, tests and libraries
 # ----------------------------------------------------------------------
 
-PYTHON ?= python3
-CORNER ?= tt_025C_1v80
-RUN     = rawcorner $(if $(JOBS),--jobs $(JOBS))
+PYTHON  ?= python3
+CORNERS ?= tt_025C_1v80 tt_025C_1v80_cmax tt_025C_1v80_cmin
+RUN      = rawcorner $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: all install job test grids libs reports signoff
+.PHONY: all install job test grids libs reports
 
 all: install job
 
@@ -16,8 +16,9 @@ install:
 job:
 	$(RUN) extract
 	$(RUN) wires
-	$(RUN) netlists --corner $(CORNER)
-	$(RUN) characterise --corner $(CORNER)
+	$(RUN) netlists
+	$(RUN) characterise --corner $(CORNERS)
+	$(RUN) shifts
 
 test: install
 	$(PYTHON) -m pytest -q
@@ -27,11 +28,10 @@ grids:
 
 reports:
 	$(RUN) wires --install
+	$(RUN) netlists --install
+	$(RUN) shifts --install
 
 libs:
 	$(RUN) extract
-	$(RUN) netlists --corner tt_025C_1v80
-	$(RUN) characterise --corner tt_025C_1v80 --install
-
-signoff:
-	signoff run signoff/rawcorner.toml
+	$(RUN) netlists
+	$(RUN) characterise --corner $(CORNERS) --install

@@ -20,7 +20,7 @@ The review of the architecture found the faults below before any design work. Ea
      - high
      - signoff fills ``{corner}`` with the library corner, while netlists were planned per interconnect corner, so no check could find a netlist.
      - Stage 3 writes build/netlists/LIBRARY_CORNER/, each netlist headed by its library and interconnect corner.
-     - Run: ``signoff run signoff/rawcorner.toml`` finds the tt_025C_1v80 netlists. The test of every locked corner's netlists and headers comes with the corner netlists.
+     - tests/test_netlists.py: every locked corner has a netlist for every cell, and its header's T and H of li1 and met1 equal the tech file's values times the corner file's factors. Run: ``signoff run signoff/rawcorner.toml`` finds the netlists of the three tt corners.
    * - DR-02
      - high
      - ABC finds no inverter in the six-cell library and ``dfflibmap`` refuses the scan flop, so no design maps.
@@ -30,7 +30,7 @@ The review of the architecture found the faults below before any design work. Ea
      - high
      - Values rebuilt from class parts cannot match Magic's text, because the parts carry the .ext's rounding.
      - C' = C_Magic + sum of (k - 1) part, with one formatter that reproduces ext2spice.
-     - Not built yet: the corner netlists carry the byte-for-byte test. The nominal netlists of this release are Magic's text with a two-line header.
+     - tests/test_netlists.py: the nominal netlists of the six cells equal Magic's text after the header, with every ratio exactly 1.0. tests/test_scaling.py: the formatter gives back every capacitor token of the six cells, "0" included. The capacitor lines are Magic's, sorted and renumbered by stage 1.
    * - DR-04
      - high
      - Bilinear interpolation on the kit's grid misses delay and constraint values by far more than the bounds.
@@ -85,7 +85,7 @@ The review of the architecture found the faults below before any design work. Ea
      - low
      - The part-sum tolerance of 0.5 aF may fail on large nets.
      - 0.5 aF plus 1e-5 of the value per part.
-     - Not built yet: the class split carries the run over all six cells.
+     - Run: ``rawcorner extract`` checks every capacitor of the six cells. With each class extracted alone, 7 capacitors to the substrate miss the bound, because Magic writes a node capacitance below zero as zero; they stand on the pending list as own:check:class_parts_single. The parts used are steps of cumulative extractions, which meet the bound on every capacitor. tests/test_classes.py: cases just within and just past the bound.
    * - DR-15
      - medium
      - The CI budget tightens once the grids are refined.

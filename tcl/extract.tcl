@@ -6,6 +6,12 @@ set cell $env(RAWCORNER_CELL)
 set rundir $env(RAWCORNER_RUNDIR)
 set magdir $env(RAWCORNER_MAGDIR)
 
+# ---- class variant ---------------------------------------------------
+# A variant keeps the capacitance coefficients of one class only.
+if {$env(RAWCORNER_TECH) ne ""} {
+    tech load $env(RAWCORNER_TECH)
+}
+
 # ---- layout ----------------------------------------------------------
 addpath $magdir
 load $cell -dereference

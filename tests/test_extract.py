@@ -38,11 +38,8 @@ def kit_netlist():
 # ---- extraction of the six cells -------------------------------------
 
 @pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
-    before = snapshot(kit.pdk_root())
-    netlists = extract_cells(kit.CELLS, tmp_path_factory.mktemp("extract"), jobs=JOBS)
-    after = snapshot(kit.pdk_root())
-    return {"netlists": netlists, "before": before, "after": after}
+def extracted(extraction):
+    return extraction
 
 
 @pytest.mark.slow

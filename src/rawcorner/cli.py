@@ -11,18 +11,29 @@ from pathlib import Path
 
 from . import kit
 
+NETLIST_CORNERS = ("tt_025C_1v80", "tt_025C_1v80_cmax", "tt_025C_1v80_cmin")
+
 
 def _cells(names):
     return [kit.full_name(name) for name in names] if names else None
 
 
 def command_extract(arguments):
+    from .classes import check_linearity_row, linearity_misses, read_parts
     from .extract import extract_cells
+    from .pending import rows
 
     cells = _cells(arguments.cells) or list(kit.CELLS)
+    pending = rows(Path(arguments.pending).read_text())
     done = extract_cells(cells, Path(arguments.build) / "extract", arguments.jobs)
+    misses = {}
     for cell, path in done.items():
         print(f"extract {kit.short_name(cell)}: {path}")
+        misses[cell] = linearity_misses(read_parts(path.parent / "parts.csv"))
+        for pair, nominal, excess in misses[cell]:
+            print(f"  single-class parts of {' '.join(sorted(pair))} differ from its {nominal:.6g} aF "
+                  f"by {excess:+.3f} aF")
+    check_linearity_row(misses, pending)
 
 
 def command_wires(arguments):
@@ -48,12 +59,31 @@ def command_wires(arguments):
 
 
 def command_netlists(arguments):
-    from .netlists import write_nominal
+    from .netlists import layer_shares, report, write_corner, write_rc
+    from .pending import rows
 
     cells = _cells(arguments.cells) or list(kit.CELLS)
+    pending = rows(Path(arguments.pending).read_text())
+    build = Path(arguments.build)
+    rc_tables = {}
     for corner in arguments.corner:
-        for path in write_nominal(corner, cells, arguments.build):
+        result = write_corner(corner, cells, build, pending)
+        for path in result.paths:
             print(f"netlist {corner}: {path}")
+        interconnect = result.corner.interconnect
+        if interconnect not in rc_tables:
+            path, rc_tables[interconnect] = write_rc(interconnect, result.claimed, build)
+            print(f"rc {interconnect}: {path}")
+
+    command = "rawcorner netlists --corner " + " ".join(arguments.corner)
+    target = build / "reports" / "corners.md"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(report(rc_tables, layer_shares(cells, build), command))
+    print(f"wrote {target}")
+    if arguments.install:
+        installed = Path("reports") / target.name
+        shutil.copyfile(target, installed)
+        print(f"installed {installed}")
 
 
 def command_grids(arguments):
@@ -92,6 +122,22 @@ def command_characterise(arguments):
             print(f"installed {target}")
 
 
+def command_shifts(arguments):
+    from .library import CORNER_CELLS, shift_report
+
+    cells = _cells(arguments.cells) or list(CORNER_CELLS[arguments.nominal])
+    command = f"rawcorner shifts --nominal {arguments.nominal} --corner {' '.join(arguments.corner)}"
+    text = shift_report(arguments.nominal, arguments.corner, cells, arguments.build, command)
+    target = Path(arguments.build) / "reports" / f"shifts_{arguments.nominal}.md"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    print(f"wrote {target}")
+    if arguments.install:
+        installed = Path("reports") / target.name
+        shutil.copyfile(target, installed)
+        print(f"installed {installed}")
+
+
 def command_pending(arguments):
     from .pending import gate_rows, rows
 
@@ -112,8 +158,9 @@ def main(argv=None):
                         help="worker processes (default: the cores this process may run on)")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    extract = commands.add_parser("extract", help="stage 1: Magic extraction")
+    extract = commands.add_parser("extract", help="stage 1: Magic extraction and class split")
     extract.add_argument("--cells", nargs="+")
+    extract.add_argument("--pending", default="signoff/pending", help="pending list naming listed misses")
     extract.set_defaults(run=command_extract)
 
     study = commands.add_parser("wires", help="stage 2: EFD against Magic on every wire piece")
@@ -123,8 +170,10 @@ def main(argv=None):
     study.set_defaults(run=command_wires)
 
     netlists = commands.add_parser("netlists", help="stage 3: corner netlists")
-    netlists.add_argument("--corner", nargs="+", default=["tt_025C_1v80"])
+    netlists.add_argument("--corner", nargs="+", default=list(NETLIST_CORNERS))
     netlists.add_argument("--cells", nargs="+")
+    netlists.add_argument("--pending", default="signoff/pending", help="pending list naming left-out layers")
+    netlists.add_argument("--install", action="store_true", help="copy the RC and share report into reports/")
     netlists.set_defaults(run=command_netlists)
 
     refine = commands.add_parser("grids", help="refine and freeze index grids")
@@ -137,6 +186,13 @@ def main(argv=None):
     characterise.add_argument("--cells", nargs="+")
     characterise.add_argument("--install", action="store_true", help="copy the library into lib/")
     characterise.set_defaults(run=command_characterise)
+
+    shift = commands.add_parser("shifts", help="table change from nominal to scaled interconnect")
+    shift.add_argument("--nominal", default="tt_025C_1v80")
+    shift.add_argument("--corner", nargs="+", default=["tt_025C_1v80_cmax", "tt_025C_1v80_cmin"])
+    shift.add_argument("--cells", nargs="+")
+    shift.add_argument("--install", action="store_true", help="copy the report into reports/")
+    shift.set_defaults(run=command_shifts)
 
     pending = commands.add_parser("pending", help="print the pending list; fail on a gate row")
     pending.add_argument("--file", default="signoff/pending")

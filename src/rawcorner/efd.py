@@ -19,7 +19,7 @@ class GeometryError(ValueError):
 
 def _check(**dimensions):
     for name, value in dimensions.items():
-        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+        if not (isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0):
             raise GeometryError(f"{name} = {value!r} is outside the wire model (must be positive and finite)")
 
 

@@ -29,6 +29,7 @@ class ExtFile:
     resist_classes: list
     nodes: dict = field(default_factory=dict)
     couplings: list = field(default_factory=list)   # (node, node, aF)
+    substrate: str = None
 
 
 def _float(word, path, number):
@@ -50,6 +51,7 @@ def read_ext(path):
     classes = None
     nodes = {}
     couplings = []
+    substrate = None
 
     for number, line in enumerate(lines, start=1):
         try:
@@ -82,6 +84,10 @@ def read_ext(path):
                 areas=[value * length * length for value in values[0::2]],
                 perimeters=[value * length for value in values[1::2]],
             )
+        elif keyword == "substrate":
+            if len(words) < 2:
+                raise ExtFileError(f"{path}:{number}: substrate line without a node")
+            substrate = words[1]
         elif keyword == "cap":
             if scale is None:
                 raise ExtFileError(f"{path}:{number}: cap before the scale line")
@@ -91,4 +97,4 @@ def read_ext(path):
 
     if classes is None:
         raise ExtFileError(f"{path}: no resistclasses line")
-    return ExtFile(path=path, resist_classes=classes, nodes=nodes, couplings=couplings)
+    return ExtFile(path=path, resist_classes=classes, nodes=nodes, couplings=couplings, substrate=substrate)

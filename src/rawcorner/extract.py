@@ -10,7 +10,8 @@ from concurrent.futures import ProcessPoolExecutor
 from itertools import groupby
 from pathlib import Path
 
-from rawcorner import kit
+from rawcorner import classes, kit, tech
+from rawcorner.ext import ExtFileError
 
 TEMPLATE = Path(__file__).resolve().parents[2] / "tcl" / "extract.tcl"
 TIMEOUT = 120
@@ -98,6 +99,15 @@ def run_magic(label, run_dir, script, variables):
 
 # ---- extraction ------------------------------------------------------
 
+def magic_variables(cell, run_dir, tech_path=None):
+    return {
+        "RAWCORNER_CELL": cell,
+        "RAWCORNER_RUNDIR": str(run_dir),
+        "RAWCORNER_MAGDIR": str(kit.mag_dir()),
+        "RAWCORNER_TECH": str(tech_path) if tech_path else "",
+    }
+
+
 def extract_cell(cell, out_dir):
     cell_dir = Path(out_dir).resolve() / cell
     run_dir = cell_dir / "run"
@@ -115,11 +125,7 @@ def extract_cell(cell, out_dir):
     for name in outputs:
         (cell_dir / name).unlink(missing_ok=True)
 
-    run_magic(cell, run_dir, TEMPLATE, {
-        "RAWCORNER_CELL": cell,
-        "RAWCORNER_RUNDIR": str(run_dir),
-        "RAWCORNER_MAGDIR": str(kit.mag_dir()),
-    })
+    run_magic(cell, run_dir, TEMPLATE, magic_variables(cell, run_dir))
 
     for name in outputs:
         path = run_dir / name
@@ -133,19 +139,51 @@ def extract_cell(cell, out_dir):
     return netlist
 
 
+def extract_class(cell, variant, tech_path, out_dir):
+    """One class variant of a cell, in a run folder of its own."""
+    run_dir = Path(out_dir).resolve() / cell / "classes" / variant
+    fresh_folder(run_dir)
+    run_magic(f"{cell} variant {variant}", run_dir, TEMPLATE, magic_variables(cell, run_dir, tech_path))
+    path = run_dir / f"{cell}.ext"
+    if not path.is_file() or path.stat().st_size == 0:
+        raise ExtractError(f"{cell} variant {variant}: Magic wrote no {path.name} in {run_dir}")
+    return path
+
+
 def extract_cells(cells, out_dir, jobs):
+    """Nominal extraction and class split of each cell, with the part-sum check."""
     cells = list(dict.fromkeys(cells))
+    out_dir = Path(out_dir).resolve()
+    try:
+        variants = classes.write_variants(tech.default_path(), out_dir / "tech")
+    except (classes.ClassError, kit.KitError, OSError) as error:
+        raise ExtractError(f"class variants: {error}") from None
+
     netlists = {}
     failures = []
-
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         futures = {cell: pool.submit(extract_cell, cell, out_dir) for cell in cells}
+        variant_futures = {(cell, name): pool.submit(extract_class, cell, name, path, out_dir)
+                         for cell in cells for name, path in variants.items()}
         for cell, future in futures.items():
             try:
                 netlists[cell] = future.result()
             except ExtractError as error:
                 failures.append(str(error))
+        variant_exts = {}
+        for (cell, name), future in variant_futures.items():
+            try:
+                variant_exts.setdefault(cell, {})[name] = future.result()
+            except ExtractError as error:
+                failures.append(str(error))
 
     if failures:
         raise ExtractError("; ".join(failures))
+
+    for cell in cells:
+        try:
+            parts = classes.split(out_dir / cell / f"{cell}.ext", variant_exts[cell])
+        except (classes.ClassError, ExtFileError) as error:
+            raise ExtractError(f"{cell}: {error}") from None
+        classes.write_parts(out_dir / cell / "parts.csv", parts)
     return netlists

@@ -11,6 +11,9 @@ from . import kit
 # project layer name, Magic type list of its drawn wire
 WIRE_TYPES = {"li1": "allli", "met1": "allm1"}
 
+# type list of each layer's width rule in the drc section
+WIDTH_RULE_TYPES = {"li1": "*li", "met1": "*m1,rm1"}
+
 STYLE = "ngspice"
 VARIANT = ""
 
@@ -76,6 +79,39 @@ class Tech:
             if name == types:
                 return index
         raise TechError(f"{self.path}: no resist line for {types}")
+
+
+def min_width(path, layer):
+    """Width rule of a layer in um, from the drc section and the lambda of cifoutput."""
+    path = Path(path) if path else default_path()
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise TechError(f"cannot read tech file {path}: {error.strerror}") from None
+    if layer not in WIDTH_RULE_TYPES:
+        raise TechError(f"no width rule types for layer {layer}")
+
+    section = None
+    lambda_nm = drc_scale = width = None
+    for number, raw in enumerate(lines, start=1):
+        words = raw.split("#", 1)[0].split()
+        if not words:
+            continue
+        if len(words) == 1 and words[0] in ("cifoutput", "drc"):
+            section = words[0]
+        elif words == ["end"]:
+            section = None
+        elif section == "cifoutput" and words[0] == "scalefactor" and lambda_nm is None:
+            if len(words) < 3 or words[2] != "nanometers":
+                raise TechError(f"{path}:{number}: cifoutput scalefactor is not in nanometers")
+            lambda_nm = _number(words[1], path, number, raw)
+        elif section == "drc" and words[0] == "scalefactor" and drc_scale is None:
+            drc_scale = _number(words[1], path, number, raw)
+        elif section == "drc" and words[0] == "width" and len(words) >= 3 and words[1] == WIDTH_RULE_TYPES[layer]:
+            width = _number(words[2], path, number, raw)
+    if None in (lambda_nm, drc_scale, width):
+        raise TechError(f"{path}: no width rule for {layer} with its cifoutput and drc scale factors")
+    return width / drc_scale * lambda_nm / 1000.0
 
 
 def default_path():

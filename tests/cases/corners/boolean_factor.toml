@@ -1,0 +1,8 @@
+# li1 thickness factor written as a boolean
+[nominal]
+li1  = { thickness = 1.0, height = 1.0 }
+met1 = { thickness = 1.0, height = 1.0 }
+
+[cmax]
+li1  = { thickness = true, height = 0.90 }
+met1 = { thickness = 1.10, height = 0.90 }

@@ -1,0 +1,30 @@
+# ----------------------------------------------------------------------
+# conftest.py  Shared extraction of the six cells
+# ----------------------------------------------------------------------
+
+import os
+
+import pytest
+
+from rawcorner import kit
+from rawcorner.extract import extract_cells
+
+JOBS = min(4, len(os.sched_getaffinity(0)))
+
+
+def snapshot(folder):
+    return {
+        path: (path.stat().st_size, path.stat().st_mtime_ns)
+        for path in sorted(folder.rglob("*"))
+        if path.is_file()
+    }
+
+
+# one stage-1 run, with its class split, serves every test module
+@pytest.fixture(scope="session")
+def extraction(tmp_path_factory):
+    before = snapshot(kit.pdk_root())
+    folder = tmp_path_factory.mktemp("extract")
+    netlists = extract_cells(kit.CELLS, folder, jobs=JOBS)
+    after = snapshot(kit.pdk_root())
+    return {"folder": folder, "netlists": netlists, "before": before, "after": after}

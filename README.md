@@ -11,7 +11,7 @@ make
 make test
 ```
 
-The default job extracts the six cells, measures the wire model against Magic on every li1 and met1 piece, writes the nominal netlists of tt_025C_1v80 and characterises that corner's library into build/lib/. `make libs` rebuilds the committed libraries in lib/, `make reports` the committed wire-study reports in reports/, and `make grids` refines and freezes the index grids in grids/.
+The default job extracts the six cells with their class split, measures the wire model against Magic on every li1 and met1 piece, writes the netlists of tt_025C_1v80 and its cmax and cmin interconnect corners, characterises the three libraries into build/lib/ and compares the scaled libraries with the nominal one. `make libs` rebuilds the committed libraries in lib/, `make reports` the committed reports in reports/, and `make grids` refines and freezes the index grids in grids/. `rawcorner characterise` prints the decks done of the total as it runs.
 
 ## 2 Tools and packages
 
@@ -33,12 +33,12 @@ Each stage writes only under its own folder of build/, as the following table sh
 
 | stage | command | writes |
 |---|---|---|
-| 1 extract | `rawcorner extract` | build/extract/CELL/ |
+| 1 extract | `rawcorner extract` | build/extract/CELL/ (netlist, .ext, class variants, parts.csv), build/extract/tech/ |
 | 2 wires | `rawcorner wires` | build/wires/ (layout, Magic run, CSV per layer), build/reports/ (histograms, reports) |
-| 3 netlists | `rawcorner netlists --corner CORNER` | build/netlists/CORNER/CELL.spice |
+| 3 netlists | `rawcorner netlists` | build/netlists/CORNER/CELL.spice, build/rc/INTERCONNECT.csv, build/reports/corners.md |
 | 4 characterise | `rawcorner characterise --corner CORNER` | build/lib/, build/char/, build/reports/ |
 
-Stage 5 (timed paths) is not built yet, and the netlists stage writes only nominal netlists. `rawcorner grids --process tt` refines the index grids on the nominal netlists and writes grids/tt.toml.
+Stage 5 (timed paths) is not built yet. `rawcorner shifts` compares the scaled libraries with the nominal one and writes build/reports/shifts_tt_025C_1v80.md. `rawcorner grids --process tt` refines the index grids on the nominal netlists and writes grids/tt.toml.
 
 ## 4 Sign-off
 
@@ -48,13 +48,19 @@ Stage 5 (timed paths) is not built yet, and the netlists stage writes only nomin
 
 The libraries written so far are given in the following table.
 
-| library | cells | arcs |
-|---|---|---|
-| lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80.lib | buf_8, a2bb2o_1 | every side state with `when`, and one worst group per pin and sense |
+| library | interconnect | cells | arcs |
+|---|---|---|---|
+| lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80.lib | nominal | buf_8, a2bb2o_1 | every side state with `when`, and one worst group per pin and sense |
+| lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80_cmax.lib | cmax, li1 scaled | buf_8, a2bb2o_1 | as at nominal |
+| lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80_cmin.lib | cmin, li1 scaled | buf_8, a2bb2o_1 | as at nominal |
+
+The cmax and cmin libraries are characterised on the scaled netlists with the tt grids, and their comment says which layers were scaled. met1 is left out of the scaling (section 6), so only the li1 classes move. The corner netlists are described in doc/corner_netlists.rst.
 
 Each arc has its own index grid, frozen in grids/tt.toml. The grids start from the kit's tt indices and gain points until bilinear interpolation meets every edge midpoint and cell centre to 1.25% or 0.5 ps (`rawcorner grids --process tt`: buf_8 17 by 15 points, a2bb2o_1 9 by 7 to 11 by 7, no table left missing).
 
-The kit median of each cell is in reports/kit_median_tt_025C_1v80.md, made by `rawcorner characterise --corner tt_025C_1v80`: buf_8 9.32% and a2bb2o_1 9.87% over the worst groups, both within the 10% that keeps a cell in the library. `signoff run signoff/rawcorner.toml` puts the corner at 8.83% over 5548 entries and passes its arcs check on all 141 items.
+The kit median of each cell is in reports/kit_median_tt_025C_1v80.md, made by `rawcorner characterise --corner tt_025C_1v80`: buf_8 9.32% and a2bb2o_1 9.87% over the worst groups, both within the 10% that keeps a cell in the library. `signoff run signoff/rawcorner.toml` puts the tt_025C_1v80 corner at 8.83% over 5548 entries from the kit's tables and passes its arcs check on all 423 items of the three tt libraries, where each table is simulated again on the netlist of its own corner.
+
+From nominal to cmax the delays of buf_8 move by a median of +0.42% (worst +7.94%) and those of a2bb2o_1 by +0.96% to +1.29% (worst +2.14%); cmin moves them by about as much the other way (`rawcorner shifts`, reports/shifts_tt_025C_1v80.md).
 
 ## 6 Wire model
 
