@@ -2,113 +2,155 @@
 Design review
 =============
 
-1 Findings
-==========
+The faults below were found in rawcorner architecture before any design work and in the first tt library. Each row gives the failing case, the fix taken and the test or run that covers it. A finding whose part is not built yet names the part that carries its test, and that part stands on signoff/pending.
 
-The review of the architecture found the faults below before any design work. Each row gives the failing case, the fix taken and the test or run that covers it. A finding whose part is not built yet names the part that will carry its test, and that part stands on signoff/pending.
+1 Findings on the architecture
+==============================
 
-.. list-table:: Findings of the first review
+The findings on the architecture are listed in the following table. The section column gives the section of rawcorner architecture that holds the fix.
+
+.. list-table:: Findings on the architecture
    :header-rows: 1
-   :widths: 6 8 30 30 26
+   :widths: 6 7 27 27 8 25
 
    * - id
      - severity
      - failing case
      - fix
+     - section
      - test or run
    * - DR-01
      - high
-     - signoff fills ``{corner}`` with the library corner, while netlists were planned per interconnect corner, so no check could find a netlist.
+     - signoff fills ``{corner}`` with the library corner, while netlists were kept per interconnect corner, so no check could find a netlist.
      - Stage 3 writes build/netlists/LIBRARY_CORNER/, each netlist headed by its library and interconnect corner.
+     - 6
      - tests/test_netlists.py: every locked corner has a netlist for every cell, and its header's T and H of li1 and met1 equal the tech file's values times the corner file's factors. Run: ``signoff run signoff/rawcorner.toml`` finds the netlists of the three tt corners.
    * - DR-02
      - high
      - ABC finds no inverter in the six-cell library and ``dfflibmap`` refuses the scan flop, so no design maps.
      - ``extract_fa`` and a project techmap file, then ``stat -liberty``.
+     - 8
      - Not built yet: the Yosys mapping stage carries the test; it stands on the pending list.
    * - DR-03
      - high
      - Values rebuilt from class parts cannot match Magic's text, because the parts carry the .ext's rounding.
      - C' = C_Magic + sum of (k - 1) part, with one formatter that reproduces ext2spice.
+     - 6
      - tests/test_netlists.py: the nominal netlists of the six cells equal Magic's text after the header, with every ratio exactly 1.0. tests/test_scaling.py: the formatter gives back every capacitor token of the six cells, "0" included. The capacitor lines are Magic's, sorted and renumbered by stage 1.
    * - DR-04
      - high
      - Bilinear interpolation on the kit's grid misses delay and constraint values by far more than the bounds.
      - Refinement at every edge midpoint, the last interval included, and every cell centre, at most three rounds, misses listed by table.
+     - 7.4
      - tests/test_grids.py (synthetic tables off the grid in both axes and in the last interval); grids/tt.toml from ``rawcorner grids --process tt``. Setup and hold at unseen points come with the sequential cell.
    * - DR-05
      - high
-     - The met1 wire model misses its 10% gate on the plan's own figures.
+     - The met1 wire model misses its 10% gate on the planning figures (12.0% median over 19 pieces).
      - A layer that misses keeps k = 1 and stands on the pending list with its median; ``rawcorner wires`` fails when a layer that misses has no row, or a layer that passes has one.
+     - 5.1, 9, 11
      - Run: ``rawcorner wires`` in the default job, so in every CI run: li1 8.7% over 75 pieces (met), met1 12.0% over 19 pieces (missed, listed as own:layer:met1). tests/test_wires.py: the gate just past 10% and the claims against the pending list in every combination.
    * - DR-06
      - high
      - A missing crossing is the normal outcome of a failing search probe and of a disable arc.
      - Probes are classified by Q's level after checks on the clock edge and tstop; the disable arc uses a pull resistor and a 10% threshold.
+     - 7.3, 7.5
      - Not built yet: the constraint search and the three-state cell carry the tests. For delay tables a missing crossing fails the deck (tests/test_measure.py).
    * - DR-07
      - high
      - ngspice exits 0 after an aborted transient or a failed ``alter``.
      - A deck fails on an error or abort line in its log, on a plot count unequal to its points, or on a plot that ends before its tstop, naming the grid point.
+     - 7.1
      - tests/test_spice.py: a failed ``alter``, an aborted transient, a short plot and a missing plot.
    * - DR-08
      - high
      - A hold probe that passes when Q takes the new value makes hold the negated setup.
      - Hold passes when Q keeps the old value with no glitch beyond 10% of the swing.
+     - 7.5
      - Not built yet: the constraint search carries the test with a behavioural flop.
    * - DR-09
      - medium
      - Magic writes the .ext beside the kit's .mag when run as root, and parallel runs read each other's files.
      - ``extract path`` and ``ext2spice -p`` into a run folder per cell.
+     - 4
      - tests/test_extract.py: every file under $PDK_ROOT/sky130A keeps its size and time after extracting all six cells, and no file is added.
    * - DR-10
      - medium
      - max_capacitance at the last load index allows slews far beyond max_transition.
      - The largest load whose transition at the smallest slew stays within default_max_transition.
+     - 7.6
      - tests/test_liberty.py: a limit between points, a case just past it, a row that dips back under it, and garbled rows; the planted fault max_capacitance_last_load. tests/test_max_capacitance.py simulates buf_8 again at its committed max_capacitance.
    * - DR-11
      - high
      - The kit median sits near or past 10% at every shipped corner.
-     - No design fix; the median is judged per cell as well as per corner, fixed before any library was measured.
-     - Run: ``rawcorner characterise --corner tt_025C_1v80`` writes reports/kit_median_tt_025C_1v80.md; signoff's reference check judges the corner.
+     - No design fix. The median is judged per cell as well as per corner, by a rule fixed before any library was measured.
+     - 11
+     - Run: ``rawcorner characterise --corner tt_025C_1v80`` writes the per-cell medians into build/reports/, and ``--install`` copies them to reports/kit_median_tt_025C_1v80.md: buf_8 9.32% is kept, a2bb2o_1 10.44% is left out and listed. signoff's reference check judges the corner.
    * - DR-12
      - high
      - The kit ships a different grid at each corner.
      - One frozen grid per device corner.
+     - 7.4, 12
      - grids/tt.toml starts from the shipped tt indices of each arc. The ss and ff grids come with their corners.
    * - DR-13
      - high
      - A left-out corner turns CI green, and nothing stops an accuracy gate from standing on the pending list.
-     - .ci/run fails when a pending row names an accuracy gate itself.
+     - .ci/run fails when a pending row names one of the project's own gates (own:gate:NAME). signoff itself ends FAIL on a row on its reference or arcs check.
+     - 9, 11
      - tests/test_pending.py: the guard fails on gate rows and passes on presence rows.
    * - DR-14
      - low
      - The part-sum tolerance of 0.5 aF may fail on large nets.
      - 0.5 aF plus 1e-5 of the value per part.
+     - 4.1
      - Run: ``rawcorner extract`` checks every capacitor of the six cells. With each class extracted alone, 7 capacitors to the substrate miss the bound, because Magic writes a node capacitance below zero as zero; they stand on the pending list as own:check:class_parts_single. The parts used are steps of cumulative extractions, which meet the bound on every capacitor. tests/test_classes.py: cases just within and just past the bound.
    * - DR-15
      - medium
      - The CI budget tightens once the grids are refined.
      - .ci/run prints its time per step.
+     - 12
      - Run: every CI log.
+   * - DR-16
+     - high
+     - The DC state loses a stored level. sdfxtp_1 with CLK and SCE low settles Q opposite D, and ebufn_4 with TE_B high settles Z between the rails (1.345 V with A high, 0.448 V with A low), so the measured edge does not start from the old level.
+     - The DC start applies to combinational arcs. Sequential and three-state decks set the level with a loading phase, let it settle, and check Q or Z at the old level just before the edge.
+     - 7.2
+     - Not built yet: the three-state cell ebufn_4 and the sequential cell sdfxtp_1 carry the test that Q and Z sit at the old level just before every measured edge; both stand on the pending list.
+   * - DR-17
+     - medium
+     - A deck of N points writes 2N plots, so a check for one plot per grid point fails every deck, and a check for at least N plots misses a lost edge.
+     - One plot per point and edge. A missing plot fails the deck, naming the point and the edge.
+     - 7.1, 7.2
+     - tests/test_characterise.py: an arc deck holds one transient per point and edge, and a deck with one edge's plot missing fails naming the point and the edge.
+   * - DR-18
+     - high
+     - A ``tool:`` row on Z's arcs might put an accuracy gate on the pending list, because in kind models a missed delay or slew cannot be pending.
+     - Z's delay and slew items in signoff's arcs check stand under a row whose reason starts with ``tool:``. The own check of direct runs at OpenSTA's load is the gate on Z and fails CI when missed.
+     - 7.3
+     - Not built yet: the three-state cell ebufn_4 carries the signoff run with the ``tool:`` row and the test that the own Z check fails on a table shifted by Z's capacitance; it stands on the pending list.
+   * - DR-19
+     - medium
+     - The per-point costs and the 2-core budget rested on a log that oversubscribed its cores: 530 s of summed deck walls inside a 263 s job on 2 cores, with 8 workers from os.cpu_count().
+     - The pool is sized by the usable CPUs, and the deck size is tied to the worker count (whole tables at 2 workers). The per-point CPU cost and signoff's time are measured again before the CI sample grows.
+     - 7.1, 12
+     - Run: the step times of every CI log. The tt library's wall and CPU times are given in the closing note of issue 8.
 
-2 Cases of the second review
-============================
+2 Cases on the cache and the reach of the checks
+================================================
 
-The second review read the plan and the specification without simulating. The cases that held are listed below.
+The cases on the deck cache and on the reach of the constraint and path checks are listed in the following table, each with its state.
 
-.. list-table:: Cases of the second review
+.. list-table:: Cases on the cache and the reach of the checks
    :header-rows: 1
    :widths: 6 34 30 30
 
    * - case
      - failing case
      - fix
-     - test or state
+     - state
    * - 1
      - The deck cache was keyed by the deck's text, which names the corner netlist by path only, so a changed netlist reused old results.
-     - The key hashes the deck's text and the contents of every file it reads: the corner netlist and the combined model folder.
-     - Fixed. tests/test_spice.py: the key changes with an included file, and a changed file reruns the deck. The planted fault cache_key_text_only keeps the case in signoff/rawcorner.toml.
+     - The key hashes the deck's text and the contents of every file it reads: the corner netlist, the combined model folder, and every file outside that folder that the models include, followed through (the sky130_fd_pr SPICE files that the corner sections include).
+     - Fixed. tests/test_spice.py: the key changes with an included file, a changed file reruns the deck, and the model files include the sky130_fd_pr files that the tt section reads. The planted fault cache_key_text_only keeps the case in signoff/rawcorner.toml.
    * - 2
      - SCE constraints and clock pulse widths searched for one captured value state too short a limit for the other.
      - Search both captured values for each SCE edge and each clock pulse, write the greater at each point, and cover both in the check at unseen points.
@@ -117,3 +159,38 @@ The second review read the plan and the specification without simulating. The ca
      - The setup and hold and timed-path gates reach only the CI sample, not every committed library.
      - Run stage 5 on every committed library, and check setup and hold in each by probes 5 ps either side of the interpolated limit, within the CI budget.
      - Not built yet: the rule stands in the pending rows of those checks.
+
+3 Findings on the first tt library
+==================================
+
+The findings on the first tt library are listed in the following table. Each id carries the finding's number in issue 8, and the section column gives the section of rawcorner architecture that holds the fix.
+
+.. list-table:: Findings on the first tt library
+   :header-rows: 1
+   :widths: 6 30 28 8 28
+
+   * - id
+     - failing case
+     - fix
+     - section
+     - test or run
+   * - TT-1
+     - Edge history. a2bb2o_1's B1 and B2 arcs with a falling input were 6.7 to 12.8 ps faster in the tables than in a run from the DC state. The deck measured the falling edge one settle window after its own rising edge, while an internal PMOS stack node was still partly charged.
+     - Every measured edge of a combinational arc starts from the DC state, with one transient per point and edge.
+     - 7.2
+     - tests/test_characterise.py: a deck of its own in tests/cases/ simulates a2bb2o_1 B1 falling from the DC state and matches the library entry within 0.5 ps (the tt_025C_1v80_cmax entry, on the netlist of that corner, because a2bb2o_1 is left out of tt_025C_1v80). The entry moved from 255.96 ps to 262.98 ps with the DC start.
+   * - TT-2
+     - The pool. It was sized by os.cpu_count(), which gave 8 workers on 2 cores under taskset, and one deck per arc set the wall time.
+     - The pool is sized by os.sched_getaffinity. A table's points are split into decks by a count tied to the worker count, and the decks are scheduled longest first.
+     - 7.1
+     - tests/test_characterise.py: a test of the pool size and the split into decks. Run: the step times of every CI log.
+   * - TT-3
+     - Tests that cannot fail or that pass on missing input. A tstop test checked the wrong quantity, run_deck read a missing log as clean, and the capacitance test did not read its AC log.
+     - Each of these tests reads the quantity that it names and fails on missing input.
+     - 7.1, 7.2
+     - tests/test_characterise.py: tstop over the time step lies off the step grid, and on it without its offset. tests/test_spice.py: a run without a log fails. tests/test_capacitance.py: the AC run with a failed ``alter`` fails.
+   * - TT-7
+     - Checks that signoff makes. ``reference.corner_median``, its test and the corner line of the kit report repeated signoff's reference check. The pending guard refused rows that signoff itself refuses, and ``make signoff`` only wrapped ``signoff run``.
+     - ``corner_median`` is removed, and the kit report keeps one row per cell. The pending guard keeps to the project's own gates (own:gate:NAME). ``make signoff`` is removed.
+     - 9, 11
+     - tests/test_pending.py: an own gate row fails, a row on signoff's arcs check passes, and presence and missing rows pass.

@@ -1,10 +1,11 @@
 # ----------------------------------------------------------------------
-# test_arcs.py  Side states, senses and worst tables
+# test_arcs.py  Side states, senses, cell plans and worst tables
 # ----------------------------------------------------------------------
 
 import numpy as np
 import pytest
 
+from rawcorner import characterise, kit, shipped
 from rawcorner.arcs import Function, FunctionError, combinational_arcs, worst_tables
 
 A2BB2O = "(B1&B2) | (!A1_N&!A2_N)"
@@ -25,6 +26,20 @@ A2BB2O_INPUTS = ["A1_N", "A2_N", "B1", "B2"]
 ])
 def test_function_values(text, state, expected):
     assert Function(text)(state) is expected
+
+
+@pytest.mark.parametrize("text, low, high", [
+    ("A & 1", False, True),
+    ("A | 0", False, True),
+    ("A | 1", True, True),
+    ("A 0", False, False),
+    ("!0 & A", False, True),
+])
+def test_constant_holds_its_value(text, low, high):
+    function = Function(text)
+    assert function.pins == {"A"}
+    assert function({"A": False}) is low
+    assert function({"A": True}) is high
 
 
 @pytest.mark.parametrize("text", ["", "(A & B", "A &", "A % B", "A )"])
@@ -64,9 +79,27 @@ def test_buffer_has_one_arc_without_side_state():
     assert arcs[0].when == "" and arcs[0].sense == "positive_unate"
 
 
+def test_constant_leaves_arc_or_removes_it():
+    (arc,) = combinational_arcs("cell", "X", "A & 1", ["A"])
+    assert arc.sense == "positive_unate" and arc.when == ""
+    assert combinational_arcs("cell", "X", "A | 1", ["A"]) == []
+
+
 def test_function_with_unknown_pin_fails():
     with pytest.raises(FunctionError):
         combinational_arcs("cell", "X", "A & C", ["A", "B"])
+
+
+# ---- cell plans --------------------------------------------------------
+
+@pytest.mark.parametrize("cell, count", [("sky130_fd_sc_hd__buf_8", 1), ("sky130_fd_sc_hd__a2bb2o_1", 12)])
+def test_plan_of_shipped_cell_holds_its_arcs(cell, count):
+    _, cells = shipped.read("tt_025C_1v80", [cell])
+    netlist = kit.cell_library() / "spice" / "sky130_fd_sc_hd.spice"
+    plan = characterise.plan_cell(cells[cell], netlist)
+    assert len(plan.arcs) == count
+    assert {arc.output for arc in plan.arcs} == {"X"}
+    assert plan.ports
 
 
 # ---- worst -------------------------------------------------------------

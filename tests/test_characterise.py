@@ -2,10 +2,25 @@
 # test_characterise.py  Stimulus timing and one hard grid point
 # ----------------------------------------------------------------------
 
-import pytest
+import string
+import subprocess
+from pathlib import Path
 
-from rawcorner import arcs, characterise, kit
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from rawcorner import arcs, characterise, kit, measure, raw, spice
 from rawcorner.extract import extract_cell, subckt_ports
+from rawcorner.netlists import write_corner
+from rawcorner.pending import rows as pending_rows
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+
+# a2bb2o_1 misses the kit median at nominal interconnect, so the cmax library holds the entry
+CORNER = "tt_025C_1v80_cmax"
+LIBRARY = ROOT / "lib" / f"rawcorner_sky130_fd_sc_hd__{CORNER}.lib"
 
 CELL = "sky130_fd_sc_hd__buf_8"
 
@@ -13,15 +28,101 @@ CELL = "sky130_fd_sc_hd__buf_8"
 def test_stimulus_ramp_is_slew_over_the_thresholds():
     shape = characterise.waveform(0.6e-9, 1e-15, 8, "tt")
     assert shape.ramp == pytest.approx(1e-9)
-    assert shape.fall_start == pytest.approx(shape.edge_delay + shape.ramp + shape.width)
-    assert shape.tstop > shape.fall_start + shape.ramp + shape.width
+    assert shape.tstop > shape.edge_delay + 2 * shape.ramp
+    assert shape.width > shape.tstop
 
 
-@pytest.mark.parametrize("slew, load", [(1.77e-9, 5e-12), (1e-11, 5e-12), (5e-9, 5e-16)])
+@pytest.mark.parametrize("slew, load", [(1.77e-9, 5e-12), (1e-11, 5e-12), (5e-9, 5e-16), (0.6e-9, 1e-15)])
 def test_tstop_lies_off_the_step_grid(slew, load):
     shape = characterise.waveform(slew, load, 8, "tt")
-    steps = (shape.tstop - shape.fall_start - shape.ramp) / shape.tmax
+    steps = shape.tstop / shape.tmax
     assert abs(steps - round(steps)) > 0.1
+
+
+def test_tstop_on_the_grid_without_its_offset(monkeypatch):
+    # the case that stopped ngspice lands on the grid when the offset is removed
+    monkeypatch.setattr(characterise, "TSTOP_OFFSET", 0.0)
+    shape = characterise.waveform(1.77e-9, 5e-12, 8, "tt")
+    steps = shape.tstop / shape.tmax
+    assert abs(steps - round(steps)) < 0.01
+
+
+@pytest.mark.parametrize("slew, load, expected", [
+    (1e-12, 1e-16, characterise.TMAX_FLOOR),          # below the floor
+    (5e-9, 1e-10, characterise.TMAX_CEILING),         # above the ceiling
+    (0.06e-9, 1e-12, 0.1e-9 / 10),                    # the ramp sets it
+])
+def test_time_step_clamps(slew, load, expected):
+    assert characterise.waveform(slew, load, 1, "tt").tmax == pytest.approx(expected, rel=1e-5)
+
+
+# ---- decks and edges ---------------------------------------------------
+
+def fake_job(points, cell="sky130_fd_sc_hd__buf_8"):
+    arc = arcs.combinational_arcs(cell, "X", "A", ["A"])[0]
+    return characterise.Job(arc=arc, corner=kit.library_corner("tt_025C_1v80"), netlist="cell.spice",
+                            ports=["A", "VGND", "VNB", "VPB", "VPWR", "X"], points=points,
+                            run_root="runs", cache_dir="")
+
+
+def test_every_edge_starts_from_the_dc_state(monkeypatch):
+    monkeypatch.setattr(spice, "model_includes", lambda netlist: [])
+    deck = characterise.arc_deck(fake_job([(1e-11, 5e-16), (1e-10, 1e-14)]))
+    pulses = [line for line in deck.text.splitlines() if line.startswith("alter @vin[pulse]")]
+    assert len(pulses) == 4 == len(deck.points) == len(deck.tstops)
+    assert [pulse.split()[3:5] for pulse in pulses] == [["0", "1.8"], ["1.8", "0"]] * 2
+    assert deck.points[1] == "(0.01 ns, 0.0005 pF) falling input"
+    assert deck.text.count("\ntran ") == 4
+
+
+def test_missing_edge_plot_names_point_and_edge(monkeypatch):
+    monkeypatch.setattr(spice, "model_includes", lambda netlist: [])
+    deck = characterise.arc_deck(fake_job([(1e-11, 5e-16), (1e-10, 1e-14)]))
+    plot = {"time": np.linspace(0, max(deck.tstops), 10)}
+    with pytest.raises(spice.DeckError, match=r"\(0.1 ns, 0.01 pF\) falling input"):
+        spice.check_plots(deck, [plot] * 3)
+
+
+# ---- pool --------------------------------------------------------------
+
+def test_workers_follow_the_usable_cpus(monkeypatch):
+    monkeypatch.setattr(characterise.os, "sched_getaffinity", lambda pid: {0, 1})
+    monkeypatch.setattr(characterise.os, "cpu_count", lambda: 8)
+    assert characterise.workers_available() == 2
+
+
+@pytest.mark.parametrize("workers, expected", [(1, None), (2, None), (3, 167), (8, 63), (64, 16)])
+def test_deck_size_follows_workers(workers, expected):
+    assert characterise.deck_size(1000, workers) == expected
+
+
+def test_split_keeps_every_point_once_in_order():
+    job = fake_job([(float(number), 1e-15) for number in range(255)])
+    pieces = characterise.split_job(job, 63)
+    assert [point for piece in pieces for point in piece.points] == job.points
+    # 255 points in decks of at most 63: five equal decks of 51
+    assert [piece.first for piece in pieces] == [0, 51, 102, 153, 204]
+    assert max(len(piece.points) for piece in pieces) <= 63
+    assert characterise.split_job(job, None) == [job]
+
+
+def test_longest_deck_runs_first_and_results_keep_job_order(monkeypatch):
+    order = []
+
+    def fake_run(job):
+        order.append((job.arc.related, len(job.points), job.first))
+        values = {name: np.array([slew for slew, _ in job.points]) for name in characterise.TABLES}
+        return job, values, [(1.0, 1.0)] * len(job.points), {"cpu_seconds": 1.0}
+
+    monkeypatch.setattr(characterise, "run_job", fake_run)
+    short = fake_job([(float(number), 0.0) for number in range(20)])
+    long = fake_job([(float(number), 0.0) for number in range(100, 300)])
+    merged = characterise.run_jobs([short, long], workers=1)
+
+    assert [length for _, length, _ in order] == sorted((length for _, length, _ in order), reverse=True)
+    assert list(merged[0][1]["cell_rise"]) == [float(number) for number in range(20)]
+    assert list(merged[1][1]["cell_rise"]) == [float(number) for number in range(100, 300)]
+    assert merged[1][3]["decks"] == 1 and merged[1][3]["cpu_seconds"] == 1.0
 
 
 @pytest.mark.slow
@@ -34,10 +135,51 @@ def test_point_that_stopped_ngspice_runs(tmp_path):
         ports=subckt_ports(netlist), points=[(1.77e-9, 5e-12)],
         run_root=str(tmp_path / "runs"), cache_dir="",
     )
-    _, values, _ = characterise.run_job(job)
+    _, values, _, _ = characterise.run_job(job)
     assert 1e-9 < values["rise_transition"][0] < 20e-9
 
 
 def test_process_without_settling_figure_fails():
     with pytest.raises(characterise.CharacteriseError):
         characterise.waveform(0.1e-9, 1e-15, 1, "nokit")
+
+
+# ---- second simulation from the DC state -------------------------------
+
+def library_entry(cell, related, when, table):
+    """First entry and first indices of one timing table of the committed library."""
+    library = parse_liberty(LIBRARY.read_text())
+    found = library.get_groups("cell", cell)[0]
+    for timing in found.get_groups("pin", "X")[0].get_groups("timing"):
+        if timing["related_pin"] == related and timing["when"] == when:
+            group = timing.get_groups(table)[0]
+            values = group.get_array("values")
+            index_1, index_2 = group.get_array("index_1")[0], group.get_array("index_2")[0]
+            return float(values[0][0]), float(index_1[0]), float(index_2[0])
+    raise AssertionError(f"no {table} of {related} with when {when} in {LIBRARY}")
+
+
+@pytest.mark.slow
+def test_falling_b1_matches_a_run_from_the_dc_state(extraction, tmp_path):
+    # the history effect of a falling edge after its own rising edge was 7 ps here
+    cell = "sky130_fd_sc_hd__a2bb2o_1"
+    entry, slew, load = library_entry(cell, "B1", "A1_N&A2_N&B2", "cell_fall")
+    build = tmp_path / "build"
+    build.mkdir()
+    (build / "extract").symlink_to(extraction["folder"], target_is_directory=True)
+    pending = pending_rows((ROOT / "signoff" / "pending").read_text())
+    netlist = write_corner(CORNER, [cell], build, pending).paths[0]
+
+    edge_end = 100e-12 + slew * 1e-9 / (measure.SLEW_UPPER - measure.SLEW_LOWER)
+    deck = string.Template((CASES / "a2bb2o_1_b1_fall.sp").read_text()).substitute(
+        models=kit.combined_models(), netlist=netlist,
+        edge_end=f"{edge_end:.6g}", load=f"{load * 1e-12:.6g}", tstop="2n")
+    (tmp_path / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "-o", "ngspice.log", "deck.sp"], cwd=tmp_path,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    spice.check_log(spice.Deck("b1_fall", deck, ["b1 falling"], [2e-9]),
+                    (tmp_path / "ngspice.log").read_text() + result.stderr)
+    plot = raw.read_raw(tmp_path / "out.raw")[0]
+    delay = measure.delay(plot["time"], plot["v(b1)"], plot["v(x)"], 1.8, False, False)
+
+    assert delay * 1e9 == pytest.approx(entry, abs=0.5e-3)

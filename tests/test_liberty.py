@@ -1,12 +1,14 @@
 # ----------------------------------------------------------------------
-# test_liberty.py  Liberty writer, max_capacitance and kit error
+# test_liberty.py  Liberty writer and max_capacitance
 # ----------------------------------------------------------------------
+
+import re
 
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from rawcorner import kit, liberty, reference, shipped
+from rawcorner import kit, liberty, shipped
 from rawcorner.liberty import WriterError
 
 LOADS = [0.001, 0.01, 0.1, 0.2]
@@ -85,6 +87,78 @@ def test_written_library_takes_corner_conditions(tmp_path):
     assert float(conditions["voltage"]) == pytest.approx(1.6)
 
 
+def two_input_cell(shipped_cell):
+    # two grid shapes, so a template named with its sizes exchanged exists too
+    wide, tall = ([0.01, 0.1], [0.001, 0.01, 0.1]), ([0.01, 0.1, 1.0], [0.001, 0.1])
+    timing = []
+    for related, sense, when, (index_1, index_2) in (
+        ("A", "positive_unate", "!B", wide),
+        ("A", "positive_unate", "", wide),
+        ("B", "negative_unate", "", tall),
+    ):
+        base = np.arange(len(index_1) * len(index_2), dtype=float).reshape(len(index_1), len(index_2))
+        tables = {name: base + number for number, name in enumerate(liberty.DELAY_TABLES)}
+        timing.append(liberty.TimingModel(related, sense, when, index_1, index_2, tables))
+    pins = [
+        liberty.PinModel("A", "input", rise_capacitance=0.002, fall_capacitance=0.003),
+        liberty.PinModel("B", "input", rise_capacitance=0.004, fall_capacitance=0.001),
+        liberty.PinModel("X", "output", function="A&!B", max_capacitance=0.5, timing=timing),
+    ]
+    return liberty.CellModel(shipped_cell.name, shipped_cell.area, shipped_cell.group.get_groups("pg_pin"), pins)
+
+
+def text_of(value):
+    return None if value is None else str(value).strip('"')
+
+
+def test_written_groups_match_models_and_templates(tmp_path):
+    corner = kit.library_corner("tt_025C_1v80")
+    library, cells = shipped.read("tt_025C_1v80", ["sky130_fd_sc_hd__buf_8"])
+    cell = two_input_cell(cells["sky130_fd_sc_hd__buf_8"])
+    path = liberty.write(tmp_path / "out.lib", library, corner, "c", [cell])
+    parsed = parse_liberty(path.read_text())
+
+    # template sizes by name
+    sizes = {}
+    for template in parsed.get_groups("lu_table_template"):
+        counts = [len(re.findall(r"[0-9.]+", str(template[axis]))) if template[axis] is not None else 0
+                  for axis in ("index_1", "index_2")]
+        sizes[text_of(template.args[0])] = tuple(counts)
+
+    pin = [group for group in parsed.get_groups("cell")[0].get_groups("pin") if text_of(group.args[0]) == "X"][0]
+    groups = pin.get_groups("timing")
+    models = cell.pins[2].timing
+    assert len(groups) == len(models)
+    for group, model in zip(groups, models):
+        assert text_of(group["related_pin"]) == model.related
+        assert text_of(group["timing_sense"]) == model.sense
+        assert text_of(group["timing_type"]) == "combinational"
+        assert text_of(group["when"]) == (model.when or None)
+        for name in liberty.DELAY_TABLES:
+            (table,) = group.get_groups(name)
+            shape = (len(model.index_1), len(model.index_2))
+            assert sizes[text_of(table.args[0])] == shape
+            index_1, index_2, values = shipped.table(table)
+            assert np.allclose(index_1, model.index_1) and np.allclose(index_2, model.index_2)
+            assert values.shape == shape
+            assert np.allclose(values, model.tables[name])
+
+
+# ---- input capacitance -------------------------------------------------
+
+@pytest.mark.parametrize("rise, fall", [(0.002, 0.003), (0.003, 0.002), (0.0025, 0.0025)])
+def test_input_capacitance_is_greater_of_rise_and_fall(tmp_path, rise, fall):
+    corner = kit.library_corner("tt_025C_1v80")
+    library, cells = shipped.read("tt_025C_1v80", ["sky130_fd_sc_hd__buf_8"])
+    cell = small_cell(cells["sky130_fd_sc_hd__buf_8"])
+    cell.pins[0].rise_capacitance, cell.pins[0].fall_capacitance = rise, fall
+    path = liberty.write(tmp_path / "out.lib", library, corner, "c", [cell])
+    pin = parse_liberty(path.read_text()).get_groups("cell")[0].get_groups("pin")[0]
+    assert float(pin["capacitance"]) == pytest.approx(max(rise, fall))
+    assert float(pin["rise_capacitance"]) == pytest.approx(rise)
+    assert float(pin["fall_capacitance"]) == pytest.approx(fall)
+
+
 def test_nan_table_fails(tmp_path):
     corner = kit.library_corner("tt_025C_1v80")
     library, cells = shipped.read("tt_025C_1v80", ["sky130_fd_sc_hd__buf_8"])
@@ -92,20 +166,3 @@ def test_nan_table_fails(tmp_path):
     cell.pins[1].timing[0].tables["cell_rise"][0][0] = float("nan")
     with pytest.raises(WriterError):
         liberty.write(tmp_path / "out.lib", library, corner, "c", [cell])
-
-
-# ---- kit error ---------------------------------------------------------
-
-def test_table_error_by_hand():
-    kit_table = [[1.0, 2.0], [4.0, 8.0]]
-    ours = [[1.1, 2.0], [4.0, 6.0]]
-    errors = reference.table_errors([0.1, 0.2], [1.0, 2.0], ours, [0.1, 0.2], [1.0, 2.0], kit_table)
-    assert errors == pytest.approx([0.1, 0.0, 0.0, 0.25])
-
-
-def test_table_error_interpolates_our_finer_grid():
-    # our grid holds an extra point at 0.15; the kit's points are matched exactly
-    ours = [[1.0, 2.0], [9.0, 9.0], [4.0, 8.0]]
-    errors = reference.table_errors([0.1, 0.15, 0.2], [1.0, 2.0], ours, [0.1, 0.2], [1.0, 2.0],
-                                    [[1.0, 2.0], [4.0, 8.0]])
-    assert errors == pytest.approx([0.0, 0.0, 0.0, 0.0])

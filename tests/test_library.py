@@ -1,11 +1,11 @@
 # ----------------------------------------------------------------------
-# test_library.py  Library assembly: groups, limits, kit rule, grid
+# test_library.py  Library assembly: groups, limits, reports, grid
 # ----------------------------------------------------------------------
 
 import numpy as np
 import pytest
 
-from rawcorner import arcs, kit, liberty, library, reference, shipped
+from rawcorner import arcs, characterise, kit, liberty, library, reference, shipped
 from rawcorner.characterise import ArcResult
 
 INDEX_1 = [0.01, 0.1]
@@ -29,6 +29,26 @@ def test_worst_group_takes_slower_state_in_either_order():
         default = [model for model in models if not model.when][0]
         assert default.tables["cell_rise"][0][0] == pytest.approx(0.6)
         assert sorted(model.when for model in models if model.when) == ["!B", "B"]
+
+
+def test_worst_group_takes_greater_entry_in_either_order():
+    # each state is the slower one at some entries, by a different margin per table
+    first = result("A", (("B", True),), 0.0)
+    second = result("A", (("B", False),), 0.0)
+    for number, name in enumerate(liberty.DELAY_TABLES):
+        first.tables[name] = np.array([[1.0, 5.0, 2.0], [3.0, 2.0, 6.0]]) + number
+        second.tables[name] = np.array([[2.0, 4.0, 2.5], [3.5, 1.0, 5.0]]) + 2 * number
+    for order in ([first, second], [second, first]):
+        models = library.timing_models(order)
+        (default,) = [model for model in models if not model.when]
+        assert (default.related, default.sense) == ("A", "positive_unate")
+        for name in liberty.DELAY_TABLES:
+            expected = np.maximum(first.tables[name], second.tables[name])
+            assert np.array_equal(default.tables[name], expected)
+        for model in models:
+            if model.when:
+                state = first if model.when == "B" else second
+                assert np.array_equal(model.tables["cell_rise"], state.tables["cell_rise"])
 
 
 def test_states_on_different_grids_fail():
@@ -62,21 +82,86 @@ def test_max_capacitance_takes_least_limit_in_either_order():
     assert library.output_max_capacitance([strong, weak], 1.5) == pytest.approx(0.055)
 
 
-# ---- kit rule ----------------------------------------------------------
-
-def test_kit_median_rule_just_past_the_limit():
-    inside = reference.CellError("c", 3, 0.10, 0.2, np.array([0.05, 0.10, 0.2]))
-    past = reference.CellError("c", 3, 0.1001, 0.2, np.array([0.05, 0.1001, 0.2]))
-    assert inside.passes and not past.passes
+SQUARE_1 = [0.01, 0.1, 1.0]
 
 
-def test_corner_median_pools_the_entries():
-    first = reference.CellError("a", 2, 0.0, 0.0, np.array([0.01, 0.02]))
-    second = reference.CellError("b", 3, 0.0, 0.0, np.array([0.03, 0.20, 0.30]))
-    assert reference.corner_median([first, second]) == (pytest.approx(0.03), 5)
+def transition_model(related, when, rise, fall):
+    # rows past the first are slower, and limit nothing
+    tables = {name: np.array([row, [value + 1.0 for value in row], [value + 2.0 for value in row]])
+              for name, row in (("rise_transition", rise), ("fall_transition", fall))}
+    return liberty.TimingModel(related, "positive_unate", when, SQUARE_1, INDEX_2, tables)
+
+
+@pytest.mark.parametrize("table", ["rise_transition", "fall_transition"])
+def test_max_capacitance_reads_first_row_of_worst_groups(table):
+    # the least limit, 0.055 pF, lies in the given table of A's worst group
+    least, other = [0.1, 1.0, 2.0], [0.1, 0.2, 1.2]
+    rows = {"rise_transition": least, "fall_transition": other}
+    if table == "fall_transition":
+        rows = {"rise_transition": other, "fall_transition": least}
+    weak = transition_model("A", "", rows["rise_transition"], rows["fall_transition"])
+    strong = transition_model("B", "", [0.1, 0.2, 1.0], [0.1, 0.9, 1.8])
+    state = transition_model("A", "B", [0.1, 1.6, 2.0], [0.1, 1.6, 2.0])
+    for order in ([weak, strong, state], [state, strong, weak]):
+        assert library.output_max_capacitance(order, 1.5) == pytest.approx(0.055)
+
+
+# ---- kit report --------------------------------------------------------
+
+def test_kit_report_rows(tmp_path):
+    corner = kit.library_corner("tt_025C_1v80")
+    errors = [
+        reference.CellError("sky130_fd_sc_hd__a2bb2o_1", 392, 0.0987, 0.412, np.zeros(392)),
+        reference.CellError("sky130_fd_sc_hd__buf_8", 196, 0.1203, 0.305, np.zeros(196)),
+    ]
+    path = tmp_path / "kit.md"
+    library.kit_report(path, corner, "rawcorner characterise --corner tt_025C_1v80", errors,
+                       ["sky130_fd_sc_hd__a2bb2o_1"])
+    text = path.read_text()
+    assert text.startswith("# Kit median at tt_025C_1v80\n")
+    assert "`rawcorner characterise --corner tt_025C_1v80`" in text
+    rows = [[field.strip() for field in line.strip("|").split("|")]
+            for line in text.splitlines() if line.startswith("| ") and not line.startswith("| cell")]
+    assert rows == [
+        ["a2bb2o_1", "392", "9.87", "41.2", "yes"],
+        ["buf_8", "196", "12.03", "30.5", "no"],
+    ]
+
+
+# ---- missing crossing --------------------------------------------------
+
+@pytest.mark.parametrize("case, message", [
+    ("stuck", "output not settled"),
+    ("early", "no rising crossing"),
+])
+def test_output_without_crossing_fails_the_point(case, message):
+    cell = "sky130_fd_sc_hd__buf_8"
+    corner = kit.library_corner("tt_025C_1v80")
+    arc = arcs.Arc(cell, "X", "A", "positive_unate", ())
+    point = (0.1e-9, 1e-15)
+    strength = characterise.drive_strength(cell)
+    shape = characterise.waveform(*point, strength, corner.process)
+    time = np.linspace(0.0, shape.tstop, 20001)
+    stimulus = corner.vdd * np.clip((time - shape.edge_delay) / shape.ramp, 0.0, 1.0)
+
+    # the stuck output never leaves the low rail, and the early one switches
+    # before the input's mid-point
+    if case == "stuck":
+        response = np.zeros_like(time)
+    else:
+        response = corner.vdd * np.clip((time - shape.edge_delay) / (0.2 * shape.ramp), 0.0, 1.0)
+    plot = {"time": time, "v(a)": stimulus, "v(x)": response, "i(vin)": np.zeros_like(time)}
+    with pytest.raises(characterise.CharacteriseError, match=message):
+        characterise.measure_edge(arc, corner, point, plot, strength, True)
 
 
 # ---- frozen grid -------------------------------------------------------
+
+def test_missing_frozen_grid_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(library.LibraryError, match="no frozen grid"):
+        library.load_grid("tt")
+
 
 def test_frozen_tt_grid_starts_from_shipped_indices():
     frozen = library.load_grid("tt")

@@ -27,7 +27,7 @@ def test_transition_at_max_capacitance_meets_the_limit(tmp_path):
     library, pin = committed_pin(CELL, "X")
     limit = float(library["default_max_transition"])
     load = float(pin["max_capacitance"])
-    timing = [group for group in pin.get_groups("timing") if group["when"] is None][0]
+    (timing,) = [group for group in pin.get_groups("timing") if group["when"] is None]
     index_1, index_2, _ = shipped.table(timing.get_groups("rise_transition")[0])
     assert index_2[0] < load < index_2[-1]
 
@@ -38,7 +38,7 @@ def test_transition_at_max_capacitance_meets_the_limit(tmp_path):
         arc=arc, corner=corner, netlist=str(netlist), ports=subckt_ports(netlist),
         points=[(index_1[0] * 1e-9, load * 1e-12)], run_root=str(tmp_path / "runs"), cache_dir="",
     )
-    _, values, _ = characterise.run_job(job)
+    values = characterise.run_job(job)[1]
     slowest = max(values["rise_transition"][0], values["fall_transition"][0]) * 1e9
 
     # the slower edge reaches the library's max_transition at that load

@@ -3,7 +3,9 @@
 # ----------------------------------------------------------------------
 
 import os
+import string
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -20,32 +22,24 @@ UNITS = ["time", "voltage", "voltage", "current"]
 # a missing ngspice makes these tests fail, never skip
 needs_ngspice = pytest.mark.slow
 
-CONTROL_DECK = f"""rc step
-vsrc in 0 dc 0 ac 1 pulse(0 1 {DELAY} 1p 1p 20n 40n)
-r1 in out {RESISTANCE}
-c1 out 0 {CAPACITANCES[0]}
-.control
-set filetype=binary
-set appendwrite
-tran 10p {TSTOP}
-write tran.raw v(in) v(out) i(vsrc)
-alter c1 {CAPACITANCES[1]}
-tran 10p {TSTOP}
-write tran.raw v(in) v(out) i(vsrc)
-ac dec 10 1e6 1e11
-write ac.raw v(in) v(out) i(vsrc)
-.endc
-.end
-"""
+CASES = Path(__file__).parent / "cases"
+DECK_FIELDS = {
+    "resistance": RESISTANCE, "capacitance_1": CAPACITANCES[0], "capacitance_2": CAPACITANCES[1],
+    "delay": DELAY, "tstop": TSTOP,
+}
 
-BATCH_DECK = f"""rc batch
-vsrc in 0 pulse(0 1 {DELAY} 1p 1p 20n 40n)
-r1 in out {RESISTANCE}
-c1 out 0 {CAPACITANCES[0]}
-.options filetype=binary
-.tran 10p {TSTOP}
-.end
-"""
+
+def case_deck(name):
+    return string.Template((CASES / "spice" / name).read_text()).substitute(DECK_FIELDS)
+
+
+def title(name):
+    return (CASES / "spice" / name).read_text().split("\n", 1)[0]
+
+
+def header(name):
+    # the first line says what the case is for and is no part of the header
+    return (CASES / "raw" / name).read_text().split("\n", 1)[1]
 
 
 def run_ngspice(folder, deck, *options):
@@ -78,7 +72,7 @@ def spicelib_waves(path):
 @pytest.fixture(scope="module")
 def control_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("control")
-    run_ngspice(folder, CONTROL_DECK)
+    run_ngspice(folder, case_deck("control.sp"))
 
     paths = {"tran": folder / "tran.raw", "ac": folder / "ac.raw"}
     for path in paths.values():
@@ -89,7 +83,7 @@ def control_run(tmp_path_factory):
 @pytest.fixture(scope="module")
 def batch_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("batch")
-    result = run_ngspice(folder, BATCH_DECK, "-r", "batch.raw")
+    result = run_ngspice(folder, case_deck("batch.sp"), "-r", "batch.raw")
     return folder / "batch.raw", result.stdout
 
 
@@ -101,7 +95,7 @@ def test_plots_in_file_order(control_run):
 
     assert len(transients) == 2
     for plot in transients:
-        assert plot.title == "rc step"
+        assert plot.title == title("control.sp")
         assert plot.name == "Transient Analysis"
         assert plot.flags == "real"
         assert plot.variables == VECTORS
@@ -205,31 +199,8 @@ def test_truncated_copy_raises(control_run, tmp_path, cut):
 
 # ---- hand-built files ------------------------------------------------
 
-HEADER = """Title: hand built
-Date: Sat Dec 19 23:17:27  2026
-Command: ngspice-45
-Plotname: Transient Analysis
-Flags: real
-No. Variables: 3
-No. Points: 5
-Variables:
-\t0\ttime\ttime
-\t1\tv(a)\tvoltage
-\t2\ti(vin)\tcurrent
-Binary:
-"""
-
-COMPLEX_HEADER = """Title: hand built
-Date: Sat Dec 19 23:17:27  2026
-Plotname: AC Analysis
-Flags: complex
-No. Variables: 2
-No. Points: 3
-Variables:
-\t0\tfrequency\tfrequency grid=3
-\t1\tv(a)\tvoltage
-Binary:
-"""
+HEADER = header("transient_header.txt")
+COMPLEX_HEADER = header("ac_header.txt")
 
 TABLE = np.arange(15, dtype=np.float64).reshape(5, 3) * 0.25 - 1.0
 COMPLEX_TABLE = np.array(

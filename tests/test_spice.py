@@ -2,24 +2,21 @@
 # test_spice.py  Batch runs, failure detection and the deck cache
 # ----------------------------------------------------------------------
 
+import os
+import string
+from pathlib import Path
+
+import numpy as np
 import pytest
 
 from rawcorner import kit, spice
 from rawcorner.spice import Deck, DeckError
 
-RC_DECK = """* rc deck
-.include "{include}"
-vin in 0 pulse(0 1 0.1n 10p 10p 5n 20n)
-r1 in out 1k
-{alter_target} out 0 1p
-.control
-set filetype=binary
-set appendwrite
-{points}
-quit
-.endc
-.end
-"""
+CASES = Path(__file__).parent / "cases"
+
+
+def case(name):
+    return string.Template((CASES / "spice" / name).read_text())
 
 
 def rc_deck(tmp_path, points, alter_target="c1", tmax=None, name="rc"):
@@ -31,7 +28,7 @@ def rc_deck(tmp_path, points, alter_target="c1", tmax=None, name="rc"):
         step = tmax or "10p"
         blocks.append(f"echo {spice.POINT_MARK} {len(blocks)}\n"
                       f"alter c1 {capacitance}\ntran {step} {tstop} 0 {step}\nwrite out.raw v(in) v(out)")
-    text = RC_DECK.format(include=include, alter_target=alter_target, points="\n".join(blocks))
+    text = case("rc.sp").substitute(include=include, alter_target=alter_target, points="\n".join(blocks))
     return Deck(name=name, text=text, points=[point[0] for point in points],
                 tstops=[float(point[1].rstrip("n")) * 1e-9 for point in points], includes=[include])
 
@@ -53,32 +50,11 @@ def test_failed_alter_fails_naming_the_point(tmp_path):
         spice.run_deck(deck, tmp_path / "runs")
 
 
-ABORT_DECK = """* buffer with a time step far below the device models' resolution
-.lib "{models}" tt
-.include "{cells}"
-vvpwr VPWR 0 1.8
-vvpb VPB 0 1.8
-vvgnd VGND 0 0
-vvnb VNB 0 0
-xdut A VGND VNB VPB VPWR X sky130_fd_sc_hd__buf_8
-vin A 0 pulse(0 1.8 0.1n 16.67p 16.67p 5n 20n)
-cload X 0 1f
-.control
-set filetype=binary
-echo {mark} 0
-tran 1p 10n 0 1e-18
-write out.raw v(a) v(x)
-quit
-.endc
-.end
-"""
-
-
 @pytest.mark.slow
 def test_aborted_transient_fails(tmp_path):
     # ngspice stops this transient with "Timestep too small" and exits 0
     cells = kit.cell_library() / "spice" / "sky130_fd_sc_hd.spice"
-    text = ABORT_DECK.format(models=kit.combined_models(), cells=cells, mark=spice.POINT_MARK)
+    text = case("tiny_step.sp").substitute(models=kit.combined_models(), cells=cells, mark=spice.POINT_MARK)
     deck = Deck(name="abort", text=text, points=["1f"], tstops=[10e-9])
     with pytest.raises(DeckError, match=r"grid point 1f.*(?i:timestep too small|abort)"):
         spice.run_deck(deck, tmp_path / "runs")
@@ -96,6 +72,45 @@ def test_short_plot_fails():
         spice.check_plots(deck, [complete, short])
     with pytest.raises(DeckError, match="1 plots for 2 grid points"):
         spice.check_plots(deck, [complete])
+
+
+def fake_ngspice(tmp_path, monkeypatch, raw):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(case("ngspice_without_log.sh").substitute(raw=raw))
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_run_without_log_fails(tmp_path, monkeypatch):
+    # a complete plot, so only the missing log can fail the run
+    header = (CASES / "raw" / "transient_header.txt").read_text().split("\n", 1)[1]
+    table = np.zeros((5, 3))
+    table[:, 0] = np.linspace(0.0, 1e-9, 5)
+    raw = tmp_path / "complete.raw"
+    raw.write_bytes(header.encode() + table.astype("<f8").tobytes())
+    fake_ngspice(tmp_path, monkeypatch, raw)
+
+    with pytest.raises(DeckError, match="log"):
+        spice.run_deck(rc_deck(tmp_path, [("1p", "1n")]), tmp_path / "runs")
+
+
+@pytest.mark.parametrize("end, complete", [
+    (1 - 2e-9, False),
+    (1 - 0.5e-9, True),
+    (1.0, True),
+    (1 + 1e-6, True),
+])
+def test_plot_end_within_tstop_slack(end, complete):
+    # the slack is 1e-9 of tstop
+    deck = Deck(name="d", text="", points=["p0"], tstops=[10e-9])
+    plots = [{"time": np.array([0.0, 10e-9 * end])}]
+    if complete:
+        spice.check_plots(deck, plots)
+    else:
+        with pytest.raises(DeckError, match="before its tstop"):
+            spice.check_plots(deck, plots)
 
 
 def test_log_with_error_names_the_point():
@@ -143,3 +158,13 @@ def test_cache_reuses_unchanged_deck_only(tmp_path):
     (tmp_path / "extra.sp").write_text("* a changed netlist\n")
     spice.run_deck(deck, tmp_path / "runs", cache)
     assert len(list(cache.iterdir())) == 2
+
+
+def test_model_files_follow_includes_outside_the_folder():
+    # corners/tt/specialized_cells.spice and others include sky130_fd_pr files
+    files = spice.model_includes("cell.spice")
+    folder = kit.combined_models().parent
+    outside = [path for path in files[1:-1] if folder not in path.parents]
+    assert files[0] == folder and files[-1].name == "cell.spice"
+    assert any(path.name == "sky130_fd_pr__esd_nfet_01v8__tt.corner.spice" for path in outside)
+    assert all(path.is_file() for path in outside)

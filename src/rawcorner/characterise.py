@@ -2,10 +2,11 @@
 # characterise.py  Delay, transition and pin capacitance by ngspice
 # ----------------------------------------------------------------------
 
+import math
 import os
 import sys
 from concurrent.futures import ProcessPoolExecutor, as_completed
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -26,8 +27,7 @@ SETTLE_PER_FARAD = {"tt": 6.0e4}
 SLEW_PER_FARAD = 7.5e3
 SLEW_FLOOR = 15e-12
 
-# Time step bound: a tenth of the faster edge. A step three times finer moved
-# buf_8's delays and transitions at 16 points of its tt grid by 0.23 ps at most.
+# time step bound: a tenth of the faster edge
 STEPS_PER_EDGE = 10
 TMAX_FLOOR = 0.5e-12
 TMAX_CEILING = 20e-12
@@ -59,7 +59,6 @@ class Waveform:
     period: float
     tstop: float
     tmax: float
-    fall_start: float
 
 
 @dataclass
@@ -71,6 +70,7 @@ class Job:
     points: list
     run_root: str
     cache_dir: str
+    first: int = 0             # index of the first point within the arc's table
 
 
 def drive_strength(cell):
@@ -83,6 +83,7 @@ def drive_strength(cell):
 # ---- stimulus timing ---------------------------------------------------
 
 def waveform(slew, load, strength, process):
+    """One input edge from the DC state, and the window in which the output settles."""
     if process not in SETTLE_PER_FARAD:
         raise CharacteriseError(f"no settling figure for process {process}")
     ramp = slew / (measure.SLEW_UPPER - measure.SLEW_LOWER)
@@ -93,36 +94,52 @@ def waveform(slew, load, strength, process):
 
     # every figure as the deck prints it, so checks see the simulated times
     ramp, window, tmax = (float(spice.number(value)) for value in (ramp, window, tmax))
-    fall_start = EDGE_DELAY + ramp + window
 
-    # ngspice stopped with "timestep too small" at a round tstop reached in
-    # steps of tmax (87.9 ns in 20 ps steps), so tstop is moved off that grid
-    tstop = float(spice.number(fall_start + ramp + window + TSTOP_OFFSET * tmax))
-    return Waveform(EDGE_DELAY, ramp, window, 2 * tstop, tstop, tmax, fall_start)
+    # ngspice stopped with "timestep too small" at a tstop on the grid of tmax
+    # (1.77 ns and 5 pF: 87.9 ns in 20 ps steps), so tstop lies a fixed part
+    # of a step past that grid
+    steps = math.ceil((EDGE_DELAY + ramp + window) / tmax)
+    tstop = float(spice.number((steps + TSTOP_OFFSET) * tmax))
+
+    # the input holds its new level beyond tstop
+    return Waveform(EDGE_DELAY, ramp, 2 * tstop, 4 * tstop, tstop, tmax)
 
 
 # ---- decks -------------------------------------------------------------
 
+EDGES = ("rising", "falling")
+
+
+def plot_label(point, edge):
+    slew, load = point
+    return f"({slew * 1e9:.4g} ns, {load * 1e12:.4g} pF) {edge} input"
+
+
 def arc_deck(job):
+    """One transient per grid point and input edge, each from the DC state."""
     arc, corner = job.arc, job.corner
     strength = drive_strength(arc.cell)
     side = "\n".join(
         f"vside{index} {pin} 0 {spice.number(corner.vdd if level else 0.0)}"
         for index, (pin, level) in enumerate(arc.side)
     )
-    blocks, tstops = [], []
-    for slew, load in job.points:
+    blocks, labels, tstops = [], [], []
+    for point in job.points:
+        slew, load = point
         shape = waveform(slew, load, strength, corner.process)
-        pulse = " ".join(spice.number(value) for value in (
-            0.0, corner.vdd, shape.edge_delay, shape.ramp, shape.ramp, shape.width, shape.period))
-        blocks.append(
-            f"echo {spice.POINT_MARK} {len(blocks)}\n"
-            f"alter cload {spice.number(load)}\n"
-            f"alter @vin[pulse] [ {pulse} ]\n"
-            f"tran {spice.number(shape.tmax)} {spice.number(shape.tstop)} 0 {spice.number(shape.tmax)}\n"
-            f"write out.raw v({arc.related}) v({arc.output}) i(vin)"
-        )
-        tstops.append(shape.tstop)
+        for edge in EDGES:
+            start, end = (0.0, corner.vdd) if edge == "rising" else (corner.vdd, 0.0)
+            pulse = " ".join(spice.number(value) for value in (
+                start, end, shape.edge_delay, shape.ramp, shape.ramp, shape.width, shape.period))
+            blocks.append(
+                f"echo {spice.POINT_MARK} {len(blocks)}\n"
+                f"alter cload {spice.number(load)}\n"
+                f"alter @vin[pulse] [ {pulse} ]\n"
+                f"tran {spice.number(shape.tmax)} {spice.number(shape.tstop)} 0 {spice.number(shape.tmax)}\n"
+                f"write out.raw v({arc.related}) v({arc.output}) i(vin)"
+            )
+            labels.append(plot_label(point, edge))
+            tstops.append(shape.tstop)
 
     first = waveform(*job.points[0], strength, corner.process)
     text = spice.render(
@@ -138,67 +155,86 @@ def arc_deck(job):
         ports=" ".join(job.ports),
         points="\n".join(blocks),
     )
-    name = f"{corner.name}__{kit.short_name(arc.cell)}__{arc.label}"
-    return spice.Deck(name=name, text=text, points=list(job.points), tstops=tstops,
+    name = f"{corner.name}__{kit.short_name(arc.cell)}__{arc.label}__{job.first}"
+    return spice.Deck(name=name, text=text, points=labels, tstops=tstops,
                       includes=spice.model_includes(job.netlist))
 
 
 # ---- measurement -------------------------------------------------------
 
-def measure_point(arc, corner, point, plot, strength):
+def measure_edge(arc, corner, point, plot, strength, input_rising):
+    """Delay, transition and input charge of one edge from the DC state."""
     slew, load = point
     shape = waveform(slew, load, strength, corner.process)
     time = plot["time"]
     stimulus = plot[f"v({arc.related.lower()})"]
     response = plot[f"v({arc.output.lower()})"]
     vdd = corner.vdd
-    positive = arc.sense == "positive_unate"
+    output_rising = input_rising == (arc.sense == "positive_unate")
     tolerance = SETTLE_TOLERANCE * vdd
-    where = f"{arc.cell} {arc.label} at slew {slew:.4g} s, load {load:.4g} F"
+    where = f"{arc.cell} {arc.label} {plot_label(point, EDGES[0] if input_rising else EDGES[1])}"
 
-    # output rails before, between and after the edges
-    start_level = 0.0 if positive else vdd
-    checks = (
-        (shape.edge_delay, start_level),
-        (shape.fall_start, vdd - start_level),
-        (shape.tstop, start_level),
-    )
     # the plot may end a rounding step short of tstop
     stop = min(shape.tstop, float(time[-1]))
-    results = {}
+    edge = "rise" if output_rising else "fall"
+    before, after = (0.0, vdd) if output_rising else (vdd, 0.0)
     try:
-        for at, level in checks:
-            if not measure.settled(time, response, level, tolerance, min(at, stop)):
+        for at, level in ((shape.edge_delay, before), (stop, after)):
+            if not measure.settled(time, response, level, tolerance, at):
                 raise CharacteriseError(f"{where}: output not settled at {at:.4g} s")
-        for input_rising, begin, end in ((True, 0.0, shape.fall_start), (False, shape.fall_start, stop)):
-            output_rising = input_rising == positive
-            edge = "rise" if output_rising else "fall"
-            results[f"cell_{edge}"] = measure.delay(
-                time, stimulus, response, vdd, input_rising, output_rising, begin, end)
-            results[f"{edge}_transition"] = measure.transition(
-                time, response, vdd, output_rising, begin, end)
-        rise_charge = measure.charge(time, plot["i(vin)"], shape.edge_delay, shape.fall_start)
-        fall_charge = -measure.charge(time, plot["i(vin)"], shape.fall_start, stop)
+        results = {
+            f"cell_{edge}": measure.delay(time, stimulus, response, vdd, input_rising, output_rising, 0.0, stop),
+            f"{edge}_transition": measure.transition(time, response, vdd, output_rising, 0.0, stop),
+        }
+        charge = measure.charge(time, plot["i(vin)"], shape.edge_delay, stop)
     except measure.MeasureError as error:
         raise CharacteriseError(f"{where}: {error}") from None
-    return results, rise_charge, fall_charge
+    return results, charge if input_rising else -charge
 
 
 def run_job(job):
     deck = arc_deck(job)
+    usage = {}
     try:
-        plots = spice.run_deck(deck, job.run_root, job.cache_dir)
+        plots = spice.run_deck(deck, job.run_root, job.cache_dir, usage)
     except spice.DeckError as error:
         raise CharacteriseError(str(error)) from None
     strength = drive_strength(job.arc.cell)
     values = {name: [] for name in TABLES}
     charges = []
-    for point, plot in zip(job.points, plots):
-        results, rise_charge, fall_charge = measure_point(job.arc, job.corner, point, plot, strength)
-        for name, value in results.items():
+    for number, point in enumerate(job.points):
+        rising, rise_charge = measure_edge(job.arc, job.corner, point, plots[2 * number], strength, True)
+        falling, fall_charge = measure_edge(job.arc, job.corner, point, plots[2 * number + 1], strength, False)
+        for name, value in {**rising, **falling}.items():
             values[name].append(value)
         charges.append((rise_charge, fall_charge))
-    return job, {name: np.array(series) for name, series in values.items()}, charges
+    return job, {name: np.array(series) for name, series in values.items()}, charges, usage
+
+
+# ---- pool --------------------------------------------------------------
+
+# A deck pays 4.3 s of model load, and a point about 0.4 s of transients.
+MIN_DECK_POINTS = 16
+
+
+def workers_available():
+    return len(os.sched_getaffinity(0))
+
+
+def deck_size(total_points, workers):
+    """Points a deck may hold: whole tables at two workers or fewer, smaller as workers grow."""
+    if workers <= 2:
+        return None
+    return max(MIN_DECK_POINTS, math.ceil(total_points / (2 * workers)))
+
+
+def split_job(job, size):
+    if size is None or len(job.points) <= size:
+        return [job]
+    count = math.ceil(len(job.points) / size)
+    per = math.ceil(len(job.points) / count)
+    return [replace(job, points=job.points[start:start + per], first=job.first + start)
+            for start in range(0, len(job.points), per)]
 
 
 def progress(done, total):
@@ -206,18 +242,43 @@ def progress(done, total):
 
 
 def run_jobs(jobs, workers=None):
-    workers = workers or os.cpu_count() or 1
-    if workers == 1 or len(jobs) == 1:
+    """Every job, split by the worker count, longest deck first; results in job order."""
+    workers = workers or workers_available()
+    size = deck_size(sum(len(job.points) for job in jobs), workers)
+    pieces = [(index, piece) for index, job in enumerate(jobs) for piece in split_job(job, size)]
+    pieces.sort(key=lambda item: -len(item[1].points))
+
+    if workers == 1 or len(pieces) == 1:
         finished = []
-        for job in jobs:
-            finished.append(run_job(job))
-            progress(len(finished), len(jobs))
-        return finished
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run_job, job) for job in jobs]
-        for done, _ in enumerate(as_completed(futures), start=1):
-            progress(done, len(jobs))
-        return [future.result() for future in futures]
+        for _, piece in pieces:
+            finished.append(run_job(piece))
+            progress(len(finished), len(pieces))
+    else:
+        with ProcessPoolExecutor(max_workers=workers) as pool:
+            futures = [pool.submit(run_job, piece) for _, piece in pieces]
+            for done, _ in enumerate(as_completed(futures), start=1):
+                progress(done, len(pieces))
+            finished = [future.result() for future in futures]
+    return merge_pieces(jobs, pieces, finished)
+
+
+def merge_pieces(jobs, pieces, finished):
+    """Each job's values and charges in its own point order, and its summed usage."""
+    parts = {index: [] for index in range(len(jobs))}
+    for (index, _), result in zip(pieces, finished):
+        parts[index].append(result)
+    merged = []
+    for index, job in enumerate(jobs):
+        ordered = sorted(parts[index], key=lambda result: result[0].first)
+        values = {name: np.concatenate([result[1][name] for result in ordered]) for name in TABLES}
+        charges = [charge for result in ordered for charge in result[2]]
+        usage = {"cpu_seconds": sum(result[3].get("cpu_seconds", 0.0) for result in ordered),
+                 "decks": len(ordered), "cached": sum(bool(result[3].get("cached")) for result in ordered)}
+        if len(charges) != len(job.points):
+            raise CharacteriseError(f"{job.arc.cell} {job.arc.label}: {len(charges)} results "
+                                    f"for {len(job.points)} points")
+        merged.append((job, values, charges, usage))
+    return merged
 
 
 # ---- grids -------------------------------------------------------------
@@ -270,10 +331,15 @@ def characterise_cells(plans, corner, grid, build, workers=None):
             jobs.append(plan_job(plan, arc, corner, grid_points(*grid[key]), build))
 
     results = []
-    for job, values, charges in run_jobs(jobs, workers):
+    usage = {}
+    for job, values, charges, job_usage in run_jobs(jobs, workers):
         index_1, index_2 = grid[(job.arc.cell, job.arc.related, job.arc.output)]
         shape = (len(index_1), len(index_2))
         tables = {name: series.reshape(shape) * 1e9 for name, series in values.items()}
         rise_charge, fall_charge = charges[0]
         results.append(ArcResult(job.arc, list(index_1), list(index_2), tables, rise_charge, fall_charge))
-    return results
+        cell = usage.setdefault(job.arc.cell, {"points": 0, "cpu_seconds": 0.0, "decks": 0, "cached": 0})
+        cell["points"] += len(job.points)
+        for name in ("cpu_seconds", "decks", "cached"):
+            cell[name] += job_usage[name]
+    return results, usage

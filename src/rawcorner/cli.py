@@ -109,17 +109,28 @@ def command_characterise(arguments):
         if not cells:
             raise SystemExit(f"rawcorner: no cells are built at corner {corner}")
         started = time.monotonic()
-        path, errors, kept = build_corner(corner, cells, arguments.build, arguments.jobs,
-                                          f"rawcorner characterise --corner {corner}")
+        path, errors, kept, usage = build_corner(corner, cells, arguments.build, arguments.jobs,
+                                                 f"rawcorner characterise --corner {corner}")
         for error in errors:
             verdict = "kept" if error.cell in kept else "left out"
             print(f"kit median {kit.short_name(error.cell)} at {corner}: {100 * error.median:.2f}% ({verdict})")
-        print(f"library {corner}: {path} in {time.monotonic() - started:.0f} s")
+        for cell, figures in usage.items():
+            simulated = figures["points"] if not figures["cached"] else None
+            per_point = f", {figures['cpu_seconds'] / simulated:.2f} s a point" if simulated else ""
+            print(f"ngspice {kit.short_name(cell)} at {corner}: {figures['points']} points in {figures['decks']} "
+                  f"decks ({figures['cached']} from the cache), {figures['cpu_seconds']:.0f} s CPU{per_point}")
+        print(f"library {corner}: {path} in {time.monotonic() - started:.0f} s wall, "
+              f"{sum(figures['cpu_seconds'] for figures in usage.values()):.0f} s ngspice CPU")
         if arguments.install:
             target = Path("lib") / path.name
             target.parent.mkdir(exist_ok=True)
             shutil.copyfile(path, target)
             print(f"installed {target}")
+            report = Path(arguments.build) / "reports" / f"kit_median_{corner}.md"
+            if report.exists():
+                installed = Path("reports") / report.name
+                shutil.copyfile(report, installed)
+                print(f"installed {installed}")
 
 
 def command_shifts(arguments):

@@ -5,6 +5,7 @@
 import csv
 from collections import defaultdict
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -149,12 +150,6 @@ def kit_report(path, corner, command, errors, kept):
             f"| {kit.short_name(error.cell)} | {error.entries} | {100 * error.median:.2f} | "
             f"{100 * error.worst:.1f} | {'yes' if error.cell in kept else 'no'} |"
         )
-    kept_errors = [error for error in errors if error.cell in kept]
-    if kept_errors:
-        median, entries = reference.corner_median(kept_errors)
-        lines += ["", f"Corner median over the cells kept: {100 * median:.2f}% of {entries} entries."]
-    else:
-        lines += ["", "No cell is kept, so the corner has no median."]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
 
@@ -190,7 +185,7 @@ def build_corner(corner_name, cells, build, workers=None, command=None):
             raise LibraryError(f"no netlist {netlist}; run rawcorner netlists first")
         plans.append(characterise.plan_cell(shipped_cells[cell], netlist))
 
-    results = characterise.characterise_cells(plans, corner, grid, build, workers)
+    results, usage = characterise.characterise_cells(plans, corner, grid, build, workers)
     by_cell = defaultdict(list)
     for result in results:
         by_cell[result.arc.cell].append(result)
@@ -212,7 +207,7 @@ def build_corner(corner_name, cells, build, workers=None, command=None):
     if corner.interconnect != "nominal":
         comment += "; " + interconnect_note(plans[0].netlist)
     liberty.write(path, shipped_library, corner, comment, models)
-    return path, errors, kept
+    return path, errors, kept, usage
 
 
 # ---- grid refinement ---------------------------------------------------
@@ -243,10 +238,10 @@ def refine_grids(process, cells, build, workers=None, command=None):
         for arc in states:
             for start in range(0, len(points), REFINE_CHUNK):
                 chunk = points[start:start + REFINE_CHUNK]
-                jobs.append(characterise.plan_job(plan, arc, corner, chunk, build))
+                jobs.append(replace(characterise.plan_job(plan, arc, corner, chunk, build), first=start))
         finished = list(pool.map(characterise.run_job, jobs))
         tables = defaultdict(list)
-        for job, values, _ in finished:
+        for job, values, *_ in finished:
             for name, series in values.items():
                 tables[f"{job.arc.label}/{name}"].extend(series * 1e9)
         merged = {name: np.array(series) for name, series in tables.items()}

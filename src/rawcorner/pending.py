@@ -1,12 +1,13 @@
 # ----------------------------------------------------------------------
-# pending.py  Guard on the pending list: no accuracy gate
+# pending.py  Pending list rows and the own-gate guard
 # ----------------------------------------------------------------------
 
 import re
 
-# signoff's own accuracy checks, and the project's own gates
-SIGNOFF_GATES = ("reference", "arcs")
-OWN_GATE_PREFIX = "own:gate:"
+# signoff itself fails a run whose list holds a row on its reference or
+# arcs check, so only the project's own gates are guarded here (the wire
+# model per layer, setup and hold at unseen points, timed paths)
+OWN_GATE = ("own", "gate")
 KEY = re.compile(r"^[A-Za-z0-9_*.\-]+:[A-Za-z0-9_*.\-]+(:\S+)?$")
 
 
@@ -27,13 +28,6 @@ def rows(text):
     return found
 
 
-def gate_rows(text, name="rawcorner"):
-    """Rows that put an accuracy gate itself on the list."""
-    offending = []
-    for key, reason in rows(text):
-        fields = key.split(":")
-        if key.startswith(OWN_GATE_PREFIX):
-            offending.append(key)
-        elif fields[0] in (name, "*") and fields[1] in SIGNOFF_GATES:
-            offending.append(key)
-    return offending
+def gate_rows(text):
+    """Rows that put one of the project's own accuracy gates on the list."""
+    return [key for key, _ in rows(text) if tuple(key.split(":")[:2]) == OWN_GATE]

@@ -48,8 +48,3 @@ def cell_error(shipped_cell, defaults):
         raise ValueError(f"{shipped_cell.name}: no table to compare")
     values = np.array(errors)
     return CellError(shipped_cell.name, len(values), float(np.median(values)), float(values.max()), values)
-
-
-def corner_median(cell_errors):
-    values = np.concatenate([error.errors for error in cell_errors])
-    return float(np.median(values)), len(values)

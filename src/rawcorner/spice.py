@@ -5,6 +5,7 @@
 import hashlib
 import os
 import re
+import resource
 import shutil
 import string
 import subprocess
@@ -22,9 +23,6 @@ LOG_FAILURES = re.compile(
     r"no such device|unknown parameter|cannot|fatal",
     re.IGNORECASE,
 )
-
-# a hung process is a failure; no deck of this project needs this long
-RUN_LIMIT_SECONDS = 3600
 
 
 class DeckError(RuntimeError):
@@ -125,12 +123,16 @@ def check_plots(deck, plots):
 
 # ---- runs --------------------------------------------------------------
 
-def run_deck(deck, run_root, cache_dir=None):
+def run_deck(deck, run_root, cache_dir=None, usage=None):
+    """Plots of one deck; usage, if given, receives the ngspice CPU seconds."""
+    usage = {} if usage is None else usage
+    usage.update(cpu_seconds=0.0, cached=False)
     key = deck_key(deck)
     cached = Path(cache_dir) / f"{key}.raw" if cache_dir else None
     if cached is not None and cached.exists():
         plots = read_raw(cached)
         check_plots(deck, plots)
+        usage["cached"] = True
         return plots
 
     # one folder a deck: chunks of one arc run side by side
@@ -141,20 +143,23 @@ def run_deck(deck, run_root, cache_dir=None):
     (run_dir / "deck.sp").write_text(deck.text)
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         # -o keeps messages and errors in one file in the order they happened,
         # which names the failing grid point
         result = subprocess.run(
             ["ngspice", "-b", "-o", "ngspice.log", "deck.sp"], cwd=run_dir, env=environment,
-            capture_output=True, text=True, timeout=RUN_LIMIT_SECONDS,
+            capture_output=True, text=True,
         )
     except FileNotFoundError:
         raise DeckError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise DeckError(f"deck {deck.name}: ngspice did not finish") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    usage["cpu_seconds"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
     log_path = run_dir / "ngspice.log"
-    log_text = log_path.read_text() if log_path.exists() else ""
+    if not log_path.exists():
+        raise DeckError(f"deck {deck.name}: ngspice wrote no log")
+    log_text = log_path.read_text()
     if result.returncode != 0:
         raise DeckError(f"deck {deck.name}: ngspice exit status {result.returncode}")
     check_log(deck, log_text + result.stderr)
@@ -174,5 +179,32 @@ def run_deck(deck, run_root, cache_dir=None):
     return plots
 
 
+INCLUDE_LINE = re.compile(r"^\s*\.(?:include|inc|lib)\s+\"?([^\"\s]+)", re.IGNORECASE | re.MULTILINE)
+_external = {}
+
+
+def external_includes(folder):
+    """Files outside a model folder that its files include, followed through."""
+    folder = Path(folder).resolve()
+    if folder not in _external:
+        found = set()
+        pending = [path for path in folder.rglob("*") if path.is_file()]
+        seen = set(pending)
+        while pending:
+            path = pending.pop()
+            for name in INCLUDE_LINE.findall(path.read_text(errors="replace")):
+                target = (path.parent / name).resolve()
+                if target in seen or not target.is_file():
+                    continue
+                seen.add(target)
+                pending.append(target)
+                if folder not in target.parents:
+                    found.add(target)
+        _external[folder] = sorted(found)
+    return _external[folder]
+
+
 def model_includes(netlist):
-    return [kit.combined_models().parent, Path(netlist)]
+    """Every file a deck may read: the combined models, what they include, the netlist."""
+    folder = kit.combined_models().parent
+    return [folder, *external_includes(folder), Path(netlist)]

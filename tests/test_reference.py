@@ -1,0 +1,79 @@
+# ----------------------------------------------------------------------
+# test_reference.py  Kit error of written tables
+# ----------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from rawcorner import reference, shipped
+
+CELL = "sky130_fd_sc_hd__buf_8"
+
+
+@pytest.fixture(scope="module")
+def buf_8():
+    _, cells = shipped.read("tt_025C_1v80", [CELL])
+    return cells[CELL]
+
+
+def kit_defaults(cell, factors):
+    """The kit's own X from A tables, each scaled by its factor table."""
+    kit_tables = shipped.timing_tables(cell, "X", "A")
+    index_1, index_2, _ = kit_tables["cell_rise"]
+    tables = {name: values * factors.get(name, 1.0) for name, (_, _, values) in kit_tables.items()}
+    return {("X", "A"): (list(index_1), list(index_2), tables)}
+
+
+# ---- table error -------------------------------------------------------
+
+def test_table_error_by_hand():
+    kit_table = [[1.0, 2.0], [4.0, 8.0]]
+    ours = [[1.1, 2.0], [4.0, 6.0]]
+    errors = reference.table_errors([0.1, 0.2], [1.0, 2.0], ours, [0.1, 0.2], [1.0, 2.0], kit_table)
+    assert errors == pytest.approx([0.1, 0.0, 0.0, 0.25])
+
+
+def test_table_error_interpolates_our_finer_grid():
+    # our grid holds an extra point at 0.15; the kit's points are matched exactly
+    ours = [[1.0, 2.0], [9.0, 9.0], [4.0, 8.0]]
+    errors = reference.table_errors([0.1, 0.15, 0.2], [1.0, 2.0], ours, [0.1, 0.2], [1.0, 2.0],
+                                    [[1.0, 2.0], [4.0, 8.0]])
+    assert errors == pytest.approx([0.0, 0.0, 0.0, 0.0])
+
+
+@pytest.mark.parametrize("entry", [0.0, -1.0])
+def test_non_positive_kit_entry_fails(entry):
+    kit_table = [[1.0, 2.0], [entry, 8.0]]
+    with pytest.raises(ValueError, match="is not positive"):
+        reference.table_errors([0.1, 0.2], [1.0, 2.0], [[1.0, 2.0], [4.0, 8.0]],
+                               [0.1, 0.2], [1.0, 2.0], kit_table)
+
+
+# ---- cell error --------------------------------------------------------
+
+def test_cell_error_compares_each_arc_with_its_own_kit_arc(buf_8):
+    # every entry of the four tables 10% above the kit's
+    error = reference.cell_error(buf_8, kit_defaults(buf_8, {
+        name: 1.1 for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}))
+    assert error.cell == CELL
+    assert error.entries == 4 * 49
+    assert error.median == pytest.approx(0.1)
+    assert error.worst == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("table, row", [("cell_rise", 0), ("fall_transition", -1)])
+def test_cell_error_worst_is_the_largest_entry(buf_8, table, row):
+    # one entry 30% off, first in the error list or last
+    factor = np.ones((7, 7))
+    factor[row, row] = 1.3
+    error = reference.cell_error(buf_8, kit_defaults(buf_8, {table: factor}))
+    assert error.worst == pytest.approx(0.3)
+    assert error.median == pytest.approx(0.0, abs=1e-9)
+
+
+# ---- kit rule ----------------------------------------------------------
+
+def test_kit_median_rule_just_past_the_limit():
+    inside = reference.CellError("c", 3, 0.10, 0.2, np.array([0.05, 0.10, 0.2]))
+    past = reference.CellError("c", 3, 0.1001, 0.2, np.array([0.05, 0.1001, 0.2]))
+    assert inside.passes and not past.passes

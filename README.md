@@ -50,17 +50,19 @@ The libraries written so far are given in the following table.
 
 | library | interconnect | cells | arcs |
 |---|---|---|---|
-| lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80.lib | nominal | buf_8, a2bb2o_1 | every side state with `when`, and one worst group per pin and sense |
+| lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80.lib | nominal | buf_8 | every side state with `when`, and one worst group per pin and sense |
 | lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80_cmax.lib | cmax, li1 scaled | buf_8, a2bb2o_1 | as at nominal |
 | lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80_cmin.lib | cmin, li1 scaled | buf_8, a2bb2o_1 | as at nominal |
 
+Every measured edge starts from the DC state: each grid point runs one transient per input edge, with the input source starting at that edge's initial level.
+
 The cmax and cmin libraries are characterised on the scaled netlists with the tt grids, and their comment says which layers were scaled. met1 is left out of the scaling (section 6), so only the li1 classes move. The corner netlists are described in doc/corner_netlists.rst.
 
-Each arc has its own index grid, frozen in grids/tt.toml. The grids start from the kit's tt indices and gain points until bilinear interpolation meets every edge midpoint and cell centre to 1.25% or 0.5 ps (`rawcorner grids --process tt`: buf_8 17 by 15 points, a2bb2o_1 9 by 7 to 11 by 7, no table left missing).
+Each arc has its own index grid, frozen in grids/tt.toml. The grids start from the kit's tt indices and gain points until bilinear interpolation meets every edge midpoint and cell centre to 1.25% or 0.5 ps (`rawcorner grids --process tt`: buf_8 17 by 15 points, a2bb2o_1 9 by 7 for A1_N and A2_N, 10 by 8 for B1 and 11 by 7 for B2, no table left missing).
 
-The kit median of each cell is in reports/kit_median_tt_025C_1v80.md, made by `rawcorner characterise --corner tt_025C_1v80`: buf_8 9.32% and a2bb2o_1 9.87% over the worst groups, both within the 10% that keeps a cell in the library. `signoff run signoff/rawcorner.toml` puts the tt_025C_1v80 corner at 8.83% over 5548 entries from the kit's tables and passes its arcs check on all 423 items of the three tt libraries, where each table is simulated again on the netlist of its own corner.
+The kit median of each cell is in reports/kit_median_tt_025C_1v80.md, made by `rawcorner characterise --corner tt_025C_1v80` and copied by its `--install`: buf_8 9.32% over the worst groups, within the 10% that keeps a cell in the library, and a2bb2o_1 10.44%, which leaves it out of tt_025C_1v80. a2bb2o_1 stands on signoff/pending with that median. Its cmax and cmin tables stay, because the gate at those corners is the direct runs. `signoff run signoff/rawcorner.toml` puts the tt_025C_1v80 corner (buf_8 alone) at 7.88% over 1020 entries from the kit's tables and passes its arcs check on all 291 items of the three tt libraries, where each table is simulated again on the netlist of its own corner.
 
-From nominal to cmax the delays of buf_8 move by a median of +0.42% (worst +7.94%) and those of a2bb2o_1 by +0.96% to +1.29% (worst +2.14%); cmin moves them by about as much the other way (`rawcorner shifts`, reports/shifts_tt_025C_1v80.md).
+From nominal to cmax the delays of buf_8 move by a median of +0.42% (worst +7.94%) and those of a2bb2o_1 by +0.97% to +1.29% (worst +2.14%); cmin moves them by about as much the other way (`rawcorner shifts`, reports/shifts_tt_025C_1v80.md).
 
 ## 6 Wire model
 

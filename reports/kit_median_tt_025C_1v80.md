@@ -5,6 +5,4 @@ Made by `rawcorner characterise --corner tt_025C_1v80`. Each figure is the media
 | cell | entries | median (%) | worst (%) | in the library |
 |---|---|---|---|---|
 | buf_8 | 196 | 9.32 | 189.5 | yes |
-| a2bb2o_1 | 784 | 9.87 | 18.4 | yes |
-
-Corner median over the cells kept: 9.76% of 980 entries.
+| a2bb2o_1 | 784 | 10.44 | 18.4 | no |
