@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 PYTHON  ?= python3
+SAMPLE  ?= tt_025C_1v80_cmax
 CORNERS ?= tt_025C_1v80 tt_025C_1v80_cmax tt_025C_1v80_cmin
 RUN      = rawcorner $(if $(JOBS),--jobs $(JOBS))
 
@@ -17,8 +18,7 @@ job:
 	$(RUN) extract
 	$(RUN) wires
 	$(RUN) netlists
-	$(RUN) characterise --corner $(CORNERS)
-	$(RUN) shifts
+	$(RUN) characterise --corner $(SAMPLE)
 
 test: install
 	$(PYTHON) -m pytest -q
@@ -29,9 +29,9 @@ grids:
 reports:
 	$(RUN) wires --install
 	$(RUN) netlists --install
-	$(RUN) shifts --install
 
 libs:
 	$(RUN) extract
 	$(RUN) netlists
 	$(RUN) characterise --corner $(CORNERS) --install
+	$(RUN) shifts --install

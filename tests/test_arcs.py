@@ -119,3 +119,35 @@ def test_worst_of_garbled_tables_fails():
         worst_tables([np.ones((2, 2)), np.ones((2, 3))])
     with pytest.raises(ValueError):
         worst_tables([np.array([[1.0, float("nan")]])])
+
+
+# ---- two senses and two outputs ----------------------------------------
+
+MUX2I = "(!A0&!S) | (!A1&S)"
+SUM = "(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&CIN)"
+COUT = "(A&B) | (A&CIN) | (B&CIN)"
+
+
+def test_mux2i_arcs_and_senses():
+    found = combinational_arcs("sky130_fd_sc_hd__mux2i_2", "Y", MUX2I, ["A0", "A1", "S"])
+    assert sorted((arc.related, arc.when, arc.sense) for arc in found) == [
+        ("A0", "!A1&!S", "negative_unate"),
+        ("A0", "A1&!S", "negative_unate"),
+        ("A1", "!A0&S", "negative_unate"),
+        ("A1", "A0&S", "negative_unate"),
+        ("S", "!A0&A1", "negative_unate"),
+        ("S", "A0&!A1", "positive_unate"),
+    ]
+
+
+def test_full_adder_arcs_and_senses():
+    inputs = ["A", "B", "CIN"]
+    total = combinational_arcs("sky130_fd_sc_hd__fa_1", "SUM", SUM, inputs)
+    carry = combinational_arcs("sky130_fd_sc_hd__fa_1", "COUT", COUT, inputs)
+    assert len(total) + len(carry) == 18
+    for related in inputs:
+        senses = sorted(arc.sense for arc in total if arc.related == related)
+        assert senses == ["negative_unate"] * 2 + ["positive_unate"] * 2
+        assert [arc.sense for arc in carry if arc.related == related] == ["positive_unate"] * 2
+    # the other two inputs unequal make COUT follow the third
+    assert {arc.when for arc in carry if arc.related == "A"} == {"!B&CIN", "B&!CIN"}

@@ -183,3 +183,44 @@ def test_falling_b1_matches_a_run_from_the_dc_state(extraction, tmp_path):
     delay = measure.delay(plot["time"], plot["v(b1)"], plot["v(x)"], 1.8, False, False)
 
     assert delay * 1e9 == pytest.approx(entry, abs=0.5e-3)
+
+
+# ---- settling window -----------------------------------------------------
+
+def slow_cell_plots(deck, settle_at):
+    """Plots of a buffer whose output moves at settle_at, each to its deck's tstop."""
+    plots = []
+    for label, tstop in zip(deck.points, deck.tstops):
+        time = np.linspace(0.0, tstop, 4001)
+        rising = "rising" in label
+        ramp = np.clip((time - characterise.EDGE_DELAY) / 20e-12, 0.0, 1.0)
+        step = np.clip((time - settle_at) / 20e-12, 0.0, 1.0)
+        stimulus = 1.8 * (ramp if rising else 1.0 - ramp)
+        response = 1.8 * (step if rising else 1.0 - step)
+        plots.append({"time": time, "v(a)": stimulus, "v(x)": response, "i(vin)": np.zeros_like(time)})
+    return plots
+
+
+@pytest.mark.parametrize("settle_at, expected_stretch", [(0.4e-9, 1), (0.9e-9, 2), (2.5e-9, 8)])
+def test_unsettled_point_runs_again_with_a_longer_window(monkeypatch, settle_at, expected_stretch):
+    stretches = []
+
+    def fake_run(deck, run_root, cache_dir=None, usage=None):
+        stretches.append(deck.name)
+        usage.update(cpu_seconds=1.0, cached=False)
+        return slow_cell_plots(deck, settle_at)
+
+    monkeypatch.setattr(spice, "model_includes", lambda netlist: [])
+    monkeypatch.setattr(spice, "run_deck", fake_run)
+    _, values, _, usage = characterise.run_job(fake_job([(1e-11, 5e-16)]))
+    assert values["cell_rise"][0] == pytest.approx(settle_at + 10e-12 - (characterise.EDGE_DELAY + 10e-12), abs=1e-12)
+    assert len(stretches) == expected_stretch.bit_length()
+    assert usage["cpu_seconds"] == len(stretches)
+
+
+def test_point_that_never_settles_fails_by_name(monkeypatch):
+    monkeypatch.setattr(spice, "model_includes", lambda netlist: [])
+    monkeypatch.setattr(spice, "run_deck",
+                        lambda deck, run_root, cache_dir=None, usage=None: slow_cell_plots(deck, 50e-9))
+    with pytest.raises(characterise.CharacteriseError, match=r"\(0.01 ns, 0.0005 pF\).*3 doublings"):
+        characterise.run_job(fake_job([(1e-11, 5e-16)]))

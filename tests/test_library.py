@@ -51,6 +51,52 @@ def test_worst_group_takes_greater_entry_in_either_order():
                 assert np.array_equal(model.tables["cell_rise"], state.tables["cell_rise"])
 
 
+def test_two_senses_give_two_groups_without_when():
+    positive = result("S", (("A0", True), ("A1", False)), 0.2, "positive_unate")
+    negative = result("S", (("A0", False), ("A1", True)), 0.0, "negative_unate")
+    for order in ([positive, negative], [negative, positive]):
+        models = library.timing_models(order)
+        defaults = {model.sense: model for model in models if not model.when}
+        assert sorted(defaults) == ["negative_unate", "positive_unate"]
+        assert defaults["positive_unate"].tables["cell_rise"][0][0] == pytest.approx(0.3)
+        assert defaults["negative_unate"].tables["cell_rise"][0][0] == pytest.approx(0.1)
+        assert len([model for model in models if model.when]) == 2
+
+
+def test_default_tables_keep_each_sense():
+    positive = result("S", (("A0", True), ("A1", False)), 0.2, "positive_unate")
+    negative = result("S", (("A0", False), ("A1", True)), 0.0, "negative_unate")
+    tables = library.default_tables([positive, negative])
+    assert sorted(tables) == [("X", "S", "negative_unate"), ("X", "S", "positive_unate")]
+    assert tables[("X", "S", "negative_unate")][2]["cell_fall"][0][0] == pytest.approx(0.1)
+
+
+def full_adder_results(sum_charge, carry_charge):
+    """Every arc of fa_1, each input's SUM arcs and COUT arcs with their own rise charge."""
+    _, cells = shipped.read("tt_025C_1v80", ["sky130_fd_sc_hd__fa_1"])
+    cell = cells["sky130_fd_sc_hd__fa_1"]
+    found = []
+    for output, charge in (("SUM", sum_charge), ("COUT", carry_charge)):
+        for arc in arcs.combinational_arcs(cell.name, output, cell.pins[output].function, cell.inputs):
+            tables = {name: np.array([[0.1, 0.2, 1.0], [0.2, 0.3, 2.0]]) for name in liberty.DELAY_TABLES}
+            found.append(ArcResult(arc, INDEX_1, INDEX_2, tables, charge, 1e-15))
+    return cell, found
+
+
+@pytest.mark.parametrize("sum_charge, carry_charge", [(3.6e-15, 1.8e-15), (1.8e-15, 3.6e-15)])
+def test_pin_with_two_outputs_takes_greatest_charge(sum_charge, carry_charge):
+    cell, results = full_adder_results(sum_charge, carry_charge)
+    plan = characterise.CellPlan(cell, "fa_1.spice", [], [result.arc for result in results])
+    model = library.cell_model(plan, results, 1.8, 1.5)
+    for pin in (pin for pin in model.pins if pin.direction == "input"):
+        assert pin.rise_capacitance == pytest.approx(0.002)
+        assert pin.fall_capacitance == pytest.approx(1e-15 / 1.8 / 1e-12)
+    outputs = {pin.name: pin for pin in model.pins if pin.direction == "output"}
+    assert sorted(outputs) == ["COUT", "SUM"]
+    assert len([group for group in outputs["SUM"].timing if not group.when]) == 6
+    assert len([group for group in outputs["COUT"].timing if not group.when]) == 3
+
+
 def test_states_on_different_grids_fail():
     first = result("A", (("B", True),), 0.0)
     second = result("A", (("B", False),), 0.0)
@@ -168,11 +214,13 @@ def test_frozen_tt_grid_starts_from_shipped_indices():
     cells = sorted({key[0] for key in frozen})
     _, shipped_cells = shipped.read("tt_025C_1v80", cells)
     for (cell, related, output), (index_1, index_2) in frozen.items():
-        kit_1, kit_2, _ = shipped.timing_tables(shipped_cells[cell], output, related)["cell_rise"]
-        for value in kit_1:
-            assert min(abs(value - point) for point in index_1) <= 1e-6 * value
-        for value in kit_2:
-            assert min(abs(value - point) for point in index_2) <= 1e-6 * value
+        # every sense of a pin shares one grid
+        for tables in shipped.timing_groups(shipped_cells[cell], output, related).values():
+            kit_1, kit_2, _ = tables["cell_rise"]
+            for value in kit_1:
+                assert min(abs(value - point) for point in index_1) <= 1e-6 * value
+            for value in kit_2:
+                assert min(abs(value - point) for point in index_2) <= 1e-6 * value
 
 
 def test_frozen_grid_covers_every_built_arc():

@@ -21,7 +21,7 @@ def kit_defaults(cell, factors):
     kit_tables = shipped.timing_tables(cell, "X", "A")
     index_1, index_2, _ = kit_tables["cell_rise"]
     tables = {name: values * factors.get(name, 1.0) for name, (_, _, values) in kit_tables.items()}
-    return {("X", "A"): (list(index_1), list(index_2), tables)}
+    return {("X", "A", "positive_unate"): (list(index_1), list(index_2), tables)}
 
 
 # ---- table error -------------------------------------------------------
@@ -77,3 +77,30 @@ def test_kit_median_rule_just_past_the_limit():
     inside = reference.CellError("c", 3, 0.10, 0.2, np.array([0.05, 0.10, 0.2]))
     past = reference.CellError("c", 3, 0.1001, 0.2, np.array([0.05, 0.1001, 0.2]))
     assert inside.passes and not past.passes
+
+
+# ---- two senses ----------------------------------------------------------
+
+def test_each_sense_is_compared_with_its_own_kit_group():
+    _, cells = shipped.read("tt_025C_1v80", ["sky130_fd_sc_hd__mux2i_2"])
+    cell = cells["sky130_fd_sc_hd__mux2i_2"]
+    defaults = {}
+    for related in cell.inputs:
+        for sense, tables in shipped.timing_groups(cell, "Y", related).items():
+            index_1, index_2, _ = tables["cell_rise"]
+            defaults[("Y", related, sense)] = (list(index_1), list(index_2),
+                                               {name: values for name, (_, _, values) in tables.items()})
+    assert sorted(sense for (_, related, sense) in defaults if related == "S") == ["negative_unate", "positive_unate"]
+    assert reference.cell_error(cell, defaults).worst == pytest.approx(0.0, abs=1e-12)
+
+    # the senses exchanged no longer match
+    swapped = dict(defaults)
+    swapped[("Y", "S", "positive_unate")], swapped[("Y", "S", "negative_unate")] = (
+        defaults[("Y", "S", "negative_unate")], defaults[("Y", "S", "positive_unate")])
+    assert reference.cell_error(cell, swapped).worst > 0.01
+
+
+def test_pin_with_two_senses_needs_the_sense_named():
+    _, cells = shipped.read("tt_025C_1v80", ["sky130_fd_sc_hd__mux2i_2"])
+    with pytest.raises(shipped.LibertyError, match="senses"):
+        shipped.timing_tables(cells["sky130_fd_sc_hd__mux2i_2"], "Y", "S")

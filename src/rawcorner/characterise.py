@@ -34,10 +34,19 @@ TMAX_CEILING = 20e-12
 TSTOP_OFFSET = 0.37
 
 SETTLE_TOLERANCE = 0.02
+
+# A point whose output has not settled by tstop runs again with its settling
+# window doubled, at most this many times, and then fails by name. fa_1's SUM
+# needs more than the floor at the smallest loads.
+SETTLE_DOUBLINGS = 3
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 class CharacteriseError(RuntimeError):
+    pass
+
+
+class Unsettled(CharacteriseError):
     pass
 
 
@@ -71,6 +80,7 @@ class Job:
     run_root: str
     cache_dir: str
     first: int = 0             # index of the first point within the arc's table
+    stretch: int = 1           # factor on the settling window
 
 
 def drive_strength(cell):
@@ -82,12 +92,12 @@ def drive_strength(cell):
 
 # ---- stimulus timing ---------------------------------------------------
 
-def waveform(slew, load, strength, process):
+def waveform(slew, load, strength, process, stretch=1):
     """One input edge from the DC state, and the window in which the output settles."""
     if process not in SETTLE_PER_FARAD:
         raise CharacteriseError(f"no settling figure for process {process}")
     ramp = slew / (measure.SLEW_UPPER - measure.SLEW_LOWER)
-    settle = SETTLE_FLOOR + SETTLE_PER_FARAD[process] * load / strength
+    settle = stretch * (SETTLE_FLOOR + SETTLE_PER_FARAD[process] * load / strength)
     window = ramp + settle
     expected_slew = SLEW_FLOOR + SLEW_PER_FARAD * load / strength
     tmax = min(TMAX_CEILING, max(TMAX_FLOOR, min(ramp, expected_slew) / STEPS_PER_EDGE))
@@ -126,7 +136,7 @@ def arc_deck(job):
     blocks, labels, tstops = [], [], []
     for point in job.points:
         slew, load = point
-        shape = waveform(slew, load, strength, corner.process)
+        shape = waveform(slew, load, strength, corner.process, job.stretch)
         for edge in EDGES:
             start, end = (0.0, corner.vdd) if edge == "rising" else (corner.vdd, 0.0)
             pulse = " ".join(spice.number(value) for value in (
@@ -141,7 +151,7 @@ def arc_deck(job):
             labels.append(plot_label(point, edge))
             tstops.append(shape.tstop)
 
-    first = waveform(*job.points[0], strength, corner.process)
+    first = waveform(*job.points[0], strength, corner.process, job.stretch)
     text = spice.render(
         "arc.sp",
         cell=arc.cell, related=arc.related, output=arc.output,
@@ -156,16 +166,18 @@ def arc_deck(job):
         points="\n".join(blocks),
     )
     name = f"{corner.name}__{kit.short_name(arc.cell)}__{arc.label}__{job.first}"
+    if job.stretch > 1:
+        name += f"__x{job.stretch}"
     return spice.Deck(name=name, text=text, points=labels, tstops=tstops,
                       includes=spice.model_includes(job.netlist))
 
 
 # ---- measurement -------------------------------------------------------
 
-def measure_edge(arc, corner, point, plot, strength, input_rising):
+def measure_edge(arc, corner, point, plot, strength, input_rising, stretch=1):
     """Delay, transition and input charge of one edge from the DC state."""
     slew, load = point
-    shape = waveform(slew, load, strength, corner.process)
+    shape = waveform(slew, load, strength, corner.process, stretch)
     time = plot["time"]
     stimulus = plot[f"v({arc.related.lower()})"]
     response = plot[f"v({arc.output.lower()})"]
@@ -179,9 +191,10 @@ def measure_edge(arc, corner, point, plot, strength, input_rising):
     edge = "rise" if output_rising else "fall"
     before, after = (0.0, vdd) if output_rising else (vdd, 0.0)
     try:
-        for at, level in ((shape.edge_delay, before), (stop, after)):
-            if not measure.settled(time, response, level, tolerance, at):
-                raise CharacteriseError(f"{where}: output not settled at {at:.4g} s")
+        if not measure.settled(time, response, before, tolerance, shape.edge_delay):
+            raise CharacteriseError(f"{where}: output not at its old level at {shape.edge_delay:.4g} s")
+        if not measure.settled(time, response, after, tolerance, stop):
+            raise Unsettled(f"{where}: output not settled at {stop:.4g} s")
         results = {
             f"cell_{edge}": measure.delay(time, stimulus, response, vdd, input_rising, output_rising, 0.0, stop),
             f"{edge}_transition": measure.transition(time, response, vdd, output_rising, 0.0, stop),
@@ -200,15 +213,33 @@ def run_job(job):
     except spice.DeckError as error:
         raise CharacteriseError(str(error)) from None
     strength = drive_strength(job.arc.cell)
-    values = {name: [] for name in TABLES}
-    charges = []
+    measured = {}
+    unsettled = []
     for number, point in enumerate(job.points):
-        rising, rise_charge = measure_edge(job.arc, job.corner, point, plots[2 * number], strength, True)
-        falling, fall_charge = measure_edge(job.arc, job.corner, point, plots[2 * number + 1], strength, False)
-        for name, value in {**rising, **falling}.items():
-            values[name].append(value)
-        charges.append((rise_charge, fall_charge))
-    return job, {name: np.array(series) for name, series in values.items()}, charges, usage
+        try:
+            rising, rise_charge = measure_edge(job.arc, job.corner, point, plots[2 * number], strength, True,
+                                               job.stretch)
+            falling, fall_charge = measure_edge(job.arc, job.corner, point, plots[2 * number + 1], strength,
+                                                False, job.stretch)
+        except Unsettled as error:
+            if job.stretch >= 2 ** SETTLE_DOUBLINGS:
+                raise CharacteriseError(f"{error} after {SETTLE_DOUBLINGS} doublings of the window") from None
+            unsettled.append(point)
+            continue
+        measured[point] = ({**rising, **falling}, (rise_charge, fall_charge))
+
+    # points whose output was still moving run again with a longer window
+    if unsettled:
+        again = replace(job, points=unsettled, stretch=2 * job.stretch)
+        _, values, charges, extra = run_job(again)
+        for number, point in enumerate(unsettled):
+            measured[point] = ({name: values[name][number] for name in TABLES}, charges[number])
+        usage["cpu_seconds"] += extra["cpu_seconds"]
+        usage["cached"] = usage["cached"] and extra["cached"]
+
+    values = {name: np.array([measured[point][0][name] for point in job.points]) for name in TABLES}
+    charges = [measured[point][1] for point in job.points]
+    return job, values, charges, usage
 
 
 # ---- pool --------------------------------------------------------------

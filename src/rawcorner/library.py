@@ -12,10 +12,12 @@ import numpy as np
 
 from . import arcs, characterise, grids, kit, liberty, reference, scaling, shipped
 
+TT_CELLS = ("sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__a2bb2o_1",
+            "sky130_fd_sc_hd__mux2i_2", "sky130_fd_sc_hd__fa_1")
 CORNER_CELLS = {
-    "tt_025C_1v80": ("sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__a2bb2o_1"),
-    "tt_025C_1v80_cmax": ("sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__a2bb2o_1"),
-    "tt_025C_1v80_cmin": ("sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__a2bb2o_1"),
+    "tt_025C_1v80": TT_CELLS,
+    "tt_025C_1v80_cmax": TT_CELLS,
+    "tt_025C_1v80_cmin": TT_CELLS,
 }
 
 
@@ -107,10 +109,10 @@ def cell_model(plan, results, vdd, max_transition):
 
 
 def default_tables(results):
-    """Worst tables by (output, related), the groups without `when`."""
+    """Worst tables by (output, related, sense), the groups without `when`."""
     grouped = defaultdict(list)
     for result in results:
-        grouped[(result.arc.output, result.arc.related)].append(result)
+        grouped[(result.arc.output, result.arc.related, result.arc.sense)].append(result)
     tables = {}
     for key, group in grouped.items():
         worst = {name: arcs.worst_tables([result.tables[name] for result in group]) for name in liberty.DELAY_TABLES}
@@ -250,7 +252,8 @@ def refine_grids(process, cells, build, workers=None, command=None):
         return merged
 
     def refine_pin(plan, related, output):
-        kit_tables = shipped.timing_tables(plan.cell, output, related)
+        # both senses of a pin share the kit's indices
+        kit_tables = next(iter(shipped.timing_groups(plan.cell, output, related).values()))
         index_1, index_2, _ = kit_tables["cell_rise"]
         result = grids.refine(
             [float(value) for value in index_1], [float(value) for value in index_2],

@@ -38,10 +38,10 @@ def table_errors(index_1, index_2, table, kit_index_1, kit_index_2, kit_table):
 
 
 def cell_error(shipped_cell, defaults):
-    """defaults maps (output, related) to (index_1, index_2, {table: values}) in ns and pF."""
+    """defaults maps (output, related, sense) to (index_1, index_2, {table: values}) in ns and pF."""
     errors = []
-    for (output, related), (index_1, index_2, tables) in sorted(defaults.items()):
-        kit_tables = shipped.timing_tables(shipped_cell, output, related)
+    for (output, related, sense), (index_1, index_2, tables) in sorted(defaults.items()):
+        kit_tables = shipped.timing_tables(shipped_cell, output, related, sense)
         for name, (kit_index_1, kit_index_2, kit_values) in kit_tables.items():
             errors += table_errors(index_1, index_2, tables[name], kit_index_1, kit_index_2, kit_values)
     if not errors:

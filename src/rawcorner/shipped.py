@@ -133,8 +133,8 @@ def table(group):
     return np.array(index_1), (np.array(index_2) if index_2 is not None else None), values
 
 
-def timing_tables(cell, output, related):
-    """The shipped delay and slew tables of one arc, by table name."""
+def timing_groups(cell, output, related):
+    """The shipped delay and slew tables of the groups without `when` of one pin, by sense."""
     pin = cell.group.get_groups("pin", output)
     if not pin:
         pin = [group for group in cell.group.get_groups("pin") if str(group.args[0]).strip('"') == output]
@@ -144,10 +144,27 @@ def timing_tables(cell, output, related):
             continue
         if _value(timing, "when") is not None:
             continue
+        sense = str(_value(timing, "timing_sense"))
+        if sense in found:
+            raise LibertyError(f"{cell.name} has two {sense} groups from {related} to {output}")
+        found[sense] = {}
         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             groups = timing.get_groups(name)
             if groups:
-                found[name] = table(groups[0])
+                found[sense][name] = table(groups[0])
     if not found:
         raise LibertyError(f"{cell.name} has no timing from {related} to {output}")
     return found
+
+
+def timing_tables(cell, output, related, sense=None):
+    """The shipped tables of one arc; a pin with groups of both senses needs the sense named."""
+    groups = timing_groups(cell, output, related)
+    if sense is None:
+        if len(groups) > 1:
+            raise LibertyError(f"{cell.name} {related} to {output} has groups of {len(groups)} senses; "
+                               f"name one")
+        return next(iter(groups.values()))
+    if sense not in groups:
+        raise LibertyError(f"{cell.name} has no {sense} timing from {related} to {output}")
+    return groups[sense]

@@ -11,7 +11,7 @@ make
 make test
 ```
 
-The default job extracts the six cells with their class split, measures the wire model against Magic on every li1 and met1 piece, writes the netlists of tt_025C_1v80 and its cmax and cmin interconnect corners, characterises the three libraries into build/lib/ and compares the scaled libraries with the nominal one. `make libs` rebuilds the committed libraries in lib/, `make reports` the committed reports in reports/, and `make grids` refines and freezes the index grids in grids/. `rawcorner characterise` prints the decks done of the total as it runs.
+The default job extracts the six cells with their class split, measures the wire model against Magic on every li1 and met1 piece, writes the netlists of tt_025C_1v80 and its cmax and cmin interconnect corners, and characterises the CI sample, the whole tt_025C_1v80_cmax library, into build/lib/. `make libs` rebuilds the three committed libraries in lib/ and the shift report that compares the scaled libraries with the nominal one, `make reports` the other committed reports in reports/, and `make grids` refines and freezes the index grids in grids/. `rawcorner characterise` prints the decks done of the total as it runs.
 
 ## 2 Tools and packages
 
@@ -42,7 +42,7 @@ Stage 5 (timed paths) is not built yet. `rawcorner shifts` compares the scaled l
 
 ## 4 Sign-off
 
-`signoff run signoff/rawcorner.toml` judges the committed libraries against fresh ngspice runs on the same netlists. Its last line is the verdict, and only SIGNOFF PASS is signed off. signoff/pending lists every corner, cell, fault and check that is not built or not met yet, each with its reason, and `rawcorner pending` prints it and fails if an accuracy gate stands on it. CI runs .ci/run, which installs what it uses, runs the tests, the default job and the sign-off, and prints the time of each step.
+`signoff run signoff/rawcorner.toml` judges the committed libraries against fresh ngspice runs on the same netlists, and compares the CI sample and the wire and corner reports with the ones just built. Its last line is the verdict, and only SIGNOFF PASS is signed off. signoff/pending lists every corner, cell, fault and check that is not built or not met yet, each with its reason, and `rawcorner pending` prints it and fails if one of the project's own accuracy gates (wire model, setup and hold at unseen points, timed paths) stands on it. CI runs .ci/run, which installs what it uses, runs the tests, the default job and the sign-off, and prints the time of each step.
 
 ## 5 Libraries
 
@@ -50,19 +50,21 @@ The libraries written so far are given in the following table.
 
 | library | interconnect | cells | arcs |
 |---|---|---|---|
-| lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80.lib | nominal | buf_8 | every side state with `when`, and one worst group per pin and sense |
-| lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80_cmax.lib | cmax, li1 scaled | buf_8, a2bb2o_1 | as at nominal |
-| lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80_cmin.lib | cmin, li1 scaled | buf_8, a2bb2o_1 | as at nominal |
+| lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80.lib | nominal | buf_8, mux2i_2, fa_1 | every side state with `when`, and one worst group per output, pin and sense |
+| lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80_cmax.lib | cmax, li1 scaled | buf_8, a2bb2o_1, mux2i_2, fa_1 | as at nominal |
+| lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80_cmin.lib | cmin, li1 scaled | buf_8, a2bb2o_1, mux2i_2, fa_1 | as at nominal |
+
+A pin whose output follows it with both senses (mux2i_2's S, and every input of fa_1 to SUM) gets a group without `when` for each sense, as the kit does. fa_1 has two outputs, and an input's capacitance is the greatest charge over its arcs to both.
 
 Every measured edge starts from the DC state: each grid point runs one transient per input edge, with the input source starting at that edge's initial level.
 
 The cmax and cmin libraries are characterised on the scaled netlists with the tt grids, and their comment says which layers were scaled. met1 is left out of the scaling (section 6), so only the li1 classes move. The corner netlists are described in doc/corner_netlists.rst.
 
-Each arc has its own index grid, frozen in grids/tt.toml. The grids start from the kit's tt indices and gain points until bilinear interpolation meets every edge midpoint and cell centre to 1.25% or 0.5 ps (`rawcorner grids --process tt`: buf_8 17 by 15 points, a2bb2o_1 9 by 7 for A1_N and A2_N, 10 by 8 for B1 and 11 by 7 for B2, no table left missing).
+Each arc has its own index grid, frozen in grids/tt.toml. The grids start from the kit's tt indices and gain points until bilinear interpolation meets every edge midpoint and cell centre to 1.25% or 0.5 ps (`rawcorner grids --process tt`: buf_8 17 by 15 points, a2bb2o_1 9 by 7 for A1_N and A2_N, 10 by 8 for B1 and 11 by 7 for B2, mux2i_2 18 by 13 for A0 and A1 and 14 by 11 for S, fa_1 10 by 9 to 13 by 8, no table left missing). A point whose output has not settled by the end of its window runs again with the window doubled, at most three times; fa_1's SUM needs this at the smallest loads.
 
-The kit median of each cell is in reports/kit_median_tt_025C_1v80.md, made by `rawcorner characterise --corner tt_025C_1v80` and copied by its `--install`: buf_8 9.32% over the worst groups, within the 10% that keeps a cell in the library, and a2bb2o_1 10.44%, which leaves it out of tt_025C_1v80. a2bb2o_1 stands on signoff/pending with that median. Its cmax and cmin tables stay, because the gate at those corners is the direct runs. `signoff run signoff/rawcorner.toml` puts the tt_025C_1v80 corner (buf_8 alone) at 7.88% over 1020 entries from the kit's tables and passes its arcs check on all 291 items of the three tt libraries, where each table is simulated again on the netlist of its own corner.
+The kit median of each cell is in reports/kit_median_tt_025C_1v80.md, made by `rawcorner characterise --corner tt_025C_1v80` and copied by its `--install`: buf_8 9.32%, mux2i_2 9.76% and fa_1 8.95% over the worst groups, within the 10% that keeps a cell in the library, and a2bb2o_1 10.44%, which leaves it out of tt_025C_1v80. a2bb2o_1 stands on signoff/pending with that median. Its cmax and cmin tables stay, because the gate at those corners is the direct runs. `signoff run signoff/rawcorner.toml` puts the tt_025C_1v80 corner (buf_8, mux2i_2 and fa_1) at 8.88% over 19312 entries from the kit's tables and passes its arcs check on all 1197 items of the three tt libraries, where each table is simulated again on the netlist of its own corner. signoff names mux2i_2 furthest, at 10.2% over all its groups; the project's leave-out rule, fixed before any library was measured, takes the worst groups, where mux2i_2 is at 9.76%.
 
-From nominal to cmax the delays of buf_8 move by a median of +0.42% (worst +7.94%) and those of a2bb2o_1 by +0.97% to +1.29% (worst +2.14%); cmin moves them by about as much the other way (`rawcorner shifts`, reports/shifts_tt_025C_1v80.md).
+From nominal to cmax the delays move by a median per arc of +0.42% for buf_8 (worst entry +7.94%), +0.97% to +1.29% for a2bb2o_1 (+2.14%), +0.27% to +0.49% for mux2i_2 (+4.39%) and +0.77% to +1.28% for fa_1 (+1.95%); cmin moves them by about as much the other way (`rawcorner shifts`, reports/shifts_tt_025C_1v80.md).
 
 ## 6 Wire model
 

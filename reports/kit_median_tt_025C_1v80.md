@@ -6,3 +6,5 @@ Made by `rawcorner characterise --corner tt_025C_1v80`. Each figure is the media
 |---|---|---|---|---|
 | buf_8 | 196 | 9.32 | 189.5 | yes |
 | a2bb2o_1 | 784 | 10.44 | 18.4 | no |
+| mux2i_2 | 784 | 9.76 | 26.0 | yes |
+| fa_1 | 1764 | 8.95 | 18.3 | yes |
