@@ -185,6 +185,33 @@ def test_falling_b1_matches_a_run_from_the_dc_state(extraction, tmp_path):
     assert delay * 1e9 == pytest.approx(entry, abs=0.5e-3)
 
 
+# ---- missing crossings ------------------------------------------------
+
+@pytest.mark.parametrize("case, message", [
+    ("stuck", "output not settled"),
+    ("early", "no rising crossing"),
+])
+def test_output_without_crossing_fails_the_point(case, message):
+    cell = "sky130_fd_sc_hd__buf_8"
+    corner = kit.library_corner("tt_025C_1v80")
+    arc = arcs.Arc(cell, "X", "A", "positive_unate", ())
+    point = (0.1e-9, 1e-15)
+    strength = characterise.drive_strength(cell)
+    shape = characterise.waveform(*point, strength, corner.process)
+    time = np.linspace(0.0, shape.tstop, 20001)
+    stimulus = corner.vdd * np.clip((time - shape.edge_delay) / shape.ramp, 0.0, 1.0)
+
+    # the stuck output never leaves the low rail, and the early one switches
+    # before the input's mid-point
+    if case == "stuck":
+        response = np.zeros_like(time)
+    else:
+        response = corner.vdd * np.clip((time - shape.edge_delay) / (0.2 * shape.ramp), 0.0, 1.0)
+    plot = {"time": time, "v(a)": stimulus, "v(x)": response, "i(vin)": np.zeros_like(time)}
+    with pytest.raises(characterise.CharacteriseError, match=message):
+        characterise.measure_edge(arc, corner, point, plot, strength, True)
+
+
 # ---- settling window -----------------------------------------------------
 
 def slow_cell_plots(deck, settle_at):

@@ -7,7 +7,7 @@ import stat
 
 import pytest
 
-from rawcorner import extract, kit
+from rawcorner import kit
 from rawcorner.extract import (
     ExtractError,
     extract_cell,
@@ -170,14 +170,6 @@ def write_outputs(cell):
         f'echo ".subckt {cell} A Y" > "$RAWCORNER_RUNDIR/{cell}.spice"\n'
         f'echo "tech sky130A" > "$RAWCORNER_RUNDIR/{cell}.ext"\n'
     )
-
-
-def test_timeout_is_failure(fake_magic, monkeypatch, tmp_path):
-    fake_magic("exec sleep 30\n")
-    monkeypatch.setattr(extract, "TIMEOUT", 1)
-
-    with pytest.raises(ExtractError, match="cell_a.*timed out"):
-        extract_cell("cell_a", tmp_path / "out")
 
 
 def test_nonzero_exit_is_failure(fake_magic, tmp_path):

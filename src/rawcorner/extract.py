@@ -14,7 +14,6 @@ from rawcorner import classes, kit, tech
 from rawcorner.ext import ExtFileError
 
 TEMPLATE = Path(__file__).resolve().parents[2] / "tcl" / "extract.tcl"
-TIMEOUT = 120
 
 # Search Magic's log too, because Magic exits 0 on a Tcl error or a missing cell.
 ERROR_LINE = re.compile(r"^(Error\b.*|.*couldn't be read.*|Creating new cell)$", re.MULTILINE)
@@ -72,7 +71,8 @@ def run_magic(label, run_dir, script, variables):
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(script)]
     env = dict(os.environ, **variables)
 
-    # Close stdin, or a script that stops before quit leaves Magic waiting at its prompt.
+    # Close stdin, or a script that stops before quit leaves Magic waiting at
+    # its prompt; a run that still hangs is left to CI's own time limit.
     try:
         with log.open("w") as stream:
             result = subprocess.run(
@@ -82,10 +82,7 @@ def run_magic(label, run_dir, script, variables):
                 stdin=subprocess.DEVNULL,
                 stdout=stream,
                 stderr=subprocess.STDOUT,
-                timeout=TIMEOUT,
             )
-    except subprocess.TimeoutExpired:
-        raise ExtractError(f"{label}: Magic timed out after {TIMEOUT} s, see {log}") from None
     except FileNotFoundError:
         raise ExtractError(f"{label}: magic is not on PATH") from None
 

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import efd, kit, scaling, tech
-from .classes import CLASS_NAMES, ClassError, read_parts
+from .classes import ClassError, read_parts
 from .ext import ExtFileError, read_ext
 
 PENDING_LAYER = "own:layer:"

@@ -12,7 +12,6 @@ import numpy as np
 
 from . import efd
 from .classes import CLASSES, CLASS_NAMES
-from .ext import read_ext
 
 LAYERS = ("li1", "met1")
 CORNER_FILE = Path(__file__).resolve().parents[2] / "corners" / "interconnect.toml"
