@@ -9,8 +9,7 @@ from pathlib import Path
 from . import efd, kit, scaling, tech
 from .classes import ClassError, read_parts
 from .ext import ExtFileError, read_ext
-
-PENDING_LAYER = "own:layer:"
+from .wires import PENDING_PREFIX
 
 
 class NetlistError(RuntimeError):
@@ -19,7 +18,7 @@ class NetlistError(RuntimeError):
 
 def claimed_layers(pending_rows):
     """Layers the wire study did not leave out, by the pending list's rows."""
-    left_out = {key[len(PENDING_LAYER):] for key, _ in pending_rows if key.startswith(PENDING_LAYER)}
+    left_out = {key[len(PENDING_PREFIX):] for key, _ in pending_rows if key.startswith(PENDING_PREFIX)}
     return [layer for layer in scaling.LAYERS if layer not in left_out]
 
 
