@@ -54,7 +54,7 @@ The findings on the architecture are listed in the following table. The section 
      - A missing crossing is the normal outcome of a failing search probe and of a disable arc.
      - Probes are classified by Q's level after checks on the clock edge and tstop; the disable arc uses a pull resistor and a 10% threshold.
      - 7.3, 7.5
-     - Not built yet: the constraint search and the three-state cell carry the tests. For delay tables a missing crossing fails the deck (tests/test_measure.py).
+     - Not built yet for the constraint search, which carries its own tests and stands on the pending list. For delay tables a missing crossing fails the deck (tests/test_measure.py). tests/test_characterise.py: a disable edge measures to a tenth of the swing from the driven level, a driven level just past a tenth of the swing from its rail fails, and an output that never leaves its level runs again with a longer window. tests/test_three_state.py: ebufn_4's disable delay at the first grid point of the cmax library against a second simulation with its own deck (tests/cases/ebufn_4_disable.sp), for both edges.
    * - DR-07
      - high
      - ngspice exits 0 after an aborted transient or a failed ``alter``.
@@ -114,7 +114,7 @@ The findings on the architecture are listed in the following table. The section 
      - The DC state loses a stored level. sdfxtp_1 with CLK and SCE low settles Q opposite D, and ebufn_4 with TE_B high settles Z between the rails (1.345 V with A high, 0.448 V with A low), so the measured edge does not start from the old level.
      - The DC start applies to combinational arcs. Sequential and three-state decks set the level with a loading phase, let it settle, and check Q or Z at the old level just before the edge.
      - 7.2
-     - Not built yet: the three-state cell ebufn_4 and the sequential cell sdfxtp_1 carry the test that Q and Z sit at the old level just before every measured edge; both stand on the pending list.
+     - tests/test_three_state.py: before every measured enable edge of ebufn_4, for both states of A at the smallest and the largest grid point, Z lies within 2% of the swing of the other rail; with the preset removed the DC point leaves Z more than a tenth of the swing from that rail and the edge is refused; the preset moves the enable delay by less than 0.5% against an initial condition at the smallest slew and load. tests/test_characterise.py: an enable edge from 1.345, 0.448 or 0.037 V fails. Not built yet for sdfxtp_1, which carries its part of the test and stands on the pending list.
    * - DR-17
      - medium
      - A deck of N points writes 2N plots, so a check for one plot per grid point fails every deck, and a check for at least N plots misses a lost edge.
@@ -126,7 +126,7 @@ The findings on the architecture are listed in the following table. The section 
      - A ``tool:`` row on Z's arcs might put an accuracy gate on the pending list, because in kind models a missed delay or slew cannot be pending.
      - Z's delay and slew items in signoff's arcs check stand under a row whose reason starts with ``tool:``. The own check of direct runs at OpenSTA's load is the gate on Z and fails CI when missed.
      - 7.3
-     - Not built yet: the three-state cell ebufn_4 carries the signoff run with the ``tool:`` row and the test that the own Z check fails on a table shifted by Z's capacitance; it stands on the pending list.
+     - Run: ``signoff run signoff/rawcorner.toml`` with ebufn_4 in the three tt libraries and the ``tool:`` row over its Z delay and slew items. CI: ``rawcorner zcheck`` simulates the Z tables at signoff's points and at one point between grid points of every Z table. tests/test_zcheck.py: the check passes on a table made with the external load equal to the index less Z's capacitance, and fails on one made with the whole index as the external load, which is shifted by Z's capacitance. tests/test_characterise.py: every job of ebufn_4's Z tables carries Z's capacitance as the load taken off, and none of buf_8's does; the planted fault z_capacitance_left_on_the_load keeps the case in signoff/rawcorner.toml.
    * - DR-19
      - medium
      - The per-point costs and the 2-core budget rested on a log that oversubscribed its cores: 530 s of summed deck walls inside a 263 s job on 2 cores, with 8 workers from os.cpu_count().

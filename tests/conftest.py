@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import os
+from pathlib import Path
 
 import pytest
 
@@ -28,3 +29,15 @@ def extraction(tmp_path_factory):
     netlists = extract_cells(kit.CELLS, folder, jobs=JOBS)
     after = snapshot(kit.pdk_root())
     return {"folder": folder, "netlists": netlists, "before": before, "after": after}
+
+
+def corner_netlist(extraction, folder, corner, cell):
+    """A build folder over the shared extraction, with one cell's netlist at a library corner."""
+    from rawcorner.netlists import write_corner
+    from rawcorner.pending import rows
+
+    build = folder / "build"
+    build.mkdir()
+    (build / "extract").symlink_to(extraction["folder"], target_is_directory=True)
+    pending = rows((Path(__file__).resolve().parents[1] / "signoff" / "pending").read_text())
+    return build, write_corner(corner, [cell], build, pending).paths[0]

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from rawcorner import characterise, kit, shipped
-from rawcorner.arcs import Function, FunctionError, combinational_arcs, worst_tables
+from rawcorner.arcs import Function, FunctionError, combinational_arcs, three_state_arcs, worst_tables
 
 A2BB2O = "(B1&B2) | (!A1_N&!A2_N)"
 A2BB2O_INPUTS = ["A1_N", "A2_N", "B1", "B2"]
@@ -151,3 +151,55 @@ def test_full_adder_arcs_and_senses():
         assert [arc.sense for arc in carry if arc.related == related] == ["positive_unate"] * 2
     # the other two inputs unequal make COUT follow the third
     assert {arc.when for arc in carry if arc.related == "A"} == {"!B&CIN", "B&!CIN"}
+
+
+# ---- three-state arcs --------------------------------------------------
+
+def test_ebufn_arcs_hold_the_enable_and_give_each_data_state():
+    found = three_state_arcs("cell_1", "Z", "(A)", "(TE_B)", ["A", "TE_B"])
+    data = [arc for arc in found if arc.timing_type == "combinational"]
+    assert [(arc.related, arc.sense, arc.side, arc.held) for arc in data] == [
+        ("A", "positive_unate", (), (("TE_B", False),))]
+    assert data[0].when == "" and data[0].levels == (("TE_B", False),)
+
+    enable = {arc.when: arc for arc in found if arc.timing_type == "three_state_enable"}
+    disable = {arc.when: arc for arc in found if arc.timing_type == "three_state_disable"}
+    assert set(enable) == set(disable) == {"A", "!A"}
+    assert {arc.sense for arc in enable.values()} == {"negative_unate"}
+    assert {arc.sense for arc in disable.values()} == {"positive_unate"}
+
+    # enabled with A high, Z rises; disabled from A high, Z leaves 1 (the fall table)
+    assert enable["A"].output_rising is True and enable["!A"].output_rising is False
+    assert disable["A"].output_rising is False and disable["!A"].output_rising is True
+    assert len({arc.label for arc in found}) == len(found) == 5
+
+
+def test_active_high_enable_takes_the_other_senses():
+    found = three_state_arcs("cell_1", "Z", "(!A)", "(!EN)", ["A", "EN"])
+    data = next(arc for arc in found if arc.timing_type == "combinational")
+    assert data.held == (("EN", True),) and data.sense == "negative_unate"
+    assert {arc.sense for arc in found if arc.timing_type == "three_state_enable"} == {"positive_unate"}
+    assert {arc.sense for arc in found if arc.timing_type == "three_state_disable"} == {"negative_unate"}
+    enable = {arc.when: arc for arc in found if arc.timing_type == "three_state_enable"}
+    assert enable["A"].output_rising is False
+
+
+@pytest.mark.parametrize("function, three_state", [
+    ("(A)", "(TE_B & B)"),     # two enable pins
+    ("(A)", "(A)"),            # enable pin also a data pin
+    ("(A)", "(1)"),            # never follows a pin
+    ("(A)", "(NOPIN)"),        # not an input
+])
+def test_garbled_three_state_is_refused(function, three_state):
+    with pytest.raises(FunctionError):
+        three_state_arcs("cell_1", "Z", function, three_state, ["A", "B", "TE_B"])
+
+
+def test_ebufn_4_plan_builds_three_state_arcs():
+    _, cells = shipped.read("tt_025C_1v80", ["sky130_fd_sc_hd__ebufn_4"])
+    cell = cells["sky130_fd_sc_hd__ebufn_4"]
+    pin = cell.pins["Z"]
+    assert (pin.function, pin.three_state) == ("(A)", "(TE_B)")
+    found = three_state_arcs(cell.name, "Z", pin.function, pin.three_state, cell.inputs)
+    assert sorted(arc.label for arc in found) == [
+        "A-Z", "TE_B-Z-disable-0", "TE_B-Z-disable-1", "TE_B-Z-enable-0", "TE_B-Z-enable-1"]

@@ -10,10 +10,9 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from rawcorner import arcs, characterise, kit, measure, raw, spice
+from conftest import corner_netlist
+from rawcorner import arcs, characterise, kit, measure, raw, shipped, spice
 from rawcorner.extract import extract_cell, subckt_ports
-from rawcorner.netlists import write_corner
-from rawcorner.pending import rows as pending_rows
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parents[1]
@@ -164,11 +163,7 @@ def test_falling_b1_matches_a_run_from_the_dc_state(extraction, tmp_path):
     # the history effect of a falling edge after its own rising edge was 7 ps here
     cell = "sky130_fd_sc_hd__a2bb2o_1"
     entry, slew, load = library_entry(cell, "B1", "A1_N&A2_N&B2", "cell_fall")
-    build = tmp_path / "build"
-    build.mkdir()
-    (build / "extract").symlink_to(extraction["folder"], target_is_directory=True)
-    pending = pending_rows((ROOT / "signoff" / "pending").read_text())
-    netlist = write_corner(CORNER, [cell], build, pending).paths[0]
+    _, netlist = corner_netlist(extraction, tmp_path, CORNER, cell)
 
     edge_end = 100e-12 + slew * 1e-9 / (measure.SLEW_UPPER - measure.SLEW_LOWER)
     deck = string.Template((CASES / "a2bb2o_1_b1_fall.sp").read_text()).substitute(
@@ -251,3 +246,174 @@ def test_point_that_never_settles_fails_by_name(monkeypatch):
                         lambda deck, run_root, cache_dir=None, usage=None: slow_cell_plots(deck, 50e-9))
     with pytest.raises(characterise.CharacteriseError, match=r"\(0.01 ns, 0.0005 pF\).*3 doublings"):
         characterise.run_job(fake_job([(1e-11, 5e-16)]))
+
+
+# ---- three-state edges ---------------------------------------------------
+
+EBUFN = "sky130_fd_sc_hd__ebufn_4"
+
+
+def ebufn_arc(timing_type, high):
+    found = arcs.three_state_arcs(EBUFN, "Z", "(A)", "(TE_B)", ["A", "TE_B"])
+    return next(arc for arc in found if arc.timing_type == timing_type and arc.when == ("A" if high else "!A"))
+
+
+def ebufn_job(arc, points, self_load=9.5e-15):
+    return characterise.Job(arc=arc, corner=kit.library_corner("tt_025C_1v80"), netlist="cell.spice",
+                            ports=["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"], points=points,
+                            run_root="runs", cache_dir="", self_load=self_load)
+
+
+def test_enable_deck_presets_z_and_runs_one_edge(monkeypatch):
+    monkeypatch.setattr(spice, "model_includes", lambda netlist: [])
+    deck = characterise.arc_deck(ebufn_job(ebufn_arc("three_state_enable", True), [(1e-11, 1.0e-14), (1e-10, 2e-14)]))
+    pulses = [line for line in deck.text.splitlines() if line.startswith("alter @vin[pulse]")]
+    assert [pulse.split()[3:5] for pulse in pulses] == [["1.8", "0"]] * 2
+    assert deck.points == ["(0.01 ns, 0.01 pF) falling input", "(0.1 ns, 0.02 pF) falling input"]
+
+    # Z held low (A high enables a rise) and let go before the edge
+    preset = next(line for line in deck.text.splitlines() if line.startswith("bpreset"))
+    assert preset.startswith("bpreset Z 0 i = (v(Z) - 0) / 1000")
+    assert characterise.PRESET_RELEASE < characterise.EDGE_DELAY
+    assert "vside0 A 0 1.8" in deck.text and "rpull" not in deck.text
+
+    # each load less Z's own capacitance
+    loads = [line.split()[2] for line in deck.text.splitlines() if line.startswith("alter cload")]
+    assert loads == ["5e-16", "1.05e-14"]
+
+
+def test_disable_deck_pulls_toward_the_other_rail(monkeypatch):
+    monkeypatch.setattr(spice, "model_includes", lambda netlist: [])
+    deck = characterise.arc_deck(ebufn_job(ebufn_arc("three_state_disable", True), [(1e-11, 1.0e-14)]))
+    pulses = [line for line in deck.text.splitlines() if line.startswith("alter @vin[pulse]")]
+    assert [pulse.split()[3:5] for pulse in pulses] == [["0", "1.8"]]
+    assert "rpull Z zpull 25000" in deck.text and "vpull zpull 0 0\n" in deck.text
+    deck = characterise.arc_deck(ebufn_job(ebufn_arc("three_state_disable", False), [(1e-11, 1.0e-14)]))
+    assert "vpull zpull 0 1.8" in deck.text and "vside0 A 0 0" in deck.text
+
+
+def test_data_arc_holds_the_enable_low(monkeypatch):
+    monkeypatch.setattr(spice, "model_includes", lambda netlist: [])
+    arc = next(arc for arc in arcs.three_state_arcs(EBUFN, "Z", "(A)", "(TE_B)", ["A", "TE_B"])
+               if arc.timing_type == "combinational")
+    deck = characterise.arc_deck(ebufn_job(arc, [(1e-11, 1.0e-14)]))
+    assert "vside0 TE_B 0 0" in deck.text and "bpreset" not in deck.text and "rpull" not in deck.text
+    assert deck.text.count("\ntran ") == 2
+
+
+@pytest.mark.parametrize("load", [9.5e-15, 9.0e-15])
+def test_load_not_above_own_capacitance_fails(monkeypatch, load):
+    monkeypatch.setattr(spice, "model_includes", lambda netlist: [])
+    with pytest.raises(characterise.CharacteriseError, match="not above"):
+        characterise.arc_deck(ebufn_job(ebufn_arc("three_state_enable", True), [(1e-11, load)]))
+
+
+def enable_plot(start_level, corner, shape, rising=True):
+    """TE_B falls at the edge; Z leaves start_level 50 ps after TE_B's mid-point."""
+    time = np.linspace(0.0, shape.tstop, 20001)
+    stimulus = corner.vdd * (1.0 - np.clip((time - shape.edge_delay) / shape.ramp, 0.0, 1.0))
+    middle = shape.edge_delay + shape.ramp / 2
+    step = np.clip((time - (middle + 50e-12 - 10e-12)) / 20e-12, 0.0, 1.0)
+    target = corner.vdd if rising else 0.0
+    response = start_level + (target - start_level) * step
+    return {"time": time, "v(te_b)": stimulus, "v(z)": response, "i(vin)": np.zeros_like(time)}
+
+
+@pytest.mark.parametrize("high", [True, False])
+def test_enable_edge_from_the_other_rail_is_measured(high):
+    corner = kit.library_corner("tt_025C_1v80")
+    arc = ebufn_arc("three_state_enable", high)
+    point = (0.1e-9, 1e-14)
+    shape = characterise.waveform(*point, 4, corner.process)
+    plot = enable_plot(0.0 if high else corner.vdd, corner, shape, rising=high)
+    results, _ = characterise.measure_edge(arc, corner, point, plot, 4, False)
+    name = "cell_rise" if high else "cell_fall"
+    assert list(results) == [name, name.replace("cell_", "") + "_transition"]
+    assert results[name] == pytest.approx(50e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("start", [1.345, 0.448, 0.037])
+def test_enable_edge_with_z_between_the_rails_fails(start):
+    # the DC point with the driver off left Z at 1.345 V (A high) or 0.448 V (A low)
+    corner = kit.library_corner("tt_025C_1v80")
+    arc = ebufn_arc("three_state_enable", True)
+    point = (0.1e-9, 1e-14)
+    shape = characterise.waveform(*point, 4, corner.process)
+    plot = enable_plot(start, corner, shape)
+    with pytest.raises(characterise.CharacteriseError, match="not at its old level"):
+        characterise.measure_edge(arc, corner, point, plot, 4, False)
+
+
+def disable_plot(driven, corner, shape, leave_after, falling=True, rate=1e10):
+    """TE_B rises at the edge; Z holds driven, then moves at rate V/s leave_after past TE_B's mid-point."""
+    time = np.linspace(0.0, shape.tstop, 40001)
+    stimulus = corner.vdd * np.clip((time - shape.edge_delay) / shape.ramp, 0.0, 1.0)
+    start = shape.edge_delay + shape.ramp / 2 + leave_after
+    move = rate * np.clip(time - start, 0.0, None)
+    response = driven - move if falling else driven + move
+    return {"time": time, "v(te_b)": stimulus, "v(z)": np.clip(response, 0.0, corner.vdd),
+            "i(vin)": np.zeros_like(time)}
+
+
+def test_disable_delay_runs_to_a_tenth_of_the_swing_from_the_driven_level():
+    corner = kit.library_corner("tt_025C_1v80")
+    point = (0.1e-9, 1e-14)
+    shape = characterise.waveform(*point, 4, corner.process, pull_ohms=characterise.PULL_OHMS)
+
+    # 1 to Z: 0.18 V at 1e10 V/s takes 18 ps after a 30 ps wait
+    arc = ebufn_arc("three_state_disable", True)
+    plot = disable_plot(1.7, corner, shape, 30e-12)
+    results, _ = characterise.measure_disable(arc, corner, point, plot, 4, True)
+    assert list(results) == ["cell_fall"]
+    assert results["cell_fall"] == pytest.approx(48e-12, abs=0.1e-12)
+
+    # 0 to Z, leaving before the input's mid-point
+    arc = ebufn_arc("three_state_disable", False)
+    plot = disable_plot(0.05, corner, shape, -30e-12, falling=False)
+    results, _ = characterise.measure_disable(arc, corner, point, plot, 4, True)
+    assert results["cell_rise"] == pytest.approx(-12e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("driven, fails", [(1.8 - 0.1801, True), (1.8 - 0.1799, False)])
+def test_driven_level_just_past_its_limit_fails(driven, fails):
+    corner = kit.library_corner("tt_025C_1v80")
+    point = (0.1e-9, 1e-14)
+    shape = characterise.waveform(*point, 4, corner.process, pull_ohms=characterise.PULL_OHMS)
+    arc = ebufn_arc("three_state_disable", True)
+    plot = disable_plot(driven, corner, shape, 30e-12)
+    if fails:
+        with pytest.raises(characterise.CharacteriseError, match="driven level"):
+            characterise.measure_disable(arc, corner, point, plot, 4, True)
+    else:
+        characterise.measure_disable(arc, corner, point, plot, 4, True)
+
+
+def test_disabled_output_that_never_moves_is_unsettled():
+    corner = kit.library_corner("tt_025C_1v80")
+    point = (0.1e-9, 1e-14)
+    shape = characterise.waveform(*point, 4, corner.process, pull_ohms=characterise.PULL_OHMS)
+    plot = disable_plot(1.78, corner, shape, 30e-12, rate=0.0)
+    with pytest.raises(characterise.Unsettled, match="driven level"):
+        characterise.measure_disable(ebufn_arc("three_state_disable", True), corner, point, plot, 4, True)
+
+
+def test_every_z_table_is_simulated_with_own_capacitance_taken_off(monkeypatch):
+    _, cells = shipped.read("tt_025C_1v80", [EBUFN, CELL])
+    plans = [characterise.CellPlan(cells[name], Path(f"{name}.spice"), [], [])
+             for name in (EBUFN, CELL)]
+    plans[0].arcs = arcs.three_state_arcs(EBUFN, "Z", "(A)", "(TE_B)", ["A", "TE_B"])
+    plans[1].arcs = arcs.combinational_arcs(CELL, "X", "A", ["A"])
+    grid = {arc.grid_key: ([0.01, 0.1], [0.0105, 0.02]) for plan in plans for arc in plan.arcs}
+    seen = []
+
+    def fake_run(jobs, workers=None):
+        seen.extend(jobs)
+        return [(job, {name: np.ones(4) for name in characterise.TABLES}, [(1e-15, 1e-15)] * 4,
+                 {"cpu_seconds": 0.0, "decks": 1, "cached": 0}) for job in jobs]
+
+    monkeypatch.setattr(characterise, "output_capacitances", lambda plans, corner, build: {(EBUFN, "Z"): 9.5e-15})
+    monkeypatch.setattr(characterise, "run_jobs", fake_run)
+    _, _, self_loads = characterise.characterise_cells(plans, kit.library_corner("tt_025C_1v80"), grid, "build")
+    assert self_loads == {(EBUFN, "Z"): 9.5e-15}
+    assert {(job.arc.cell, job.self_load) for job in seen} == {(EBUFN, 9.5e-15), (CELL, 0.0)}
+    assert len(seen) == 6

@@ -166,3 +166,80 @@ def test_nan_table_fails(tmp_path):
     cell.pins[1].timing[0].tables["cell_rise"][0][0] = float("nan")
     with pytest.raises(WriterError):
         liberty.write(tmp_path / "out.lib", library, corner, "c", [cell])
+
+
+# ---- three-state output ------------------------------------------------
+
+def three_state_cell(shipped_cell, capacitance=0.0095):
+    index_1, index_2 = [0.01, 0.1], [0.0105, 0.02, 0.1]
+    base = np.array([[0.1, 0.2, 0.3], [0.15, 0.25, 0.45]])
+    data = {name: base + number for number, name in enumerate(DELAY_TABLES)}
+    timing = [
+        liberty.TimingModel("A", "positive_unate", "", index_1, index_2, data),
+        liberty.TimingModel("TE_B", "negative_unate", "A", index_1, index_2,
+                            {"cell_rise": base + 0.01, "rise_transition": base + 0.02}, "three_state_enable"),
+        liberty.TimingModel("TE_B", "positive_unate", "A", index_1, index_2,
+                            {"cell_fall": base + 0.03}, "three_state_disable"),
+        liberty.TimingModel("TE_B", "positive_unate", "", index_1, index_2,
+                            {"cell_rise": base + 0.04, "cell_fall": base + 0.03}, "three_state_disable"),
+    ]
+    pins = [
+        liberty.PinModel("A", "input", rise_capacitance=0.0025, fall_capacitance=0.0024),
+        liberty.PinModel("TE_B", "input", rise_capacitance=0.007, fall_capacitance=0.006),
+        liberty.PinModel("Z", "output", function="(A)", max_capacitance=0.2, timing=timing,
+                         three_state="(TE_B)", capacitance=capacitance),
+    ]
+    return liberty.CellModel(shipped_cell.name, shipped_cell.area, shipped_cell.group.get_groups("pg_pin"), pins)
+
+
+DELAY_TABLES = liberty.DELAY_TABLES
+
+
+def test_three_state_pin_is_written_with_its_groups(tmp_path):
+    corner = kit.library_corner("tt_025C_1v80")
+    library, cells = shipped.read("tt_025C_1v80", ["sky130_fd_sc_hd__ebufn_4"])
+    path = liberty.write(tmp_path / "out.lib", library, corner, "c",
+                         [three_state_cell(cells["sky130_fd_sc_hd__ebufn_4"])])
+    cell = parse_liberty(path.read_text()).get_groups("cell")[0]
+    pin = [group for group in cell.get_groups("pin") if text_of(group.args[0]) == "Z"][0]
+    assert float(pin["capacitance"]) == pytest.approx(0.0095)
+    assert text_of(pin["three_state"]) == "(TE_B)" and text_of(pin["function"]) == "(A)"
+    assert pin["rise_capacitance"] is None
+
+    groups = pin.get_groups("timing")
+    kinds = [(text_of(group["timing_type"]), text_of(group["when"])) for group in groups]
+    assert kinds == [("combinational", None), ("three_state_enable", "A"),
+                     ("three_state_disable", "A"), ("three_state_disable", None)]
+    enable = groups[1]
+    assert [table.group_name for table in enable.groups] == ["cell_rise", "rise_transition"]
+
+    # a disable group's transitions are scalar zeros beside each delay table, as the kit writes them
+    disable = groups[3]
+    names = [(table.group_name, text_of(table.args[0])) for table in disable.groups]
+    assert names == [("cell_rise", "del_1_2_3"), ("cell_fall", "del_1_2_3"),
+                     ("rise_transition", "scalar"), ("fall_transition", "scalar")]
+    assert disable.get_groups("rise_transition")[0].get_array("values").tolist() == [[0.0]]
+    _, _, values = shipped.table(disable.get_groups("cell_rise")[0])
+    assert values[1][2] == pytest.approx(0.49)
+
+
+def test_three_state_pin_without_capacitance_fails(tmp_path):
+    corner = kit.library_corner("tt_025C_1v80")
+    library, cells = shipped.read("tt_025C_1v80", ["sky130_fd_sc_hd__ebufn_4"])
+    with pytest.raises(WriterError, match="no capacitance"):
+        liberty.write(tmp_path / "out.lib", library, corner, "c",
+                      [three_state_cell(cells["sky130_fd_sc_hd__ebufn_4"], capacitance=0.0)])
+
+
+def test_group_with_missing_or_wrong_tables_fails(tmp_path):
+    corner = kit.library_corner("tt_025C_1v80")
+    library, cells = shipped.read("tt_025C_1v80", ["sky130_fd_sc_hd__ebufn_4"])
+    cell = three_state_cell(cells["sky130_fd_sc_hd__ebufn_4"])
+    del cell.pins[2].timing[0].tables["fall_transition"]
+    with pytest.raises(WriterError, match="lacks"):
+        liberty.write(tmp_path / "out.lib", library, corner, "c", [cell])
+
+    cell = three_state_cell(cells["sky130_fd_sc_hd__ebufn_4"])
+    cell.pins[2].timing[2].tables["fall_transition"] = np.ones((2, 3))
+    with pytest.raises(WriterError, match="transition"):
+        liberty.write(tmp_path / "out.lib", library, corner, "c", [cell])

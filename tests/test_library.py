@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from rawcorner import arcs, characterise, kit, liberty, library, reference, shipped
+from rawcorner import arcs, characterise, grids, kit, liberty, library, reference, shipped
 from rawcorner.characterise import ArcResult
 
 INDEX_1 = [0.01, 0.1]
@@ -185,17 +185,39 @@ def test_missing_frozen_grid_fails(tmp_path, monkeypatch):
 
 
 def test_frozen_tt_grid_starts_from_shipped_indices():
-    frozen = library.load_grid("tt")
+    frozen = grids.read_grid_toml(library.grid_file("tt"))
     cells = sorted({key[0] for key in frozen})
     _, shipped_cells = shipped.read("tt_025C_1v80", cells)
-    for (cell, related, output), (index_1, index_2) in frozen.items():
+    for (cell, related, output, *_), grid in frozen.items():
+        index_1, index_2 = grid["index_1"], grid["index_2"]
+        pin = shipped_cells[cell].pins[output]
+
         # every sense of a pin shares one grid
         for tables in shipped.timing_groups(shipped_cells[cell], output, related).values():
             kit_1, kit_2, _ = tables["cell_rise"]
+
+            # a three-state output's loads are the kit's external loads plus its own capacitance
+            if pin.three_state:
+                kit_2 = [value - float(pin.attributes["capacitance"]) + grid["self_capacitance"]
+                         for value in kit_2]
+            else:
+                assert "self_capacitance" not in grid
             for value in kit_1:
                 assert min(abs(value - point) for point in index_1) <= 1e-6 * value
             for value in kit_2:
-                assert min(abs(value - point) for point in index_2) <= 1e-6 * value
+                assert min(abs(value - point) for point in index_2) <= 2e-6 + 1e-6 * value
+
+
+def test_own_load_axis_adds_own_capacitance_to_external_loads():
+    _, shipped_cells = shipped.read("tt_025C_1v80", ["sky130_fd_sc_hd__ebufn_4"])
+    cell = shipped_cells["sky130_fd_sc_hd__ebufn_4"]
+    kit_2 = [0.0057039, 0.0065825600, 0.2249400]
+    axis = library.own_load_axis(cell, "Z", kit_2, 0.0097569)
+    assert axis == pytest.approx([0.0102569, 0.01113556, 0.229493], abs=1e-9)
+
+    # an axis that does not start at the first load plus the pin's capacitance is refused
+    with pytest.raises(library.LibraryError, match="is not"):
+        library.own_load_axis(cell, "Z", [0.0060, 0.0065825600], 0.0097569)
 
 
 def test_frozen_grid_covers_every_built_arc():
@@ -203,7 +225,117 @@ def test_frozen_grid_covers_every_built_arc():
     for corner, cells in library.CORNER_CELLS.items():
         _, shipped_cells = shipped.read(kit.library_corner(corner).device, list(cells))
         for cell in cells:
-            pin = shipped_cells[cell]
-            for output in pin.outputs:
-                for arc in arcs.combinational_arcs(cell, output, pin.pins[output].function, pin.inputs):
-                    assert (cell, arc.related, output) in frozen
+            found = shipped_cells[cell]
+            for output in found.outputs:
+                pin = found.pins[output]
+                if pin.three_state:
+                    built = arcs.three_state_arcs(cell, output, pin.function, pin.three_state, found.inputs)
+                else:
+                    built = arcs.combinational_arcs(cell, output, pin.function, found.inputs)
+                for arc in built:
+                    assert arc.grid_key in frozen
+
+
+# ---- three-state groups ------------------------------------------------
+
+def three_state_results(offset_high, offset_low, cell="cell_1"):
+    """ebufn_4's arcs with tables that each arc's edges give, enable A high offset by offset_high."""
+    found = []
+    for arc in arcs.three_state_arcs(cell, "Z", "(A)", "(TE_B)", ["A", "TE_B"]):
+        base = np.array([[0.1, 0.2, 1.0], [0.2, 0.3, 2.0]])
+        if arc.timing_type == "combinational":
+            tables = {name: base for name in liberty.DELAY_TABLES}
+            charges = (1.8e-15, 1.8e-15)
+        else:
+            edge = "rise" if arc.output_rising else "fall"
+            offset = offset_high if arc.when == "A" else offset_low
+            tables = {f"cell_{edge}": base + offset}
+            if arc.timing_type == "three_state_enable":
+                tables[f"{edge}_transition"] = base + 2 * offset
+                charges = (None, 3.6e-15 + offset * 1e-15)
+            else:
+                charges = (5.4e-15 + offset * 1e-15, None)
+        found.append(ArcResult(arc, INDEX_1, INDEX_2, tables, *charges))
+    return found
+
+
+@pytest.mark.parametrize("offset_high, offset_low", [(0.5, 0.1), (0.1, 0.5)])
+def test_three_state_groups_take_each_table_from_its_state(offset_high, offset_low):
+    models = library.timing_models(three_state_results(offset_high, offset_low))
+    groups = {(model.timing_type, model.when): model for model in models}
+    assert sorted(groups) == [("combinational", ""), ("three_state_disable", ""), ("three_state_disable", "!A"),
+                              ("three_state_disable", "A"), ("three_state_enable", ""),
+                              ("three_state_enable", "!A"), ("three_state_enable", "A")]
+    enable = groups[("three_state_enable", "")]
+    assert enable.sense == "negative_unate" and sorted(enable.tables) == sorted(liberty.DELAY_TABLES)
+    assert enable.tables["cell_rise"][0][0] == pytest.approx(0.1 + offset_high)
+    assert enable.tables["cell_fall"][0][0] == pytest.approx(0.1 + offset_low)
+    assert sorted(groups[("three_state_enable", "A")].tables) == ["cell_rise", "rise_transition"]
+
+    # 1 to Z is the fall table, from A high
+    disable = groups[("three_state_disable", "")]
+    assert disable.sense == "positive_unate" and sorted(disable.tables) == ["cell_fall", "cell_rise"]
+    assert disable.tables["cell_fall"][0][0] == pytest.approx(0.1 + offset_high)
+    assert disable.tables["cell_rise"][0][0] == pytest.approx(0.1 + offset_low)
+
+
+def test_kit_comparison_leaves_disable_groups_out():
+    tables = library.default_tables(three_state_results(0.5, 0.1))
+    assert sorted(tables) == [("Z", "A", "positive_unate"), ("Z", "TE_B", "negative_unate")]
+
+
+@pytest.mark.parametrize("offset_high, offset_low", [(0.5, 0.1), (0.1, 0.5)])
+def test_three_state_cell_model(offset_high, offset_low):
+    _, cells = shipped.read("tt_025C_1v80", ["sky130_fd_sc_hd__ebufn_4"])
+    cell = cells["sky130_fd_sc_hd__ebufn_4"]
+    results = three_state_results(offset_high, offset_low, cell.name)
+    plan = characterise.CellPlan(cell, "ebufn_4.spice", [], [result.arc for result in results])
+    model = library.cell_model(plan, results, 1.8, 1.5, {(cell.name, "Z"): 9.5e-15})
+    pins = {pin.name: pin for pin in model.pins}
+
+    # TE_B rises only to disable and falls only to enable
+    assert pins["TE_B"].rise_capacitance == pytest.approx((5.4 + max(offset_high, offset_low)) / 1.8 / 1e3)
+    assert pins["TE_B"].fall_capacitance == pytest.approx((3.6 + max(offset_high, offset_low)) / 1.8 / 1e3)
+    assert pins["Z"].three_state == "(TE_B)" and pins["Z"].capacitance == pytest.approx(0.0095)
+
+    with pytest.raises(library.LibraryError, match="own capacitance"):
+        library.cell_model(plan, results, 1.8, 1.5, {})
+
+
+def test_max_capacitance_skips_disable_groups():
+    enable = transition_model("TE_B", "", [0.1, 1.0, 2.0], [0.1, 0.2, 1.0])
+    disable = liberty.TimingModel("TE_B", "positive_unate", "", SQUARE_1, INDEX_2,
+                                  {"cell_rise": np.ones((3, 3)), "cell_fall": np.ones((3, 3))},
+                                  "three_state_disable")
+    assert library.output_max_capacitance([disable, enable], 1.5) == pytest.approx(0.055)
+
+
+# ---- interconnect shift --------------------------------------------------
+
+def shift_entry(table, value, timing_type="combinational", sense="positive_unate"):
+    return {("cell_1", "Z", "TE_B", "A", sense, timing_type, table, 0.01, 0.02): value}
+
+
+def test_shift_is_relative_on_data_arcs_and_absolute_on_disable_arcs():
+    nominal = {**shift_entry("cell_rise", 0.100), **shift_entry("cell_fall", -0.010, "three_state_disable")}
+    scaled = {**shift_entry("cell_rise", 0.105), **shift_entry("cell_fall", -0.004, "three_state_disable")}
+    found = library.shifts(nominal, scaled)
+    data = found[("cell_1", "Z", "TE_B", "A", "positive_unate", "combinational", "delay")]
+    disable = found[("cell_1", "Z", "TE_B", "A", "positive_unate", "three_state_disable", "delay")]
+    assert data == pytest.approx((0.05, 0.05))
+    assert disable == pytest.approx((0.006, 0.006))
+
+
+def test_shift_worst_is_the_largest_magnitude_in_either_order():
+    for first, second in ((0.110, 0.080), (0.080, 0.110)):
+        nominal = {**shift_entry("cell_rise", 0.1), **shift_entry("cell_fall", 0.1)}
+        scaled = {**shift_entry("cell_rise", first), **shift_entry("cell_fall", second)}
+        (median, worst), = library.shifts(nominal, scaled).values()
+        assert worst == pytest.approx(-0.2) and median == pytest.approx(-0.05)
+
+
+def test_shift_of_non_positive_data_entry_or_unequal_tables_fails():
+    with pytest.raises(library.LibraryError, match="non-positive"):
+        library.shifts(shift_entry("cell_rise", 0.0), shift_entry("cell_rise", 0.1))
+    with pytest.raises(library.LibraryError, match="differ"):
+        library.shifts(shift_entry("cell_rise", 0.1), shift_entry("cell_fall", 0.1))

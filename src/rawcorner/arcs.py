@@ -148,6 +148,11 @@ class Function:
 
 # ---- combinational arcs ------------------------------------------------
 
+COMBINATIONAL = "combinational"
+ENABLE = "three_state_enable"
+DISABLE = "three_state_disable"
+
+
 @dataclass(frozen=True)
 class Arc:
     cell: str
@@ -155,6 +160,9 @@ class Arc:
     related: str
     sense: str
     side: tuple
+    timing_type: str = COMBINATIONAL
+    held: tuple = ()           # pins set for the run but left out of `when`
+    output_rising: bool = None  # three-state arcs: the output's own direction
 
     @property
     def when(self):
@@ -163,10 +171,21 @@ class Arc:
     @property
     def label(self):
         states = "".join(str(int(level)) for _, level in self.side)
-        return f"{self.related}-{self.output}" + (f"-{states}" if states else "")
+        kind = {ENABLE: "-enable", DISABLE: "-disable"}.get(self.timing_type, "")
+        return f"{self.related}-{self.output}{kind}" + (f"-{states}" if states else "")
+
+    @property
+    def levels(self):
+        return self.held + self.side
+
+    @property
+    def grid_key(self):
+        """Frozen grid of the arc: one per pin pair, and one per timing type for three-state arcs."""
+        key = (self.cell, self.related, self.output)
+        return key if self.timing_type == COMBINATIONAL else key + (self.timing_type,)
 
 
-def combinational_arcs(cell, output, function_text, inputs):
+def combinational_arcs(cell, output, function_text, inputs, held=()):
     """Every side state in which the output follows one input, with its sense."""
     function = Function(function_text)
     unknown = function.pins - set(inputs)
@@ -183,8 +202,42 @@ def combinational_arcs(cell, output, function_text, inputs):
             if low == high:
                 continue
             sense = "positive_unate" if high else "negative_unate"
-            arcs.append(Arc(cell, output, related, sense, side))
+            arcs.append(Arc(cell, output, related, sense, side, held=tuple(held)))
     return arcs
+
+
+# ---- three-state arcs --------------------------------------------------
+
+def three_state_arcs(cell, output, function_text, three_state_text, inputs):
+    """Data arcs with the driver on, and enable and disable arcs for each data state.
+
+    The data arcs hold the enable pin at its enabling level and carry no
+    `when` for it. An enable arc's output leaves Z toward the function's
+    value; a disable arc's output leaves that value toward Z.
+    """
+    function = Function(function_text)
+    three_state = Function(three_state_text)
+    unknown = (function.pins | three_state.pins) - set(inputs)
+    if unknown:
+        raise FunctionError(f"{cell} {output}: functions name pins {sorted(unknown)} that are not inputs")
+    if len(three_state.pins) != 1 or three_state.pins & function.pins:
+        raise FunctionError(f"{cell} {output}: three_state {three_state_text!r} must name one pin "
+                            f"that the function does not")
+    (enable_pin,) = three_state.pins
+    if three_state({enable_pin: False}) == three_state({enable_pin: True}):
+        raise FunctionError(f"{cell} {output}: three_state {three_state_text!r} does not follow {enable_pin}")
+    enabling = not three_state({enable_pin: True})
+    data = [pin for pin in inputs if pin != enable_pin]
+
+    found = combinational_arcs(cell, output, function_text, data, held=((enable_pin, enabling),))
+    enable_sense = "positive_unate" if enabling else "negative_unate"
+    disable_sense = "negative_unate" if enabling else "positive_unate"
+    for levels in itertools.product((False, True), repeat=len(data)):
+        side = tuple(zip(data, levels))
+        value = function(dict(side))
+        found.append(Arc(cell, output, enable_pin, enable_sense, side, ENABLE, output_rising=value))
+        found.append(Arc(cell, output, enable_pin, disable_sense, side, DISABLE, output_rising=not value))
+    return found
 
 
 def worst_tables(tables):

@@ -2,6 +2,7 @@
 # characterise.py  Delay, transition and pin capacitance by ngspice
 # ----------------------------------------------------------------------
 
+import itertools
 import math
 import os
 import sys
@@ -41,6 +42,30 @@ SETTLE_TOLERANCE = 0.02
 SETTLE_DOUBLINGS = 3
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
+# ---- three-state outputs -------------------------------------------------
+# With the driver off the DC point leaves Z between the rails, so an enable
+# edge starts from a preset: Z is held at the other rail through PRESET_OHMS
+# and let go over PRESET_FADE, ending at PRESET_RELEASE, before the input
+# edge starts at EDGE_DELAY.
+PRESET_OHMS = 1e3
+PRESET_RELEASE = 0.05e-9
+PRESET_FADE = 0.02e-9
+
+# A disabled output keeps its level on a capacitor, so Z is pulled toward
+# the other rail through PULL_OHMS and the delay runs to a move of
+# DISABLE_SHARE of the swing from the driven level. The pull loads the
+# driver too, so the driven level must lie within DRIVEN_SHARE of the swing
+# from its rail; ebufn_4 holds Z high more weakly than low.
+PULL_OHMS = 25e3
+DISABLE_SHARE = 0.1
+DRIVEN_SHARE = 0.1
+
+# the crossing comes about 0.105 RC after the driver lets go
+DISABLE_SETTLE_PER_RC = 0.3
+
+# Z's capacitance with the driver off: a ramp on Z of this 20% to 80% time
+OUTPUT_CHARGE_SLEW = 0.01e-9
+
 
 class CharacteriseError(RuntimeError):
     pass
@@ -55,8 +80,8 @@ class ArcResult:
     arc: arcs.Arc
     index_1: list
     index_2: list
-    tables: dict
-    rise_charge: float
+    tables: dict               # only the tables that the arc's edges give
+    rise_charge: float         # None where the arc has no such input edge
     fall_charge: float
 
 
@@ -81,6 +106,7 @@ class Job:
     cache_dir: str
     first: int = 0             # index of the first point within the arc's table
     stretch: int = 1           # factor on the settling window
+    self_load: float = 0.0     # output pin's own capacitance, taken off each load index
 
 
 def drive_strength(cell):
@@ -92,12 +118,15 @@ def drive_strength(cell):
 
 # ---- stimulus timing ---------------------------------------------------
 
-def waveform(slew, load, strength, process, stretch=1):
+def waveform(slew, load, strength, process, stretch=1, pull_ohms=0.0):
     """One input edge from the DC state, and the window in which the output settles."""
     if process not in SETTLE_PER_FARAD:
         raise CharacteriseError(f"no settling figure for process {process}")
     ramp = slew / (measure.SLEW_UPPER - measure.SLEW_LOWER)
-    settle = stretch * (SETTLE_FLOOR + SETTLE_PER_FARAD[process] * load / strength)
+    settle = SETTLE_FLOOR + SETTLE_PER_FARAD[process] * load / strength
+    if pull_ohms:
+        settle = SETTLE_FLOOR + DISABLE_SETTLE_PER_RC * pull_ohms * load
+    settle *= stretch
     window = ramp + settle
     expected_slew = SLEW_FLOOR + SLEW_PER_FARAD * load / strength
     tmax = min(TMAX_CEILING, max(TMAX_FLOOR, min(ramp, expected_slew) / STEPS_PER_EDGE))
@@ -125,25 +154,60 @@ def plot_label(point, edge):
     return f"({slew * 1e9:.4g} ns, {load * 1e12:.4g} pF) {edge} input"
 
 
+def input_edges(arc):
+    """Input edges a grid point runs: both for a data arc, the one that enables or disables Z."""
+    if arc.timing_type == arcs.COMBINATIONAL:
+        return EDGES
+    return ("rising",) if arc.sense == "positive_unate" else ("falling",)
+
+
+def pull_ohms(arc):
+    return PULL_OHMS if arc.timing_type == arcs.DISABLE else 0.0
+
+
+def output_fixture(arc, vdd):
+    """Preset of Z before an enable edge, or the pull that moves Z after a disable edge."""
+    other = 0.0 if arc.output_rising else vdd
+    if arc.timing_type == arcs.ENABLE:
+        start = PRESET_RELEASE - PRESET_FADE
+        return (f"bpreset {arc.output} 0 i = (v({arc.output}) - {spice.number(other)}) / {spice.number(PRESET_OHMS)}"
+                f" * max(0, min(1, ({spice.number(PRESET_RELEASE)} - time) / {spice.number(PRESET_FADE)}))\n"
+                f"* preset released from {spice.number(start)} s to {spice.number(PRESET_RELEASE)} s")
+    if arc.timing_type == arcs.DISABLE:
+        pulled = vdd if arc.output_rising else 0.0
+        return (f"rpull {arc.output} zpull {spice.number(PULL_OHMS)}\n"
+                f"vpull zpull 0 {spice.number(pulled)}")
+    return "* none"
+
+
+def external_load(job, load):
+    external = load - job.self_load
+    if external <= 0:
+        raise CharacteriseError(
+            f"{job.arc.cell} {job.arc.label}: load index {load * 1e12:.7g} pF is not above "
+            f"{job.arc.output}'s own {job.self_load * 1e12:.7g} pF")
+    return external
+
+
 def arc_deck(job):
-    """One transient per grid point and input edge, each from the DC state."""
+    """One transient per grid point and input edge, each from the DC state or a preset."""
     arc, corner = job.arc, job.corner
     strength = drive_strength(arc.cell)
     side = "\n".join(
         f"vside{index} {pin} 0 {spice.number(corner.vdd if level else 0.0)}"
-        for index, (pin, level) in enumerate(arc.side)
+        for index, (pin, level) in enumerate(arc.levels)
     )
     blocks, labels, tstops = [], [], []
     for point in job.points:
         slew, load = point
-        shape = waveform(slew, load, strength, corner.process, job.stretch)
-        for edge in EDGES:
+        shape = waveform(slew, load, strength, corner.process, job.stretch, pull_ohms(arc))
+        for edge in input_edges(arc):
             start, end = (0.0, corner.vdd) if edge == "rising" else (corner.vdd, 0.0)
             pulse = " ".join(spice.number(value) for value in (
                 start, end, shape.edge_delay, shape.ramp, shape.ramp, shape.width, shape.period))
             blocks.append(
                 f"echo {spice.POINT_MARK} {len(blocks)}\n"
-                f"alter cload {spice.number(load)}\n"
+                f"alter cload {spice.number(external_load(job, load))}\n"
                 f"alter @vin[pulse] [ {pulse} ]\n"
                 f"tran {spice.number(shape.tmax)} {spice.number(shape.tstop)} 0 {spice.number(shape.tmax)}\n"
                 f"write out.raw v({arc.related}) v({arc.output}) i(vin)"
@@ -151,17 +215,20 @@ def arc_deck(job):
             labels.append(plot_label(point, edge))
             tstops.append(shape.tstop)
 
-    first = waveform(*job.points[0], strength, corner.process, job.stretch)
+    first = waveform(*job.points[0], strength, corner.process, job.stretch, pull_ohms(arc))
+    state = arc.when or "no side inputs"
+    if arc.timing_type != arcs.COMBINATIONAL:
+        state = f"{arc.timing_type}, {state}"
     text = spice.render(
         "arc.sp",
-        cell=arc.cell, related=arc.related, output=arc.output,
-        state=arc.when or "no side inputs",
+        cell=arc.cell, related=arc.related, output=arc.output, state=state,
         models=str(kit.combined_models()), process=corner.process,
         netlist=job.netlist, temp=spice.number(corner.temp), vdd=spice.number(corner.vdd),
         side_sources=side or "* none",
         edge_delay=spice.number(first.edge_delay), ramp=spice.number(first.ramp),
         width=spice.number(first.width), period=spice.number(first.period),
-        load=spice.number(job.points[0][1]),
+        load=spice.number(external_load(job, job.points[0][1])),
+        fixture=output_fixture(arc, corner.vdd),
         ports=" ".join(job.ports),
         points="\n".join(blocks),
     )
@@ -174,15 +241,20 @@ def arc_deck(job):
 
 # ---- measurement -------------------------------------------------------
 
+def _waves(arc, plot):
+    return plot["time"], plot[f"v({arc.related.lower()})"], plot[f"v({arc.output.lower()})"]
+
+
 def measure_edge(arc, corner, point, plot, strength, input_rising, stretch=1):
-    """Delay, transition and input charge of one edge from the DC state."""
+    """Delay, transition and input charge of one edge from the DC state or an enable preset."""
     slew, load = point
     shape = waveform(slew, load, strength, corner.process, stretch)
-    time = plot["time"]
-    stimulus = plot[f"v({arc.related.lower()})"]
-    response = plot[f"v({arc.output.lower()})"]
+    time, stimulus, response = _waves(arc, plot)
     vdd = corner.vdd
-    output_rising = input_rising == (arc.sense == "positive_unate")
+    if arc.timing_type == arcs.ENABLE:
+        output_rising = arc.output_rising
+    else:
+        output_rising = input_rising == (arc.sense == "positive_unate")
     tolerance = SETTLE_TOLERANCE * vdd
     where = f"{arc.cell} {arc.label} {plot_label(point, EDGES[0] if input_rising else EDGES[1])}"
 
@@ -191,6 +263,7 @@ def measure_edge(arc, corner, point, plot, strength, input_rising, stretch=1):
     edge = "rise" if output_rising else "fall"
     before, after = (0.0, vdd) if output_rising else (vdd, 0.0)
     try:
+        # an enabled output must start at the other rail, which only the preset gives
         if not measure.settled(time, response, before, tolerance, shape.edge_delay):
             raise CharacteriseError(f"{where}: output not at its old level at {shape.edge_delay:.4g} s")
         if not measure.settled(time, response, after, tolerance, stop):
@@ -205,6 +278,33 @@ def measure_edge(arc, corner, point, plot, strength, input_rising, stretch=1):
     return results, charge if input_rising else -charge
 
 
+def measure_disable(arc, corner, point, plot, strength, input_rising, stretch=1):
+    """Delay from the input's mid-point to Z leaving its driven level by a share of the swing."""
+    slew, load = point
+    shape = waveform(slew, load, strength, corner.process, stretch, PULL_OHMS)
+    time, stimulus, response = _waves(arc, plot)
+    vdd = corner.vdd
+    where = f"{arc.cell} {arc.label} {plot_label(point, EDGES[0] if input_rising else EDGES[1])}"
+    stop = min(shape.tstop, float(time[-1]))
+    rail = 0.0 if arc.output_rising else vdd
+    try:
+        driven = float(np.interp(shape.edge_delay, time, response))
+        if abs(driven - rail) > DRIVEN_SHARE * vdd:
+            raise CharacteriseError(f"{where}: driven level {driven:.4g} V lies more than "
+                                    f"{DRIVEN_SHARE:.0%} of the swing from {rail:.4g} V")
+        level = driven + (DISABLE_SHARE if arc.output_rising else -DISABLE_SHARE) * vdd
+        start = measure.crossing(time, stimulus, measure.DELAY_THRESHOLD * vdd, input_rising, 0.0, stop)
+        try:
+            end = measure.crossing(time, response, level, arc.output_rising, shape.edge_delay, stop)
+        except measure.MeasureError:
+            raise Unsettled(f"{where}: output has not left its driven level by {stop:.4g} s") from None
+        charge = measure.charge(time, plot["i(vin)"], shape.edge_delay, stop)
+    except measure.MeasureError as error:
+        raise CharacteriseError(f"{where}: {error}") from None
+    name = "cell_rise" if arc.output_rising else "cell_fall"
+    return {name: end - start}, charge if input_rising else -charge
+
+
 def run_job(job):
     deck = arc_deck(job)
     usage = {}
@@ -213,33 +313,106 @@ def run_job(job):
     except spice.DeckError as error:
         raise CharacteriseError(str(error)) from None
     strength = drive_strength(job.arc.cell)
+    edges = input_edges(job.arc)
+    measure_one = measure_disable if job.arc.timing_type == arcs.DISABLE else measure_edge
     measured = {}
     unsettled = []
     for number, point in enumerate(job.points):
+        values, charges = {}, {"rising": None, "falling": None}
         try:
-            rising, rise_charge = measure_edge(job.arc, job.corner, point, plots[2 * number], strength, True,
-                                               job.stretch)
-            falling, fall_charge = measure_edge(job.arc, job.corner, point, plots[2 * number + 1], strength,
-                                                False, job.stretch)
+            for offset, edge in enumerate(edges):
+                found, charge = measure_one(job.arc, job.corner, point, plots[len(edges) * number + offset],
+                                            strength, edge == "rising", job.stretch)
+                values.update(found)
+                charges[edge] = charge
         except Unsettled as error:
             if job.stretch >= 2 ** SETTLE_DOUBLINGS:
                 raise CharacteriseError(f"{error} after {SETTLE_DOUBLINGS} doublings of the window") from None
             unsettled.append(point)
             continue
-        measured[point] = ({**rising, **falling}, (rise_charge, fall_charge))
+        measured[point] = (values, (charges["rising"], charges["falling"]))
 
     # points whose output was still moving run again with a longer window
     if unsettled:
         again = replace(job, points=unsettled, stretch=2 * job.stretch)
         _, values, charges, extra = run_job(again)
         for number, point in enumerate(unsettled):
-            measured[point] = ({name: values[name][number] for name in TABLES}, charges[number])
+            measured[point] = ({name: series[number] for name, series in values.items()}, charges[number])
         usage["cpu_seconds"] += extra["cpu_seconds"]
         usage["cached"] = usage["cached"] and extra["cached"]
 
-    values = {name: np.array([measured[point][0][name] for point in job.points]) for name in TABLES}
+    names = [name for name in TABLES if name in measured[job.points[0]][0]]
+    values = {name: np.array([measured[point][0][name] for point in job.points]) for name in names}
     charges = [measured[point][1] for point in job.points]
     return job, values, charges, usage
+
+
+# ---- output capacitance --------------------------------------------------
+
+def output_charge_deck(cell, output, enable_pin, disabling_level, data, corner, netlist, ports):
+    """Z driven by a ramp with the driver off, once per data state and edge."""
+    shape = waveform(OUTPUT_CHARGE_SLEW, 0.0, drive_strength(cell), corner.process)
+    blocks, labels, tstops = [], [], []
+    for levels in itertools.product((False, True), repeat=len(data)):
+        state = " ".join(f"{pin}={int(level)}" for pin, level in zip(data, levels))
+        for edge in EDGES:
+            start, end = (0.0, corner.vdd) if edge == "rising" else (corner.vdd, 0.0)
+            pulse = " ".join(spice.number(value) for value in (
+                start, end, shape.edge_delay, shape.ramp, shape.ramp, shape.width, shape.period))
+            alters = "".join(f"alter vdata{index} dc = {spice.number(corner.vdd if level else 0.0)}\n"
+                             for index, level in enumerate(levels))
+            blocks.append(
+                f"echo {spice.POINT_MARK} {len(blocks)}\n{alters}"
+                f"alter @vz[pulse] [ {pulse} ]\n"
+                f"tran {spice.number(shape.tmax)} {spice.number(shape.tstop)} 0 {spice.number(shape.tmax)}\n"
+                f"write out.raw v({output}) i(vz)"
+            )
+            labels.append(f"{state} {edge} {output}")
+            tstops.append(shape.tstop)
+    sources = [f"vdata{index} {pin} 0 0" for index, pin in enumerate(data)]
+    sources.append(f"venable {enable_pin} 0 {spice.number(corner.vdd if disabling_level else 0.0)}")
+    text = spice.render(
+        "output_charge.sp",
+        cell=cell, output=output, models=str(kit.combined_models()), process=corner.process,
+        netlist=netlist, temp=spice.number(corner.temp), vdd=spice.number(corner.vdd),
+        sources="\n".join(sources), edge_delay=spice.number(shape.edge_delay),
+        ramp=spice.number(shape.ramp), width=spice.number(shape.width), period=spice.number(shape.period),
+        ports=" ".join(ports), points="\n".join(blocks),
+    )
+    name = f"{corner.name}__{kit.short_name(cell)}__{output}-off"
+    return spice.Deck(name=name, text=text, points=labels, tstops=tstops,
+                      includes=spice.model_includes(netlist)), shape
+
+
+def output_capacitance(plan, output, corner, build):
+    """Greatest charge over swing of a three-state output with its driver off, in farads."""
+    cell = plan.cell
+    three_state = arcs.Function(cell.pins[output].three_state)
+    (enable_pin,) = three_state.pins
+    disabling_level = three_state({enable_pin: True})
+    data = [pin for pin in cell.inputs if pin != enable_pin]
+    deck, shape = output_charge_deck(cell.name, output, enable_pin, disabling_level, data, corner,
+                                     str(plan.netlist.resolve()), plan.ports)
+    try:
+        plots = spice.run_deck(deck, str(Path(build, "runs").resolve()), str(Path(build, "cache").resolve()))
+    except spice.DeckError as error:
+        raise CharacteriseError(str(error)) from None
+    charges = []
+    for label, plot in zip(deck.points, plots):
+        rising = "rising" in label
+        stop = min(shape.tstop, float(plot["time"][-1]))
+        level = corner.vdd if rising else 0.0
+        try:
+            if not measure.settled(plot["time"], plot[f"v({output.lower()})"], level,
+                                   SETTLE_TOLERANCE * corner.vdd, stop):
+                raise CharacteriseError(f"{cell.name} {label}: {output} did not follow its source")
+            charge = measure.charge(plot["time"], plot["i(vz)"], shape.edge_delay, stop)
+        except measure.MeasureError as error:
+            raise CharacteriseError(f"{cell.name} {label}: {error}") from None
+        charges.append(charge if rising else -charge)
+    if min(charges) <= 0:
+        raise CharacteriseError(f"{cell.name} {output}: a charge over the swing is not positive: {charges}")
+    return max(charges) / corner.vdd, dict(zip(deck.points, (charge / corner.vdd for charge in charges)))
 
 
 # ---- pool --------------------------------------------------------------
@@ -301,7 +474,7 @@ def merge_pieces(jobs, pieces, finished):
     merged = []
     for index, job in enumerate(jobs):
         ordered = sorted(parts[index], key=lambda result: result[0].first)
-        values = {name: np.concatenate([result[1][name] for result in ordered]) for name in TABLES}
+        values = {name: np.concatenate([result[1][name] for result in ordered]) for name in ordered[0][1]}
         charges = [charge for result in ordered for charge in result[2]]
         usage = {"cpu_seconds": sum(result[3].get("cpu_seconds", 0.0) for result in ordered),
                  "decks": len(ordered), "cached": sum(bool(result[3].get("cached")) for result in ordered)}
@@ -333,38 +506,62 @@ def plan_cell(shipped_cell, netlist):
     found = []
     for output in shipped_cell.outputs:
         pin = shipped_cell.pins[output]
-        if pin.three_state or not pin.function:
-            raise CharacteriseError(f"{shipped_cell.name} {output}: only combinational outputs are built")
-        found += arcs.combinational_arcs(shipped_cell.name, output, pin.function, shipped_cell.inputs)
+        if not pin.function:
+            raise CharacteriseError(f"{shipped_cell.name} {output}: only outputs with a function are built")
+        if pin.three_state:
+            found += arcs.three_state_arcs(shipped_cell.name, output, pin.function, pin.three_state,
+                                           shipped_cell.inputs)
+        else:
+            found += arcs.combinational_arcs(shipped_cell.name, output, pin.function, shipped_cell.inputs)
     if not found:
         raise CharacteriseError(f"{shipped_cell.name} has no combinational arc")
     return CellPlan(shipped_cell, Path(netlist), ports, found)
 
 
-def plan_job(plan, arc, corner, points, build):
-    """A deck's job over points given in Liberty units (ns, pF)."""
+def three_state_outputs(plan):
+    return [output for output in plan.cell.outputs if plan.cell.pins[output].three_state]
+
+
+def plan_job(plan, arc, corner, points, build, self_load=0.0):
+    """A deck's job over points given in Liberty units (ns, pF); self_load in farads."""
     return Job(
         arc=arc, corner=corner, netlist=str(plan.netlist.resolve()), ports=list(plan.ports),
         points=[(slew * 1e-9, load * 1e-12) for slew, load in points],
         run_root=str(Path(build, "runs").resolve()),
         cache_dir=str(Path(build, "cache").resolve()),
+        self_load=self_load,
     )
 
 
+def output_capacitances(plans, corner, build):
+    """Own capacitance of every three-state output, by (cell, output), in farads."""
+    found = {}
+    for plan in plans:
+        for output in three_state_outputs(plan):
+            found[(plan.cell.name, output)], _ = output_capacitance(plan, output, corner, build)
+    return found
+
+
 def characterise_cells(plans, corner, grid, build, workers=None):
-    """ArcResult for every arc of every cell, each arc on its frozen grid (ns, pF)."""
+    """ArcResult for every arc of every cell, each arc on its frozen grid (ns, pF).
+
+    A three-state output's tables are indexed by the whole load, its own
+    capacitance included, as OpenSTA looks them up.
+    """
+    self_loads = output_capacitances(plans, corner, build)
     jobs = []
     for plan in plans:
         for arc in plan.arcs:
-            key = (arc.cell, arc.related, arc.output)
+            key = arc.grid_key
             if key not in grid:
                 raise CharacteriseError(f"no frozen grid for {' '.join(key)}")
-            jobs.append(plan_job(plan, arc, corner, grid_points(*grid[key]), build))
+            jobs.append(plan_job(plan, arc, corner, grid_points(*grid[key]), build,
+                                 self_loads.get((arc.cell, arc.output), 0.0)))
 
     results = []
     usage = {}
     for job, values, charges, job_usage in run_jobs(jobs, workers):
-        index_1, index_2 = grid[(job.arc.cell, job.arc.related, job.arc.output)]
+        index_1, index_2 = grid[job.arc.grid_key]
         shape = (len(index_1), len(index_2))
         tables = {name: series.reshape(shape) * 1e9 for name, series in values.items()}
         rise_charge, fall_charge = charges[0]
@@ -373,4 +570,4 @@ def characterise_cells(plans, corner, grid, build, workers=None):
         cell["points"] += len(job.points)
         for name in ("cpu_seconds", "decks", "cached"):
             cell[name] += job_usage[name]
-    return results, usage
+    return results, usage, self_loads

@@ -109,8 +109,10 @@ def command_characterise(arguments):
         if not cells:
             raise SystemExit(f"rawcorner: no cells are built at corner {corner}")
         started = time.monotonic()
-        path, errors, kept, usage = build_corner(corner, cells, arguments.build, arguments.jobs,
-                                                 f"rawcorner characterise --corner {corner}")
+        path, errors, kept, usage, self_loads = build_corner(corner, cells, arguments.build, arguments.jobs,
+                                                             f"rawcorner characterise --corner {corner}")
+        for (cell, output), load in sorted(self_loads.items()):
+            print(f"capacitance of {kit.short_name(cell)} {output} at {corner}, driver off: {load * 1e15:.4f} fF")
         for error in errors:
             verdict = "kept" if error.cell in kept else "left out"
             print(f"kit median {kit.short_name(error.cell)} at {corner}: {100 * error.median:.2f}% ({verdict})")
@@ -162,6 +164,20 @@ def command_pending(arguments):
         raise ValueError("an accuracy gate stands on the pending list: " + ", ".join(offending))
 
 
+def command_zcheck(arguments):
+    from .zcheck import run
+
+    command = "rawcorner " + (f"--build {arguments.build} " if arguments.build != "build" else "")
+    command += f"zcheck --report {arguments.report} --config {arguments.config}"
+    result = run(arguments.report, arguments.config, arguments.build, arguments.jobs, command)
+    for row in result.failed:
+        print(f"zcheck {row.corner} {row.cell} {row.group} {row.table} {row.point}: {row.reason}")
+    print(f"zcheck: {len(result.checked)} points simulated, {len(result.failed)} rows failed")
+    print(f"wrote {result.path}")
+    if not result.passed:
+        raise RuntimeError(f"the Z check fails; see {result.path}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rawcorner", description=__doc__)
     parser.add_argument("--build", default="build", help="build folder (default: build)")
@@ -208,6 +224,11 @@ def main(argv=None):
     pending = commands.add_parser("pending", help="print the pending list; fail on a gate row")
     pending.add_argument("--file", default="signoff/pending")
     pending.set_defaults(run=command_pending)
+
+    zcheck = commands.add_parser("zcheck", help="three-state output tables against ngspice at their loads")
+    zcheck.add_argument("--report", default="build/signoff/rawcorner/report.json", help="signoff's report")
+    zcheck.add_argument("--config", default="signoff/rawcorner.toml", help="signoff configuration")
+    zcheck.set_defaults(run=command_zcheck)
 
     arguments = parser.parse_args(argv)
     try:

@@ -155,6 +155,7 @@ class RefineResult:
     rounds_run: int
     misses: dict
     worst: dict
+    self_capacitance: float = None   # pF, of a three-state output, in index_2
 
 
 def _round(value):
@@ -285,7 +286,7 @@ def refine(index_1, index_2, simulate, rounds=3, rel=DELAY_REL, abs_=DELAY_ABS):
 # ---- grid file ----------------------------------------------------------
 
 BARE_KEY = re.compile(r"[A-Za-z0-9_-]+")
-GRID_FIELDS = ("index_1", "index_2", "misses")
+GRID_FIELDS = ("index_1", "index_2", "misses", "self_capacitance")
 
 
 def _toml_string(text):
@@ -322,6 +323,8 @@ def write_grid_toml(path, grids, comment):
     """Write {(cell, related_pin, pin): {"index_1", "index_2", "misses"}} as TOML.
 
     "misses" is optional and written only when it names a table.
+    "self_capacitance" (pF), for a three-state output, is the own
+    capacitance that index_2 includes.
     """
     if not comment.strip():
         raise ValueError("the comment must name the command that writes the file")
@@ -352,6 +355,8 @@ def write_grid_toml(path, grids, comment):
             if not all(isinstance(name, str) for name in missed):
                 raise ValueError(f"grid {key} misses must be table names: {missed}")
             lines.append("misses = [" + ", ".join(_toml_string(name) for name in missed) + "]")
+        if grid.get("self_capacitance") is not None:
+            lines.append(f"self_capacitance = {_coordinate(grid['self_capacitance'], 'self_capacitance')!r}")
     text = "\n".join(lines) + "\n"
 
     path = Path(path)
@@ -381,11 +386,18 @@ def _read_grid(table, key, path):
     missed = table.get("misses", [])
     if not isinstance(missed, list) or not all(isinstance(name, str) for name in missed):
         raise GridFileError(f"{path}: grid {'.'.join(key)} misses is not a list of names")
-    return {
+    grid = {
         "index_1": _read_numbers(table, "index_1", key, path),
         "index_2": _read_numbers(table, "index_2", key, path),
         "misses": missed,
     }
+    if "self_capacitance" in table:
+        value = table["self_capacitance"]
+        if not isinstance(value, float) or not 0 < value < grid["index_2"][0]:
+            raise GridFileError(f"{path}: grid {'.'.join(key)} self_capacitance {value!r} is not a "
+                                f"capacitance below the first load")
+        grid["self_capacitance"] = value
+    return grid
 
 
 def _collect(table, key, grids, path):

@@ -24,7 +24,8 @@ class TimingModel:
     when: str
     index_1: list          # ns
     index_2: list          # pF
-    tables: dict           # name -> 2-D array in ns
+    tables: dict           # name -> 2-D array in ns; a three-state group may hold some only
+    timing_type: str = "combinational"
 
 
 @dataclass
@@ -36,6 +37,8 @@ class PinModel:
     fall_capacitance: float = 0.0
     max_capacitance: float = 0.0
     timing: list = field(default_factory=list)
+    three_state: str = ""
+    capacitance: float = 0.0         # pF, a three-state output's own
 
 
 @dataclass
@@ -156,16 +159,29 @@ def _table_group(name, index_1, index_2, table):
     return group
 
 
+def _scalar_group(name, value):
+    return Group(name, ["scalar"], [Attribute("values", [_quoted(_number(value))])], [])
+
+
 def _timing_group(model):
     attributes = [Attribute("related_pin", _quoted(model.related))]
     attributes.append(Attribute("timing_sense", _quoted(model.sense)))
-    attributes.append(Attribute("timing_type", _quoted("combinational")))
+    attributes.append(Attribute("timing_type", _quoted(model.timing_type)))
     if model.when:
         attributes.append(Attribute("when", _quoted(model.when)))
-    groups = [
-        _table_group(name, model.index_1, model.index_2, model.tables[name])
-        for name in DELAY_TABLES
-    ]
+    present = [name for name in DELAY_TABLES if name in model.tables]
+    if not present:
+        raise WriterError(f"timing group from {model.related} holds no table")
+    if model.timing_type == "combinational" and len(present) != 4:
+        raise WriterError(f"combinational group from {model.related} lacks {set(DELAY_TABLES) - set(present)}")
+    groups = [_table_group(name, model.index_1, model.index_2, model.tables[name]) for name in present]
+
+    # the kit writes a disable group's transitions as scalar zeros: the
+    # output goes to Z and has no slew
+    if model.timing_type == "three_state_disable":
+        if any(name.endswith("transition") for name in present):
+            raise WriterError(f"disable group from {model.related} holds a transition table")
+        groups += [_scalar_group(name.replace("cell_", "") + "_transition", 0.0) for name in present]
     return Group("timing", [], attributes, groups)
 
 
@@ -181,7 +197,15 @@ def _pin_group(pin):
             Attribute("fall_capacitance", _number(pin.fall_capacitance)),
         ]
     else:
+        # OpenSTA adds a driver pin's capacitance to the load that it looks up
+        # in the pin's tables; one value keeps rise and fall lookups alike
+        if pin.three_state:
+            if pin.capacitance <= 0:
+                raise WriterError(f"three-state pin {pin.name} has no capacitance")
+            attributes.append(Attribute("capacitance", _number(pin.capacitance)))
         attributes.append(Attribute("function", _quoted(pin.function)))
+        if pin.three_state:
+            attributes.append(Attribute("three_state", _quoted(pin.three_state)))
         attributes.append(Attribute("max_capacitance", _number(pin.max_capacitance)))
     attributes += [
         Attribute("related_ground_pin", _quoted("VGND")),

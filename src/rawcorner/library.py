@@ -13,7 +13,7 @@ import numpy as np
 from . import arcs, characterise, grids, kit, liberty, reference, scaling, shipped
 
 TT_CELLS = ("sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__a2bb2o_1",
-            "sky130_fd_sc_hd__mux2i_2", "sky130_fd_sc_hd__fa_1")
+            "sky130_fd_sc_hd__mux2i_2", "sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__ebufn_4")
 CORNER_CELLS = {
     "tt_025C_1v80": TT_CELLS,
     "tt_025C_1v80_cmax": TT_CELLS,
@@ -43,28 +43,35 @@ def load_grid(process):
 
 # ---- models ------------------------------------------------------------
 
+def worst_of(group):
+    """Entry by entry the greatest of each table over the results that hold it."""
+    return {
+        name: arcs.worst_tables([result.tables[name] for result in group if name in result.tables])
+        for name in liberty.DELAY_TABLES
+        if any(name in result.tables for result in group)
+    }
+
+
 def timing_models(results):
-    """A `when` group for each side state, and one worst group per pin and sense."""
+    """A `when` group for each side state, and one worst group per pin, sense and timing type."""
     by_pin = defaultdict(list)
     for result in results:
-        by_pin[(result.arc.related, result.arc.sense)].append(result)
+        by_pin[(result.arc.related, result.arc.sense, result.arc.timing_type)].append(result)
 
     models = []
-    for (related, sense), group in sorted(by_pin.items()):
+    for (related, sense, timing_type), group in sorted(by_pin.items()):
         first = group[0]
         for result in group:
             if (result.index_1, result.index_2) != (first.index_1, first.index_2):
                 raise LibraryError(f"{result.arc.cell} {related}: side states differ in grid")
         if any(result.arc.side for result in group):
             models += [
-                liberty.TimingModel(related, sense, result.arc.when, result.index_1, result.index_2, result.tables)
+                liberty.TimingModel(related, sense, result.arc.when, result.index_1, result.index_2, result.tables,
+                                    timing_type)
                 for result in group
             ]
-        worst = {
-            name: arcs.worst_tables([result.tables[name] for result in group])
-            for name in liberty.DELAY_TABLES
-        }
-        models.append(liberty.TimingModel(related, sense, "", first.index_1, first.index_2, worst))
+        models.append(liberty.TimingModel(related, sense, "", first.index_1, first.index_2, worst_of(group),
+                                          timing_type))
     return models
 
 
@@ -80,44 +87,54 @@ def output_max_capacitance(models, max_transition):
     limits = [
         liberty.max_capacitance(model.index_2, model.tables[table][0], max_transition)
         for model in models if not model.when
-        for table in ("rise_transition", "fall_transition")
+        for table in ("rise_transition", "fall_transition") if table in model.tables
     ]
     if not limits:
         raise LibraryError("no timing group to take max_capacitance from")
     return min(limits)
 
 
-def cell_model(plan, results, vdd, max_transition):
+def cell_model(plan, results, vdd, max_transition, self_loads=None):
+    """self_loads gives each three-state output's own capacitance in farads."""
     cell = plan.cell
+    self_loads = self_loads or {}
     pg_pins = cell.group.get_groups("pg_pin")
     pins = []
     for name in cell.inputs:
         related = [result for result in results if result.arc.related == name]
         if not related:
             raise LibraryError(f"{cell.name} input {name} has no arc")
-        rise = pin_capacitance([result.rise_charge for result in related], vdd)
-        fall = pin_capacitance([result.fall_charge for result in related], vdd)
+        rise = pin_capacitance([result.rise_charge for result in related if result.rise_charge is not None], vdd)
+        fall = pin_capacitance([result.fall_charge for result in related if result.fall_charge is not None], vdd)
         pins.append(liberty.PinModel(name, "input", rise_capacitance=rise, fall_capacitance=fall))
 
     for name in cell.outputs:
         models = timing_models([result for result in results if result.arc.output == name])
+        three_state = cell.pins[name].three_state
+        if three_state and (cell.name, name) not in self_loads:
+            raise LibraryError(f"{cell.name} {name}: three-state output without its own capacitance")
         pins.append(liberty.PinModel(
             name, "output", function=cell.pins[name].function,
             max_capacitance=output_max_capacitance(models, max_transition), timing=models,
+            three_state=three_state,
+            capacitance=self_loads[(cell.name, name)] / 1e-12 if three_state else 0.0,
         ))
     return liberty.CellModel(cell.name, cell.area, pg_pins, pins)
 
 
 def default_tables(results):
-    """Worst tables by (output, related, sense), the groups without `when`."""
+    """Worst tables by (output, related, sense), the groups without `when`.
+
+    Disable groups are left out: the kit's hold scalar zero transitions and
+    delays that fall below zero, so they are no reference for a delay to a
+    share of the swing through a pull.
+    """
     grouped = defaultdict(list)
     for result in results:
+        if result.arc.timing_type == arcs.DISABLE:
+            continue
         grouped[(result.arc.output, result.arc.related, result.arc.sense)].append(result)
-    tables = {}
-    for key, group in grouped.items():
-        worst = {name: arcs.worst_tables([result.tables[name] for result in group]) for name in liberty.DELAY_TABLES}
-        tables[key] = (group[0].index_1, group[0].index_2, worst)
-    return tables
+    return {key: (group[0].index_1, group[0].index_2, worst_of(group)) for key, group in grouped.items()}
 
 
 # ---- outputs -----------------------------------------------------------
@@ -126,14 +143,15 @@ def write_tables(path, results):
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["cell", "output", "related", "when", "sense", "table", "slew_ns", "load_pf", "value_ns"])
+        writer.writerow(["cell", "output", "related", "when", "sense", "timing_type", "table", "slew_ns", "load_pf",
+                         "value_ns"])
         for result in results:
             arc = result.arc
-            for name in liberty.DELAY_TABLES:
+            for name in (name for name in liberty.DELAY_TABLES if name in result.tables):
                 for row, slew in enumerate(result.index_1):
                     for column, load in enumerate(result.index_2):
-                        writer.writerow([arc.cell, arc.output, arc.related, arc.when, arc.sense, name,
-                                         slew, load, f"{result.tables[name][row][column]:.7f}"])
+                        writer.writerow([arc.cell, arc.output, arc.related, arc.when, arc.sense, arc.timing_type,
+                                         name, slew, load, f"{result.tables[name][row][column]:.7f}"])
 
 
 def kit_report(path, corner, command, errors, kept):
@@ -143,6 +161,13 @@ def kit_report(path, corner, command, errors, kept):
         f"Made by `{command}`. Each figure is the median of |table / kit - 1| over every entry of the "
         "cell's delay and transition tables (the groups without `when`), interpolated at the kit's "
         "index points. A cell whose median exceeds 10% is left out of the library.",
+        "",
+        "A three-state output's tables are indexed by the whole load with the pin's own capacitance in it, "
+        "here and in the kit, so they are compared at the kit's external loads (its index less its pin "
+        "capacitance), each looked up at that load plus the project's own capacitance. The "
+        "three_state_disable groups are not compared: the kit's hold scalar zero transitions and delays "
+        "that fall below zero at slow input slews, while the project measures the delay to a move of a "
+        "tenth of the swing through a pull resistor.",
         "",
         "| cell | entries | median (%) | worst (%) | in the library |",
         "|---|---|---|---|---|",
@@ -187,7 +212,7 @@ def build_corner(corner_name, cells, build, workers=None, command=None):
             raise LibraryError(f"no netlist {netlist}; run rawcorner netlists first")
         plans.append(characterise.plan_cell(shipped_cells[cell], netlist))
 
-    results, usage = characterise.characterise_cells(plans, corner, grid, build, workers)
+    results, usage, self_loads = characterise.characterise_cells(plans, corner, grid, build, workers)
     by_cell = defaultdict(list)
     for result in results:
         by_cell[result.arc.cell].append(result)
@@ -196,11 +221,15 @@ def build_corner(corner_name, cells, build, workers=None, command=None):
     kept = list(cells)
     errors = []
     if corner.interconnect == "nominal" and corner.temp == kit.DEVICE_CORNERS[corner.device]["temp"]:
-        errors = [reference.cell_error(shipped_cells[cell], default_tables(by_cell[cell])) for cell in cells]
+        errors = [
+            reference.cell_error(shipped_cells[cell], default_tables(by_cell[cell]),
+                                 {output: load / 1e-12 for (owner, output), load in self_loads.items() if owner == cell})
+            for cell in cells
+        ]
         kept = [error.cell for error in errors if error.passes]
         kit_report(build / "reports" / f"kit_median_{corner.name}.md", corner, command, errors, kept)
 
-    models = [cell_model(plan, by_cell[plan.cell.name], corner.vdd, max_transition)
+    models = [cell_model(plan, by_cell[plan.cell.name], corner.vdd, max_transition, self_loads)
               for plan in plans if plan.cell.name in kept]
     for cell in cells:
         write_tables(build / "char" / corner.name / f"{cell}.csv", by_cell[cell])
@@ -209,12 +238,31 @@ def build_corner(corner_name, cells, build, workers=None, command=None):
     if corner.interconnect != "nominal":
         comment += "; " + interconnect_note(plans[0].netlist)
     liberty.write(path, shipped_library, corner, comment, models)
-    return path, errors, kept, usage
+    return path, errors, kept, usage, self_loads
 
 
 # ---- grid refinement ---------------------------------------------------
 
 REFINE_CHUNK = 40
+
+# every load axis of the kit starts here; a three-state output's index adds
+# the pin's own capacitance to it
+KIT_FIRST_LOAD = 0.0005
+KIT_OFFSET_SLACK = 1e-6
+
+
+def round_significant(value):
+    return float(f"{value:.{grids.SIGNIFICANT_DIGITS}g}")
+
+
+def own_load_axis(shipped_cell, output, kit_index_2, self_capacitance):
+    """The kit's external loads of a three-state output, each plus the project's own capacitance (pF)."""
+    offset = kit_index_2[0] - KIT_FIRST_LOAD
+    listed = float(shipped_cell.pins[output].attributes.get("capacitance", "nan"))
+    if not abs(offset - listed) <= KIT_OFFSET_SLACK:
+        raise LibraryError(f"{shipped_cell.name} {output}: the kit's first load {kit_index_2[0]} pF is not "
+                           f"{KIT_FIRST_LOAD} pF plus the pin's capacitance {listed} pF")
+    return [round_significant(self_capacitance + load - offset) for load in kit_index_2]
 
 
 def refine_grids(process, cells, build, workers=None, command=None):
@@ -232,15 +280,17 @@ def refine_grids(process, cells, build, workers=None, command=None):
             raise LibraryError(f"no netlist {netlist}; run rawcorner netlists first")
         plans.append(characterise.plan_cell(shipped_cells[cell], netlist))
 
+    self_loads = characterise.output_capacitances(plans, corner, build)
     pool = ProcessPoolExecutor(max_workers=workers)
 
-    def simulate_pin(plan, related, output, points):
-        states = [arc for arc in plan.arcs if arc.related == related and arc.output == output]
+    def simulate_pin(plan, key, points):
+        states = [arc for arc in plan.arcs if arc.grid_key == key]
+        self_load = self_loads.get((plan.cell.name, states[0].output), 0.0)
         jobs = []
         for arc in states:
             for start in range(0, len(points), REFINE_CHUNK):
                 chunk = points[start:start + REFINE_CHUNK]
-                jobs.append(replace(characterise.plan_job(plan, arc, corner, chunk, build), first=start))
+                jobs.append(replace(characterise.plan_job(plan, arc, corner, chunk, build, self_load), first=start))
         finished = list(pool.map(characterise.run_job, jobs))
         tables = defaultdict(list)
         for job, values, *_ in finished:
@@ -248,35 +298,46 @@ def refine_grids(process, cells, build, workers=None, command=None):
                 tables[f"{job.arc.label}/{name}"].extend(series * 1e9)
         merged = {name: np.array(series) for name, series in tables.items()}
         for name in liberty.DELAY_TABLES:
-            merged[f"worst/{name}"] = np.max([merged[f"{arc.label}/{name}"] for arc in states], axis=0)
+            held = [merged[f"{arc.label}/{name}"] for arc in states if f"{arc.label}/{name}" in merged]
+            if held:
+                merged[f"worst/{name}"] = np.max(held, axis=0)
         return merged
 
-    def refine_pin(plan, related, output):
+    def refine_pin(plan, key):
         # both senses of a pin share the kit's indices
+        _, related, output = key[:3]
         kit_tables = next(iter(shipped.timing_groups(plan.cell, output, related).values()))
         index_1, index_2, _ = kit_tables["cell_rise"]
+        index_2 = [float(value) for value in index_2]
+        self_load = self_loads.get((plan.cell.name, output))
+        if self_load is not None:
+            index_2 = own_load_axis(plan.cell, output, index_2, self_load / 1e-12)
         result = grids.refine(
-            [float(value) for value in index_1], [float(value) for value in index_2],
-            lambda points: simulate_pin(plan, related, output, points),
+            [float(value) for value in index_1], index_2,
+            lambda points: simulate_pin(plan, key, points),
         )
-        return (plan.cell.name, related, output), result
+        if self_load is not None:
+            result.self_capacitance = round_significant(self_load / 1e-12)
+        return key, result
 
-    keys = {(plan.cell.name, arc.related, arc.output): (plan, arc.related, arc.output)
-            for plan in plans for arc in plan.arcs}
-    keys = [keys[key] for key in sorted(keys)]
+    keys = {arc.grid_key: plan for plan in plans for arc in plan.arcs}
     try:
         with ThreadPoolExecutor(max_workers=len(keys)) as threads:
-            refined = list(threads.map(lambda item: refine_pin(*item), keys))
+            refined = list(threads.map(lambda key: refine_pin(keys[key], key), sorted(keys)))
     finally:
         pool.shutdown()
 
     path = grid_file(process)
     existing = grids.read_grid_toml(path) if path.exists() else {}
+    kept = set(existing) - {key for key, _ in refined}
+    if kept:
+        command += f"\n{len(kept)} grids of other arcs kept as the file held them"
     for key, result in refined:
         existing[key] = {
             "index_1": result.index_1,
             "index_2": result.index_2,
             "misses": sorted(result.misses),
+            "self_capacitance": result.self_capacitance,
         }
     grids.write_grid_toml(path, existing, command)
     return refined
@@ -288,7 +349,7 @@ SHIFT_KINDS = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transit
 
 
 def read_tables(path):
-    """Entries of a characterised CSV by (cell, output, related, when, sense, table, slew, load)."""
+    """Entries of a characterised CSV by (cell, output, related, when, sense, timing_type, table, slew, load)."""
     path = Path(path)
     if not path.exists():
         raise LibraryError(f"no characterised tables {path}; run rawcorner characterise first")
@@ -296,8 +357,8 @@ def read_tables(path):
     with path.open(newline="") as handle:
         for row in csv.DictReader(handle):
             try:
-                key = (row["cell"], row["output"], row["related"], row["when"], row["sense"], row["table"],
-                       float(row["slew_ns"]), float(row["load_pf"]))
+                key = (row["cell"], row["output"], row["related"], row["when"], row["sense"], row["timing_type"],
+                       row["table"], float(row["slew_ns"]), float(row["load_pf"]))
                 entries[key] = float(row["value_ns"])
             except (KeyError, ValueError):
                 raise LibraryError(f"{path}: garbled row {row}") from None
@@ -307,15 +368,22 @@ def read_tables(path):
 
 
 def shifts(nominal, scaled):
-    """Median and largest relative change per arc and kind, from two tables on one grid."""
+    """Median and largest change per arc and kind, from two tables on one grid.
+
+    Changes are relative, value / nominal - 1, except on disable arcs, whose
+    delays pass through zero: there they are scaled - nominal in ns.
+    """
     if set(nominal) != set(scaled):
         raise LibraryError("the two corners' tables differ in their entries")
     changes = defaultdict(list)
     for key, before in nominal.items():
+        kind = next(name for name, tables in SHIFT_KINDS.items() if key[6] in tables)
+        if key[5] == arcs.DISABLE:
+            changes[key[:6] + (kind,)].append(scaled[key] - before)
+            continue
         if before <= 0:
             raise LibraryError(f"non-positive nominal entry {key}: {before}")
-        kind = next(name for name, tables in SHIFT_KINDS.items() if key[5] in tables)
-        changes[key[:5] + (kind,)].append(scaled[key] / before - 1.0)
+        changes[key[:6] + (kind,)].append(scaled[key] / before - 1.0)
     return {key: (float(np.median(values)), max(values, key=abs)) for key, values in changes.items()}
 
 
@@ -326,7 +394,8 @@ def shift_report(nominal_corner, scaled_corners, cells, build, command):
         f"Generated by `{command}`. Each figure is the change of a table entry from the nominal "
         "interconnect library to the scaled one, value / nominal - 1, over every entry of the arc's "
         "delay tables (cell_rise, cell_fall) or transition tables, on the same grid. The worst is the "
-        "largest magnitude.",
+        "largest magnitude. A three_state_disable arc's delays pass through zero, so its figures are "
+        "scaled - nominal in ps, and it has no transition table.",
     ]
     for corner in scaled_corners:
         lines += ["", f"## {corner}", "",
@@ -336,11 +405,16 @@ def shift_report(nominal_corner, scaled_corners, cells, build, command):
             before = read_tables(Path(build) / "char" / nominal_corner / f"{cell}.csv")
             after = read_tables(Path(build) / "char" / corner / f"{cell}.csv")
             found = shifts(before, after)
-            arcs_seen = sorted({key[:5] for key in found})
+            arcs_seen = sorted({key[:6] for key in found})
             for arc in arcs_seen:
-                delay, transition = found[arc + ("delay",)], found[arc + ("transition",)]
-                lines.append(
-                    f"| {kit.short_name(cell)} | {arc[2]} to {arc[1]} | {arc[3] or '-'} "
-                    f"| {100 * delay[0]:+.2f}% | {100 * delay[1]:+.2f}% "
-                    f"| {100 * transition[0]:+.2f}% | {100 * transition[1]:+.2f}% |")
+                name = f"{arc[2]} to {arc[1]}"
+                if arc[5] != arcs.COMBINATIONAL:
+                    name += f" ({arc[5].replace('three_state_', '')})"
+                delay, transition = found[arc + ("delay",)], found.get(arc + ("transition",))
+                if arc[5] == arcs.DISABLE:
+                    figures = f"| {1e3 * delay[0]:+.2f} ps | {1e3 * delay[1]:+.2f} ps | - | - |"
+                else:
+                    figures = (f"| {100 * delay[0]:+.2f}% | {100 * delay[1]:+.2f}% "
+                               f"| {100 * transition[0]:+.2f}% | {100 * transition[1]:+.2f}% |")
+                lines.append(f"| {kit.short_name(cell)} | {name} | {arc[3] or '-'} {figures}")
     return "\n".join(lines) + "\n"

@@ -125,6 +125,8 @@ def _numbers(value):
 
 
 def table(group):
+    if group["index_1"] is None:
+        raise LibertyError(f"table {group.group_name} ({', '.join(map(str, group.args))}) has no index_1")
     index_1 = _numbers(group["index_1"])
     index_2 = _numbers(group["index_2"]) if group["index_2"] is not None else None
     values = np.array(_numbers(group["values"]))
@@ -148,9 +150,10 @@ def timing_groups(cell, output, related):
         if sense in found:
             raise LibertyError(f"{cell.name} has two {sense} groups from {related} to {output}")
         found[sense] = {}
+        # a disable group's transitions are scalars, which hold no table
         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             groups = timing.get_groups(name)
-            if groups:
+            if groups and groups[0]["index_1"] is not None:
                 found[sense][name] = table(groups[0])
     if not found:
         raise LibertyError(f"{cell.name} has no timing from {related} to {output}")

@@ -17,6 +17,7 @@ vvnb  VNB  0 0
 ${side_sources}
 vin ${related} 0 pulse(0 ${vdd} ${edge_delay} ${ramp} ${ramp} ${width} ${period})
 cload ${output} 0 ${load}
+${fixture}
 
 xdut ${ports} ${cell}
 

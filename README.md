@@ -42,7 +42,7 @@ Stage 5 (timed paths) is not built yet. `rawcorner shifts` compares the scaled l
 
 ## 4 Sign-off
 
-`signoff run signoff/rawcorner.toml` judges the committed libraries against fresh ngspice runs on the same netlists, and compares the CI sample and the wire and corner reports with the ones just built. Its last line is the verdict, and only SIGNOFF PASS is signed off. signoff/pending lists every corner, cell, fault and check that is not built or not met yet, each with its reason, and `rawcorner pending` prints it and fails if one of the project's own accuracy gates (wire model, setup and hold at unseen points, timed paths) stands on it. CI runs .ci/run, which installs what it uses, runs the tests, the default job and the sign-off, and prints the time of each step.
+`signoff run signoff/rawcorner.toml` judges the committed libraries against fresh ngspice runs on the same netlists, and compares the CI sample and the wire and corner reports with the ones just built. Its last line is the verdict, and only SIGNOFF PASS is signed off. signoff/pending lists every corner, cell, fault and check that is not built or not met yet, each with its reason, and `rawcorner pending` prints it and fails if one of the project's own accuracy gates (wire model, setup and hold at unseen points, timed paths) stands on it. signoff simulates a three-state output's tables with the whole index as the external load, while the index holds the pin's own capacitance, so `rawcorner zcheck` stands in for its items on such outputs: it simulates them again, with the pin's capacitance taken off the load, and fails when a point misses 5% or 2 ps. CI runs .ci/run, which installs what it uses, runs the tests, the default job, the sign-off and the Z check, and prints the time of each step.
 
 ## 5 Libraries
 
@@ -50,19 +50,19 @@ The libraries written so far are given in the following table.
 
 | library | interconnect | cells | arcs |
 |---|---|---|---|
-| lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80.lib | nominal | buf_8, mux2i_2, fa_1 | every side state with `when`, and one worst group per output, pin and sense |
-| lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80_cmax.lib | cmax, li1 scaled | buf_8, a2bb2o_1, mux2i_2, fa_1 | as at nominal |
-| lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80_cmin.lib | cmin, li1 scaled | buf_8, a2bb2o_1, mux2i_2, fa_1 | as at nominal |
+| lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80.lib | nominal | buf_8, mux2i_2, fa_1 | every side state with `when`, and one worst group per output, pin, sense and timing type |
+| lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80_cmax.lib | cmax, li1 scaled | buf_8, a2bb2o_1, mux2i_2, fa_1, ebufn_4 | as at nominal, with three_state_enable and three_state_disable on ebufn_4's Z |
+| lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80_cmin.lib | cmin, li1 scaled | buf_8, a2bb2o_1, mux2i_2, fa_1, ebufn_4 | as at nominal, with three_state_enable and three_state_disable on ebufn_4's Z |
 
 A pin whose output follows it with both senses (mux2i_2's S, and every input of fa_1 to SUM) gets a group without `when` for each sense, as the kit does. fa_1 has two outputs, and an input's capacitance is the greatest charge over its arcs to both.
 
-Every measured edge starts from the DC state: each grid point runs one transient per input edge, with the input source starting at that edge's initial level.
+Every measured edge of a data arc starts from the DC state: each grid point runs one transient per input edge, with the input source starting at that edge's initial level. ebufn_4's three-state output is described in doc/three_state.rst. Its Z carries its own capacitance, measured with the driver off, and its tables are indexed by the whole load with that capacitance in it, as OpenSTA looks them up. An enable edge starts with Z preset at the other rail, and the disable delay runs to a move of a tenth of the swing through a 25 kΩ pull.
 
 The cmax and cmin libraries are characterised on the scaled netlists with the tt grids, and their comment says which layers were scaled. met1 is left out of the scaling (section 6), so only the li1 classes move. The corner netlists are described in doc/corner_netlists.rst.
 
-Each arc has its own index grid, frozen in grids/tt.toml. The grids start from the kit's tt indices and gain points until bilinear interpolation meets every edge midpoint and cell centre to 1.25% or 0.5 ps (`rawcorner grids --process tt`: buf_8 17 by 15 points, a2bb2o_1 9 by 7 for A1_N and A2_N, 10 by 8 for B1 and 11 by 7 for B2, mux2i_2 18 by 13 for A0 and A1 and 14 by 11 for S, fa_1 10 by 9 to 13 by 8, no table left missing). A point whose output has not settled by the end of its window runs again with the window doubled, at most three times; fa_1's SUM needs this at the smallest loads.
+Each arc has its own index grid, frozen in grids/tt.toml. The grids start from the kit's tt indices and gain points until bilinear interpolation meets every edge midpoint and cell centre to 1.25% or 0.5 ps (`rawcorner grids --process tt`: buf_8 17 by 15 points, a2bb2o_1 9 by 7 for A1_N and A2_N, 10 by 8 for B1 and 11 by 7 for B2, mux2i_2 18 by 13 for A0 and A1 and 14 by 11 for S, fa_1 10 by 9 to 13 by 8, no table left missing; `rawcorner grids --process tt --cells ebufn_4`: 11 by 9 for A, 13 by 11 for TE_B's enable arcs and 27 by 24 for its disable arcs, whose 1 to Z table still misses the limit after three rounds and is listed in the grid file). A point whose output has not settled by the end of its window runs again with the window doubled, at most three times; fa_1's SUM needs this at the smallest loads.
 
-The kit median of each cell is in reports/kit_median_tt_025C_1v80.md, made by `rawcorner characterise --corner tt_025C_1v80` and copied by its `--install`: buf_8 9.32%, mux2i_2 9.76% and fa_1 8.95% over the worst groups, within the 10% that keeps a cell in the library, and a2bb2o_1 10.44%, which leaves it out of tt_025C_1v80. a2bb2o_1 stands on signoff/pending with that median. Its cmax and cmin tables stay, because the gate at those corners is the direct runs. `signoff run signoff/rawcorner.toml` puts the tt_025C_1v80 corner (buf_8, mux2i_2 and fa_1) at 8.88% over 19312 entries from the kit's tables and passes its arcs check on all 1197 items of the three tt libraries, where each table is simulated again on the netlist of its own corner. signoff names mux2i_2 furthest, at 10.2% over all its groups; the project's leave-out rule, fixed before any library was measured, takes the worst groups, where mux2i_2 is at 9.76%.
+The kit median of each cell is in reports/kit_median_tt_025C_1v80.md, made by `rawcorner characterise --corner tt_025C_1v80` and copied by its `--install`: buf_8 9.32%, mux2i_2 9.76% and fa_1 8.95% over the worst groups, within the 10% that keeps a cell in the library, and a2bb2o_1 10.44% and ebufn_4 10.07%, which leave them out of tt_025C_1v80. Both stand on signoff/pending with their medians. Their cmax and cmin tables stay, because the gate at those corners is the direct runs. `signoff run signoff/rawcorner.toml` puts the tt_025C_1v80 corner (buf_8, mux2i_2 and fa_1) at 8.88% over 19312 entries from the kit's tables and passes its arcs check on 1210 of the 1249 items of the three tt libraries, where each table is simulated again on the netlist of its own corner. The 39 that miss are delay and slew items on ebufn_4's Z, which signoff simulates with the whole index as the external load; they stand on signoff/pending under a `tool:` row, and `rawcorner zcheck` runs the same points with Z's own capacitance taken off the load (80 points, largest error 3.8 ps). signoff names mux2i_2 furthest, at 10.2% over all its groups; the project's leave-out rule, fixed before any library was measured, takes the worst groups, where mux2i_2 is at 9.76%.
 
 From nominal to cmax the delays move by a median per arc of +0.42% for buf_8 (worst entry +7.94%), +0.97% to +1.29% for a2bb2o_1 (+2.14%), +0.27% to +0.49% for mux2i_2 (+4.39%) and +0.77% to +1.28% for fa_1 (+1.95%); cmin moves them by about as much the other way (`rawcorner shifts`, reports/shifts_tt_025C_1v80.md).
 
