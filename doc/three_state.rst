@@ -108,7 +108,7 @@ The frozen grids of ebufn_4 are given in the following table (``rawcorner grids 
      - 27 by 24
      - misses with the 1 to Z table (A high) and its worst group
 
-The 1 to Z table changes sign at slow slews, where only the 0.5 ps bound applies, and the bend there is not met within three rounds. The kit median of ebufn_4 at tt_025C_1v80 is 10.07% (``rawcorner characterise --corner tt_025C_1v80``, reports/kit_median_tt_025C_1v80.md). It is taken over the data and enable groups without ``when`` at the kit's external loads, each looked up at that load plus the project's capacitance of Z. The disable groups are not compared, because the kit's hold scalar zero transitions and delays below zero. The median is above the 10% that keeps a cell, so ebufn_4 is left out of lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80.lib and stands on signoff/pending with its median. The cmax and cmin libraries hold it.
+The 1 to Z table changes sign at slow slews, where only the 0.5 ps bound applies, and the bend there is not met within three rounds: 15 test points miss, the largest by 0.56 ps where the delay is -12.1 ps. The miss stands on signoff/pending. The kit median of ebufn_4 at tt_025C_1v80 is 10.07% (``rawcorner characterise --corner tt_025C_1v80``, reports/kit_median_tt_025C_1v80.md). It is taken over the data and enable groups without ``when`` at the kit's external loads, each looked up at that load plus the project's capacitance of Z. The disable groups are not compared, because the kit's hold scalar zero transitions and delays below zero. The median is above the 10% that keeps a cell, so ebufn_4 is left out of lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80.lib and stands on signoff/pending with its median. The cmax and cmin libraries hold it.
 
 signoff's arcs check loads Z with the whole index as the external load, so its delay and slew items on Z run at a load larger by Z's capacitance and miss by up to 50.5% at small loads (``signoff run signoff/rawcorner.toml``). These items stand on signoff/pending under a row whose reason starts with ``tool:``. ``rawcorner zcheck``, run by CI after signoff, simulates every Z delay and slew item of signoff's report at its slew and load, and the centre of the middle grid cell of every Z table, with the external load equal to the index less Z's capacitance. A point passes within 5% or 2 ps. On the committed cmax and cmin libraries it passed 80 points, the largest error 3.8 ps (0.6%) at the A to Z cell_fall point between grid points of the cmin library (``rawcorner zcheck`` on the report of ``signoff run signoff/rawcorner.toml``). tests/test_zcheck.py builds a small A to Z table twice, once with Z's capacitance taken off the load and once with the whole index as the load, and the check passes on the first and fails on the second.
 

@@ -99,6 +99,11 @@ def command_grids(arguments):
         status = "misses " + ", ".join(sorted(result.misses)) if result.misses else "meets the limit"
         print(f"grid {' '.join(key)}: {len(result.index_1)} x {len(result.index_2)} "
               f"after {result.rounds_run} rounds, {status}")
+        for name, points in sorted(result.misses.items()):
+            largest = max(points, key=lambda point: abs(point[2] - point[3]))
+            print(f"  {name}: {len(points)} test points miss, the largest by "
+                  f"{1e3 * (largest[2] - largest[3]):+.2f} ps ({1e3 * largest[3]:.1f} ps simulated) "
+                  f"at {largest[0]:.6g} ns, {largest[1]:.6g} pF")
 
 
 def command_characterise(arguments):

@@ -60,7 +60,7 @@ Every measured edge of a data arc starts from the DC state: each grid point runs
 
 The cmax and cmin libraries are characterised on the scaled netlists with the tt grids, and their comment says which layers were scaled. met1 is left out of the scaling (section 6), so only the li1 classes move. The corner netlists are described in doc/corner_netlists.rst.
 
-Each arc has its own index grid, frozen in grids/tt.toml. The grids start from the kit's tt indices and gain points until bilinear interpolation meets every edge midpoint and cell centre to 1.25% or 0.5 ps (`rawcorner grids --process tt`: buf_8 17 by 15 points, a2bb2o_1 9 by 7 for A1_N and A2_N, 10 by 8 for B1 and 11 by 7 for B2, mux2i_2 18 by 13 for A0 and A1 and 14 by 11 for S, fa_1 10 by 9 to 13 by 8, no table left missing; `rawcorner grids --process tt --cells ebufn_4`: 11 by 9 for A, 13 by 11 for TE_B's enable arcs and 27 by 24 for its disable arcs, whose 1 to Z table still misses the limit after three rounds and is listed in the grid file). A point whose output has not settled by the end of its window runs again with the window doubled, at most three times; fa_1's SUM needs this at the smallest loads.
+Each arc has its own index grid, frozen in grids/tt.toml. The grids start from the kit's tt indices and gain points until bilinear interpolation meets every edge midpoint and cell centre to 1.25% or 0.5 ps (`rawcorner grids --process tt`: buf_8 17 by 15 points, a2bb2o_1 9 by 7 for A1_N and A2_N, 10 by 8 for B1 and 11 by 7 for B2, mux2i_2 18 by 13 for A0 and A1 and 14 by 11 for S, fa_1 10 by 9 to 13 by 8, no table left missing; `rawcorner grids --process tt --cells ebufn_4`: 11 by 9 for A, 13 by 11 for TE_B's enable arcs and 27 by 24 for its disable arcs, whose 1 to Z table still misses the limit after three rounds by up to 0.56 ps and is listed in the grid file and on signoff/pending). A point whose output has not settled by the end of its window runs again with the window doubled, at most three times; fa_1's SUM needs this at the smallest loads.
 
 The kit median of each cell is in reports/kit_median_tt_025C_1v80.md, made by `rawcorner characterise --corner tt_025C_1v80` and copied by its `--install`: buf_8 9.32%, mux2i_2 9.76% and fa_1 8.95% over the worst groups, within the 10% that keeps a cell in the library, and a2bb2o_1 10.44% and ebufn_4 10.07%, which leave them out of tt_025C_1v80. Both stand on signoff/pending with their medians. Their cmax and cmin tables stay, because the gate at those corners is the direct runs. `signoff run signoff/rawcorner.toml` puts the tt_025C_1v80 corner (buf_8, mux2i_2 and fa_1) at 8.88% over 19312 entries from the kit's tables and passes its arcs check on 1210 of the 1249 items of the three tt libraries, where each table is simulated again on the netlist of its own corner. The 39 that miss are delay and slew items on ebufn_4's Z, which signoff simulates with the whole index as the external load; they stand on signoff/pending under a `tool:` row, and `rawcorner zcheck` runs the same points with Z's own capacitance taken off the load (80 points, largest error 3.8 ps). signoff names mux2i_2 furthest, at 10.2% over all its groups; the project's leave-out rule, fixed before any library was measured, takes the worst groups, where mux2i_2 is at 9.76%.
 
