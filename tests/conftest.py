@@ -41,3 +41,16 @@ def corner_netlist(extraction, folder, corner, cell):
     (build / "extract").symlink_to(extraction["folder"], target_is_directory=True)
     pending = rows((Path(__file__).resolve().parents[1] / "signoff" / "pending").read_text())
     return build, write_corner(corner, [cell], build, pending).paths[0]
+
+
+def run_case_deck(folder, text, label, tstop):
+    """The one plot of a deck from tests/cases, after its ngspice log is checked."""
+    import subprocess
+
+    from rawcorner import raw, spice
+
+    (folder / "deck.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "-o", "ngspice.log", "deck.sp"], cwd=folder,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    spice.check_log(spice.Deck(label, text, [label], [tstop]), (folder / "ngspice.log").read_text() + result.stderr)
+    return raw.read_raw(folder / "out.raw")[0]

@@ -3,15 +3,14 @@
 # ----------------------------------------------------------------------
 
 import string
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from conftest import corner_netlist
-from rawcorner import arcs, characterise, kit, measure, raw, shipped, spice
+from conftest import corner_netlist, run_case_deck
+from rawcorner import arcs, characterise, kit, measure, shipped, spice
 from rawcorner.extract import extract_cell, subckt_ports
 
 CASES = Path(__file__).parent / "cases"
@@ -169,12 +168,7 @@ def test_falling_b1_matches_a_run_from_the_dc_state(extraction, tmp_path):
     deck = string.Template((CASES / "a2bb2o_1_b1_fall.sp").read_text()).substitute(
         models=kit.combined_models(), netlist=netlist,
         edge_end=f"{edge_end:.6g}", load=f"{load * 1e-12:.6g}", tstop="2n")
-    (tmp_path / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "-o", "ngspice.log", "deck.sp"], cwd=tmp_path,
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    spice.check_log(spice.Deck("b1_fall", deck, ["b1 falling"], [2e-9]),
-                    (tmp_path / "ngspice.log").read_text() + result.stderr)
-    plot = raw.read_raw(tmp_path / "out.raw")[0]
+    plot = run_case_deck(tmp_path, deck, "b1 falling", 2e-9)
     delay = measure.delay(plot["time"], plot["v(b1)"], plot["v(x)"], 1.8, False, False)
 
     assert delay * 1e9 == pytest.approx(entry, abs=0.5e-3)

@@ -104,3 +104,37 @@ def test_pin_with_two_senses_needs_the_sense_named():
     _, cells = shipped.read("tt_025C_1v80", ["sky130_fd_sc_hd__mux2i_2"])
     with pytest.raises(shipped.LibertyError, match="senses"):
         shipped.timing_tables(cells["sky130_fd_sc_hd__mux2i_2"], "Y", "S")
+
+
+# ---- three-state output ------------------------------------------------
+
+EBUFN = "sky130_fd_sc_hd__ebufn_4"
+
+
+def shifted_kit_defaults(cell, own):
+    """The kit's Z tables with index_2 moved from the kit's Z capacitance to own (pF)."""
+    kit = cell.pins["Z"].attributes["capacitance"]
+    defaults = {}
+    for related, sense in (("A", "positive_unate"), ("TE_B", "negative_unate")):
+        kit_tables = shipped.timing_tables(cell, "Z", related, sense)
+        index_1, index_2, _ = kit_tables["cell_rise"]
+        tables = {name: values for name, (_, _, values) in kit_tables.items()}
+        defaults[("Z", related, sense)] = (list(index_1), [load - kit + own for load in index_2], tables)
+    return defaults
+
+
+def test_three_state_output_is_compared_at_the_same_external_load():
+    _, cells = shipped.read("tt_025C_1v80", [EBUFN])
+    cell = cells[EBUFN]
+    defaults = shifted_kit_defaults(cell, 0.0097)
+
+    # the kit's own values on an axis moved by the capacitance difference match exactly
+    error = reference.cell_error(cell, defaults, {"Z": 0.0097})
+    assert error.median == pytest.approx(0.0, abs=1e-9) and error.entries == 2 * 4 * 49
+
+    # compared at the same whole load instead, the small loads differ
+    error = reference.cell_error(cell, defaults, {"Z": float(cell.pins["Z"].attributes["capacitance"])})
+    assert error.worst > 0.05
+
+    with pytest.raises(ValueError, match="own capacitance"):
+        reference.cell_error(cell, defaults)

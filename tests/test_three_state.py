@@ -11,7 +11,7 @@ import pytest
 from liberty.parser import parse_liberty
 from scipy.integrate import trapezoid
 
-from conftest import corner_netlist
+from conftest import corner_netlist, run_case_deck
 from rawcorner import characterise, kit, measure, raw, shipped, spice
 
 CASES = Path(__file__).parent / "cases"
@@ -125,12 +125,7 @@ def test_disable_delay_matches_a_second_simulation(extraction, tmp_path, when, t
         models=kit.combined_models(), netlist=setup["netlist"], data="1.8" if high else "0",
         rail="VGND" if high else "VPWR", pull=f"{characterise.PULL_OHMS:g}",
         edge_end=f"{edge_end:.6g}", load=f"{(load - capacitance) * 1e-12:.6g}", tstop="3n")
-    (tmp_path / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "-o", "ngspice.log", "deck.sp"], cwd=tmp_path,
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    spice.check_log(spice.Deck("disable", deck, ["disable"], [3e-9]),
-                    (tmp_path / "ngspice.log").read_text() + result.stderr)
-    plot = raw.read_raw(tmp_path / "out.raw")[0]
+    plot = run_case_deck(tmp_path, deck, "disable", 3e-9)
 
     # Z's level just before the edge, then a tenth of the swing toward the pull
     time, enable, output = plot["time"], plot["v(te_b)"], plot["v(z)"]
