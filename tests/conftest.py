@@ -54,3 +54,40 @@ def run_case_deck(folder, text, label, tstop):
                             stdin=subprocess.DEVNULL, capture_output=True, text=True)
     spice.check_log(spice.Deck(label, text, [label], [tstop]), (folder / "ngspice.log").read_text() + result.stderr)
     return raw.read_raw(folder / "out.raw")[0]
+
+
+def ac_plots(folder, template, fields, biases, source, current, frequency):
+    """One AC plot of a source's current at each DC bias of another, after the log is checked."""
+    import string
+    import subprocess
+
+    from rawcorner import raw, spice
+
+    points = "\n".join(
+        f"echo {spice.POINT_MARK} {number}\n"
+        f"alter {source} dc = {bias:.6g}\nac lin 1 {frequency:g} {frequency:g}\nwrite out.raw i({current})"
+        for number, bias in enumerate(biases)
+    )
+    text = string.Template(Path(template).read_text()).substitute(points=points, **fields)
+    (folder / "ac.sp").write_text(text)
+    subprocess.run(["ngspice", "-b", "-o", "ac.log", "ac.sp"], cwd=folder, check=True,
+                   capture_output=True, timeout=600)
+
+    # a failed alter leaves the bias at 0 V, and ngspice still exits 0
+    deck = spice.Deck(name="ac", text=text, points=[f"{bias:.4g} V" for bias in biases], tstops=[])
+    spice.check_log(deck, (folder / "ac.log").read_text())
+    plots = raw.read_raw(folder / "out.raw")
+    assert len(plots) == len(biases)
+    for plot in plots:
+        assert abs(plot["frequency"][0].real / frequency - 1) < 1e-9
+    return plots
+
+
+def mean_ac_capacitance(plots, current, biases, frequency):
+    """C(V) from Im(I) / (2 pi f V) at each bias, averaged over the biases' span."""
+    import math
+
+    from scipy.integrate import trapezoid
+
+    capacitance = [abs(plot[f"i({current})"][0].imag) / (2 * math.pi * frequency) for plot in plots]
+    return trapezoid(capacitance, biases) / (biases[-1] - biases[0])

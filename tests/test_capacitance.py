@@ -2,15 +2,13 @@
 # test_capacitance.py  Pin capacitance against an AC measurement
 # ----------------------------------------------------------------------
 
-import string
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
-from scipy.integrate import trapezoid
 
-from rawcorner import arcs, characterise, kit, raw, spice
+from conftest import ac_plots, mean_ac_capacitance
+from rawcorner import arcs, characterise, kit, spice
 from rawcorner.extract import subckt_ports
 
 CASES = Path(__file__).parent / "cases"
@@ -25,36 +23,16 @@ def kit_netlist():
 
 def ac_run(tmp_path, corner, ports, biases, source="vin"):
     """One AC plot of pin A's current at each bias, after the log is checked."""
-    points = "\n".join(
-        f"echo {spice.POINT_MARK} {number}\n"
-        f"alter {source} dc = {bias:.6g}\nac lin 1 {FREQUENCY:g} {FREQUENCY:g}\nwrite out.raw i(vin)"
-        for number, bias in enumerate(biases)
-    )
-    text = string.Template((CASES / "pin_ac.sp").read_text()).substitute(
-        models=kit.combined_models(), process=corner.process, netlist=kit_netlist(),
-        temp=corner.temp, vdd=corner.vdd, pin="A", output="X", load="0.5f",
-        ports=" ".join(ports), cell=CELL, points=points,
-    )
-    (tmp_path / "ac.sp").write_text(text)
-    subprocess.run(["ngspice", "-b", "-o", "ac.log", "ac.sp"], cwd=tmp_path, check=True,
-                   capture_output=True, timeout=600)
-
-    # a failed alter leaves the bias at 0 V, and ngspice still exits 0
-    deck = spice.Deck(name="pin_ac", text=text, points=[f"{bias:.4g} V" for bias in biases], tstops=[])
-    spice.check_log(deck, (tmp_path / "ac.log").read_text())
-    plots = raw.read_raw(tmp_path / "out.raw")
-    assert len(plots) == len(biases)
-    for plot in plots:
-        assert plot["frequency"][0].real == pytest.approx(FREQUENCY)
-    return plots
+    fields = dict(models=kit.combined_models(), process=corner.process, netlist=kit_netlist(),
+                  temp=corner.temp, vdd=corner.vdd, pin="A", output="X", load="0.5f",
+                  ports=" ".join(ports), cell=CELL)
+    return ac_plots(tmp_path, CASES / "pin_ac.sp", fields, biases, source, "vin", FREQUENCY)
 
 
 def ac_capacitance(tmp_path, corner, ports):
     """C(V) of pin A from Im(I)/(2 pi f V) at each bias, averaged over the swing."""
     biases = np.linspace(0.0, corner.vdd, BIAS_STEPS)
-    plots = ac_run(tmp_path, corner, ports, biases)
-    capacitance = np.array([abs(plot["i(vin)"][0].imag) / (2 * np.pi * FREQUENCY) for plot in plots])
-    return trapezoid(capacitance, biases) / corner.vdd
+    return mean_ac_capacitance(ac_run(tmp_path, corner, ports, biases), "vin", biases, FREQUENCY)
 
 
 @pytest.mark.slow

@@ -3,16 +3,14 @@
 # ----------------------------------------------------------------------
 
 import string
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
-from scipy.integrate import trapezoid
 
-from conftest import corner_netlist, run_case_deck
-from rawcorner import characterise, kit, measure, raw, shipped, spice
+from conftest import ac_plots, corner_netlist, mean_ac_capacitance, run_case_deck
+from rawcorner import characterise, kit, measure, shipped, spice
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parents[1]
@@ -145,23 +143,10 @@ def test_disable_delay_matches_a_second_simulation(extraction, tmp_path, when, t
 def test_z_charge_over_swing_matches_ac(nominal, tmp_path):
     corner = nominal["corner"]
     biases = np.linspace(0.0, corner.vdd, BIAS_STEPS)
-    points = "\n".join(
-        f"echo {spice.POINT_MARK} {number}\n"
-        f"alter vz dc = {bias:.6g}\nac lin 1 {FREQUENCY:g} {FREQUENCY:g}\nwrite out.raw i(vz)"
-        for number, bias in enumerate(biases)
-    )
-    text = string.Template((CASES / "z_ac.sp").read_text()).substitute(
-        models=kit.combined_models(), process=corner.process, netlist=nominal["netlist"],
-        temp=corner.temp, vdd=corner.vdd, ports=" ".join(nominal["plan"].ports), cell=CELL, points=points)
-    (tmp_path / "ac.sp").write_text(text)
-    subprocess.run(["ngspice", "-b", "-o", "ac.log", "ac.sp"], cwd=tmp_path, check=True,
-                   capture_output=True, timeout=600)
-    deck = spice.Deck(name="z_ac", text=text, points=[f"{bias:.4g} V" for bias in biases], tstops=[])
-    spice.check_log(deck, (tmp_path / "ac.log").read_text())
-    plots = raw.read_raw(tmp_path / "out.raw")
-    assert len(plots) == len(biases)
-    capacitance = np.array([abs(plot["i(vz)"][0].imag) / (2 * np.pi * FREQUENCY) for plot in plots])
-    small_signal = trapezoid(capacitance, biases) / corner.vdd
+    fields = dict(models=kit.combined_models(), process=corner.process, netlist=nominal["netlist"],
+                  temp=corner.temp, vdd=corner.vdd, ports=" ".join(nominal["plan"].ports), cell=CELL)
+    plots = ac_plots(tmp_path, CASES / "z_ac.sp", fields, biases, "vz", "vz", FREQUENCY)
+    small_signal = mean_ac_capacitance(plots, "vz", biases, FREQUENCY)
 
     # A high, Z rising: the state that gives the written capacitance
     rising = nominal["states"]["A=1 rising Z"]

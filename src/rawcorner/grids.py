@@ -158,7 +158,7 @@ class RefineResult:
     self_capacitance: float = None   # pF, of a three-state output, in index_2
 
 
-def _round(value):
+def round_significant(value):
     return float(f"{value:.{SIGNIFICANT_DIGITS}g}")
 
 
@@ -167,7 +167,7 @@ def _rounded_middles(axis):
     # is always a point already simulated.
     middles = []
     for lower, upper in zip(axis[:-1], axis[1:]):
-        middle = _round((lower + upper) / 2)
+        middle = round_significant((lower + upper) / 2)
         if lower < middle < upper:
             middles.append(middle)
     return middles

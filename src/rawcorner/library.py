@@ -251,10 +251,6 @@ KIT_FIRST_LOAD = 0.0005
 KIT_OFFSET_SLACK = 1e-6
 
 
-def round_significant(value):
-    return float(f"{value:.{grids.SIGNIFICANT_DIGITS}g}")
-
-
 def own_load_axis(shipped_cell, output, kit_index_2, self_capacitance):
     """The kit's external loads of a three-state output, each plus the project's own capacitance (pF)."""
     offset = kit_index_2[0] - KIT_FIRST_LOAD
@@ -262,7 +258,7 @@ def own_load_axis(shipped_cell, output, kit_index_2, self_capacitance):
     if not abs(offset - listed) <= KIT_OFFSET_SLACK:
         raise LibraryError(f"{shipped_cell.name} {output}: the kit's first load {kit_index_2[0]} pF is not "
                            f"{KIT_FIRST_LOAD} pF plus the pin's capacitance {listed} pF")
-    return [round_significant(self_capacitance + load - offset) for load in kit_index_2]
+    return [grids.round_significant(self_capacitance + load - offset) for load in kit_index_2]
 
 
 def refine_grids(process, cells, build, workers=None, command=None):
@@ -317,7 +313,7 @@ def refine_grids(process, cells, build, workers=None, command=None):
             lambda points: simulate_pin(plan, key, points),
         )
         if self_load is not None:
-            result.self_capacitance = round_significant(self_load / 1e-12)
+            result.self_capacitance = grids.round_significant(self_load / 1e-12)
         return key, result
 
     keys = {arc.grid_key: plan for plan in plans for arc in plan.arcs}

@@ -14,8 +14,8 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from . import arcs, characterise, grids, kit, shipped
+from .liberty import DELAY_TABLES as TABLES
 
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 KINDS = {"delay": "cell", "slew": "transition"}
 SENSES = {"pos": "positive_unate", "neg": "negative_unate"}
 
