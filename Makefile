@@ -32,6 +32,7 @@ reports:
 
 libs:
 	$(RUN) extract
+	$(RUN) wires
 	$(RUN) netlists
 	$(RUN) characterise --corner $(CORNERS) --install
 	$(RUN) shifts --install

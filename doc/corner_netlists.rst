@@ -9,12 +9,12 @@ A corner netlist is Magic's nominal netlist of a cell with every capacitor moved
 
    C' = C_Magic + Σ_c (k_c - 1) part_c
 
-where part_c is the share of the capacitor that one conductor pair produces and k_c is the ratio of the wire model's capacitance at the corner geometry to that at the nominal geometry. The wire model is described in doc/wire_model.rst. Stage 3 (``rawcorner netlists``) writes one folder per library corner, build/netlists/LIBRARY_CORNER/, because signoff fills ``{corner}`` with the library corner's name. The nominal corner goes through the same code, with every ratio exactly 1.0.
+where part_c is the share of the capacitor that one conductor pair produces and k_c is the ratio of the wire model's capacitance at the corner geometry to that at the nominal geometry. The wire model is described in Wire model, section 2, and the corner scaling in rawcorner architecture, section 6. Stage 3 (``rawcorner netlists``) writes one folder per library corner, build/netlists/LIBRARY_CORNER/, because signoff fills ``{corner}`` with the library corner's name. The nominal corner goes through the same code, with every ratio exactly 1.0.
 
 2 Interconnect corners
 ======================
 
-The corner file, corners/interconnect.toml, scales the thickness T and the height H of li1 and met1, with the nominal values read from the kit's Magic tech file at run time. H is the height of the layer's bottom above the substrate. Diffusion and poly keep their nominal positions. The factors and the resulting geometry are given in the following table.
+The corner file scales the thickness T and the height H of li1 and met1, with the nominal values read from the kit's Magic tech file at run time. H is the height of the layer's bottom above the substrate. Diffusion and poly keep their nominal positions. The factors and the resulting geometry are given in the following table.
 
 .. list-table:: Interconnect corners
    :header-rows: 1
@@ -104,19 +104,43 @@ For a class with upper wire u over a lower conductor d the ratio is
 
    k_c = C_EFD(W, L, T_u', H_u' - z_d') / C_EFD(W, L, T_u, H_u - z_d)
 
-with primes for corner values and z_d the top of the lower conductor. W and L are the equivalent rectangle of the net's wiring on layer u, from its area and perimeter in the nominal .ext (resistance classes li and m1). Where both nets of a part carry wiring on u, k_c is the area-weighted mean of the two nets' ratios. The sidewall classes take k = T'/T, the parallel-plate ratio at fixed spacing. The class other keeps k = 1, and so does every class of a layer that the wire study left out: met1, which stands on the pending list as own:layer:met1. At nominal every ratio is C(x)/C(x) with identical arguments, so it is exactly 1.0 and C' is exactly C_Magic.
+with primes for corner values and z_d the top of the lower conductor. W and L are the equivalent rectangle of the net's wiring on layer u, from its area and perimeter in the nominal .ext (resistance classes li and m1). Where both nets of a part carry wiring on u, k_c is the area-weighted mean of the two nets' ratios. The sidewall classes take k = T'/T, the parallel-plate ratio at fixed spacing. The class other keeps k = 1, and so does every class of a layer that the wire study does not pass (section 5). At nominal every ratio is C(x)/C(x) with identical arguments, so it is exactly 1.0 and C' is exactly C_Magic.
 
-5 Netlist format
+5 Scaled layers
+===============
+
+Stage 3 takes the layers that it scales from the wire study's result file, build/wires/layers.toml, which ``rawcorner wires`` writes beside its per-layer CSV files. The file names the command that wrote it and holds, for li1 and met1, the fields given in the following table.
+
+.. list-table:: Wire study result per layer
+   :header-rows: 1
+   :widths: 25 75
+
+   * - field
+     - content
+   * - pieces
+     - number of isolated pieces measured on the layer
+   * - median_abs
+     - median of \|EFD/Magic - 1\| over those pieces
+   * - gate
+     - the gate of the study, 0.1
+   * - passes
+     - true when median_abs is at most the gate
+
+A layer is scaled exactly when the file says that it passes. Stage 3 fails, before it writes any netlist or RC table, when the file is missing, is not valid TOML, lacks a field or a layer or names another layer, gives a gate other than 0.1, gives a verdict that does not follow from the median and the gate, or is older than the Magic tech file that the tech reader reads.
+
+The pending list must agree with the file. A layer that misses stands as own:layer:LAYER with its median quoted to one decimal, and a layer that passes has no such row. Stage 3 checks the rows with the same rule as the wire study (Wire model, section 6) and fails on any disagreement, but the rows never choose a layer, so a renamed or missing row stops stage 3 instead of turning met1 on. For this reason ``make libs`` runs the wire study before stage 3. The run ``rawcorner wires`` put li1 at 8.7% over 75 pieces and met1 at 12.0% over 19 pieces, so li1 is scaled and met1 keeps k = 1.
+
+6 Netlist format
 ================
 
 Each netlist starts with comment lines that name its library corner and interconnect corner, give T and H of li1 and met1 there, and name the layers scaled and those kept at k = 1. The body is Magic's netlist, whose capacitor lines stage 1 sorts and renumbers because Magic writes them in a different order on every run. Every value is written by one formatter that reproduces ext2spice's number format: the value is held in single precision, a value below 1 aF prints as "0", and others print with five decimals in fF (or pF), trailing zeros removed. The formatter gives back every one of Magic's 463 capacitor tokens of the six cells, so the nominal netlists equal Magic's text after the header.
 
-6 RC tables
+7 RC tables
 ===========
 
-Stage 3 also writes build/rc/INTERCONNECT.csv for li1 and met1 at one, two and four times the minimum width from the tech file's drc section (0.17 um for li1, 0.14 um for met1). The resistance per um is the sheet resistance times T/T' over the width. The capacitance per um is the wire model's 2-D value over the substrate, and the end capacitance is one wire end's two 3-D terminals and two terminal fringes at a length of 10 um. A layer left out keeps its nominal capacitance. The tables of the three tt corners and each cell's share of capacitance in the li1 and met1 classes are in reports/corners.md, written by ``rawcorner netlists``. li1 carries 39.9% (fa_1) to 54.6% (buf_8) of a cell's extracted capacitance, and met1 13.5% (a2bb2o_1) to 24.2% (fa_1).
+Stage 3 also writes build/rc/INTERCONNECT.csv for li1 and met1 at one, two and four times the minimum width from the tech file's drc section (0.17 um for li1, 0.14 um for met1). The resistance per um is the sheet resistance times T/T' over the width. The capacitance per um is the wire model's 2-D value over the substrate, and the end capacitance is one wire end's two 3-D terminals and two terminal fringes at a length of 10 um. A layer left out keeps its nominal capacitance. The tables of the three tt corners and each cell's share of capacitance in the li1 and met1 classes are in the report "Corner RC tables and capacitance shares", written by ``rawcorner netlists``. li1 carries 39.9% (fa_1) to 54.6% (buf_8) of a cell's extracted capacitance, and met1 13.5% (a2bb2o_1) to 24.2% (fa_1).
 
-7 Tests
+8 Tests
 =======
 
 The tests of the corner netlists are listed in the following table.
@@ -127,11 +151,19 @@ The tests of the corner netlists are listed in the following table.
 
    * - test
      - checks
-   * - tests/test_classes.py
+   * - class tests (test_kit_lines_classified, test_part_sum_bound)
      - the class of every coefficient line of the kit's tech file, the variants, the cumulative parts just within and just past the part-sum bound, the single-class misses against the pending row, and missing and garbled input
-   * - tests/test_scaling.py
+   * - scaling tests (test_li1_sub_cmax_ratio_by_hand, test_part_ratio_area_weighted, test_extracted_tokens_round_trip)
      - the corner file and its failures, the corner geometry, one ratio of a wide li1 rectangle against a hand calculation, ratios of exactly 1.0 at nominal, the area-weighted mean in both orders, and the formatter on every token of the six cells
-   * - tests/test_netlists.py
-     - the nominal netlists of the six cells against Magic's text, the header of every locked corner against the corner file, k above 1 at cmax and below 1 at cmin for li1 and exactly 1 for met1, every value recomputed from the corner that the header names, a garbled .ext, and the resistance of li1 against a hand calculation
+   * - scaling test test_uneven_spacing_moves_the_value
+     - a capacitor line with a double space and a tab gets its value, and only its value, moved
+   * - netlist tests (test_nominal_is_magic_text, test_locked_corner_header, test_li1_parts_follow_the_corner, test_values_follow_the_header_corner)
+     - the nominal netlists of the six cells against Magic's text, the header of every locked corner against the corner file, k above 1 at cmax and below 1 at cmin for li1 and exactly 1 for met1, and every value recomputed from the corner that the header names
+   * - netlist tests (test_stage_3_refuses, test_pending_disagreeing_with_the_study_fails, test_result_older_than_the_tech_file_fails, test_garbled_result_fails, test_met1_just_past_the_gate_left_out)
+     - the scaled layers from the result file of section 5, with a renamed, missing or extra pending row, a missing, garbled or older result file, and met1 at and just past the gate
+   * - netlist test test_li1_cmax_row_by_hand
+     - li1 at 0.17 um and cmax against C per um, end capacitance and resistance per um worked in the test from the tech file and the corner file, to 1e-9, which an end short by one terminal fringe or the nominal height at cmax misses
+   * - netlist test test_report_reads_back
+     - the rows of the RC tables and the share table read back from a report written from small made-up inputs
 
-The planted fault "cmin ratios in a cmax deck" is a patch under tests/faults/ with a [[fault]] entry in signoff/rawcorner.toml. It computes a cmax netlist's ratios at the cmin geometry while its header still names cmax, and the test that recomputes every value from the header's corner catches it.
+The planted fault "cmin ratios in a cmax deck" is a patch among the planted faults of the sign-off configuration. It computes a cmax netlist's ratios at the cmin geometry while its header still names cmax, and the test that recomputes every value from the header's corner catches it.

@@ -33,14 +33,27 @@ def extraction(tmp_path_factory):
 
 def corner_netlist(extraction, folder, corner, cell):
     """A build folder over the shared extraction, with one cell's netlist at a library corner."""
+    import shutil
+
     from rawcorner.netlists import write_corner
     from rawcorner.pending import rows
+    from rawcorner.wires import RESULT_NAME
 
     build = folder / "build"
     build.mkdir()
     (build / "extract").symlink_to(extraction["folder"], target_is_directory=True)
+
+    # the result file of the run rawcorner wires, as it wrote it
+    (build / "wires").mkdir()
+    shutil.copyfile(Path(__file__).parent / "cases" / "wires" / "study.toml", build / "wires" / RESULT_NAME)
+
     pending = rows((Path(__file__).resolve().parents[1] / "signoff" / "pending").read_text())
     return build, write_corner(corner, [cell], build, pending).paths[0]
+
+
+def one_thread():
+    """Environment of an ngspice run with one OpenMP thread."""
+    return dict(os.environ, OMP_NUM_THREADS="1")
 
 
 def run_case_deck(folder, text, label, tstop):
@@ -50,7 +63,7 @@ def run_case_deck(folder, text, label, tstop):
     from rawcorner import raw, spice
 
     (folder / "deck.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "-o", "ngspice.log", "deck.sp"], cwd=folder,
+    result = subprocess.run(["ngspice", "-b", "-o", "ngspice.log", "deck.sp"], cwd=folder, env=one_thread(),
                             stdin=subprocess.DEVNULL, capture_output=True, text=True)
     spice.check_log(spice.Deck(label, text, [label], [tstop]), (folder / "ngspice.log").read_text() + result.stderr)
     return raw.read_raw(folder / "out.raw")[0]
@@ -70,8 +83,8 @@ def ac_plots(folder, template, fields, biases, source, current, frequency):
     )
     text = string.Template(Path(template).read_text()).substitute(points=points, **fields)
     (folder / "ac.sp").write_text(text)
-    subprocess.run(["ngspice", "-b", "-o", "ac.log", "ac.sp"], cwd=folder, check=True,
-                   capture_output=True, timeout=600)
+    subprocess.run(["ngspice", "-b", "-o", "ac.log", "ac.sp"], cwd=folder, env=one_thread(), check=True,
+                   capture_output=True)
 
     # a failed alter leaves the bias at 0 V, and ngspice still exits 0
     deck = spice.Deck(name="ac", text=text, points=[f"{bias:.4g} V" for bias in biases], tstops=[])

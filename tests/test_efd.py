@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from scipy.integrate import quad
 
-from rawcorner import efd
+from rawcorner import efd, tech
 
 # paper wire, nm, in vacuum
 EPSILON_NM = efd.EPSILON_0 * 1e-3          # aF/nm
@@ -19,9 +19,6 @@ LI1_AREACAP = 36.99                        # aF/um2
 LI1_HEIGHT = 0.9361
 LI1_THICKNESS = 0.10
 LI1_EPSILON = LI1_AREACAP * LI1_HEIGHT     # aF/um
-
-MET1_AREACAP = 25.78
-MET1_HEIGHT = 1.3761
 
 
 def paper_components():
@@ -196,9 +193,15 @@ def test_equivalent_rectangle_bad_input_fails(area, perimeter):
 
 # ---- layer permittivity ----------------------------------------------
 
-def test_layer_permittivity():
-    assert round(LI1_AREACAP * LI1_HEIGHT / efd.EPSILON_0, 2) == 3.91
-    assert round(MET1_AREACAP * MET1_HEIGHT / efd.EPSILON_0, 2) == 4.01
+# eps = areacap x H of what the reader returns, against 3.91 eps0 and 4.01 eps0
+@pytest.mark.parametrize("layer, relative", [("li1", 3.91), ("met1", 4.01)])
+def test_layer_permittivity(layer, relative):
+    kit_tech = tech.read_tech()
+    types = tech.WIRE_TYPES[layer]
+    height, _ = kit_tech.heights[types]
+    epsilon = kit_tech.areacaps[types] * height
+    assert round(epsilon / efd.EPSILON_0, 2) == relative
+    assert kit_tech.wire(layer).permittivity == pytest.approx(epsilon, rel=1e-12)
 
 
 def test_li1_plate_is_area_term():

@@ -484,7 +484,8 @@ def test_parse_garbled_capacitance_fails(token):
 def test_extracted_tokens_round_trip(extraction):
     count = 0
     for cell, path in extraction["netlists"].items():
-        for _, pair, token in scaling.capacitor_lines(Path(path).read_text()):
+        for _, pair, words in scaling.capacitor_lines(Path(path).read_text()):
+            token = words[3]
             assert scaling.format_capacitance(scaling.parse_capacitance(token)) == token, (cell, sorted(pair))
             count += 1
     assert len(extraction["netlists"]) == 6
@@ -524,10 +525,10 @@ def unit_ratios(parts):
 
 def test_capacitor_lines():
     assert scaling.capacitor_lines(NETLIST) == [
-        (4, A_Y, "0.454f"),
-        (5, A_VGND, "0.07803f"),
-        (6, Y_VGND, "12.34568f"),
-        (7, VPWR_VGND, "0.001f"),
+        (4, A_Y, ["C0", "A", "Y", "0.454f"]),
+        (5, A_VGND, ["C1", "A", "VGND", "0.07803f"]),
+        (6, Y_VGND, ["C2", "Y", "VGND", "12.34568f"]),
+        (7, VPWR_VGND, ["C3", "VPWR", "VGND", "0.001f", "$", "**FLOATING"]),
     ]
 
 
@@ -545,6 +546,20 @@ def test_one_ratio_moves_one_capacitor():
     assert scaled[4] == "C0 A Y 0.459f"
     assert [line for number, line in enumerate(scaled) if number != 4] == \
            [line for number, line in enumerate(before) if number != 4]
+
+
+# a double space and a tab before the value, which a split on single spaces miscounts
+def test_uneven_spacing_moves_the_value():
+    text = NETLIST.replace("C0 A Y 0.454f", "C0  A Y\t0.454f").replace("C1 A VGND", "C1 A\tVGND")
+    ratios = unit_ratios(NETLIST_PARTS)
+    ratios[A_Y]["li1-li1"] = 1.5
+    ratios[A_VGND]["li1-sub"] = 2.0
+    scaled = scaling.scale_text(text, NETLIST_PARTS, ratios).split("\n")
+
+    # 454 aF + (1.5 - 1) * 10 aF, and 78.03 aF + (2 - 1) * 70 aF
+    assert scaled[4] == "C0 A Y 0.459f"
+    assert scaled[5] == "C1 A VGND 0.14803f"
+    assert scaled[6:] == NETLIST.split("\n")[6:]
 
 
 def test_capacitor_without_parts_fails():

@@ -6,6 +6,7 @@ import csv
 import itertools
 import math
 import re
+import tomllib
 from collections import Counter
 from pathlib import Path
 
@@ -139,6 +140,44 @@ def test_claims_mismatch(rows, named, claimed):
 def test_missing_layer_problem_quotes_median():
     _, problems = wires.claims(MEASURED, [])
     assert "12.0%" in problems[0]
+
+
+# ---- result file ---------------------------------------------------------
+
+def test_result_round_trip(tmp_path):
+    path = wires.write_result(MEASURED, tmp_path, "rawcorner wires")
+    assert path == tmp_path / wires.RESULT_NAME
+
+    written = tomllib.loads(path.read_text())
+    assert written["command"] == "rawcorner wires"
+    assert written["li1"] == {"pieces": 3, "median_abs": 0.087, "gate": 0.10, "passes": True}
+    assert written["met1"] == {"pieces": 3, "median_abs": 0.12, "gate": 0.10, "passes": False}
+
+    read = wires.read_result(path)
+    assert list(read) == ["li1", "met1"]
+    assert [(result.count, result.median_abs, result.passes) for result in read.values()] == \
+           [(3, 0.087, True), (3, 0.12, False)]
+    assert wires.claims(read, [OTHER_ROW, MET1_ROW]) == (["li1"], [])
+
+
+@pytest.mark.parametrize("median_abs, passes", [(0.10, True), (0.1001, False)])
+def test_result_at_the_gate(tmp_path, median_abs, passes):
+    measured = {"li1": layer_summary("li1", 0.087), "met1": layer_summary("met1", median_abs)}
+    path = wires.write_result(measured, tmp_path, "test")
+    assert wires.read_result(path)["met1"].passes is passes
+
+    # met1's verdict written the other way is refused
+    head, tail = path.read_text().split("[met1]")
+    wrong = "false" if passes else "true"
+    path.write_text(head + "[met1]" + re.sub(r"passes     = \w+", f"passes     = {wrong}", tail))
+    with pytest.raises(WireStudyError, match=f"met1.passes is {not passes}"):
+        wires.read_result(path)
+
+
+def test_missing_result_fails(tmp_path):
+    path = tmp_path / wires.RESULT_NAME
+    with pytest.raises(WireStudyError, match=re.escape(str(path))):
+        wires.read_result(path)
 
 
 # ---- layout of isolated pieces -------------------------------------------
@@ -300,6 +339,108 @@ def test_rectangle_check_limit(factor, passes):
             wires.check_rectangles([LI1_RECTANGLE], values, layer_wires)
 
 
+# ---- Table I of the reference paper --------------------------------------
+
+EPSILON_0_NM = 8.8541878128e-3          # aF/nm
+
+# the paper's Table I as printed: W, T, H, L in nm, field solution and its
+# model in fF, its error to two decimals
+PAPER_ROWS = [
+    ((36, 65, 50, 300),   "0.0141", "0.0139", "-1.17%"),
+    ((36, 100, 100, 300), "0.0130", "0.0132", "+1.68%"),
+    ((36, 65, 100, 300),  "0.0116", "0.0116", "+0.14%"),
+    ((36, 100, 50, 300),  "0.0157", "0.0157", "-0.15%"),
+    ((36, 65, 50, 10000), "0.3454", "0.3489", "+1.02%"),
+]
+
+
+def terms_by_hand(width, thickness, height, length):
+    """The five terms of equation (9) in aF, in vacuum, each summed over the wire."""
+    epsilon = EPSILON_0_NM
+    perimeter = 2.0 * (length + width)
+    radius_2d = 0.13 * width ** 0.25 * height ** 0.6 * thickness ** 0.15
+    radius_3d = 0.15 * length ** 0.15 * width ** 0.15 * height ** 0.4 * thickness ** 0.3
+    angle = radius_3d / (height + 0.5 * thickness)
+
+    fringe = 2.0 * epsilon / math.pi * math.log(1.0 + thickness / height)
+    lower = 2.0 * 0.275 * math.pi * epsilon / math.log(2.0 * height / radius_2d)
+    upper = (1.0 - 2.0 * 0.275) * math.pi * epsilon / math.log(2.0 * (height + thickness) / radius_2d)
+    lower_3d = 4.0 / 8.0 * math.pi * epsilon * radius_3d * (1.0 + radius_3d / (2.0 * height))
+    upper_3d = (1.0 - 4.0 / 8.0) * math.pi * epsilon * radius_3d * (1.0 + radius_3d / (2.0 * (height + thickness)))
+    terminal_fringe = math.pi * epsilon * thickness / (2.0 * math.log(1.0 / math.tan(angle / 2.0)))
+    return {"plate": epsilon * width * length / height, "fringe": fringe * perimeter,
+            "terminal": (lower + upper) * perimeter, "terminal fringe": 4.0 * terminal_fringe,
+            "terminal 3d": 4.0 * (lower_3d + upper_3d)}
+
+
+def table_rows(text, first):
+    """Cells of each table row after the header that begins with first."""
+    lines = text.split("\n")
+    start = next(number for number, line in enumerate(lines) if line.startswith(f"| {first} |"))
+    rows = []
+    for line in lines[start + 2:]:
+        if not line.startswith("|"):
+            break
+        rows.append([cell.strip() for cell in line.strip("|").split("|")])
+    return rows
+
+
+# W, T, H, L = 36, 100, 50, 300 nm, eps0 = 8.8541878128e-3 aF/nm
+#   r2D   = 0.13 x 2.449490 x 10.45640 x 1.995262                 = 6.643562 nm
+#   r3D   = 0.15 x 2.352709 x 1.711770 x 4.781762 x 3.981072      = 11.49987 nm
+#   delta = 11.49987 / (50 + 50)                                  = 0.1149987 rad
+# per side and nm, aF/nm
+#   fringe = (2 eps0 / pi) ln(1 + 100/50),   ln = 1.098612        = 0.006192604
+#   lower  = 0.55 pi eps0 / ln(100 / r2D),   ln = 2.711522        = 0.005642196
+#   upper  = 0.45 pi eps0 / ln(300 / r2D),   ln = 3.810134        = 0.003285268
+# per corner and vertical edge, aF
+#   3-D lower = 0.5 pi eps0 r3D (1 + r3D / 100)                   = 0.1783347
+#   3-D upper = 0.5 pi eps0 r3D (1 + r3D / 300)                   = 0.1660726
+#   terminal fringe = pi eps0 100 / (2 ln(1 / tan(delta/2))),
+#                     ln = 2.854879                               = 0.4871704
+# over the wire, perimeter 672 nm, aF
+#   plate 1.912505, fringe 4.161430, terminal 5.999256,
+#   terminal fringe 1.948682, 3-D terminal 1.377629, total 15.39950
+#   project's model 0.01540 fF, against 0.0157 fF -1.91%
+def test_table1_row_by_hand():
+    terms = terms_by_hand(36, 100, 50, 300)
+    assert [terms[name] for name in ("plate", "fringe", "terminal", "terminal fringe", "terminal 3d")] == \
+           pytest.approx([1.912505, 4.161430, 5.999256, 1.948682, 1.377629], rel=1e-6)
+    total = sum(terms.values()) * 1e-3
+    assert total == pytest.approx(0.01539950, rel=1e-6)
+
+    row = next(row for row in table_rows(wires.table1("test"), "W, T, H, L (nm)") if row[0] == "36, 100, 50, 300")
+    assert row == ["36, 100, 50, 300", "0.0157", "0.0157", "-0.15%", f"{total:.5f}",
+                   f"{100 * (total / 0.0157 - 1):+.2f}%", f"{100 * (total / 0.0157 - 1):+.2f}%"]
+    assert row[4:6] == ["0.01540", "-1.91%"]
+
+
+def test_table1_rows_follow_the_paper():
+    rows = table_rows(wires.table1("test"), "W, T, H, L (nm)")
+    assert len(rows) == len(PAPER_ROWS)
+    for row, (geometry, solution, model, error) in zip(rows, PAPER_ROWS):
+        total = sum(terms_by_hand(*geometry).values()) * 1e-3
+        assert row == [", ".join(str(size) for size in geometry), solution, model, error, f"{total:.5f}",
+                       f"{100 * (total / float(solution) - 1):+.2f}%", f"{100 * (total / float(model) - 1):+.2f}%"]
+
+
+# 36/65/50/300 nm: terminal fringe 1.295358 aF and 3-D terminal 1.205929 aF
+# of 13.602776 aF, so (1.295358 + 1.205929) / 13.602776 = 18.39%
+def test_table1_term_shares_by_hand():
+    text = wires.table1("test")
+    terms = terms_by_hand(36, 65, 50, 300)
+    total = sum(terms.values())
+    assert total == pytest.approx(13.602776, rel=1e-6)
+
+    expected = [[name, f"{value:.4f}", f"{100 * value / total:.1f}%"] for name, value in terms.items()]
+    assert table_rows(text, "term") == expected + [["total", f"{total:.4f}", "100.0%"]]
+
+    share = (terms["terminal fringe"] + terms["terminal 3d"]) / total
+    assert share == pytest.approx(0.183881, rel=1e-5)
+    assert f"The terminal fringe and the 3-D terminal together take {100 * share:.1f}% of the total." in text
+    assert "together take 18.4% of the total." in text
+
+
 # ---- kit pieces and Magic ------------------------------------------------
 # a missing Magic or kit makes these tests fail, never skip
 
@@ -344,7 +485,7 @@ def a2bb2o_study(tmp_path_factory):
 @pytest.mark.slow
 def test_study_outputs(a2bb2o_study):
     study, build = a2bb2o_study
-    expected = [build / "wires" / "li1.csv", build / "wires" / "met1.csv",
+    expected = [build / "wires" / "li1.csv", build / "wires" / "met1.csv", build / "wires" / wires.RESULT_NAME,
                 build / "reports" / "wires_li1.png", build / "reports" / "wires_met1.png",
                 build / "reports" / "wires.md", build / "reports" / "table1.md"]
     assert sorted(study.outputs) == sorted(expected)
@@ -357,6 +498,12 @@ def test_study_outputs(a2bb2o_study):
     assert study.summaries["met1"].count == 2
     assert wires.percent(study.summaries["met1"].median_abs) == "20.0%"
     assert "Layers claimed for the corner scaling: li1." in (build / "reports" / "wires.md").read_text()
+
+    result = wires.read_result(build / "wires" / wires.RESULT_NAME)
+    assert tomllib.loads((build / "wires" / wires.RESULT_NAME).read_text())["command"] == "test"
+    assert [(layer, entry.count, entry.passes) for layer, entry in result.items()] == \
+           [("li1", study.summaries["li1"].count, True), ("met1", 2, False)]
+    assert result["met1"].median_abs == study.summaries["met1"].median_abs
 
 
 @pytest.mark.slow
@@ -386,6 +533,20 @@ def test_study_unlisted_miss_fails(tmp_path):
 
 
 # ---- failures ------------------------------------------------------------
+
+@pytest.mark.slow
+def test_stopped_study_leaves_no_result(tmp_path, monkeypatch):
+    stale = tmp_path / "wires" / wires.RESULT_NAME
+    stale.parent.mkdir()
+    stale.write_text((Path(__file__).parent / "cases" / "wires" / "study.toml").read_text())
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+
+    with pytest.raises(WireStudyError, match="magic is not on PATH"):
+        wires.run_study([A2BB2O], tmp_path, [OTHER_ROW, MET1_PENDING], "test")
+    assert not stale.exists()
+
 
 @pytest.mark.slow
 def test_magic_missing_fails(tmp_path, monkeypatch):

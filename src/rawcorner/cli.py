@@ -72,7 +72,7 @@ def command_netlists(arguments):
             print(f"netlist {corner}: {path}")
         interconnect = result.corner.interconnect
         if interconnect not in rc_tables:
-            path, rc_tables[interconnect] = write_rc(interconnect, result.claimed, build)
+            path, rc_tables[interconnect] = write_rc(interconnect, build, pending)
             print(f"rc {interconnect}: {path}")
 
     command = "rawcorner netlists --corner " + " ".join(arguments.corner)

@@ -6,20 +6,33 @@ import csv
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import efd, kit, scaling, tech
+from . import efd, kit, scaling, tech, wires
 from .classes import ClassError, read_parts
 from .ext import ExtFileError, read_ext
-from .wires import PENDING_PREFIX
 
 
 class NetlistError(RuntimeError):
     pass
 
 
-def claimed_layers(pending_rows):
-    """Layers the wire study did not leave out, by the pending list's rows."""
-    left_out = {key[len(PENDING_PREFIX):] for key, _ in pending_rows if key.startswith(PENDING_PREFIX)}
-    return [layer for layer in scaling.LAYERS if layer not in left_out]
+# ---- scaled layers -------------------------------------------------------
+
+def scaled_layers(build, pending_rows, tech_path):
+    """Layers that the wire study's result file passes, once its age and the pending rows agree."""
+    path = Path(build) / "wires" / wires.RESULT_NAME
+    try:
+        results = wires.read_result(path)
+    except wires.WireStudyError as error:
+        raise NetlistError(f"{error}; run rawcorner wires first") from None
+
+    # equal times pass, as a file system of coarse resolution may stamp both alike
+    if path.stat().st_mtime_ns < Path(tech_path).stat().st_mtime_ns:
+        raise NetlistError(f"{path} is older than the tech file {tech_path}; run rawcorner wires again")
+
+    _, problems = wires.claims(results, pending_rows)
+    if problems:
+        raise NetlistError(f"the pending list disagrees with {path}: " + "; ".join(problems))
+    return [layer for layer in scaling.LAYERS if results[layer].passes]
 
 
 @dataclass
@@ -41,7 +54,7 @@ def write_corner(corner_name, cells, build, pending_rows, corner_file=None):
     nominal = scaling.corner_geometry(layer_tech, corners["nominal"])
     geometry = scaling.corner_geometry(layer_tech, corners[corner.interconnect])
     permittivities = {layer: layer_tech.wire(layer).permittivity for layer in scaling.LAYERS}
-    claimed = claimed_layers(pending_rows)
+    claimed = scaled_layers(build, pending_rows, layer_tech.path)
 
     written = []
     for cell in cells:
@@ -102,7 +115,8 @@ def rc_rows(interconnect, claimed, corner_file=None):
     return rows
 
 
-def write_rc(interconnect, claimed, build, corner_file=None):
+def write_rc(interconnect, build, pending_rows, corner_file=None):
+    claimed = scaled_layers(build, pending_rows, tech.read_tech().path)
     rows = rc_rows(interconnect, claimed, corner_file)
     path = Path(build) / "rc" / f"{interconnect}.csv"
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -167,26 +167,26 @@ def parse_capacitance(token):
 # ---- netlist -------------------------------------------------------------
 
 def capacitor_lines(text):
-    """(line index, node pair, token) of every capacitor line."""
+    """(line index, node pair, words) of every capacitor line, the value being words[3]."""
     found = []
     for index, line in enumerate(text.split("\n")):
         words = line.split()
         if len(words) >= 4 and words[0][:1] in ("C", "c"):
-            found.append((index, frozenset(words[1:3]), words[3]))
+            found.append((index, frozenset(words[1:3]), words))
     return found
 
 
 def scale_text(text, parts, ratios):
     """The netlist with each capacitor moved by its parts: C' = C + sum (k - 1) part."""
     lines = text.split("\n")
-    for index, pair, token in capacitor_lines(text):
+    for index, pair, words in capacitor_lines(text):
         if pair not in parts.parts:
             raise ScalingError(f"capacitor {' '.join(sorted(pair))} has no class parts")
-        value = parse_capacitance(token)
+        value = parse_capacitance(words[3])
         value += sum((ratios[pair][name] - 1.0) * parts.parts[pair][name] for name in CLASS_NAMES)
-        words = lines[index].split(" ")
-        words[3] = format_capacitance(value)
-        lines[index] = " ".join(words)
+
+        # the line is rebuilt from the words that found it, single-spaced as ext2spice writes it
+        lines[index] = " ".join(words[:3] + [format_capacitance(value)] + words[4:])
     return "\n".join(lines)
 
 

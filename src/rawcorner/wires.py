@@ -5,6 +5,7 @@
 import csv
 import math
 import re
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -27,6 +28,10 @@ TOP = "rawcorner_wires"
 
 GATE = 0.10
 PENDING_PREFIX = "own:layer:"
+
+# the study's verdict per layer, the only source of the layers that stage 3 scales
+RESULT_NAME = "layers.toml"
+RESULT_FIELDS = ("pieces", "median_abs", "gate", "passes")
 
 # isolated rectangle per layer, width and length in um
 CHECK_RECTANGLE = (0.5, 10.0)
@@ -277,6 +282,71 @@ def claimed_layers(summaries, pending_rows):
     return claimed
 
 
+# ---- result file ---------------------------------------------------------
+
+@dataclass(frozen=True)
+class LayerResult:
+    layer: str
+    count: int
+    median_abs: float
+
+    @property
+    def passes(self):
+        return self.median_abs <= GATE
+
+
+def write_result(summaries, folder, command):
+    lines = ["# Wire study result per layer, read by rawcorner netlists", f"command = \"{command}\""]
+    for layer in DRAWING:
+        summary = summaries[layer]
+        lines += ["", f"[{layer}]",
+                  f"pieces     = {summary.count}",
+                  f"median_abs = {float(summary.median_abs)!r}",
+                  f"gate       = {GATE!r}",
+                  f"passes     = {'true' if summary.passes else 'false'}"]
+    path = Path(folder) / RESULT_NAME
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def read_result(path):
+    """Each layer's piece count and gate figure, after checking the file against the gate."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise WireStudyError(f"cannot read the wire study result {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise WireStudyError(f"{path}: {error}") from None
+
+    command = data.pop("command", None)
+    if not isinstance(command, str) or not command.strip():
+        raise WireStudyError(f"{path}: no command that wrote it")
+    if set(data) != set(DRAWING):
+        raise WireStudyError(f"{path}: must give exactly the layers {', '.join(DRAWING)}, "
+                             f"gives {', '.join(sorted(data)) or 'none'}")
+
+    results = {}
+    for layer in DRAWING:
+        entry = data[layer]
+        if not isinstance(entry, dict) or set(entry) != set(RESULT_FIELDS):
+            raise WireStudyError(f"{path}: {layer} must give exactly {', '.join(RESULT_FIELDS)}")
+        count, median_abs, gate, passes = (entry[name] for name in RESULT_FIELDS)
+        if not isinstance(count, int) or isinstance(count, bool) or count <= 0:
+            raise WireStudyError(f"{path}: {layer}.pieces must be a positive whole number, not {count!r}")
+        if not isinstance(median_abs, float) or not math.isfinite(median_abs) or median_abs < 0:
+            raise WireStudyError(f"{path}: {layer}.median_abs must be a finite number of at least 0, "
+                                 f"not {median_abs!r}")
+        if gate != GATE:
+            raise WireStudyError(f"{path}: {layer}.gate {gate!r} is not the study's gate {GATE!r}")
+        result = LayerResult(layer=layer, count=count, median_abs=median_abs)
+        if passes is not result.passes:
+            raise WireStudyError(f"{path}: {layer}.passes is {passes!r}, but its median {percent(median_abs)} "
+                                 f"against the gate {percent(GATE)} gives {result.passes}")
+        results[layer] = result
+    return results
+
+
 # ---- outputs -------------------------------------------------------------
 
 def write_csv(rows, folder):
@@ -427,6 +497,10 @@ class Study:
 def run_study(cells, build, pending_rows, command):
     build = Path(build)
     folder = build / "wires"
+
+    # a run that stops early must not leave an earlier verdict for stage 3
+    (folder / RESULT_NAME).unlink(missing_ok=True)
+
     layer_tech = tech.read_tech()
     layer_wires = {layer: layer_tech.wire(layer) for layer in DRAWING}
 
@@ -443,6 +517,7 @@ def run_study(cells, build, pending_rows, command):
     summaries = summarise(rows)
 
     outputs = write_csv(rows, folder)
+    outputs.append(write_result(summaries, folder, command))
     outputs += write_histograms(rows, summaries, build / "reports")
     claimed, problems = claims(summaries, pending_rows)
     for name, text in (("wires.md", report(summaries, rectangles, claimed, command)),
