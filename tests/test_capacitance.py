@@ -58,5 +58,5 @@ def test_charge_over_swing_matches_ac(tmp_path):
 
     # the large-signal charge and the mean small-signal capacitance agree
     # closely enough to catch a factor of 2 or a lost edge
-    assert rise == pytest.approx(small_signal, rel=0.15)
-    assert fall == pytest.approx(small_signal, rel=0.15)
+    assert rise == pytest.approx(small_signal, rel=0.15, abs=0)
+    assert fall == pytest.approx(small_signal, rel=0.15, abs=0)

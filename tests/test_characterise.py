@@ -2,14 +2,16 @@
 # test_characterise.py  Stimulus timing and one hard grid point
 # ----------------------------------------------------------------------
 
+import re
 import string
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from conftest import corner_netlist, run_case_deck
+from conftest import ac_plots, corner_netlist, run_case_deck
 from rawcorner import arcs, characterise, kit, measure, shipped, spice
 from rawcorner.extract import extract_cell, subckt_ports
 
@@ -25,7 +27,7 @@ CELL = "sky130_fd_sc_hd__buf_8"
 
 def test_stimulus_ramp_is_slew_over_the_thresholds():
     shape = characterise.waveform(0.6e-9, 1e-15, 8, "tt")
-    assert shape.ramp == pytest.approx(1e-9)
+    assert shape.ramp == pytest.approx(1e-9, abs=0)
     assert shape.tstop > shape.edge_delay + 2 * shape.ramp
     assert shape.width > shape.tstop
 
@@ -51,7 +53,7 @@ def test_tstop_on_the_grid_without_its_offset(monkeypatch):
     (0.06e-9, 1e-12, 0.1e-9 / 10),                    # the ramp sets it
 ])
 def test_time_step_clamps(slew, load, expected):
-    assert characterise.waveform(slew, load, 1, "tt").tmax == pytest.approx(expected, rel=1e-5)
+    assert characterise.waveform(slew, load, 1, "tt").tmax == pytest.approx(expected, rel=1e-5, abs=0)
 
 
 # ---- decks and edges ---------------------------------------------------
@@ -172,6 +174,77 @@ def test_falling_b1_matches_a_run_from_the_dc_state(extraction, tmp_path):
     delay = measure.delay(plot["time"], plot["v(b1)"], plot["v(x)"], 1.8, False, False)
 
     assert delay * 1e9 == pytest.approx(entry, abs=0.5e-3)
+
+
+# ---- test decks and their runners ----------------------------------------
+
+CASE_DECKS = sorted(CASES.rglob("*.sp"))
+TIME_LIMIT = re.compile(r"\btimeout\s*=")
+
+
+def control_lines(text):
+    """Stripped lines inside a deck's .control blocks."""
+    lines, inside = [], False
+    for line in text.splitlines():
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            inside = True
+        elif word.startswith(".endc"):
+            inside = False
+        elif inside:
+            lines.append(line.strip())
+    return lines
+
+
+def test_thread_check_reads_only_control_blocks():
+    outside = "* deck\nset num_threads=1\n.control\n* set num_threads=1\nrun\n.endc\nset num_threads=1\n.end\n"
+    assert "set num_threads=1" not in control_lines(outside)
+    assert "set num_threads=1" in control_lines("* deck\n.CONTROL\n  set num_threads=1\n.ENDC\n.end\n")
+
+
+def test_case_decks_are_found():
+    names = {path.relative_to(CASES).as_posix() for path in CASE_DECKS}
+    assert {"pin_ac.sp", "z_ac.sp", "spice/batch.sp", "spice/rc.sp"} <= names
+
+
+@pytest.mark.parametrize("path", CASE_DECKS, ids=lambda path: path.relative_to(CASES).as_posix())
+def test_every_case_deck_runs_one_thread(path):
+    assert "set num_threads=1" in control_lines(path.read_text())
+
+
+class Started(Exception):
+    pass
+
+
+@pytest.mark.parametrize("runner", ["run_case_deck", "ac_plots"])
+def test_case_runners_start_ngspice_with_one_thread(tmp_path, monkeypatch, runner):
+    seen = {}
+
+    def fake_run(command, **options):
+        seen.update(command=command, options=options)
+        raise Started
+
+    monkeypatch.setattr(subprocess, "run", fake_run)
+    with pytest.raises(Started):
+        if runner == "run_case_deck":
+            run_case_deck(tmp_path, "* deck\n.end\n", "point", 1e-9)
+        else:
+            fields = dict(models="models.lib", process="tt", netlist="cell.spice", temp=25, vdd=1.8, pin="A",
+                          output="X", load="0.5f", ports="A VGND VNB VPB VPWR X", cell=CELL)
+            ac_plots(tmp_path, CASES / "pin_ac.sp", fields, [0.0, 0.9], "vin", "vin", 1e6)
+    assert seen["command"][0] == "ngspice"
+    assert seen["options"]["env"]["OMP_NUM_THREADS"] == "1"
+    assert "timeout" not in seen["options"]
+
+
+def test_no_test_or_run_has_a_time_limit():
+    sources = sorted(Path(__file__).parent.glob("*.py")) + sorted((ROOT / "src" / "rawcorner").rglob("*.py"))
+    assert len(sources) > 20
+    limited = [f"{path.relative_to(ROOT)}:{number}"
+               for path in sources
+               for number, line in enumerate(path.read_text().splitlines(), start=1)
+               if TIME_LIMIT.search(line)]
+    assert limited == []
 
 
 # ---- missing crossings ------------------------------------------------

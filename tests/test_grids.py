@@ -3,11 +3,12 @@
 # ----------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from rawcorner import grids
+from rawcorner import arcs, characterise, grids, kit, library, shipped
 
 INDEX_1 = [1.0, 2.0, 4.0, 8.0]
 INDEX_2 = [10.0, 20.0, 40.0]
@@ -313,7 +314,7 @@ def test_refine_stops_at_round_limit_and_reports_misses():
     assert set(result.misses) == {"cell_rise"}
     for x, y, interpolated, simulated in result.misses["cell_rise"]:
         assert 0.1 < x < 0.5
-        assert simulated == pytest.approx(kink_delay(x, y))
+        assert simulated == pytest.approx(kink_delay(x, y), rel=1e-9, abs=0)
         assert grids.misses(interpolated, simulated)
     assert result.worst["cell_rise"].fraction > 0.0125
     assert_no_point_twice(simulator)
@@ -353,7 +354,7 @@ def test_refine_constraint_limit_is_looser():
     assert 1.0 in delay.index_1
     assert constraint.rounds_run == 1
     assert constraint.index_1 == SLEWS
-    assert constraint.worst["cell_rise"].seconds == pytest.approx(1.25e-12)
+    assert constraint.worst["cell_rise"].seconds == pytest.approx(1.25e-12, rel=1e-6, abs=0)
 
 
 def test_refine_rounds_inserted_values():
@@ -405,6 +406,131 @@ def test_refine_changing_tables_raises():
 def test_refine_bad_index_raises():
     with pytest.raises(ValueError, match="increasing"):
         grids.refine([0.1, 0.01], LOADS, Simulator(spec_delay))
+
+
+# ---- refinement of one arc over its side states -------------------------
+
+MUX = "sky130_fd_sc_hd__mux2i_2"
+EBUFN = "sky130_fd_sc_hd__ebufn_4"
+
+
+def slow_state(slew, load):
+    # ns from ns and pF; curved little in slew and much in load
+    return 0.08 + 0.12 * slew + 0.004 * slew**2 + 2.0 * load + 0.6 * slew * load + 60.0 * load**2
+
+
+def fast_state(slew, load):
+    return 0.05 + 0.10 * slew + 1.5 * load + 0.3 * slew * load
+
+
+def synthetic_run(jobs, seen=None):
+    """run_job results from a Python function of slew and load in place of ngspice; A1 high is slow."""
+    finished = []
+    for job in jobs:
+        if seen is not None:
+            seen.append(job)
+        slews = np.array([point[0] for point in job.points]) * 1e9
+        loads = np.array([point[1] for point in job.points]) * 1e12
+        function = slow_state if dict(job.arc.side).get("A1", True) else fast_state
+        values = {name: (function(slews, loads) + 0.01 * number) * 1e-9
+                  for number, name in enumerate(characterise.TABLES)}
+        finished.append((job, values, [(1e-15, 1e-15)] * len(job.points), {"cpu_seconds": 0.0}))
+    return finished
+
+
+def cell_plan(name):
+    _, cells = shipped.read("tt_025C_1v80", [name])
+    cell = cells[name]
+    output = cell.outputs[0]
+    pin = cell.pins[output]
+    if pin.three_state:
+        found = arcs.three_state_arcs(name, output, pin.function, pin.three_state, cell.inputs)
+    else:
+        found = arcs.combinational_arcs(name, output, pin.function, cell.inputs)
+    return characterise.CellPlan(cell, Path(f"{name}.spice"), [], found)
+
+
+def kit_indices(plan, related, output):
+    (tables,) = shipped.timing_groups(plan.cell, output, related).values()
+    index_1, index_2, _ = tables["cell_rise"]
+    return [float(value) for value in index_1], [float(value) for value in index_2]
+
+
+def test_state_tables_take_the_slower_state_in_either_order():
+    plan = cell_plan(MUX)
+    states = [arc for arc in plan.arcs if arc.grid_key == (MUX, "A0", "Y")]
+    assert sorted(arc.when for arc in states) == ["!A1&!S", "A1&!S"]
+    jobs = [characterise.plan_job(plan, arc, kit.library_corner("tt_025C_1v80"), [(0.01, 0.0005), (1.5, 0.108042)],
+                                  "build") for arc in states]
+    slow = [arc for arc in states if dict(arc.side)["A1"]][0]
+    for order in (jobs, jobs[::-1]):
+        tables = library.state_tables(states, synthetic_run(order))
+        for number, name in enumerate(characterise.TABLES):
+            expected = [slow_state(0.01, 0.0005) + 0.01 * number, slow_state(1.5, 0.108042) + 0.01 * number]
+            assert tables[f"worst/{name}"] == pytest.approx(expected, rel=1e-12)
+            assert tables[f"{slow.label}/{name}"] == pytest.approx(expected, rel=1e-12)
+
+
+def test_refined_arc_grows_the_load_axis_and_refines_the_worst_state():
+    plan = cell_plan(MUX)
+    kit_1, kit_2 = kit_indices(plan, "A0", "Y")
+    seen = []
+    result = library.refine_arc(plan, (MUX, "A0", "Y"), kit.library_corner("tt_025C_1v80"), "build", None,
+                                lambda jobs: synthetic_run(jobs, seen))
+
+    # the load's curvature needs points, the slew's does not
+    assert result.index_1 == kit_1
+    assert set(kit_2) < set(result.index_2) and result.index_2 == sorted(result.index_2)
+    assert result.misses == {} and result.self_capacitance is None
+
+    # the worst table is the slow state's, not the fast one's
+    slow, fast = "A0-Y-10", "A0-Y-00"
+    for name in characterise.TABLES:
+        assert result.worst[f"worst/{name}"] == result.worst[f"{slow}/{name}"]
+        assert result.worst[f"worst/{name}"].seconds > 1e3 * result.worst[f"{fast}/{name}"].seconds
+    assert {job.arc.label for job in seen} == {slow, fast}
+    assert all(len(job.points) <= library.REFINE_CHUNK and job.self_load == 0.0 for job in seen)
+
+    # every final grid point was simulated as (slew, load) in s and F
+    simulated = {(round(slew * 1e9, 12), round(load * 1e12, 12)) for job in seen for slew, load in job.points}
+    for x in result.index_1:
+        for y in result.index_2:
+            assert (round(x, 12), round(y, 12)) in simulated
+
+
+class Stop(Exception):
+    pass
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss own:check:grid_refinement_floor: refine_arc leaves the "
+                                       "0.5 ps floor in seconds while its tables are in ns")
+def test_refinement_floor_is_half_a_picosecond_in_table_units(monkeypatch):
+    taken = {}
+
+    def record(index_1, index_2, simulate, **limits):
+        taken.update(limits)
+        raise Stop
+
+    monkeypatch.setattr(library.grids, "refine", record)
+    with pytest.raises(Stop):
+        library.refine_arc(cell_plan(MUX), (MUX, "A0", "Y"), kit.library_corner("tt_025C_1v80"), "build", None,
+                           synthetic_run)
+
+    # the tables are in ns, so half a picosecond is 5e-4
+    assert taken.get("abs_", grids.DELAY_ABS) == pytest.approx(0.5e-3, abs=0)
+
+
+def test_refined_three_state_arc_starts_from_its_own_load_axis():
+    plan = cell_plan(EBUFN)
+    kit_1, kit_2 = kit_indices(plan, "A", "Z")
+    seen = []
+    result = library.refine_arc(plan, (EBUFN, "A", "Z"), kit.library_corner("tt_025C_1v80"), "build", 9.7569e-15,
+                                lambda jobs: synthetic_run(jobs, seen))
+    assert result.self_capacitance == pytest.approx(0.0097569)
+    assert result.index_1 == kit_1
+    expected = library.own_load_axis(plan.cell, "Z", kit_2, 0.0097569)
+    assert set(expected) <= set(result.index_2) and result.index_2[0] == expected[0]
+    assert {job.self_load for job in seen} == {9.7569e-15}
 
 
 # ---- grid file ----------------------------------------------------------

@@ -2,12 +2,18 @@
 # test_library.py  Library assembly: groups, limits, reports, grid
 # ----------------------------------------------------------------------
 
+import itertools
+from dataclasses import replace
+from pathlib import Path
+
 import numpy as np
 import pytest
+from liberty.parser import parse_liberty
 
 from rawcorner import arcs, characterise, grids, kit, liberty, library, reference, shipped
 from rawcorner.characterise import ArcResult
 
+ROOT = Path(__file__).resolve().parents[1]
 INDEX_1 = [0.01, 0.1]
 INDEX_2 = [0.001, 0.01, 0.1]
 
@@ -152,6 +158,160 @@ def test_max_capacitance_reads_first_row_of_worst_groups(table):
         assert library.output_max_capacitance(order, 1.5) == pytest.approx(0.055)
 
 
+@pytest.fixture(scope="module")
+def kit_buffer():
+    return shipped.read("tt_025C_1v80", ["sky130_fd_sc_hd__buf_8"])
+
+
+@pytest.mark.parametrize("table", ["rise_transition", "fall_transition"])
+@pytest.mark.parametrize("last, expected", [
+    (1.5001, 0.01 + 0.09 * 1.1 / 1.1001),
+    (1.4999, 0.1),
+], ids=["just inside the last interval", "never reached"])
+def test_max_capacitance_in_the_last_interval_or_at_the_last_load(tmp_path, kit_buffer, table, last, expected):
+    # rows past the first reach far beyond the limit and must not count
+    limited, other = [0.1, 0.4, last], [0.1, 0.3, 1.2]
+    rows = {"rise_transition": limited, "fall_transition": other}
+    if table == "fall_transition":
+        rows = {"rise_transition": other, "fall_transition": limited}
+    model = transition_model("A", "", rows["rise_transition"], rows["fall_transition"])
+    for name in liberty.DELAY_TABLES[:2]:
+        model.tables[name] = model.tables[table] + 0.05
+    found = library.output_max_capacitance([model], 1.5)
+    assert found == pytest.approx(expected, rel=1e-12)
+    assert (found < 0.1) == (last > 1.5)
+
+    # the value as the library writes it
+    header, cells = kit_buffer
+    cell = cells["sky130_fd_sc_hd__buf_8"]
+    pins = [liberty.PinModel("A", "input", rise_capacitance=0.002, fall_capacitance=0.0021),
+            liberty.PinModel("X", "output", function="(A)", max_capacitance=found, timing=[model])]
+    path = liberty.write(tmp_path / "limit.lib", header, kit.library_corner("tt_025C_1v80"), "limit",
+                         [liberty.CellModel(cell.name, cell.area, cell.group.get_groups("pg_pin"), pins)])
+    written = parse_liberty(path.read_text()).get_groups("cell")[0].get_groups("pin")[1]["max_capacitance"]
+    assert float(written) == pytest.approx(expected, abs=5e-8)
+
+
+# ---- `when` groups read back ---------------------------------------------
+
+# one cell of each kind: side states, two outputs with both senses, three-state groups
+WHEN_CELLS = ("sky130_fd_sc_hd__a2bb2o_1", "sky130_fd_sc_hd__mux2i_2", "sky130_fd_sc_hd__fa_1",
+              "sky130_fd_sc_hd__ebufn_4")
+COMMITTED_CMAX = ROOT / "lib" / "rawcorner_sky130_fd_sc_hd__tt_025C_1v80_cmax.lib"
+
+
+def sense_of(rises):
+    return "positive_unate" if rises else "negative_unate"
+
+
+def expected_groups(cell):
+    """(output, related, sense, timing_type, side, delay tables) of every group the function strings give."""
+    found = set()
+    for output in cell.outputs:
+        pin = cell.pins[output]
+        function = arcs.Function(pin.function)
+        data, held = list(cell.inputs), {}
+        if pin.three_state:
+            three_state = arcs.Function(pin.three_state)
+            (enable,) = three_state.pins
+            disabled_high = three_state({enable: True})
+            held = {enable: not disabled_high}
+            data.remove(enable)
+            for levels in itertools.product((False, True), repeat=len(data)):
+                side = frozenset(zip(data, levels))
+                value = function(dict(side))
+                found.add((output, enable, sense_of(not disabled_high), arcs.ENABLE, side,
+                           frozenset({"cell_rise" if value else "cell_fall"})))
+                found.add((output, enable, sense_of(disabled_high), arcs.DISABLE, side,
+                           frozenset({"cell_fall" if value else "cell_rise"})))
+        for related in data:
+            others = [name for name in data if name != related]
+            for levels in itertools.product((False, True), repeat=len(others)):
+                state = {**dict(zip(others, levels)), **held}
+                low, high = function({**state, related: False}), function({**state, related: True})
+                if low != high:
+                    found.add((output, related, sense_of(high), arcs.COMBINATIONAL, frozenset(zip(others, levels)),
+                               frozenset({"cell_rise", "cell_fall"})))
+    return found
+
+
+def side_of(when):
+    return frozenset((literal.lstrip("!"), not literal.startswith("!")) for literal in when.split("&"))
+
+
+def read_groups(text, cell_name):
+    """(output, related, sense, timing_type, when, delay tables) of every timing group of one cell."""
+    header, spans = shipped.split_library(text)
+    start, end = spans[cell_name]
+    cell = parse_liberty(header + text[start:end] + "\n}\n").get_groups("cell")[0]
+    found = []
+    for pin in cell.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            when = timing["when"]
+            delays = frozenset(name for name in ("cell_rise", "cell_fall") if timing.get_groups(name))
+            found.append((str(pin.args[0]).strip('"'), str(timing["related_pin"]).strip('"'),
+                          str(timing["timing_sense"]).strip('"'), str(timing["timing_type"]).strip('"'),
+                          None if when is None else str(when).strip('"'), delays))
+    return found
+
+
+def synthetic_results(plan):
+    """Every arc of a plan with distinct tables of the edges it runs."""
+    found = []
+    for number, arc in enumerate(plan.arcs):
+        base = np.array([[0.1, 0.2, 1.0], [0.2, 0.3, 1.2]]) + 0.01 * number
+        if arc.timing_type == arcs.COMBINATIONAL:
+            tables = {name: base for name in liberty.DELAY_TABLES}
+        else:
+            edge = "rise" if arc.output_rising else "fall"
+            tables = {f"cell_{edge}": base}
+            if arc.timing_type == arcs.ENABLE:
+                tables[f"{edge}_transition"] = base
+        edges = characterise.input_edges(arc)
+        charges = [1.8e-15 if edge in edges else None for edge in characterise.EDGES]
+        found.append(ArcResult(arc, INDEX_1, INDEX_2, tables, *charges))
+    return found
+
+
+@pytest.fixture(scope="module")
+def written_library(tmp_path_factory):
+    """The four cells written from synthetic results through the library's own models."""
+    corner = kit.library_corner("tt_025C_1v80_cmax")
+    header, cells = shipped.read(corner.device, list(WHEN_CELLS))
+    models = []
+    for name in WHEN_CELLS:
+        plan = characterise.CellPlan(cells[name], Path(f"{name}.spice"), [], [])
+        for output in cells[name].outputs:
+            pin = cells[name].pins[output]
+            if pin.three_state:
+                plan.arcs += arcs.three_state_arcs(name, output, pin.function, pin.three_state, cells[name].inputs)
+            else:
+                plan.arcs += arcs.combinational_arcs(name, output, pin.function, cells[name].inputs)
+        models.append(library.cell_model(plan, synthetic_results(plan), corner.vdd, 1.5,
+                                         {("sky130_fd_sc_hd__ebufn_4", "Z"): 9.7569e-15}))
+    path = liberty.write(tmp_path_factory.mktemp("when") / "when.lib", header, corner, "when groups", models)
+    return path.read_text(), cells
+
+
+@pytest.mark.parametrize("source", ["written", "committed"])
+@pytest.mark.parametrize("cell_name", WHEN_CELLS)
+def test_when_groups_follow_the_function_strings(written_library, source, cell_name):
+    written, cells = written_library
+    text = written if source == "written" else COMMITTED_CMAX.read_text()
+    groups = read_groups(text, cell_name)
+    expected = expected_groups(cells[cell_name])
+
+    # related_pin, timing_sense and the output edge of every `when` group
+    conditional = {(output, related, sense, timing_type, side_of(when), delays)
+                   for output, related, sense, timing_type, when, delays in groups if when is not None}
+    assert conditional == {group for group in expected if group[4]}
+    assert len(conditional) == len([group for group in groups if group[4] is not None])
+
+    # one group without `when` for each output, pin, sense and timing type
+    worst = [group[:4] for group in groups if group[4] is None]
+    assert sorted(worst) == sorted({group[:4] for group in expected})
+
+
 # ---- kit report --------------------------------------------------------
 
 def test_kit_report_rows(tmp_path):
@@ -218,6 +378,39 @@ def test_own_load_axis_adds_own_capacitance_to_external_loads():
     # an axis that does not start at the first load plus the pin's capacitance is refused
     with pytest.raises(library.LibraryError, match="is not"):
         library.own_load_axis(cell, "Z", [0.0060, 0.0065825600], 0.0097569)
+
+
+@pytest.fixture(scope="module")
+def kit_ebufn():
+    _, cells = shipped.read("tt_025C_1v80", ["sky130_fd_sc_hd__ebufn_4"])
+    return cells["sky130_fd_sc_hd__ebufn_4"]
+
+
+@pytest.mark.parametrize("shift, passes", [
+    (0.99e-6, True), (-0.99e-6, True), (1.01e-6, False), (-1.01e-6, False),
+])
+def test_own_load_axis_at_the_edge_of_the_slack(kit_ebufn, shift, passes):
+    assert library.KIT_OFFSET_SLACK == 1e-6
+    listed = float(kit_ebufn.pins["Z"].attributes["capacitance"])
+    kit_2 = [library.KIT_FIRST_LOAD + listed + shift, 0.0065825600, 0.2249400]
+    if passes:
+        axis = library.own_load_axis(kit_ebufn, "Z", kit_2, 0.0097569)
+        expected = [float(f"{0.0097569 + load - listed - shift:.7g}") for load in kit_2]
+        assert axis == pytest.approx(expected, abs=1e-15)
+        assert axis[0] == pytest.approx(0.0102569, abs=1e-12)
+    else:
+        with pytest.raises(library.LibraryError, match="is not"):
+            library.own_load_axis(kit_ebufn, "Z", kit_2, 0.0097569)
+
+
+@pytest.mark.parametrize("capacitance", [None, "nokit"], ids=["missing", "garbled"])
+def test_own_load_axis_without_the_kit_capacitance_fails(kit_ebufn, capacitance):
+    attributes = {name: value for name, value in kit_ebufn.pins["Z"].attributes.items() if name != "capacitance"}
+    if capacitance is not None:
+        attributes["capacitance"] = capacitance
+    pins = {**kit_ebufn.pins, "Z": replace(kit_ebufn.pins["Z"], attributes=attributes)}
+    with pytest.raises(library.LibraryError, match="no capacitance"):
+        library.own_load_axis(replace(kit_ebufn, pins=pins), "Z", [0.0057039, 0.0065825600], 0.0097569)
 
 
 def test_frozen_grid_covers_every_built_arc():
@@ -308,6 +501,46 @@ def test_max_capacitance_skips_disable_groups():
                                   {"cell_rise": np.ones((3, 3)), "cell_fall": np.ones((3, 3))},
                                   "three_state_disable")
     assert library.output_max_capacitance([disable, enable], 1.5) == pytest.approx(0.055)
+
+
+# ---- library comment ------------------------------------------------------
+
+DISABLE_SENTENCE = ("A released output has no transition, so the three_state_disable groups carry scalar zero "
+                    "transitions as the kit writes them, and these zeros are the only written values that no run "
+                    "makes.")
+SCALED_NOTE = "interconnect cmax: li1 capacitors scaled by the EFD wire model"
+
+
+def test_comment_names_the_disable_zeros_of_a_library_with_ebufn_4(tmp_path, kit_ebufn, kit_buffer):
+    results = three_state_results(0.5, 0.1, kit_ebufn.name)
+    plan = characterise.CellPlan(kit_ebufn, "ebufn_4.spice", [], [result.arc for result in results])
+    ebufn = library.cell_model(plan, results, 1.8, 1.5, {(kit_ebufn.name, "Z"): 9.5e-15})
+    command = "rawcorner characterise --corner tt_025C_1v80_cmax"
+    comment = library.library_comment(command, [ebufn], SCALED_NOTE)
+    assert comment.startswith(f"Generated by {command} from Magic extraction")
+    assert comment.endswith(f"{SCALED_NOTE}. {DISABLE_SENTENCE}")
+    assert comment.count(DISABLE_SENTENCE) == 1
+
+    # a Liberty comment string that reads back whole
+    header, _ = kit_buffer
+    path = liberty.write(tmp_path / "comment.lib", header, kit.library_corner("tt_025C_1v80_cmax"), comment, [ebufn])
+    assert str(parse_liberty(path.read_text())["comment"]).strip('"') == comment
+
+
+def test_comment_of_a_library_without_disable_groups_leaves_the_zeros_out():
+    buffer = liberty.CellModel("cell_1", 1.0, [], [liberty.PinModel(
+        "X", "output", function="A", timing=[transition_model("A", "", [0.1, 0.2, 1.0], [0.1, 0.2, 1.0])])])
+    comment = library.library_comment("rawcorner characterise --corner tt_025C_1v80", [buffer])
+    assert comment == ("Generated by rawcorner characterise --corner tt_025C_1v80 from Magic extraction and ngspice "
+                       "runs of the rawcorner project")
+
+
+@pytest.mark.parametrize("path", sorted((ROOT / "lib").glob("*.lib")), ids=lambda path: path.name)
+def test_committed_comment_names_the_disable_zeros_where_ebufn_4_is(path):
+    text = path.read_text()
+    header, spans = shipped.split_library(text)
+    comment = str(parse_liberty(header + "}\n")["comment"]).strip('"')
+    assert (DISABLE_SENTENCE in comment) == ("sky130_fd_sc_hd__ebufn_4" in spans)
 
 
 # ---- interconnect shift --------------------------------------------------

@@ -4,6 +4,7 @@
 
 from pathlib import Path
 
+import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
@@ -20,6 +21,49 @@ def committed_pin(cell, pin):
     group = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell][0]
     pin_group = [group for group in group.get_groups("pin") if str(group.args[0]).strip('"') == pin][0]
     return library, pin_group
+
+
+def limit_load(loads, row, limit):
+    """Load at which one row of transitions first passes limit, or the last load."""
+    over = np.flatnonzero(np.asarray(row) > limit)
+    if over.size == 0:
+        return float(loads[-1])
+    first = over[0]
+    assert first > 0, f"the transition at the smallest load already exceeds {limit} ns"
+    return float(np.interp(limit, row[first - 1:first + 1], loads[first - 1:first + 1]))
+
+
+def test_limit_load_in_the_last_interval_and_beyond_it():
+    loads = [0.001, 0.01, 0.1, 0.2]
+    assert limit_load(loads, [0.02, 0.2, 1.0, 1.5001], 1.5) == pytest.approx(0.1 + 0.1 * 0.5 / 0.5001)
+    assert limit_load(loads, [0.02, 0.2, 1.0, 1.4999], 1.5) == 0.2
+    assert limit_load(loads, [0.02, 2.0, 1.0, 1.2], 1.5) == pytest.approx(0.001 + 0.009 * 1.48 / 1.98)
+
+
+@pytest.mark.parametrize("path", sorted((ROOT / "lib").glob("*.lib")), ids=lambda path: path.name)
+def test_committed_max_capacitance_follows_its_own_tables(path):
+    # the least limit over the worst groups' smallest-slew rows, or the last load where none is reached
+    library = parse_liberty(path.read_text())
+    limit = float(library["default_max_transition"])
+    outputs = 0
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            if pin["max_capacitance"] is None:
+                continue
+            found = []
+            for timing in pin.get_groups("timing"):
+                if timing["when"] is not None:
+                    continue
+                for name in ("rise_transition", "fall_transition"):
+                    groups = timing.get_groups(name)
+                    if groups and groups[0]["index_1"] is not None:
+                        _, index_2, values = shipped.table(groups[0])
+                        found.append(limit_load(index_2, values[0], limit))
+            assert found, f"{cell.args[0]} {pin.args[0]} has no transition table"
+            assert float(pin["max_capacitance"]) == pytest.approx(min(found), abs=5e-8), \
+                f"{cell.args[0]} {pin.args[0]}"
+            outputs += 1
+    assert outputs >= 4
 
 
 @pytest.mark.slow

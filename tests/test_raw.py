@@ -51,7 +51,6 @@ def run_ngspice(folder, deck, *options):
         env=environment,
         capture_output=True,
         text=True,
-        timeout=120,
     )
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     return result

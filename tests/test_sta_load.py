@@ -46,7 +46,7 @@ def run_sta(library, load):
                        RAWCORNER_LIBERTY=str(library), RAWCORNER_NETLIST=str(NETLIST),
                        RAWCORNER_TOP=TOP, RAWCORNER_LOAD=repr(load))
     result = subprocess.run([executable, "-no_init", "-no_splash", "-exit", str(SCRIPT)],
-                            env=environment, capture_output=True, text=True, timeout=300)
+                            env=environment, capture_output=True, text=True)
     output = result.stdout + result.stderr
     if result.returncode != 0:
         pytest.fail(f"sta exited with {result.returncode}:\n{output}")

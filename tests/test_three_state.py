@@ -137,6 +137,36 @@ def test_disable_delay_matches_a_second_simulation(extraction, tmp_path, when, t
     assert delay * 1e9 == pytest.approx(entry, rel=0.02, abs=1e-3)
 
 
+# ---- Z's capacitance from its four charges -----------------------------
+
+STATES = ("A=0 rising Z", "A=0 falling Z", "A=1 rising Z", "A=1 falling Z")
+
+
+@pytest.mark.parametrize("charges", [
+    (17.6e-15, 16.2e-15, 15.1e-15, 14.3e-15),
+    (14.3e-15, 15.1e-15, 16.2e-15, 17.6e-15),
+    (15.1e-15, 17.6e-15, 14.3e-15, 16.2e-15),
+], ids=["greatest first", "greatest last", "greatest second"])
+def test_z_capacitance_is_the_greatest_charge_over_the_swing(charges):
+    capacitance, states = characterise.greatest_capacitance(dict(zip(STATES, charges)), 1.8, "ebufn_4 Z")
+    assert capacitance == pytest.approx(17.6e-15 / 1.8, rel=1e-12, abs=0)
+    assert states == pytest.approx({label: charge / 1.8 for label, charge in zip(STATES, charges)}, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("position", [0, 3])
+@pytest.mark.parametrize("bad", [0.0, -0.4e-15, float("nan")], ids=["zero", "negative", "nan"])
+def test_z_charge_that_is_not_positive_fails(position, bad):
+    charges = dict(zip(STATES, (17.6e-15, 16.2e-15, 15.1e-15, 14.3e-15)))
+    charges[STATES[position]] = bad
+    with pytest.raises(characterise.CharacteriseError, match="not positive"):
+        characterise.greatest_capacitance(charges, 1.8, "ebufn_4 Z")
+
+
+def test_z_capacitance_without_charges_fails():
+    with pytest.raises(characterise.CharacteriseError, match="no charge"):
+        characterise.greatest_capacitance({}, 1.8, "ebufn_4 Z")
+
+
 # ---- Z's capacitance against an AC measurement -------------------------
 
 @pytest.mark.slow
@@ -150,5 +180,5 @@ def test_z_charge_over_swing_matches_ac(nominal, tmp_path):
 
     # A high, Z rising: the state that gives the written capacitance
     rising = nominal["states"]["A=1 rising Z"]
-    assert nominal["capacitance"] == pytest.approx(rising)
-    assert rising == pytest.approx(small_signal, rel=0.1)
+    assert nominal["capacitance"] == pytest.approx(rising, rel=1e-12, abs=0)
+    assert rising == pytest.approx(small_signal, rel=0.1, abs=0)

@@ -410,9 +410,17 @@ def output_capacitance(plan, output, corner, build):
         except measure.MeasureError as error:
             raise CharacteriseError(f"{cell.name} {label}: {error}") from None
         charges.append(charge if rising else -charge)
-    if min(charges) <= 0:
-        raise CharacteriseError(f"{cell.name} {output}: a charge over the swing is not positive: {charges}")
-    return max(charges) / corner.vdd, dict(zip(deck.points, (charge / corner.vdd for charge in charges)))
+    return greatest_capacitance(dict(zip(deck.points, charges)), corner.vdd, f"{cell.name} {output}")
+
+
+def greatest_capacitance(charges, vdd, where):
+    """Greatest charge over the swing, in farads, and each state's own, by label."""
+    values = np.array(list(charges.values()), dtype=float)
+    if values.size == 0:
+        raise CharacteriseError(f"{where}: no charge to take a capacitance from")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise CharacteriseError(f"{where}: a charge over the swing is not positive: {charges}")
+    return float(values.max()) / vdd, {label: charge / vdd for label, charge in charges.items()}
 
 
 # ---- pool --------------------------------------------------------------

@@ -15,6 +15,7 @@ cload ${output} 0 ${load}
 xdut ${ports} ${cell}
 
 .control
+set num_threads=1
 set filetype=binary
 set appendwrite
 ${points}

@@ -16,6 +16,7 @@ vz    Z    0 dc 0 ac 1
 xdut ${ports} ${cell}
 
 .control
+set num_threads=1
 set filetype=binary
 set appendwrite
 ${points}

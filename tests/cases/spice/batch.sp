@@ -7,4 +7,8 @@ r1 in out ${resistance}
 c1 out 0 ${capacitance_1}
 .options filetype=binary
 .tran 10p ${tstop}
+
+.control
+set num_threads=1
+.endc
 .end

@@ -7,6 +7,7 @@ r1 in out ${resistance}
 c1 out 0 ${capacitance_1}
 
 .control
+set num_threads=1
 set filetype=binary
 set appendwrite
 tran 10p ${tstop}

@@ -8,6 +8,7 @@ r1 in out 1k
 ${alter_target} out 0 1p
 
 .control
+set num_threads=1
 set filetype=binary
 set appendwrite
 ${points}

@@ -14,6 +14,7 @@ vin A 0 pulse(0 1.8 0.1n 16.67p 16.67p 5n 20n)
 cload X 0 1f
 
 .control
+set num_threads=1
 set filetype=binary
 echo ${mark} 0
 tran 1p 10n 0 1e-18
