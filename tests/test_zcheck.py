@@ -2,21 +2,53 @@
 # test_zcheck.py  Z check: items, points, pass rule, own load
 # ----------------------------------------------------------------------
 
+import ast
 import json
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
+from liberty.parser import parse_liberty
 
 from conftest import corner_netlist
-from rawcorner import arcs, characterise, kit, shipped, zcheck
+from rawcorner import arcs, characterise, kit, raw, shipped, zcheck
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "zcheck"
+CMAX = "tt_025C_1v80_cmax"
+CMAX_LIBRARY = ROOT / "lib" / f"rawcorner_sky130_fd_sc_hd__{CMAX}.lib"
+CMAX_ITEMS = ROOT / "tests" / "fixtures" / "signoff_ebufn_4_cmax_items.json"
 
 CELL = "sky130_fd_sc_hd__ebufn_4"
 CORNER = "tt_025C_1v80"
 
 LIBRARY = """library (zcheck_test) {
+  nom_temperature : 25.0;
+  nom_voltage : 1.8;
+  input_threshold_pct_fall : 50.0;
+  input_threshold_pct_rise : 50.0;
+  output_threshold_pct_fall : 50.0;
+  output_threshold_pct_rise : 50.0;
+  slew_derate_from_library : 1.0;
+  slew_lower_threshold_pct_fall : 20.0;
+  slew_lower_threshold_pct_rise : 20.0;
+  slew_upper_threshold_pct_fall : 80.0;
+  slew_upper_threshold_pct_rise : 80.0;
   cell ("sky130_fd_sc_hd__ebufn_4") {
     area : 10.0;
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+    }
+    pin ("A") {
+      direction : "input";
+    }
+    pin ("TE_B") {
+      direction : "input";
+    }
     pin ("Z") {
       direction : "output";
       capacitance : 0.0097569;
@@ -38,6 +70,15 @@ LIBRARY = """library (zcheck_test) {
 """
 
 
+def header_thresholds(text=LIBRARY):
+    return zcheck.read_thresholds(parse_liberty(text), "test library")
+
+
+def ebufn_output(groups, capacitance=0.0097569, netlist=None, thresholds=None):
+    return zcheck.Output(CORNER, CELL, "Z", "TE_B", capacitance, groups, "(A)", "(TE_B)", ("A", "TE_B"),
+                         ("VPB", "VPWR"), thresholds or header_thresholds(), netlist)
+
+
 def item(name, text, table_ps=1003.0):
     return {"name": name, "status": "pass", "text": text, "table_ps": table_ps, "ngspice_ps": [table_ps]}
 
@@ -52,7 +93,8 @@ def write_config(folder, library_text=LIBRARY):
     library = folder / "zcheck_test.lib"
     library.write_text(library_text)
     config = folder / "rawcorner.toml"
-    config.write_text(f'[[corner]]\nname = "{CORNER}"\nlib = ["{library}"]\n')
+    config.write_text(f'[[corner]]\nname = "{CORNER}"\nlib = ["{library}"]\n\n'
+                      f'[library]\nnetlist = "{folder}/{{corner}}/{{cell}}.spice"\n')
     return config
 
 
@@ -216,13 +258,19 @@ def test_group_without_the_table_fails():
 
 # ---- the load index holds Z's own capacitance --------------------------
 
-@pytest.mark.slow
-def test_table_at_whole_index_load_misses(extraction, tmp_path):
-    build, netlist = corner_netlist(extraction, tmp_path, CORNER, CELL)
+def nominal_plan(extraction, folder):
+    """ebufn_4's nominal netlist, its characteriser plan and Z's own capacitance in farads."""
+    build, netlist = corner_netlist(extraction, folder, CORNER, CELL)
     corner = kit.library_corner(CORNER)
     _, cells = shipped.read(corner.device, [CELL])
     plan = characterise.plan_cell(cells[CELL], netlist)
     own, _ = characterise.output_capacitance(plan, "Z", corner, build)
+    return build, netlist, corner, plan, own
+
+
+@pytest.mark.slow
+def test_table_at_whole_index_load_misses(extraction, tmp_path):
+    build, netlist, corner, plan, own = nominal_plan(extraction, tmp_path)
     own_pf = own * 1e12
 
     # 2 x 2 grid around 100 ps and 3 fF of external load
@@ -236,7 +284,7 @@ def test_table_at_whole_index_load_misses(extraction, tmp_path):
         _, values, _, _ = characterise.run_job(job)
         tables = {name: (index_1, index_2, series.reshape(2, 2) * 1e9) for name, series in values.items()}
         group = zcheck.Group("A", arc.sense, arcs.COMBINATIONAL, "", tables)
-        output = zcheck.Output(CORNER, CELL, "Z", "TE_B", own_pf, [group])
+        output = ebufn_output([group], own_pf, netlist)
         rows = zcheck.check_outputs([output], [], build, workers=2)
         assert sorted(row.table for row in rows) == sorted(zcheck.TABLES)
         assert all(row.point.startswith("centre") for row in rows)
@@ -244,3 +292,354 @@ def test_table_at_whole_index_load_misses(extraction, tmp_path):
 
     assert all(verdicts["own load taken off"])
     assert not all(verdicts["whole index as load"])
+
+
+# ---- independence from the characteriser ---------------------------------
+
+def test_imports_no_deck_builder_or_measurement_of_the_characteriser():
+    tree = ast.parse((ROOT / "src" / "rawcorner" / "zcheck.py").read_text())
+    own = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.ImportFrom) and node.level == 1:
+            own |= {node.module} if node.module else {alias.name for alias in node.names}
+    assert own == {"arcs", "kit", "liberty", "raw"}
+
+
+def test_disable_definition_matches_the_characteriser():
+    # the definition of the arc is shared, the code that builds and measures it is not
+    assert zcheck.PULL_OHMS == characterise.PULL_OHMS
+    assert zcheck.DISABLE_SHARE == characterise.DISABLE_SHARE
+    assert zcheck.DRIVEN_SHARE == characterise.DRIVEN_SHARE
+
+
+# ---- signoff's own items -----------------------------------------------
+
+def cmax_items():
+    entries = zcheck.read_items(CMAX_ITEMS)
+    return [zcheck.parse_item(entry) for entry in entries if zcheck.is_timing_item(entry)]
+
+
+def test_real_signoff_items_land_on_their_groups_and_tables():
+    items = cmax_items()
+    (output,) = zcheck.read_outputs(CMAX, CMAX_LIBRARY)
+    points, problems = zcheck.plan_points(output, items)
+    assert not problems
+    from_items = [point for point in points if point.source != "centre"]
+    assert len(from_items) == len(items) == 24
+    for point, found in zip(from_items, items):
+        index_1, index_2, values = point.group.tables[point.table]
+        lookup_ps = zcheck.lookup(index_1, index_2, values, point.slew, point.load) * 1e3
+        assert zcheck.agrees_with_signoff(lookup_ps, found.table_ps), found.name
+        if not found.name.endswith("/between"):
+            assert point.slew in index_1 and point.load in index_2, found.name
+        assert point.group.when == found.when and point.table == found.table
+
+
+def test_item_of_a_state_without_its_table_is_a_problem_row():
+    (output,) = zcheck.read_outputs(CMAX, CMAX_LIBRARY)
+    name = f"{CELL}/{CMAX}/delay/TE_B-Z@A/fall"
+    wrong = zcheck.parse_item(item(name, TEXT))
+    _, problems = zcheck.plan_points(output, [wrong])
+    assert [row.point for row in problems] == [name]
+    assert "no three_state_enable groups" in problems[0].reason
+
+
+def test_item_at_a_load_within_the_own_capacitance_is_a_problem_row():
+    (output,) = zcheck.read_outputs(CMAX, CMAX_LIBRARY)
+    found = next(entry for entry in cmax_items() if entry.name.endswith("/delay/A-Z/fall"))
+    inside = zcheck.Item(**{**found.__dict__, "load": output.capacitance})
+    points, problems = zcheck.plan_points(output, [inside])
+    assert len(problems) == 1 and "not above Z's own" in problems[0].reason
+    assert all(point.source == "centre" for point in points)
+
+
+def test_missing_netlist_fails_every_point_and_keeps_the_report(tmp_path):
+    config = tmp_path / "rawcorner.toml"
+    config.write_text(f'[[corner]]\nname = "{CMAX}"\nlib = ["{CMAX_LIBRARY}"]\n\n'
+                      f'[library]\nnetlist = "{tmp_path}/none/{{corner}}/{{cell}}.spice"\n')
+    result = zcheck.run(CMAX_ITEMS, config, tmp_path / "build")
+    assert not result.passed and not result.checked
+    assert len(result.failed) == 24 + 16
+    assert all("none" in row.reason for row in result.failed)
+    assert "FAIL" in result.path.read_text()
+
+
+def test_configuration_without_netlist_pattern_fails(tmp_path):
+    config = tmp_path / "rawcorner.toml"
+    config.write_text(f'[[corner]]\nname = "{CMAX}"\nlib = ["{CMAX_LIBRARY}"]\n')
+    with pytest.raises(zcheck.ZCheckError, match="netlist pattern"):
+        zcheck.read_config(config)
+
+
+# ---- limits just past --------------------------------------------------
+
+@pytest.mark.parametrize("lookup_ps, signoff_ps, agrees", [
+    (201.99, 200.0, True),      # 1% of 200 ps is 2 ps
+    (202.01, 200.0, False),
+    (198.01, 200.0, True),
+    (197.99, 200.0, False),
+    (50.99, 50.0, True),        # 1 ps, where 1% is 0.5 ps
+    (51.01, 50.0, False),
+    (49.01, 50.0, True),
+    (48.99, 50.0, False),
+])
+def test_signoff_lookup_limit(lookup_ps, signoff_ps, agrees):
+    assert zcheck.agrees_with_signoff(lookup_ps, signoff_ps) is agrees
+
+
+@pytest.mark.parametrize("printed, snapped", [
+    (0.2295, 0.229493),         # 4 significant digits of the last load
+    (0.2296, 0.229493),         # 1.07e-4 off, within 5e-4 of the index
+    (0.22962, 0.22962),         # 1.27e-4 off, just past it
+    (0.01, 0.01),
+    (0.5586, 0.5586),           # between grid points
+])
+def test_item_point_snaps_back_to_its_index(printed, snapped):
+    axis = [0.0057039, 0.05, 0.229493]
+    if printed == 0.01:
+        axis = [0.01, 0.5]
+    assert zcheck.snap(printed, axis) == pytest.approx(snapped, rel=1e-12)
+
+
+# ---- table lookup ------------------------------------------------------
+
+LOOKUP_1 = [0.1, 0.3, 0.7]
+LOOKUP_2 = [0.01, 0.02, 0.05]
+LOOKUP_VALUES = np.array([[1.0, 2.0, 4.0],
+                          [3.0, 5.0, 11.0],
+                          [6.0, 13.0, 29.0]])
+
+
+def by_hand(i, j, u, v):
+    corners = LOOKUP_VALUES
+    return ((1 - u) * (1 - v) * corners[i, j] + u * (1 - v) * corners[i + 1, j]
+            + (1 - u) * v * corners[i, j + 1] + u * v * corners[i + 1, j + 1])
+
+
+@pytest.mark.parametrize("slew, load, expected", [
+    (0.2, 0.015, by_hand(0, 0, 0.5, 0.5)),
+    (0.6, 0.012, by_hand(1, 0, 0.75, 0.2)),        # last slew interval
+    (0.15, 0.044, by_hand(0, 1, 0.25, 0.8)),       # last load interval
+    (0.5, 0.035, by_hand(1, 1, 0.5, 0.5)),         # last interval of both
+    (0.7, 0.05, 29.0),
+    (0.1, 0.01, 1.0),
+    (0.3, 0.02, 5.0),
+])
+def test_lookup_off_the_grid(slew, load, expected):
+    assert zcheck.lookup(LOOKUP_1, LOOKUP_2, LOOKUP_VALUES, slew, load) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("slew, load", [(0.71, 0.02), (0.09, 0.02), (0.3, 0.051), (0.3, 0.0099)])
+def test_lookup_outside_the_table_fails(slew, load):
+    with pytest.raises(zcheck.ZCheckError, match="outside"):
+        zcheck.lookup(LOOKUP_1, LOOKUP_2, LOOKUP_VALUES, slew, load)
+
+
+# ---- side states and edges ---------------------------------------------
+
+def runs_of(group):
+    return sorted((run.state, run.input_rising, run.output_rising, run.tables)
+                  for run in zcheck.group_runs(ebufn_output([group]), group))
+
+
+def test_data_group_runs_both_edges_with_the_driver_on():
+    group = zcheck.Group("A", "positive_unate", arcs.COMBINATIONAL, "", {})
+    assert runs_of(group) == [
+        ((("TE_B", False),), False, False, ("cell_fall", "fall_transition")),
+        ((("TE_B", False),), True, True, ("cell_rise", "rise_transition")),
+    ]
+
+
+def test_enable_groups_run_the_enabling_edge_per_state():
+    with_a = zcheck.Group("TE_B", "negative_unate", arcs.ENABLE, "A", {})
+    without_a = zcheck.Group("TE_B", "negative_unate", arcs.ENABLE, "!A", {})
+    either = zcheck.Group("TE_B", "negative_unate", arcs.ENABLE, "", {})
+    assert runs_of(with_a) == [((("A", True),), False, True, ("cell_rise", "rise_transition"))]
+    assert runs_of(without_a) == [((("A", False),), False, False, ("cell_fall", "fall_transition"))]
+    assert runs_of(either) == sorted(runs_of(with_a) + runs_of(without_a))
+
+
+def test_disable_groups_run_the_releasing_edge_toward_the_other_rail():
+    # 0 to Z is cell_rise: Z driven low, pulled up after release
+    assert runs_of(zcheck.Group("TE_B", "positive_unate", arcs.DISABLE, "!A", {})) == [
+        ((("A", False),), True, True, ("cell_rise",))]
+    assert runs_of(zcheck.Group("TE_B", "positive_unate", arcs.DISABLE, "A", {})) == [
+        ((("A", True),), True, False, ("cell_fall",))]
+
+
+def test_data_group_of_the_wrong_sense_has_no_run():
+    with pytest.raises(zcheck.ZCheckError, match="no side state"):
+        zcheck.group_runs(ebufn_output([]), zcheck.Group("A", "negative_unate", arcs.COMBINATIONAL, "", {}))
+
+
+# ---- decks -------------------------------------------------------------
+
+def write_subckt(folder):
+    netlist = folder / "cell.spice"
+    netlist.write_text(f".subckt {CELL} A TE_B VGND VNB VPB VPWR Z\n.ends\n")
+    return netlist
+
+
+def test_deck_presets_an_enabled_output_and_takes_the_own_capacitance_off(tmp_path):
+    output = ebufn_output([], netlist=write_subckt(tmp_path))
+    run = zcheck.Run(CORNER, CELL, "Z", "TE_B", arcs.ENABLE, (("A", True),), False, True)
+    deck = zcheck.build_deck(output, run, [(0.3, 0.0197569), (1.5, 0.1097569)])
+    assert "set num_threads=1" in deck.text
+    assert ".ic v(Z)=0" in deck.text and "rpull" not in deck.text
+    assert "vheld_A A 0 1.8" in deck.text
+    assert "vsupply_VPWR VPWR 0 1.8" in deck.text and "vsupply_VGND VGND 0 0" in deck.text
+    loads = [float(value) for value in re.findall(r"alter cext = (\S+)", deck.text)]
+    assert loads == pytest.approx([10e-15, 100e-15], rel=1e-5, abs=0)
+
+    # a 0.3 ns slew between 20% and 80% is a 0.5 ns ramp from 1.8 V down
+    ramps = re.findall(r"alter @vedge\[pwl\] = \[ 0 1.8 1e-10 1.8 (\S+) 0 \]", deck.text)
+    assert [float(value) for value in ramps] == pytest.approx([0.6e-9, 2.6e-9])
+
+
+def test_deck_pulls_a_released_output_to_the_other_rail(tmp_path):
+    output = ebufn_output([], netlist=write_subckt(tmp_path))
+    run = zcheck.Run(CORNER, CELL, "Z", "TE_B", arcs.DISABLE, (("A", False),), True, True)
+    deck = zcheck.build_deck(output, run, [(0.3, 0.0197569)])
+    assert "rpull Z pull 25000" in deck.text and "vpull pull 0 1.8" in deck.text
+    assert ".ic" not in deck.text
+
+
+def test_deck_at_a_load_within_the_own_capacitance_fails(tmp_path):
+    output = ebufn_output([], netlist=write_subckt(tmp_path))
+    run = zcheck.Run(CORNER, CELL, "Z", "A", arcs.COMBINATIONAL, (("TE_B", False),), True, True)
+    with pytest.raises(zcheck.ZCheckError, match="not above"):
+        zcheck.build_deck(output, run, [(0.3, 0.0097569)])
+
+
+@pytest.mark.slow
+def test_deck_whose_alter_fails_names_the_run(tmp_path):
+    deck = zcheck.Deck("failed_alter", (CASES / "failed_alter.sp").read_text(), [(0.1, 0.01), (0.1, 0.02)],
+                       [zcheck.Window(0.1e-9, 10e-12, 3e-9)] * 2)
+    with pytest.raises(zcheck.ZCheckError, match="failed_alter, run 1: ngspice reports"):
+        zcheck.simulate(deck, tmp_path)
+
+
+@pytest.mark.slow
+def test_deck_with_a_plot_missing_fails(tmp_path):
+    deck = zcheck.Deck("one_plot", (CASES / "one_plot.sp").read_text(), [(0.1, 0.01), (0.1, 0.02)],
+                       [zcheck.Window(0.1e-9, 10e-12, 3e-9)] * 2)
+    with pytest.raises(zcheck.ZCheckError, match="1 plots for 2 runs"):
+        zcheck.simulate(deck, tmp_path)
+
+
+@pytest.mark.slow
+def test_plot_short_of_its_stop_time_fails(tmp_path):
+    deck = zcheck.Deck("one_plot", (CASES / "one_plot.sp").read_text(), [(0.1, 0.01)],
+                       [zcheck.Window(0.1e-9, 10e-12, 4e-9)])
+    with pytest.raises(zcheck.ZCheckError, match="ends before"):
+        zcheck.simulate(deck, tmp_path)
+
+
+# ---- measurement -------------------------------------------------------
+
+def plot_of(time, edge, response, related="te_b"):
+    data = {"time": np.asarray(time), f"v({related})": np.asarray(edge), "v(z)": np.asarray(response)}
+    return raw.Plot("test", "Transient Analysis", "real", list(data), ["s", "V", "V"], data)
+
+
+TIME = np.linspace(0.0, 1e-9, 2001)
+# TE_B falls from 0.1 to 0.2 ns, 50% at 0.15 ns
+FALLING = np.interp(TIME, [0.0, 0.1e-9, 0.2e-9, 1e-9], [1.8, 1.8, 0.0, 0.0])
+# Z rises from 0.3 to 0.5 ns: 50% at 0.4 ns, 20% at 0.34 ns, 80% at 0.46 ns
+RISING_Z = np.interp(TIME, [0.0, 0.3e-9, 0.5e-9, 1e-9], [0.0, 0.0, 1.8, 1.8])
+ENABLE_RUN = zcheck.Run(CORNER, CELL, "Z", "TE_B", arcs.ENABLE, (("A", True),), False, True)
+
+
+def test_enable_edge_delay_and_transition_by_hand():
+    found = zcheck.measure_run(ebufn_output([]), ENABLE_RUN, plot_of(TIME, FALLING, RISING_Z))
+    assert found["cell_rise"] == pytest.approx(0.25e-9, abs=1e-15)
+    assert found["rise_transition"] == pytest.approx(0.12e-9, abs=1e-15)
+
+
+def test_trip_points_and_derate_come_from_the_header():
+    header = (LIBRARY.replace("output_threshold_pct_rise : 50.0", "output_threshold_pct_rise : 40.0")
+              .replace("slew_derate_from_library : 1.0", "slew_derate_from_library : 0.5")
+              .replace("slew_upper_threshold_pct_rise : 80.0", "slew_upper_threshold_pct_rise : 90.0"))
+    output = ebufn_output([], thresholds=header_thresholds(header))
+    found = zcheck.measure_run(output, ENABLE_RUN, plot_of(TIME, FALLING, RISING_Z))
+    # 40% at 0.38 ns; 20% to 90% takes 0.14 ns, over the derate of 0.5
+    assert found["cell_rise"] == pytest.approx(0.23e-9, abs=1e-15)
+    assert found["rise_transition"] == pytest.approx(0.28e-9, abs=1e-15)
+
+
+def test_enabled_output_not_at_its_old_level_fails():
+    response = np.interp(TIME, [0.0, 0.3e-9, 0.5e-9, 1e-9], [0.9, 0.9, 1.8, 1.8])
+    with pytest.raises(zcheck.ZCheckError, match="not at its old level"):
+        zcheck.measure_run(ebufn_output([]), ENABLE_RUN, plot_of(TIME, FALLING, response))
+
+
+def test_output_not_settled_by_the_end_fails():
+    response = np.interp(TIME, [0.0, 0.3e-9, 1e-9], [0.0, 0.0, 1.7])
+    with pytest.raises(zcheck.ZCheckError, match="not settled"):
+        zcheck.measure_run(ebufn_output([]), ENABLE_RUN, plot_of(TIME, FALLING, response))
+
+
+def test_disable_delay_runs_to_a_tenth_of_the_swing_from_the_driven_level():
+    rising = np.interp(TIME, [0.0, 0.1e-9, 0.2e-9, 1e-9], [0.0, 0.0, 1.8, 1.8])
+    # driven at 1.75 V, released at 0.3 ns and pulled down at 1.8 V/ns: 1.57 V at 0.4 ns
+    response = np.interp(TIME, [0.0, 0.3e-9, 1e-9], [1.75, 1.75, 0.49])
+    run = zcheck.Run(CORNER, CELL, "Z", "TE_B", arcs.DISABLE, (("A", True),), True, False)
+    found = zcheck.measure_run(ebufn_output([]), run, plot_of(TIME, rising, response))
+    assert found == {"cell_fall": pytest.approx(0.25e-9, abs=1e-15)}
+
+    far = np.interp(TIME, [0.0, 0.3e-9, 1e-9], [1.6, 1.6, 0.4])
+    with pytest.raises(zcheck.ZCheckError, match="driven level"):
+        zcheck.measure_run(ebufn_output([]), run, plot_of(TIME, rising, far))
+
+
+def test_crossing_before_the_start_is_passed_over():
+    wave = np.interp(TIME, [0.0, 0.1e-9, 0.2e-9, 0.3e-9, 0.4e-9], [0.0, 1.8, 0.0, 0.0, 1.8])
+    assert zcheck.first_crossing(TIME, wave, 0.9, True) == pytest.approx(0.05e-9, abs=1e-15)
+    assert zcheck.first_crossing(TIME, wave, 0.9, True, 0.1e-9) == pytest.approx(0.35e-9, abs=1e-15)
+    with pytest.raises(zcheck.ZCheckError, match="no rising crossing"):
+        zcheck.first_crossing(TIME, wave, 0.9, True, 0.4e-9)
+
+
+def test_missing_vector_fails_the_point_by_name():
+    plot = plot_of(TIME, FALLING, RISING_Z, related="a")
+    with pytest.raises(KeyError, match="TE_B"):
+        zcheck.measure_run(ebufn_output([]), ENABLE_RUN, plot)
+
+
+@pytest.mark.parametrize("attribute, value, message", [
+    ("nom_voltage : 1.8;", "", "nom_voltage"),
+    ("slew_lower_threshold_pct_fall : 20.0;", "slew_lower_threshold_pct_fall : 85.0;", "not below"),
+    ("input_threshold_pct_rise : 50.0;", "input_threshold_pct_rise : 150.0;", "outside"),
+    ("slew_derate_from_library : 1.0;", 'slew_derate_from_library : "one";', "slew_derate"),
+])
+def test_garbled_header_fails(attribute, value, message):
+    with pytest.raises(zcheck.ZCheckError, match=message):
+        header_thresholds(LIBRARY.replace(attribute, value))
+
+
+# ---- the own decks against the characteriser's tables --------------------
+
+@pytest.mark.slow
+def test_own_decks_agree_with_the_characteriser_on_three_state_edges(extraction, tmp_path):
+    build, netlist, corner, plan, own = nominal_plan(extraction, tmp_path)
+    own_pf = own * 1e12
+
+    # the fastest and the slowest tt slew, 5 and 50 fF of external load
+    index_1 = [0.01, 1.5]
+    index_2 = [own_pf + 0.005, own_pf + 0.05]
+    states = [arc for arc in plan.arcs if arc.timing_type != arcs.COMBINATIONAL]
+    jobs = [characterise.plan_job(plan, arc, corner, characterise.grid_points(index_1, index_2), build,
+                                  self_load=own) for arc in states]
+    groups = []
+    for job, values, _, _ in characterise.run_jobs(jobs, workers=2):
+        tables = {name: (index_1, index_2, series.reshape(2, 2) * 1e9) for name, series in values.items()}
+        groups.append(zcheck.Group(job.arc.related, job.arc.sense, job.arc.timing_type, job.arc.when, tables))
+    output = ebufn_output(groups, own_pf, netlist)
+
+    points = [zcheck.Point(output, group, table, slew, load, "grid point")
+              for group in groups for table in group.tables for slew in index_1 for load in index_2]
+    rows = zcheck.check_points(points, [output], build, workers=2)
+    assert len(rows) == 4 * 4 * 2 - 2 * 4          # disable groups give no transition table
+    misses = [f"{row.group} {row.table} {row.point}: {row.table_ps} against {row.ngspice_ps} ps"
+              for row in rows if not row.passed]
+    assert not misses

@@ -181,6 +181,10 @@ def command_zcheck(arguments):
     print(f"wrote {result.path}")
     if not result.passed:
         raise RuntimeError(f"the Z check fails; see {result.path}")
+    if arguments.install:
+        installed = Path("reports") / result.path.name
+        shutil.copyfile(result.path, installed)
+        print(f"installed {installed}")
 
 
 def main(argv=None):
@@ -233,6 +237,7 @@ def main(argv=None):
     zcheck = commands.add_parser("zcheck", help="three-state output tables against ngspice at their loads")
     zcheck.add_argument("--report", default="build/signoff/rawcorner/report.json", help="signoff's report")
     zcheck.add_argument("--config", default="signoff/rawcorner.toml", help="signoff configuration")
+    zcheck.add_argument("--install", action="store_true", help="copy the report into reports/")
     zcheck.set_defaults(run=command_zcheck)
 
     arguments = parser.parse_args(argv)

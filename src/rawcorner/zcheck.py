@@ -2,19 +2,27 @@
 # zcheck.py  Three-state output tables against direct ngspice runs
 # ----------------------------------------------------------------------
 
+import itertools
 import json
 import math
+import os
 import re
+import string
+import subprocess
+import sys
 import tomllib
 from collections import defaultdict
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
+from importlib import resources
 from pathlib import Path
 
 import numpy as np
 from liberty.parser import parse_liberty
 
-from . import arcs, characterise, grids, kit, shipped
+from . import arcs, kit
 from .liberty import DELAY_TABLES as TABLES
+from .raw import RawFileError, read_raw
 
 KINDS = {"delay": "cell", "slew": "transition"}
 SENSES = {"pos": "positive_unate", "neg": "negative_unate"}
@@ -27,6 +35,33 @@ ABSOLUTE_LIMIT_PS = 2.0
 # item was matched to the right group and table
 SIGNOFF_RELATIVE = 0.01
 SIGNOFF_ABSOLUTE_PS = 1.0
+
+# signoff prints an item's slew and load to 4 significant digits
+ITEM_ROUNDING = 5e-4
+
+# ---- the disable arc's definition --------------------------------------
+# A released output keeps its level on the load, so Z is pulled toward the
+# other rail through PULL_OHMS and the delay runs to a move of DISABLE_SHARE
+# of the swing from the driven level, which must lie within DRIVEN_SHARE of
+# its rail (Three-state outputs, section 5).
+PULL_OHMS = 25e3
+DISABLE_SHARE = 0.1
+DRIVEN_SHARE = 0.1
+
+# ---- run windows -------------------------------------------------------
+EDGE_START = 0.1e-9
+SETTLE_BASE = 1e-9
+SETTLE_PER_FARAD = 4e4     # s/F of the whole load, ample for a drive-4 output
+PULL_SETTLE_SHARE = 0.5    # of the pull's RC; the 10% move comes near 0.1 RC
+SETTLED_SHARE = 0.02
+STEPS_PER_RAMP = 20
+STEP_FLOOR = 0.2e-12
+STEP_CEILING = 10e-12
+
+# ngspice exits 0 after a failed alter or an aborted transient
+LOG_PROBLEMS = re.compile(r"error|abort|timestep too small|singular matrix|no such|unknown|cannot|fatal|warning",
+                          re.IGNORECASE)
+RUN_MARK = "zcheck-run"
 
 # ---- signoff item grammar ----------------------------------------------
 PIN = r"[A-Za-z][A-Za-z0-9_]*"
@@ -77,6 +112,25 @@ class Group:
         return text + (f" @{self.when}" if self.when else "")
 
 
+@dataclass(frozen=True)
+class Thresholds:
+    """The library's trip points as shares of the swing, its derate and its supply."""
+    vdd: float
+    temperature: float
+    input_rise: float
+    input_fall: float
+    output_rise: float
+    output_fall: float
+    lower_rise: float
+    upper_rise: float
+    lower_fall: float
+    upper_fall: float
+    derate: float
+
+    def slew_points(self, rising):
+        return (self.lower_rise, self.upper_rise) if rising else (self.lower_fall, self.upper_fall)
+
+
 @dataclass
 class Output:
     corner: str                # library corner name
@@ -85,6 +139,12 @@ class Output:
     enable: str                # the pin that three_state names
     capacitance: float         # pF, the pin's own, inside every load index
     groups: list
+    function: str = ""
+    three_state: str = ""
+    inputs: tuple = ()
+    power: tuple = ()          # pg pins at the supply
+    thresholds: Thresholds = None
+    netlist: Path = None
 
 
 @dataclass
@@ -232,11 +292,14 @@ def parse_item(item):
 # ---- written libraries -------------------------------------------------
 
 def read_config(path):
-    """(corner name, library path) of every written library."""
+    """(corner name, library path) of every written library, and the netlist pattern."""
     path = Path(path)
     if not path.exists():
         raise ZCheckError(f"no signoff configuration {path}")
-    config = tomllib.loads(path.read_text())
+    try:
+        config = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ZCheckError(f"{path}: {error}") from None
     corners = config.get("corner")
     if not isinstance(corners, list) or not corners:
         raise ZCheckError(f"{path} has no [[corner]] entries")
@@ -248,7 +311,10 @@ def read_config(path):
         if not isinstance(entry.get("name"), str) or not isinstance(libraries, list) or not libraries:
             raise ZCheckError(f"{path}: a [[corner]] entry lacks its name or lib: {entry}")
         found += [(entry["name"], Path(library)) for library in libraries]
-    return found
+    pattern = config.get("library", {}).get("netlist") if isinstance(config.get("library"), dict) else None
+    if not isinstance(pattern, str) or "{cell}" not in pattern or "{corner}" not in pattern:
+        raise ZCheckError(f"{path} has no [library] netlist pattern with {{corner}} and {{cell}}")
+    return found, pattern
 
 
 def _text(group, name):
@@ -266,19 +332,52 @@ def _table(group):
     return index_1, index_2, values
 
 
-def read_outputs(corner, path):
+THRESHOLD_ATTRIBUTES = {
+    "input_rise": "input_threshold_pct_rise", "input_fall": "input_threshold_pct_fall",
+    "output_rise": "output_threshold_pct_rise", "output_fall": "output_threshold_pct_fall",
+    "lower_rise": "slew_lower_threshold_pct_rise", "upper_rise": "slew_upper_threshold_pct_rise",
+    "lower_fall": "slew_lower_threshold_pct_fall", "upper_fall": "slew_upper_threshold_pct_fall",
+}
+
+
+def read_thresholds(library, where):
+    """Trip points, derate, supply and temperature from a library's header."""
+    values = {}
+    for name in ("nom_voltage", "nom_temperature", "slew_derate_from_library", *THRESHOLD_ATTRIBUTES.values()):
+        value = library[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ZCheckError(f"{where}: header attribute {name} is {value!r}")
+        values[name] = float(value)
+    shares = {field: values[name] / 100 for field, name in THRESHOLD_ATTRIBUTES.items()}
+    if not all(0 < share < 1 for share in shares.values()):
+        raise ZCheckError(f"{where}: a trip point lies outside 0 to 100%")
+    if not (shares["lower_rise"] < shares["upper_rise"] and shares["lower_fall"] < shares["upper_fall"]):
+        raise ZCheckError(f"{where}: a lower slew trip point is not below its upper one")
+    if values["nom_voltage"] <= 0 or values["slew_derate_from_library"] <= 0:
+        raise ZCheckError(f"{where}: nom_voltage and slew_derate_from_library must be positive")
+    return Thresholds(vdd=values["nom_voltage"], temperature=values["nom_temperature"],
+                      derate=values["slew_derate_from_library"], **shares)
+
+
+def read_outputs(corner, path, netlist_pattern="{corner}/{cell}.spice"):
     """Every three-state output pin of the library, with its timing groups."""
     path = Path(path)
     if not path.exists():
         raise ZCheckError(f"no written library {path} for corner {corner}")
     library = parse_liberty(path.read_text())
+    thresholds = None
     outputs = []
     for cell_group in library.get_groups("cell"):
         cell = str(cell_group.args[0]).strip('"')
+        inputs = tuple(str(pin.args[0]).strip('"') for pin in cell_group.get_groups("pin")
+                       if _text(pin, "direction") == "input")
+        power = tuple(str(pin.args[0]).strip('"') for pin in cell_group.get_groups("pg_pin")
+                      if _text(pin, "pg_type") in ("primary_power", "nwell"))
         for pin_group in cell_group.get_groups("pin"):
             three_state = _text(pin_group, "three_state")
             if not three_state:
                 continue
+            thresholds = thresholds or read_thresholds(library, path.name)
             pin = str(pin_group.args[0]).strip('"')
             where = f"{path.name} {cell} {pin}"
             enable = arcs.Function(three_state).pins
@@ -287,6 +386,9 @@ def read_outputs(corner, path):
             capacitance = pin_group["capacitance"]
             if not isinstance(capacitance, (int, float)) or capacitance <= 0:
                 raise ZCheckError(f"{where}: three-state pin without a positive capacitance")
+            function = _text(pin_group, "function")
+            if not function:
+                raise ZCheckError(f"{where}: three-state pin without a function")
             groups = []
             for timing in pin_group.get_groups("timing"):
                 tables = {}
@@ -301,7 +403,9 @@ def read_outputs(corner, path):
                 if None in (group.related, group.sense):
                     raise ZCheckError(f"{where}: a timing group lacks related_pin or timing_sense")
                 groups.append(group)
-            outputs.append(Output(corner, cell, pin, next(iter(enable)), float(capacitance), groups))
+            netlist = Path(netlist_pattern.replace("{corner}", corner).replace("{cell}", cell))
+            outputs.append(Output(corner, cell, pin, next(iter(enable)), float(capacitance), groups,
+                                  function, three_state, inputs, power, thresholds, netlist))
     return outputs
 
 
@@ -343,7 +447,9 @@ def plan_points(output, items):
         except ZCheckError as error:
             problems.append(_problem(output, item.name, str(error)))
             continue
-        points.append(Point(output, group, item.table, item.slew, item.load, item.name, item.table_ps))
+        index_1, index_2, _ = group.tables[item.table]
+        points.append(Point(output, group, item.table, snap(item.slew, index_1), snap(item.load, index_2),
+                            item.name, item.table_ps))
     for group in output.groups:
         for table, (index_1, index_2, _) in group.tables.items():
             try:
@@ -364,77 +470,368 @@ def plan_points(output, items):
     return kept, problems
 
 
-def group_arcs(plan, output, group):
-    """Arcs of the group: its own state for a `when` group, else every state of pin, sense and type."""
-    found = [
-        arc for arc in plan.arcs
-        if arc.output == output.pin and arc.related == group.related and arc.sense == group.sense
-        and arc.timing_type == group.timing_type and (not group.when or arc.when == group.when)
-    ]
-    if not found:
-        raise ZCheckError(f"{output.cell} {output.pin}: no arc of the kit's cell for group {group.label}")
+def snap(value, axis):
+    """An item's slew or load, printed to 4 significant digits, back on the index it was taken from."""
+    nearest = min(axis, key=lambda index: abs(index - value))
+    return float(nearest) if abs(nearest - value) <= ITEM_ROUNDING * abs(nearest) else value
+
+
+def lookup(index_1, index_2, values, slew, load):
+    """Bilinear lookup inside the table, as a timer reads it between grid points."""
+    index_1, index_2 = np.asarray(index_1, dtype=float), np.asarray(index_2, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not (index_1[0] <= slew <= index_1[-1] and index_2[0] <= load <= index_2[-1]):
+        raise ZCheckError(f"point {slew:.6g} ns, {load:.6g} pF lies outside the table")
+    i = min(int(np.searchsorted(index_1, slew, side="right")) - 1, len(index_1) - 2)
+    j = min(int(np.searchsorted(index_2, load, side="right")) - 1, len(index_2) - 2)
+    u = (slew - index_1[i]) / (index_1[i + 1] - index_1[i])
+    v = (load - index_2[j]) / (index_2[j + 1] - index_2[j])
+    return float((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
+                 + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
+
+
+# ---- runs --------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Run:
+    """One input edge in one side state; a deck runs it at every point that needs it."""
+    corner: str
+    cell: str
+    output: str
+    related: str
+    timing_type: str
+    state: tuple               # (pin, level) of every other input
+    input_rising: bool
+    output_rising: bool
+
+    @property
+    def tables(self):
+        edge = "rise" if self.output_rising else "fall"
+        if self.timing_type == arcs.DISABLE:
+            return (f"cell_{edge}",)
+        return (f"cell_{edge}", f"{edge}_transition")
+
+    @property
+    def label(self):
+        state = " ".join(f"{pin}={int(level)}" for pin, level in self.state) or "no side inputs"
+        edge = "rising" if self.input_rising else "falling"
+        return f"{self.timing_type}, {state}, {edge} {self.related}"
+
+
+def group_runs(output, group):
+    """Every side state and input edge whose run gives a table of the group."""
+    function = arcs.Function(output.function)
+    three_state = arcs.Function(output.three_state)
+    disabling = three_state({output.enable: True})
+    if group.timing_type == arcs.COMBINATIONAL:
+        if group.related == output.enable:
+            raise ZCheckError(f"{output.cell} {output.pin}: a data group related to the enable pin")
+        free = [pin for pin in output.inputs if pin not in (group.related, output.enable)]
+        fixed = {output.enable: not disabling}
+    elif group.timing_type in (arcs.ENABLE, arcs.DISABLE):
+        if group.related != output.enable:
+            raise ZCheckError(f"{output.cell} {output.pin}: group {group.label} is not related to {output.enable}")
+        free = [pin for pin in output.inputs if pin != output.enable]
+        fixed = {}
+    else:
+        raise ZCheckError(f"{output.cell} {output.pin}: timing type {group.timing_type} is not checked")
+    when = arcs.Function(group.when) if group.when else None
+
+    runs = []
+    for levels in itertools.product((False, True), repeat=len(free)):
+        state = dict(zip(free, levels))
+        if when and not when(state):
+            continue
+        key = tuple(sorted({**state, **fixed}.items()))
+        if group.timing_type == arcs.COMBINATIONAL:
+            high = function({**state, **fixed, group.related: True})
+            low = function({**state, **fixed, group.related: False})
+            if high == low or (group.sense == "positive_unate") != high:
+                continue
+            runs += [Run(output.corner, output.cell, output.pin, group.related, group.timing_type, key,
+                         rising, rising == high) for rising in (True, False)]
+        else:
+            driven = function(state)
+            enabling = group.timing_type == arcs.ENABLE
+            runs.append(Run(output.corner, output.cell, output.pin, group.related, group.timing_type, key,
+                            disabling != enabling, driven if enabling else not driven))
+    if not runs:
+        raise ZCheckError(f"{output.cell} {output.pin}: no side state gives group {group.label}")
+    return runs
+
+
+# ---- decks -------------------------------------------------------------
+
+@dataclass
+class Window:
+    ramp: float
+    step: float
+    tstop: float
+
+
+def window(output, run, point):
+    """Input ramp, time step and stop time of one run at one point, in seconds."""
+    slew, load = point
+    lower, upper = output.thresholds.slew_points(run.input_rising)
+    ramp = slew * 1e-9 * output.thresholds.derate / (upper - lower)
+    if run.timing_type == arcs.DISABLE:
+        settle = SETTLE_BASE + PULL_SETTLE_SHARE * PULL_OHMS * load * 1e-12
+    else:
+        settle = SETTLE_BASE + SETTLE_PER_FARAD * load * 1e-12
+    step = min(STEP_CEILING, max(STEP_FLOOR, ramp / STEPS_PER_RAMP))
+
+    # ngspice can stop short with a stop time on its step grid
+    tstop = (math.ceil((EDGE_START + ramp + settle) / step) + 0.5) * step
+    return Window(float(f"{ramp:.6g}"), float(f"{step:.6g}"), float(f"{tstop:.6g}"))
+
+
+def _pwl(run, output, shape):
+    vdd = output.thresholds.vdd
+    start, end = (0.0, vdd) if run.input_rising else (vdd, 0.0)
+    return f"0 {start:g} {EDGE_START:.6g} {start:g} {EDGE_START + shape.ramp:.6g} {end:g}"
+
+
+def subckt_ports(netlist, cell):
+    pattern = re.compile(rf"^\s*\.subckt\s+{re.escape(cell)}\s+(.*)$", re.IGNORECASE | re.MULTILINE)
+    match = pattern.search(Path(netlist).read_text())
+    if not match:
+        raise ZCheckError(f"{netlist} holds no subcircuit {cell}")
+    return match.group(1).split()
+
+
+@dataclass
+class Deck:
+    name: str
+    text: str
+    points: list
+    windows: list
+
+
+def build_deck(output, run, points):
+    """One deck of the run over its points, from the Z check's own template."""
+    vdd = output.thresholds.vdd
+    ports = subckt_ports(output.netlist, output.cell)
+    pins = set(output.inputs) | {output.pin}
+    supplies = [f"vsupply_{port} {port} 0 {vdd if port in output.power else 0.0:g}"
+                for port in ports if port not in pins]
+    held = [f"vheld_{pin} {pin} 0 {vdd if level else 0.0:g}" for pin, level in run.state]
+
+    external = []
+    for slew, load in points:
+        if load <= output.capacitance:
+            raise ZCheckError(f"{output.cell} {output.pin}: load {load:.6g} pF is not above its own "
+                              f"{output.capacitance:.6g} pF")
+        external.append((load - output.capacitance) * 1e-12)
+
+    # the enabled output starts at the other rail; the released one is pulled there
+    if run.timing_type == arcs.ENABLE:
+        output_lines = f".ic v({output.pin})={0.0 if run.output_rising else vdd:g}"
+    elif run.timing_type == arcs.DISABLE:
+        output_lines = (f"rpull {output.pin} pull {PULL_OHMS:g}\n"
+                        f"vpull pull 0 {vdd if run.output_rising else 0.0:g}")
+    else:
+        output_lines = "* none"
+
+    windows = [window(output, run, point) for point in points]
+    blocks = []
+    for number, (shape, capacitance) in enumerate(zip(windows, external)):
+        blocks.append(
+            f"echo {RUN_MARK} {number}\n"
+            f"alter cext = {capacitance:.6g}\n"
+            f"alter @vedge[pwl] = [ {_pwl(run, output, shape)} ]\n"
+            f"tran {shape.step:.6g} {shape.tstop:.6g} 0 {shape.step:.6g}\n"
+            f"write out.raw v({run.related}) v({output.pin})")
+    template = string.Template(resources.files("rawcorner").joinpath("decks", "zcheck.sp").read_text())
+    text = template.substitute(
+        cell=output.cell, related=run.related, output=output.pin, label=run.label,
+        models=kit.combined_models(), process=kit.library_corner(output.corner).process,
+        netlist=Path(output.netlist).resolve(), temp=f"{output.thresholds.temperature:g}",
+        supplies="\n".join(supplies), held="\n".join(held) or "* none",
+        first_edge=_pwl(run, output, windows[0]), first_load=f"{external[0]:.6g}",
+        output_lines=output_lines, ports=" ".join(ports), runs="\n".join(blocks))
+    state = "".join(str(int(level)) for _, level in run.state)
+    edge = "r" if run.input_rising else "f"
+    name = f"{run.corner}__{kit.short_name(run.cell)}__{run.related}-{run.output}-{run.timing_type}-{state}{edge}"
+    return Deck(name, text, list(points), windows)
+
+
+def simulate(deck, root):
+    """Plots of one deck run by ngspice in batch in a folder of its own."""
+    folder = Path(root) / deck.name
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in ("out.raw", "ngspice.log"):
+        (folder / stale).unlink(missing_ok=True)
+    (folder / "deck.sp").write_text(deck.text)
+    try:
+        result = subprocess.run(["ngspice", "-b", "-o", "ngspice.log", "deck.sp"], cwd=folder,
+                                env=dict(os.environ, OMP_NUM_THREADS="1"), stdin=subprocess.DEVNULL,
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        raise ZCheckError("ngspice is not on PATH") from None
+    log = folder / "ngspice.log"
+    if not log.exists():
+        raise ZCheckError(f"deck {deck.name}: ngspice wrote no log")
+    current = None
+    for line in (log.read_text() + result.stderr).splitlines():
+        if line.startswith(RUN_MARK):
+            current = line.split()[-1]
+        elif LOG_PROBLEMS.search(line):
+            where = f", run {current}" if current is not None else ""
+            raise ZCheckError(f"deck {deck.name}{where}: ngspice reports: {line.strip()}")
+    if result.returncode != 0:
+        raise ZCheckError(f"deck {deck.name}: ngspice exit status {result.returncode}")
+    try:
+        plots = read_raw(folder / "out.raw")
+    except (OSError, RawFileError) as error:
+        raise ZCheckError(f"deck {deck.name}: {error}") from None
+    if len(plots) != len(deck.points):
+        raise ZCheckError(f"deck {deck.name}: {len(plots)} plots for {len(deck.points)} runs")
+    for number, (plot, shape) in enumerate(zip(plots, deck.windows)):
+        if plot["time"][-1] < shape.tstop * (1 - 1e-9):
+            raise ZCheckError(f"deck {deck.name}, run {number}: the plot ends before {shape.tstop:.4g} s")
+    return plots
+
+
+# ---- measurement -------------------------------------------------------
+
+def first_crossing(time, wave, level, rising, after=0.0):
+    """Time at which the wave first passes the level in the given direction, from after on."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    if time.shape != wave.shape or len(time) < 2 or not np.all(np.isfinite(wave)):
+        raise ZCheckError("a waveform is empty, uneven or not finite")
+    beyond = wave >= level if rising else wave <= level
+    steps = np.nonzero(beyond[1:] & ~beyond[:-1])[0] + 1
+    steps = steps[time[steps] >= after]
+    if not len(steps):
+        raise ZCheckError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} V")
+    k = steps[0]
+    share = (level - wave[k - 1]) / (wave[k] - wave[k - 1])
+    return float(time[k - 1] + share * (time[k] - time[k - 1]))
+
+
+def measure_run(output, run, plot):
+    """The tables that one run gives, in seconds."""
+    thresholds = output.thresholds
+    vdd = thresholds.vdd
+    time = plot["time"]
+    edge = plot[f"v({run.related})"]
+    response = plot[f"v({output.pin})"]
+    before = float(np.interp(EDGE_START, time, response))
+    level = (thresholds.input_rise if run.input_rising else thresholds.input_fall) * vdd
+    start = first_crossing(time, edge, level, run.input_rising)
+    name = "rise" if run.output_rising else "fall"
+
+    if run.timing_type == arcs.DISABLE:
+        rail = 0.0 if run.output_rising else vdd
+        if abs(before - rail) > DRIVEN_SHARE * vdd:
+            raise ZCheckError(f"driven level {before:.4g} V lies more than {DRIVEN_SHARE:.0%} of the swing "
+                              f"from {rail:g} V")
+        moved = before + (DISABLE_SHARE if run.output_rising else -DISABLE_SHARE) * vdd
+        return {f"cell_{name}": first_crossing(time, response, moved, run.output_rising, EDGE_START) - start}
+
+    old, new = (0.0, vdd) if run.output_rising else (vdd, 0.0)
+    if abs(before - old) > SETTLED_SHARE * vdd:
+        raise ZCheckError(f"{output.pin} at {before:.4g} V, not at its old level {old:g} V, when the edge starts")
+    if abs(float(response[-1]) - new) > SETTLED_SHARE * vdd:
+        raise ZCheckError(f"{output.pin} at {float(response[-1]):.4g} V, not settled at {new:g} V by the end")
+    middle = (thresholds.output_rise if run.output_rising else thresholds.output_fall) * vdd
+    lower, upper = (share * vdd for share in thresholds.slew_points(run.output_rising))
+    first, second = (lower, upper) if run.output_rising else (upper, lower)
+    entered = first_crossing(time, response, first, run.output_rising, EDGE_START)
+    left = first_crossing(time, response, second, run.output_rising, entered)
+    return {
+        f"cell_{name}": first_crossing(time, response, middle, run.output_rising, EDGE_START) - start,
+        f"{name}_transition": (left - entered) / thresholds.derate,
+    }
+
+
+def simulate_runs(wanted, outputs, build, workers=None):
+    """{(run, point): tables in ps, or the reason it has none} for every run's points."""
+    by_place = {(output.corner, output.cell, output.pin): output for output in outputs}
+    root = Path(build) / "zcheck"
+    decks, found = [], {}
+    for run, points in wanted.items():
+        output = by_place[(run.corner, run.cell, run.output)]
+        try:
+            decks.append((run, output, build_deck(output, run, sorted(points))))
+        except (OSError, ZCheckError) as error:
+            found.update({(run, point): str(error) for point in points})
+
+    def one(entry):
+        run, output, deck = entry
+        results = {}
+        try:
+            plots = simulate(deck, root)
+        except ZCheckError as error:
+            return {(run, point): str(error) for point in deck.points}
+        for point, plot in zip(deck.points, plots):
+            try:
+                tables = measure_run(output, run, plot)
+                results[(run, point)] = {name: value * 1e12 for name, value in tables.items()}
+            except (KeyError, ZCheckError) as error:
+                results[(run, point)] = f"{run.label} at {point[0]:.4g} ns, {point[1]:.4g} pF: {error}"
+        return results
+
+    workers = workers or len(os.sched_getaffinity(0))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(one, entry) for entry in decks]
+        for done, future in enumerate(as_completed(futures), start=1):
+            found.update(future.result())
+            print(f"zcheck decks {done} of {len(decks)}", file=sys.stderr, flush=True)
     return found
 
 
-# ---- simulation --------------------------------------------------------
-
-def plan_output(output, build):
-    corner = kit.library_corner(output.corner)
-    _, cells = shipped.read(corner.device, [output.cell])
-    netlist = Path(build) / "netlists" / output.corner / f"{output.cell}.spice"
-    if not netlist.exists():
-        raise ZCheckError(f"no netlist {netlist}; run rawcorner netlists first")
-    return characterise.plan_cell(cells[output.cell], netlist), corner
-
-
 def check_outputs(outputs, items, build, workers=None):
-    """Rows for every point of every output; one ngspice deck per arc."""
-    rows, checks, jobs, places = [], [], [], []
+    """Rows for every point of every output, from the check's own decks."""
+    rows, points = [], []
     for output in outputs:
         own = [item for item in items
                if (item.cell, item.corner, item.output) == (output.cell, output.corner, output.pin)]
-        points, problems = plan_points(output, own)
+        planned, problems = plan_points(output, own)
         rows += problems
-        if not points:
+        points += planned
+    return rows + check_points(points, outputs, build, workers)
+
+
+def check_points(points, outputs, build, workers=None):
+    """A row for each point, each group's value the worst over its runs."""
+    rows, checks = [], []
+    wanted = defaultdict(set)
+    for point in points:
+        try:
+            runs = [run for run in group_runs(point.output, point.group) if point.table in run.tables]
+        except ZCheckError as error:
+            rows.append(_row(point, reason=str(error)))
             continue
-        plan, corner = plan_output(output, build)
+        if not runs:
+            rows.append(_row(point, reason=f"no side state of the group gives {point.table}"))
+            continue
+        for run in runs:
+            wanted[run].add((point.slew, point.load))
+        checks.append((point, runs))
 
-        # one job per arc, holding every point that needs the arc
-        wanted = defaultdict(dict)
-        for point in points:
-            try:
-                states = group_arcs(plan, output, point.group)
-            except ZCheckError as error:
-                rows.append(_row(point, reason=str(error)))
-                continue
-            for arc in states:
-                wanted[arc][(point.slew, point.load)] = None
-            checks.append((point, states))
-        for arc, chosen in wanted.items():
-            jobs.append(characterise.plan_job(plan, arc, corner, list(chosen), build,
-                                              self_load=output.capacitance * 1e-12))
-            places.append((output.corner, arc, list(chosen)))
-
-    simulated = {}
-    finished = characterise.run_jobs(jobs, workers) if jobs else []
-    for (corner, arc, chosen), (_, values, _, _) in zip(places, finished):
-        for number, place in enumerate(chosen):
-            simulated[(corner, arc, place)] = {name: series[number] * 1e12 for name, series in values.items()}
-
-    for point, states in checks:
-        rows.append(evaluate(point, [simulated[(point.output.corner, arc, (point.slew, point.load))]
-                                     for arc in states]))
+    simulated = simulate_runs(wanted, outputs, build, workers) if wanted else {}
+    for point, runs in checks:
+        results = [simulated[(run, (point.slew, point.load))] for run in runs]
+        problems = [result for result in results if isinstance(result, str)]
+        if problems:
+            rows.append(_row(point, reason=problems[0]))
+            continue
+        rows.append(evaluate(point, results))
     return rows
 
 
-def evaluate(point, per_arc):
-    """The row of one point, from each arc's simulated tables in ps."""
-    measured = [values[point.table] for values in per_arc if point.table in values]
+def evaluate(point, per_run):
+    """The row of one point, from each run's tables in ps."""
+    measured = [values[point.table] for values in per_run if point.table in values]
     if not measured:
-        return _row(point, reason=f"no arc of the group gives {point.table}")
+        return _row(point, reason=f"no run of the group gives {point.table}")
     ngspice_ps = worst(measured)
     index_1, index_2, values = point.group.tables[point.table]
-    table_ps = grids.interpolate(index_1, index_2, values, point.slew, point.load) * 1e3
+    try:
+        table_ps = lookup(index_1, index_2, values, point.slew, point.load) * 1e3
+    except ZCheckError as error:
+        return _row(point, ngspice_ps=ngspice_ps, reason=str(error))
     row = _row(point, table_ps=table_ps, ngspice_ps=ngspice_ps)
     if point.signoff_ps is not None and not agrees_with_signoff(table_ps, point.signoff_ps):
         row.reason = f"lookup differs from signoff's {point.signoff_ps:.4g} ps"
@@ -449,10 +846,18 @@ def evaluate(point, per_arc):
 
 def run(report, config, build, workers=None, command="rawcorner zcheck"):
     result = Result()
-    entries = read_items(report)
-    outputs = []
-    for corner, path in read_config(config):
-        outputs += read_outputs(corner, path)
+    result.path = Path(build) / "reports" / "zcheck.md"
+    result.path.parent.mkdir(parents=True, exist_ok=True)
+    try:
+        entries = read_items(report)
+        libraries, pattern = read_config(config)
+        outputs = []
+        for corner, path in libraries:
+            outputs += read_outputs(corner, path, pattern)
+    except ZCheckError as error:
+        result.rows.append(Row("-", "-", "-", "-", "-", reason=str(error)))
+        result.path.write_text(report_text(result, command))
+        raise
     if not outputs:
         result.rows.append(Row("-", "-", "-", "-", "-", reason="no three-state cell in any written library"))
 
@@ -488,8 +893,6 @@ def run(report, config, build, workers=None, command="rawcorner zcheck"):
             result.rows.append(_problem(output, "-", "no signoff delay or slew item on the cell"))
 
     result.rows += check_outputs(outputs, items, build, workers)
-    result.path = Path(build) / "reports" / "zcheck.md"
-    result.path.parent.mkdir(parents=True, exist_ok=True)
     result.path.write_text(report_text(result, command))
     return result
 
@@ -502,8 +905,13 @@ def report_text(result, command):
     lines = [
         f"# Three-state output tables against ngspice: `{command}`",
         "",
-        "Each point of a three-state output's tables was simulated directly, with an external load equal "
-        "to the load index less the pin's own capacitance, and compared with the table's bilinear lookup. "
+        "Each point of a three-state output's tables was simulated from the Z check's own deck template, "
+        "with an external load equal to the load index less the pin's own capacitance, and measured by the "
+        "check's own code at the trip points and derate of the library's header. The input is a straight "
+        "ramp from the DC state. An enabled output starts at the other rail by an initial condition, and a "
+        f"released one is pulled toward the other rail through {PULL_OHMS / 1e3:g} kOhm and timed to a move "
+        f"of {DISABLE_SHARE:.0%} of the swing. A group's value is the worst over the side states that it "
+        "allows, and it is compared with the table's bilinear lookup. "
         f"A point passes within {RELATIVE_LIMIT:.0%} of ngspice or {ABSOLUTE_LIMIT_PS:g} ps, whichever is "
         "larger. The points are every signoff delay and slew item on the output, whose lookup must also "
         f"agree with signoff's own table figure within {SIGNOFF_RELATIVE:.0%} or {SIGNOFF_ABSOLUTE_PS:g} ps, "
