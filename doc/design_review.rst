@@ -194,3 +194,37 @@ The findings on the first tt library are listed in the following table. Each id 
      - ``corner_median`` is removed, and the kit report keeps one row per cell. The pending guard keeps to the project's own gates (own:gate:NAME). ``make signoff`` is removed.
      - 9, 11
      - tests/test_pending.py: an own gate row fails, a row on signoff's arcs check passes, and presence and missing rows pass.
+
+4 Findings of the third review
+==============================
+
+The third review read the code of the tt corners against the plan and ran one-line mutants of it. Its findings are listed in the following table, and the section column gives the section of rawcorner architecture that holds the fix. The other gaps that the review found are closed by tests named in the documents of their parts (Three-state outputs, sections 3 and 7, and Corner netlists).
+
+.. list-table:: Findings of the third review
+   :header-rows: 1
+   :widths: 6 7 27 27 8 25
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - section
+     - test or run
+   * - DR-24
+     - high
+     - The Z check built its decks with the characteriser's deck builder and measured them with its edge code, so at every grid point it compared a table entry with its own run, and a ramp error confined to the three-state decks passed it.
+     - The Z check has its own deck template, ngspice runner, crossing, delay, transition and disable code, and takes its trip points from the written library's header. It shares only the raw reader.
+     - 7.3
+     - The Z check tests: test_imports_no_deck_builder_or_measurement_of_the_characteriser; test_own_decks_agree_with_the_characteriser_on_three_state_edges, which the planted fault three_state_ramp_stretched (the input ramp of every enable and disable deck stretched by half) fails. Run: ``rawcorner zcheck --install`` on the committed cmax and cmin libraries, 80 points, largest error 3.7 ps.
+   * - DR-25
+     - high
+     - The scaled layers followed the absence of a pending row, so a row renamed to own:layer:m1 turned met1 on in the corner netlists, and ``make libs`` never ran the wire study.
+     - ``rawcorner wires`` writes its result per layer to build/wires/layers.toml, and stage 3 takes the scaled layers from that file alone. Stage 3 fails when the file is missing, garbled or older than the tech file, or when the pending rows disagree with it. ``make libs`` runs the wire study first.
+     - 6
+     - The netlist tests: test_stage_3_refuses (a renamed row, a missing row, a missing, older or garbled result file, none of which scales met1) and the fast tests of scaled_layers. The wire study tests: test_result_at_the_gate and test_stopped_study_leaves_no_result.
+   * - DR-26
+     - low
+     - max_capacitance had no rule where the output transition never reaches default_max_transition within the table.
+     - The table's last load, the edge of the characterised range, is written, and the README says so.
+     - 7.6
+     - The library test test_max_capacitance_in_the_last_interval_or_at_the_last_load: a table that reaches the limit just inside its last interval and one that never reaches it, each with the limiting row in the rise and in the fall table, read back from the written file. The max_capacitance test test_committed_max_capacitance_follows_its_own_tables on every committed library.

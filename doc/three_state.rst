@@ -43,14 +43,14 @@ sky130_fd_sc_hd__ebufn_4 drives Z with the function ``(A)`` while TE_B is low an
      - none
      - cell_rise, cell_fall, and both transitions as scalar zeros
 
-OpenSTA reads a disable group's cell_rise as the 0 to Z delay and its cell_fall as the 1 to Z delay. The scalar zero transitions follow the kit's own disable groups.
+OpenSTA reads a disable group's cell_rise as the 0 to Z delay and its cell_fall as the 1 to Z delay. A released output has no transition, so the disable groups carry scalar zero transitions, as the kit's own disable groups do. These zeros are the one value in a written library that no run makes, and the comment of every library that holds ebufn_4 says so.
 
 2 Load index
 ============
 
-OpenSTA adds a driver pin's own capacitance to the load that it looks up in the pin's tables, as total_output_net_capacitance, and the kit's Z tables follow it: their index_2 starts at 0.0057039 pF, the kit's first external load of 0.0005 pF plus its Z capacitance. The project's Z tables are indexed the same way. Each table point is simulated with an external load equal to the index less the project's own capacitance of Z at that corner, and a point whose index is not above that capacitance fails by name. tests/test_sta_load.py runs sta 3.1.0 on every committed library that holds ebufn_4 and checks that Z is looked up at ``set_load`` plus the written capacitance, and buf_8's X at ``set_load`` alone.
+OpenSTA adds a driver pin's own capacitance to the load that it looks up in the pin's tables, as total_output_net_capacitance, and the kit's Z tables follow it: their index_2 starts at 0.0057039 pF, the kit's first external load of 0.0005 pF plus its Z capacitance. The project's Z tables are indexed the same way. Each table point is simulated with an external load equal to the index less the project's own capacitance of Z at that corner, and a point whose index is not above that capacitance fails by name. The STA load tests (test_committed_z_looked_up_with_own_capacitance) run sta 3.1.0 on every committed library that holds ebufn_4 and check that Z is looked up at ``set_load`` plus the written capacitance, and buf_8's X at ``set_load`` alone.
 
-The load axis of Z's grids is the project's capacitance of Z at tt_025C_1v80 plus the kit's external loads, refined like every other grid, and it is frozen in grids/tt.toml with that capacitance as ``self_capacitance``. The cmax and cmin libraries take the same axis, each with its own capacitance taken off.
+The load axis of Z's grids is the project's capacitance of Z at tt_025C_1v80 plus the kit's external loads, refined like every other grid, and it is frozen in the tt grid file with that capacitance as ``self_capacitance``. The cmax and cmin libraries take the same axis, each with its own capacitance taken off.
 
 3 Capacitance of Z
 ==================
@@ -71,21 +71,21 @@ Z's capacitance is measured with TE_B high and the driver off. Z is driven by a 
    * - kit, tt_025C_1v80
      - 5.204
 
-tests/test_three_state.py compares the charge over the swing with Z's small-signal capacitance from AC runs at 37 biases across the swing, averaged over the swing, with A high. The two agree within 10%.
+The three-state test test_z_charge_over_swing_matches_ac compares the charge over the swing with Z's small-signal capacitance from AC runs at 37 biases across the swing, averaged over the swing, with A high. The two agree within 10%. The test test_z_capacitance_is_the_greatest_charge_over_the_swing checks the pick with unequal charges, the greatest first and last.
 
 4 Enable arcs
 =============
 
 With TE_B high the DC point leaves Z between the rails, so an enable edge cannot start from the DC state. An enable deck holds Z at the other rail through a behavioural conductance of 1 mS, which fades to zero between 30 ps and 50 ps, before TE_B starts to fall at 100 ps. Every measured enable edge is refused unless Z lies within 2% of the swing of the other rail when TE_B starts to move. Delay runs from TE_B at 50% to Z at 50%, and transition from 20% to 80%, as for the data arcs.
 
-tests/test_three_state.py shows Z at the other rail before every measured edge at the smallest and the largest grid point for both states of A. With the preset removed, the same deck leaves Z more than a tenth of the swing from that rail and the edge is refused. The preset moves the enable delay at the smallest slew and load by less than 0.5% against a run in which an initial condition holds Z only while the operating point is found.
+The three-state test test_z_at_the_other_rail_before_every_enable_edge shows Z at the other rail before every measured edge at the smallest and the largest grid point for both states of A. With the preset removed, the same deck leaves Z more than a tenth of the swing from that rail and the edge is refused. The preset moves the enable delay at the smallest slew and load by less than 0.5% against a run in which an initial condition holds Z only while the operating point is found.
 
 5 Disable arcs
 ==============
 
-A disabled output keeps its level on a capacitive load, so the disable delay is the named exception to the 50% rule. Z is pulled toward the other rail through 25 kΩ, and the delay runs from TE_B at 50% to Z moving a tenth of the swing away from its driven level, which is Z's level when TE_B starts to move. The pull also loads the driver, so the driven level must lie within a tenth of the swing of its rail, and a point that misses this fails by name. The driver holds Z high more weakly than low, and a pull of 10 kΩ or 20 kΩ left the high level more than a tenth of the swing below the supply in planning runs at tt. The delay contains the pull's time constant, so it grows with the load (from 86 ps to 693 ps for 0 to Z at the smallest slew in lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80_cmax.lib), while the kit's disable delays hardly change with the load. At slow TE_B slews the 1 to Z delay falls below zero, because the TE_B header weakens while TE_B rises and Z starts to droop before TE_B reaches 50%.
+A disabled output keeps its level on a capacitive load, so the disable delay is the named exception to the 50% rule. Z is pulled toward the other rail through 25 kΩ, and the delay runs from TE_B at 50% to Z moving a tenth of the swing away from its driven level, which is Z's level when TE_B starts to move. The pull also loads the driver, so the driven level must lie within a tenth of the swing of its rail, and a point that misses this fails by name. The driver holds Z high more weakly than low, and a pull of 10 kΩ or 20 kΩ left the high level more than a tenth of the swing below the supply in planning runs at tt. The delay contains the pull's time constant, so it grows with the load (from 86 ps to 693 ps for 0 to Z at the smallest slew in the tt_025C_1v80_cmax library), while the kit's disable delays hardly change with the load. At slow TE_B slews the 1 to Z delay falls below zero, because the TE_B header weakens while TE_B rises and Z starts to droop before TE_B reaches 50%.
 
-tests/test_three_state.py simulates the first grid point of both disable tables of the cmax library again with its own deck (tests/cases/ebufn_4_disable.sp), in which TE_B is a piecewise-linear ramp, the pull is a resistor to the supply rail and the crossing is found by the test itself. Both delays must agree within 2% or 1 ps. The two edges differ by about 20% at that point (86.4 ps and 67.8 ps in that library), so an exchanged edge or a factor of 2 fails. signoff does not simulate three_state_disable.
+The three-state test test_disable_delay_matches_a_second_simulation simulates the first grid point of both disable tables of the cmax library again with a deck of its own ("ebufn_4 TE_B rising with Z pulled to the other rail, one grid point"), in which TE_B is a piecewise-linear ramp, the pull is a resistor to the supply rail and the crossing is found by the test itself. Both delays must agree within 2% or 1 ps. The two edges differ by about 20% at that point (86.4 ps and 67.8 ps in that library), so an exchanged edge or a factor of 2 fails. signoff does not simulate three_state_disable.
 
 6 Grids and results
 ===================
@@ -108,8 +108,40 @@ The frozen grids of ebufn_4 are given in the following table (``rawcorner grids 
      - 27 by 24
      - misses with the 1 to Z table (A high) and its worst group
 
-The 1 to Z table changes sign at slow slews, where only the 0.5 ps bound applies, and the bend there is not met within three rounds: 15 test points miss, the largest by 0.56 ps where the delay is -12.1 ps. The miss stands on signoff/pending. The kit median of ebufn_4 at tt_025C_1v80 is 10.07% (``rawcorner characterise --corner tt_025C_1v80``, reports/kit_median_tt_025C_1v80.md). It is taken over the data and enable groups without ``when`` at the kit's external loads, each looked up at that load plus the project's capacitance of Z. The disable groups are not compared, because the kit's hold scalar zero transitions and delays below zero. The median is above the 10% that keeps a cell, so ebufn_4 is left out of lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80.lib and stands on signoff/pending with its median. The cmax and cmin libraries hold it.
+The 1 to Z table changes sign at slow slews, where only the 0.5 ps bound applies, and the bend there is not met within three rounds: 15 test points miss, the largest by 0.56 ps where the delay is -12.1 ps. The miss stands on the pending list. The kit median of ebufn_4 at tt_025C_1v80 is 10.07% (``rawcorner characterise --corner tt_025C_1v80``, report "Kit median at tt_025C_1v80"). It is taken over the data and enable groups without ``when`` at the kit's external loads, each looked up at that load plus the project's capacitance of Z. The disable groups are not compared, because the kit's hold scalar zero transitions and delays below zero. The median is above the 10% that keeps a cell, so ebufn_4 is left out of the tt_025C_1v80 library and stands on the pending list with its median. The cmax and cmin libraries hold it.
 
-signoff's arcs check loads Z with the whole index as the external load, so its delay and slew items on Z run at a load larger by Z's capacitance and miss by up to 50.5% at small loads (``signoff run signoff/rawcorner.toml``). These items stand on signoff/pending under a row whose reason starts with ``tool:``. ``rawcorner zcheck``, run by CI after signoff, simulates every Z delay and slew item of signoff's report at its slew and load, and the centre of the middle grid cell of every Z table, with the external load equal to the index less Z's capacitance. A point passes within 5% or 2 ps. On the committed cmax and cmin libraries it passed 80 points, the largest error 3.8 ps (0.6%) at the A to Z cell_fall point between grid points of the cmin library (``rawcorner zcheck`` on the report of ``signoff run signoff/rawcorner.toml``). tests/test_zcheck.py builds a small A to Z table twice, once with Z's capacitance taken off the load and once with the whole index as the load, and the check passes on the first and fails on the second.
+7 Z check
+=========
 
-The planted fault ``z_capacitance_left_on_the_load`` is a patch under tests/faults/ with a [[fault]] entry in signoff/rawcorner.toml. It simulates every point of a three-state output's tables with the whole index as the external load, and the test that checks the load of every job of ebufn_4's Z tables catches it.
+signoff's arcs check loads Z with the whole index as the external load, so its delay and slew items on Z run at a load larger by Z's capacitance and miss by up to 50.5% at small loads (``signoff run signoff/rawcorner.toml``). These items stand on the pending list under a row whose reason starts with ``tool:``, and ``rawcorner zcheck``, run by CI after signoff, stands in for them. It simulates every Z delay and slew item of signoff's report at its slew and load, and the centre of the middle grid cell of every Z table, with the external load equal to the index less Z's capacitance. A point passes within 5% or 2 ps, and the table lookup at an item's point must also agree with signoff's own table figure within 1% or 1 ps.
+
+The check shares no deck or measurement code with the characteriser, because a check built from the characteriser's decks compares each grid entry with its own run. Its deck template, its ngspice runner and its crossing, delay, transition and disable code are its own, and only the raw file reader is shared. The differences of method are given in the following table.
+
+.. list-table:: Method of the Z check against the characteriser
+   :header-rows: 1
+
+   * - step
+     - characteriser
+     - Z check
+   * - input edge
+     - ``pulse`` source
+     - ``pwl`` source
+   * - enabled output at the other rail
+     - behavioural conductance released before the edge
+     - initial condition of the operating point
+   * - trip points and derate
+     - the characteriser's constants
+     - read from the written library's header
+   * - side states
+     - arcs planned from the kit's function strings
+     - enumerated from the written pin's ``function``, ``three_state`` and ``when``
+   * - netlist
+     - stage 3's folder
+     - the ``netlist`` pattern of the signoff configuration
+   * - table value between grid points
+     - not looked up
+     - its own bilinear lookup
+
+The disable arc keeps its definition, the 25 kΩ pull and the tenth of the swing, and the test test_disable_definition_matches_the_characteriser ties the two copies of those numbers together. On the committed cmax and cmin libraries the check passed 80 points, 48 of them signoff items and 32 centres, with the largest error 3.7 ps (0.6%) at the A to Z cell_fall point between grid points of the cmin library, and the largest relative error 2.6% (0.9 ps) on an A to Z fall_transition point between grid points of the cmax library (``rawcorner zcheck --install``, report "Three-state output tables against ngspice"). In the Z check test test_table_at_whole_index_load_misses the check passes on a small A to Z table made with Z's capacitance taken off the load and fails on one made with the whole index as the load.
+
+Two planted faults are patches under tests/faults/ with [[fault]] entries in the signoff configuration. ``z_capacitance_left_on_the_load`` simulates every point of a three-state output's tables with the whole index as the external load, and the test that checks the load of every job of ebufn_4's Z tables catches it. ``three_state_ramp_stretched`` stretches the input ramp of every enable and disable deck by half while the data decks keep theirs. The Z check test test_own_decks_agree_with_the_characteriser_on_three_state_edges catches it: it characterises the four enable and disable arcs on a grid of two slews and two loads and runs the check's own decks at every grid point of every table.

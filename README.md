@@ -11,7 +11,7 @@ make
 make test
 ```
 
-The default job extracts the six cells with their class split, measures the wire model against Magic on every li1 and met1 piece, writes the netlists of tt_025C_1v80 and its cmax and cmin interconnect corners, and characterises the CI sample, the whole tt_025C_1v80_cmax library, into build/lib/. `make libs` rebuilds the three committed libraries in lib/ and the shift report that compares the scaled libraries with the nominal one, `make reports` the other committed reports in reports/, and `make grids` refines and freezes the index grids in grids/. `rawcorner characterise` prints the decks done of the total as it runs.
+The default job extracts the six cells with their class split, measures the wire model against Magic on every li1 and met1 piece, writes the netlists of tt_025C_1v80 and its cmax and cmin interconnect corners, and characterises the CI sample, the whole tt_025C_1v80_cmax library, into build/lib/. `make libs` runs the wire study and rebuilds the three committed libraries in lib/ and the shift report that compares the scaled libraries with the nominal one, `make reports` the other committed reports in reports/, and `make grids` refines and freezes the index grids in grids/. `rawcorner characterise` prints the decks done of the total as it runs.
 
 ## 2 Tools and packages
 
@@ -34,7 +34,7 @@ Each stage writes only under its own folder of build/, as the following table sh
 | stage | command | writes |
 |---|---|---|
 | 1 extract | `rawcorner extract` | build/extract/CELL/ (netlist, .ext, class variants, parts.csv), build/extract/tech/ |
-| 2 wires | `rawcorner wires` | build/wires/ (layout, Magic run, CSV per layer), build/reports/ (histograms, reports) |
+| 2 wires | `rawcorner wires` | build/wires/ (layout, Magic run, CSV per layer, layers.toml), build/reports/ (histograms, reports) |
 | 3 netlists | `rawcorner netlists` | build/netlists/CORNER/CELL.spice, build/rc/INTERCONNECT.csv, build/reports/corners.md |
 | 4 characterise | `rawcorner characterise --corner CORNER` | build/lib/, build/char/, build/reports/ |
 
@@ -42,7 +42,7 @@ Stage 5 (timed paths) is not built yet. `rawcorner shifts` compares the scaled l
 
 ## 4 Sign-off
 
-`signoff run signoff/rawcorner.toml` judges the committed libraries against fresh ngspice runs on the same netlists, and compares the CI sample and the wire and corner reports with the ones just built. Its last line is the verdict, and only SIGNOFF PASS is signed off. signoff/pending lists every corner, cell, fault and check that is not built or not met yet, each with its reason, and `rawcorner pending` prints it and fails if one of the project's own accuracy gates (wire model, setup and hold at unseen points, timed paths) stands on it. signoff simulates a three-state output's tables with the whole index as the external load, while the index holds the pin's own capacitance, so `rawcorner zcheck` stands in for its items on such outputs: it simulates them again, with the pin's capacitance taken off the load, and fails when a point misses 5% or 2 ps. CI runs .ci/run, which installs what it uses, runs the tests, the default job, the sign-off and the Z check, and prints the time of each step.
+`signoff run signoff/rawcorner.toml` judges the committed libraries against fresh ngspice runs on the same netlists, and compares the CI sample and the wire and corner reports with the ones just built. Its last line is the verdict, and only SIGNOFF PASS is signed off. signoff/pending lists every corner, cell, fault and check that is not built or not met yet, each with its reason, and `rawcorner pending` prints it and fails if one of the project's own accuracy gates (wire model, setup and hold at unseen points, timed paths) stands on it. signoff simulates a three-state output's tables with the whole index as the external load, while the index holds the pin's own capacitance, so `rawcorner zcheck` stands in for its items on such outputs: it simulates them again from its own deck template and measures them with its own code, with the pin's capacitance taken off the load, and fails when a point misses 5% or 2 ps. It shares only the raw reader with the characteriser, and its report goes to reports/zcheck.md through `rawcorner zcheck --install`. CI runs .ci/run, which installs what it uses, runs the tests, the default job, the sign-off and the Z check, and prints the time of each step.
 
 ## 5 Libraries
 
@@ -56,16 +56,18 @@ The libraries written so far are given in the following table.
 
 A pin whose output follows it with both senses (mux2i_2's S, and every input of fa_1 to SUM) gets a group without `when` for each sense, as the kit does. fa_1 has two outputs, and an input's capacitance is the greatest charge over its arcs to both.
 
-Every measured edge of a data arc starts from the DC state: each grid point runs one transient per input edge, with the input source starting at that edge's initial level. ebufn_4's three-state output is described in doc/three_state.rst. Its Z carries its own capacitance, measured with the driver off, and its tables are indexed by the whole load with that capacitance in it, as OpenSTA looks them up. An enable edge starts with Z preset at the other rail, and the disable delay runs to a move of a tenth of the swing through a 25 kΩ pull.
+Every measured edge of a data arc starts from the DC state: each grid point runs one transient per input edge, with the input source starting at that edge's initial level. ebufn_4's three-state output is described in doc/three_state.rst. Its Z carries its own capacitance, measured with the driver off, and its tables are indexed by the whole load with that capacitance in it, as OpenSTA looks them up. An enable edge starts with Z preset at the other rail, and the disable delay runs to a move of a tenth of the swing through a 25 kΩ pull. A released output has no transition, so the three_state_disable groups carry scalar zero transitions, as the kit writes them. These zeros are the one written value that no run makes, and the comment of each library that holds ebufn_4 says so.
+
+max_capacitance is the largest load at which the output transition at the smallest input slew stays within the header's default_max_transition of 1.5 ns, read from the project's own table. Where the transition stays within it up to the table's last load (mux2i_2's Y and ebufn_4's Z at the tt corners), the last load is written. That load is the edge of the characterised range, not a limit that a run found.
 
 The cmax and cmin libraries are characterised on the scaled netlists with the tt grids, and their comment says which layers were scaled. met1 is left out of the scaling (section 6), so only the li1 classes move. The corner netlists are described in doc/corner_netlists.rst.
 
-Each arc has its own index grid, frozen in grids/tt.toml. The grids start from the kit's tt indices and gain points until bilinear interpolation meets every edge midpoint and cell centre to 1.25% or 0.5 ps (`rawcorner grids --process tt`: buf_8 17 by 15 points, a2bb2o_1 9 by 7 for A1_N and A2_N, 10 by 8 for B1 and 11 by 7 for B2, mux2i_2 18 by 13 for A0 and A1 and 14 by 11 for S, fa_1 10 by 9 to 13 by 8, no table left missing; `rawcorner grids --process tt --cells ebufn_4`: 11 by 9 for A, 13 by 11 for TE_B's enable arcs and 27 by 24 for its disable arcs, whose 1 to Z table still misses the limit after three rounds by up to 0.56 ps and is listed in the grid file and on signoff/pending). A point whose output has not settled by the end of its window runs again with the window doubled, at most three times; fa_1's SUM needs this at the smallest loads.
+Each arc has its own index grid, frozen in grids/tt.toml. The grids start from the kit's tt indices and gain points until bilinear interpolation meets every edge midpoint and cell centre to 1.25% or 0.5 ps. The refinement that froze them applied the 1.25% bound alone, because its 0.5 ps floor was given in seconds to tables in ns, so the frozen grids meet a stricter rule, and the repair stands on signoff/pending until the next refinement (`rawcorner grids --process tt`: buf_8 17 by 15 points, a2bb2o_1 9 by 7 for A1_N and A2_N, 10 by 8 for B1 and 11 by 7 for B2, mux2i_2 18 by 13 for A0 and A1 and 14 by 11 for S, fa_1 10 by 9 to 13 by 8, no table left missing; `rawcorner grids --process tt --cells ebufn_4`: 11 by 9 for A, 13 by 11 for TE_B's enable arcs and 27 by 24 for its disable arcs, whose 1 to Z table still misses the limit after three rounds by up to 0.56 ps and is listed in the grid file and on signoff/pending). A point whose output has not settled by the end of its window runs again with the window doubled, at most three times; fa_1's SUM needs this at the smallest loads.
 
-The kit median of each cell is in reports/kit_median_tt_025C_1v80.md, made by `rawcorner characterise --corner tt_025C_1v80` and copied by its `--install`: buf_8 9.32%, mux2i_2 9.76% and fa_1 8.95% over the worst groups, within the 10% that keeps a cell in the library, and a2bb2o_1 10.44% and ebufn_4 10.07%, which leave them out of tt_025C_1v80. Both stand on signoff/pending with their medians. Their cmax and cmin tables stay, because the gate at those corners is the direct runs. `signoff run signoff/rawcorner.toml` puts the tt_025C_1v80 corner (buf_8, mux2i_2 and fa_1) at 8.88% over 19312 entries from the kit's tables and passes its arcs check on 1210 of the 1249 items of the three tt libraries, where each table is simulated again on the netlist of its own corner. The 39 that miss are delay and slew items on ebufn_4's Z, which signoff simulates with the whole index as the external load; they stand on signoff/pending under a `tool:` row, and `rawcorner zcheck` runs the same points with Z's own capacitance taken off the load (80 points, largest error 3.8 ps). signoff names mux2i_2 furthest, at 10.2% over all its groups; the project's leave-out rule, fixed before any library was measured, takes the worst groups, where mux2i_2 is at 9.76%.
+The kit median of each cell is in reports/kit_median_tt_025C_1v80.md, made by `rawcorner characterise --corner tt_025C_1v80` and copied by its `--install`: buf_8 9.32%, mux2i_2 9.76% and fa_1 8.95% over the worst groups, within the 10% that keeps a cell in the library, and a2bb2o_1 10.44% and ebufn_4 10.07%, which leave them out of tt_025C_1v80. Both stand on signoff/pending with their medians. Their cmax and cmin tables stay, because the gate at those corners is the direct runs. `signoff run signoff/rawcorner.toml` puts the tt_025C_1v80 corner (buf_8, mux2i_2 and fa_1) at 8.88% over 19312 entries from the kit's tables and passes its arcs check on 1210 of the 1249 items of the three tt libraries, where each table is simulated again on the netlist of its own corner. The 39 that miss are delay and slew items on ebufn_4's Z, which signoff simulates with the whole index as the external load; they stand on signoff/pending under a `tool:` row, and `rawcorner zcheck` runs the same points from its own decks with Z's own capacitance taken off the load (80 points, largest error 3.7 ps, `rawcorner zcheck --install` on the report of `signoff run signoff/rawcorner.toml`). signoff names mux2i_2 furthest, at 10.2% over all its groups; the project's leave-out rule, fixed before any library was measured, takes the worst groups, where mux2i_2 is at 9.76%.
 
 From nominal to cmax the delays move by a median per arc of +0.42% for buf_8 (worst entry +7.94%), +0.97% to +1.29% for a2bb2o_1 (+2.14%), +0.27% to +0.49% for mux2i_2 (+4.39%) and +0.77% to +1.28% for fa_1 (+1.95%); cmin moves them by about as much the other way (`rawcorner shifts`, reports/shifts_tt_025C_1v80.md).
 
 ## 6 Wire model
 
-The EFD model of a finite wire over a plate is described in doc/wire_model.rst. `rawcorner wires` places every connected li1 and met1 piece of the six cells alone in one layout, extracts it with Magic and compares the model with Magic's value on each piece. The gate is a median of |EFD/Magic - 1| of at most 10% per layer. The run `rawcorner wires` put li1 at 8.7% over 75 pieces, which meets it, and met1 at 12.0% over 19 pieces, which misses it, so met1 is left out of the corner scaling and stands on signoff/pending with its median (reports/wires.md). The command fails when a layer that misses is not on the pending list. The same run compares the model with the five wires of the reference paper's Table I (reports/table1.md): the project's values lie 0.34% to 3.53% below the paper's field solutions.
+The EFD model of a finite wire over a plate is described in doc/wire_model.rst. `rawcorner wires` places every connected li1 and met1 piece of the six cells alone in one layout, extracts it with Magic and compares the model with Magic's value on each piece. The gate is a median of |EFD/Magic - 1| of at most 10% per layer. The run `rawcorner wires` put li1 at 8.7% over 75 pieces, which meets it, and met1 at 12.0% over 19 pieces, which misses it, so met1 is left out of the corner scaling and stands on signoff/pending with its median (reports/wires.md). The command fails when a layer that misses is not on the pending list. It writes its verdict per layer to build/wires/layers.toml, and stage 3 takes the scaled layers from that file alone: it fails when the file is missing, garbled or older than the tech file, or when the pending list disagrees with it, so a renamed or missing row cannot turn a layer on. The same run compares the model with the five wires of the reference paper's Table I (reports/table1.md): the project's values lie 0.34% to 3.53% below the paper's field solutions.
