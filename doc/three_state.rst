@@ -144,4 +144,4 @@ The check shares no deck or measurement code with the characteriser, because a c
 
 The disable arc keeps its definition, the 25 kΩ pull and the tenth of the swing, and the test test_disable_definition_matches_the_characteriser ties the two copies of those numbers together. On the committed cmax and cmin libraries the check passed 80 points, 48 of them signoff items and 32 centres, with the largest error 3.7 ps (0.6%) at the A to Z cell_fall point between grid points of the cmin library, and the largest relative error 2.6% (0.9 ps) on an A to Z fall_transition point between grid points of the cmax library (``rawcorner zcheck --install``, report "Three-state output tables against ngspice"). In the Z check test test_table_at_whole_index_load_misses the check passes on a small A to Z table made with Z's capacitance taken off the load and fails on one made with the whole index as the load.
 
-Two planted faults are patches under tests/faults/ with [[fault]] entries in the signoff configuration. ``z_capacitance_left_on_the_load`` simulates every point of a three-state output's tables with the whole index as the external load, and the test that checks the load of every job of ebufn_4's Z tables catches it. ``three_state_ramp_stretched`` stretches the input ramp of every enable and disable deck by half while the data decks keep theirs. The Z check test test_own_decks_agree_with_the_characteriser_on_three_state_edges catches it: it characterises the four enable and disable arcs on a grid of two slews and two loads and runs the check's own decks at every grid point of every table.
+Two planted faults are patches under tests/faults/ with [[fault]] entries in the signoff configuration. ``z_capacitance_left_on_the_load`` simulates every point of a three-state output's tables with the whole index as the external load, and the characteriser test test_every_z_table_is_simulated_with_own_capacitance_taken_off, which checks the load of every job of ebufn_4's Z tables, catches it. ``three_state_ramp_stretched`` stretches the input ramp of every enable and disable deck by half while the data decks keep theirs. The Z check test test_own_decks_agree_with_the_characteriser_on_three_state_edges catches it: it characterises the four enable and disable arcs on a grid of two slews and two loads and runs the check's own decks at every grid point of every table.

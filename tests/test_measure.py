@@ -92,7 +92,7 @@ def test_charge_of_constant_current():
     time = np.linspace(0, 10e-9, 101)
     # ngspice gives a sourcing supply a negative current
     current = np.full(101, -2e-6)
-    assert measure.charge(time, current, 1e-9, 6e-9) == pytest.approx(1e-14, abs=0)
+    assert measure.charge(time, current, 1e-9, 6e-9) == pytest.approx(1e-14, rel=1e-12, abs=0)
 
 
 def test_charge_window_outside_fails():
