@@ -11,8 +11,9 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from conftest import corner_netlist
+from conftest import JOBS, corner_netlist
 from rawcorner import arcs, characterise, kit, raw, shipped, zcheck
+from rawcorner.extract import extract_cells
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "zcheck"
@@ -258,6 +259,14 @@ def test_group_without_the_table_fails():
 
 # ---- the load index holds Z's own capacitance --------------------------
 
+@pytest.fixture(scope="module")
+def ebufn_extraction(tmp_path_factory):
+    # ebufn_4 alone: a planted fault's run of one test need not extract all six cells
+    folder = tmp_path_factory.mktemp("extract_ebufn_4")
+    extract_cells([CELL], folder, jobs=JOBS)
+    return {"folder": folder}
+
+
 def nominal_plan(extraction, folder):
     """ebufn_4's nominal netlist, its characteriser plan and Z's own capacitance in farads."""
     build, netlist = corner_netlist(extraction, folder, CORNER, CELL)
@@ -269,8 +278,8 @@ def nominal_plan(extraction, folder):
 
 
 @pytest.mark.slow
-def test_table_at_whole_index_load_misses(extraction, tmp_path):
-    build, netlist, corner, plan, own = nominal_plan(extraction, tmp_path)
+def test_table_at_whole_index_load_misses(ebufn_extraction, tmp_path):
+    build, netlist, corner, plan, own = nominal_plan(ebufn_extraction, tmp_path)
     own_pf = own * 1e12
 
     # 2 x 2 grid around 100 ps and 3 fF of external load
@@ -620,8 +629,8 @@ def test_garbled_header_fails(attribute, value, message):
 # ---- the own decks against the characteriser's tables --------------------
 
 @pytest.mark.slow
-def test_own_decks_agree_with_the_characteriser_on_three_state_edges(extraction, tmp_path):
-    build, netlist, corner, plan, own = nominal_plan(extraction, tmp_path)
+def test_own_decks_agree_with_the_characteriser_on_three_state_edges(ebufn_extraction, tmp_path):
+    build, netlist, corner, plan, own = nominal_plan(ebufn_extraction, tmp_path)
     own_pf = own * 1e12
 
     # the fastest and the slowest tt slew, 5 and 50 fF of external load
