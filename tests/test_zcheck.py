@@ -513,6 +513,13 @@ def test_deck_pulls_a_released_output_to_the_other_rail(tmp_path):
     assert ".ic" not in deck.text
 
 
+def test_deck_of_an_output_without_netlist_fails():
+    (output,) = zcheck.read_outputs(CMAX, CMAX_LIBRARY)
+    run = zcheck.Run(CMAX, CELL, "Z", "A", arcs.COMBINATIONAL, (("TE_B", False),), True, True)
+    with pytest.raises(zcheck.ZCheckError, match="no netlist"):
+        zcheck.build_deck(output, run, [(0.3, 0.05)])
+
+
 def test_deck_at_a_load_within_the_own_capacitance_fails(tmp_path):
     output = ebufn_output([], netlist=write_subckt(tmp_path))
     run = zcheck.Run(CORNER, CELL, "Z", "A", arcs.COMBINATIONAL, (("TE_B", False),), True, True)

@@ -359,8 +359,8 @@ def read_thresholds(library, where):
                       derate=values["slew_derate_from_library"], **shares)
 
 
-def read_outputs(corner, path, netlist_pattern="{corner}/{cell}.spice"):
-    """Every three-state output pin of the library, with its timing groups."""
+def read_outputs(corner, path, netlist_pattern=None):
+    """Every three-state output pin of the library, with its timing groups and, given a pattern, its netlist."""
     path = Path(path)
     if not path.exists():
         raise ZCheckError(f"no written library {path} for corner {corner}")
@@ -403,7 +403,9 @@ def read_outputs(corner, path, netlist_pattern="{corner}/{cell}.spice"):
                 if None in (group.related, group.sense):
                     raise ZCheckError(f"{where}: a timing group lacks related_pin or timing_sense")
                 groups.append(group)
-            netlist = Path(netlist_pattern.replace("{corner}", corner).replace("{cell}", cell))
+            netlist = None
+            if netlist_pattern is not None:
+                netlist = Path(netlist_pattern.replace("{corner}", corner).replace("{cell}", cell))
             outputs.append(Output(corner, cell, pin, next(iter(enable)), float(capacitance), groups,
                                   function, three_state, inputs, power, thresholds, netlist))
     return outputs
@@ -609,6 +611,8 @@ class Deck:
 
 def build_deck(output, run, points):
     """One deck of the run over its points, from the Z check's own template."""
+    if output.netlist is None:
+        raise ZCheckError(f"{output.corner} {output.cell}: no netlist to simulate")
     vdd = output.thresholds.vdd
     ports = subckt_ports(output.netlist, output.cell)
     pins = set(output.inputs) | {output.pin}
