@@ -198,7 +198,7 @@ The findings on the first tt library are listed in the following table. Each id 
 4 Findings of the third review
 ==============================
 
-The third review read the code of the tt corners against the plan and ran one-line mutants of it. Its findings are listed in the following table, and the section column gives the section of rawcorner architecture that holds the fix. The other gaps that the review found are closed by tests named in the documents of their parts (Three-state outputs, sections 3 and 7, and Corner netlists).
+For the third review the code of the tt corners was read against the plan, and one-line mutants of it were run. The findings are listed in the following table, and the section column gives the section of rawcorner architecture that holds the fix. The other gaps found in that reading are closed by tests named in the documents of their parts (Three-state outputs, sections 3 and 7, and Corner netlists).
 
 .. list-table:: Findings of the third review
    :header-rows: 1

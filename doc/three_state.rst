@@ -43,7 +43,7 @@ sky130_fd_sc_hd__ebufn_4 drives Z with the function ``(A)`` while TE_B is low an
      - none
      - cell_rise, cell_fall, and both transitions as scalar zeros
 
-OpenSTA reads a disable group's cell_rise as the 0 to Z delay and its cell_fall as the 1 to Z delay. A released output has no transition, so the disable groups carry scalar zero transitions, as the kit's own disable groups do. These zeros are the one value in a written library that no run makes, and the comment of every library that holds ebufn_4 says so.
+OpenSTA reads a disable group's cell_rise as the 0 to Z delay and its cell_fall as the 1 to Z delay. A released output has no transition, so the disable groups carry scalar zero transitions, as the kit's own disable groups do. No run makes these zeros, and the comment of every library that holds ebufn_4 says so. Z's max_capacitance is the other such value: Z's transition at the smallest input slew stays within default_max_transition up to the table's last load at the tt corners, so that load, the edge of the characterised range, is written, and the library comment names the pin.
 
 2 Load index
 ============

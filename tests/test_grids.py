@@ -502,8 +502,6 @@ class Stop(Exception):
     pass
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss own:check:grid_refinement_floor: refine_arc leaves the "
-                                       "0.5 ps floor in seconds while its tables are in ns")
 def test_refinement_floor_is_half_a_picosecond_in_table_units(monkeypatch):
     taken = {}
 
@@ -518,6 +516,27 @@ def test_refinement_floor_is_half_a_picosecond_in_table_units(monkeypatch):
 
     # the tables are in ns, so half a picosecond is 5e-4
     assert taken.get("abs_", grids.DELAY_ABS) == pytest.approx(0.5e-3, abs=0)
+    assert library.TABLE_FLOORS == {"delay": pytest.approx(0.5e-3, abs=1e-15),
+                                    "constraint": pytest.approx(2.5e-3, abs=1e-15)}
+
+
+@pytest.mark.parametrize("error_ps, missed", [(0.49, False), (0.51, True)])
+def test_refined_arc_floor_just_inside_and_past(error_ps, missed):
+    # a 10 ps value whose load midpoints sit off the chord by error_ps, far under 1.25%
+    def run(jobs):
+        finished = []
+        for job in jobs:
+            loads = np.array([point[1] for point in job.points]) * 1e12
+            bump = np.where(np.isclose(loads, 0.05025, rtol=0, atol=1e-9), error_ps * 1e-3, 0.0)
+            values = {name: (0.01 + bump) * 1e-9 * np.ones(len(job.points)) for name in characterise.TABLES}
+            finished.append((job, values, [(1e-15, 1e-15)] * len(job.points), {"cpu_seconds": 0.0}))
+        return finished
+
+    plan = cell_plan(MUX)
+    result = library.refine_arc(plan, (MUX, "A0", "Y"), kit.library_corner("tt_025C_1v80"), "build", None, run,
+                                axes=([0.01, 1.5], [0.0005, 0.1]), rounds=0)
+    assert result.rounds_run == 0 and result.index_2 == [0.0005, 0.1]
+    assert ("worst/cell_rise" in result.misses) is missed
 
 
 def test_refined_three_state_arc_starts_from_its_own_load_axis():

@@ -58,7 +58,7 @@ def write_study(build, medians):
     (build / "wires").mkdir(parents=True, exist_ok=True)
     summaries = {layer: wires.LayerResult(layer=layer, count=count, median_abs=median)
                  for layer, (count, median) in medians.items()}
-    return wires.write_result(summaries, build / "wires", "test")
+    return wires.write_result(summaries, build / "wires", "test", kit.CELLS)
 
 
 # li1 as the run measured it and met1 exactly at the gate, so that both are scaled
@@ -389,7 +389,7 @@ def test_result_older_than_the_tech_file_fails(tmp_path, offset_ns, passes):
 
 
 @pytest.mark.parametrize("case, named", [
-    ("not_toml",         "at line 4"),
+    ("not_toml",         "at line 5"),
     ("no_command",       "no command"),
     ("no_met1",          "exactly the layers li1, met1, gives li1;"),
     ("extra_layer",      "gives li1, met1, met2"),
@@ -403,6 +403,20 @@ def test_garbled_result_fails(tmp_path, case, named):
     place_result(tmp_path, CASES / f"{case}.toml")
     with pytest.raises(NetlistError, match=f"layers.toml: .*{named}"):
         scaled_layers(tmp_path, PENDING, tech_path())
+
+
+@pytest.mark.parametrize("pending", [PENDING, WITHOUT_MET1], ids=["met1 listed", "met1 row removed"])
+def test_one_cell_study_is_refused(tmp_path, pending):
+    place_result(tmp_path, CASES / "one_cell.toml")
+    with pytest.raises(NetlistError, match="rawcorner wires --cells sdfxtp_1` and does not cover a2bb2o_1, "
+                                           "mux2i_2, fa_1, ebufn_4, buf_8;"):
+        scaled_layers(tmp_path, pending, tech_path())
+
+
+def test_study_of_all_six_cells_is_taken(tmp_path):
+    write_study(tmp_path, BOTH_PASS)
+    assert wires.read_result(tmp_path / "wires" / wires.RESULT_NAME).cells == kit.CELLS
+    assert scaled_layers(tmp_path, WITHOUT_MET1, tech_path()) == ["li1", "met1"]
 
 
 def test_missing_result_fails(tmp_path):
@@ -420,6 +434,10 @@ def make_garbled(build):
     place_result(build, CASES / "not_toml.toml")
 
 
+def make_one_cell(build):
+    place_result(build, CASES / "one_cell.toml")
+
+
 # stage 3 writes nothing, so met1 is scaled by neither a renamed row nor a missing file
 @pytest.mark.slow
 @pytest.mark.parametrize("pending, change, named", [
@@ -428,8 +446,10 @@ def make_garbled(build):
     (PENDING,      "missing",    "layers.toml"),
     (WITHOUT_MET1, "missing",    "layers.toml"),
     (PENDING,      make_older,   "older than the tech file"),
-    (PENDING,      make_garbled, "at line 4"),
-], ids=["renamed row", "missing row", "missing file", "missing file and row", "older file", "garbled file"])
+    (PENDING,      make_garbled, "at line 5"),
+    (WITHOUT_MET1, make_one_cell, "does not cover a2bb2o_1"),
+], ids=["renamed row", "missing row", "missing file", "missing file and row", "older file", "garbled file",
+        "one-cell study"])
 def test_stage_3_refuses(one_cell, pending, change, named):
     if change == "missing":
         (one_cell / "wires" / wires.RESULT_NAME).unlink()

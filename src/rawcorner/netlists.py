@@ -18,12 +18,20 @@ class NetlistError(RuntimeError):
 # ---- scaled layers -------------------------------------------------------
 
 def scaled_layers(build, pending_rows, tech_path):
-    """Layers that the wire study's result file passes, once its age and the pending rows agree."""
+    """Layers that the wire study's result file passes, once its cells, age and the pending rows agree."""
     path = Path(build) / "wires" / wires.RESULT_NAME
     try:
-        results = wires.read_result(path)
+        study = wires.read_result(path)
     except wires.WireStudyError as error:
         raise NetlistError(f"{error}; run rawcorner wires first") from None
+
+    # a study of some cells would turn a layer on for all six
+    missing = wires.uncovered_cells(study)
+    if missing:
+        raise NetlistError(f"{path} was written by `{study.command}` and does not cover "
+                           f"{', '.join(kit.short_name(cell) for cell in missing)}; every cell of the mission "
+                           "must be in the study, so run rawcorner wires on all of them")
+    results = study.layers
 
     # equal times pass, as a file system of coarse resolution may stamp both alike
     if path.stat().st_mtime_ns < Path(tech_path).stat().st_mtime_ns:

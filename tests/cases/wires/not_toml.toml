@@ -1,5 +1,6 @@
 # Wire study result per layer, read by rawcorner netlists
 command = "rawcorner wires"
+cells   = ["sky130_fd_sc_hd__a2bb2o_1", "sky130_fd_sc_hd__mux2i_2", "sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__ebufn_4", "sky130_fd_sc_hd__sdfxtp_1", "sky130_fd_sc_hd__buf_8"]
 
 [li1
 pieces     = 75

@@ -56,9 +56,9 @@ The libraries written so far are given in the following table.
 
 A pin whose output follows it with both senses (mux2i_2's S, and every input of fa_1 to SUM) gets a group without `when` for each sense, as the kit does. fa_1 has two outputs, and an input's capacitance is the greatest charge over its arcs to both.
 
-Every measured edge of a data arc starts from the DC state: each grid point runs one transient per input edge, with the input source starting at that edge's initial level. ebufn_4's three-state output is described in doc/three_state.rst. Its Z carries its own capacitance, measured with the driver off, and its tables are indexed by the whole load with that capacitance in it, as OpenSTA looks them up. An enable edge starts with Z preset at the other rail, and the disable delay runs to a move of a tenth of the swing through a 25 kΩ pull. A released output has no transition, so the three_state_disable groups carry scalar zero transitions, as the kit writes them. These zeros are the one written value that no run makes, and the comment of each library that holds ebufn_4 says so.
+Every measured edge of a data arc starts from the DC state: each grid point runs one transient per input edge, with the input source starting at that edge's initial level. ebufn_4's three-state output is described in doc/three_state.rst. Its Z carries its own capacitance, measured with the driver off, and its tables are indexed by the whole load with that capacitance in it, as OpenSTA looks them up. An enable edge starts with Z preset at the other rail, and the disable delay runs to a move of a tenth of the swing through a 25 kΩ pull. A released output has no transition, so the three_state_disable groups carry scalar zero transitions, as the kit writes them. No run makes these zeros, and the comment of each library that holds ebufn_4 says so.
 
-max_capacitance is the largest load at which the output transition at the smallest input slew stays within the header's default_max_transition of 1.5 ns, read from the project's own table. Where the transition stays within it up to the table's last load (mux2i_2's Y and ebufn_4's Z at the tt corners), the last load is written. That load is the edge of the characterised range, not a limit that a run found.
+max_capacitance is the largest load at which the output transition at the smallest input slew stays within the header's default_max_transition of 1.5 ns, read from the project's own table. Where the transition stays within it up to the table's last load (mux2i_2's Y and ebufn_4's Z at the tt corners), the last load is written. That load is the edge of the characterised range, not a limit that a run found, so no run makes it either, and the library comment names the outputs that carry it. The disable groups' zero transitions and these last loads are the only written values that no run makes.
 
 The cmax and cmin libraries are characterised on the scaled netlists with the tt grids, and their comment says which layers were scaled. met1 is left out of the scaling (section 6), so only the li1 classes move. The corner netlists are described in doc/corner_netlists.rst.
 
