@@ -213,7 +213,7 @@ For the third review the code of the tt corners was read against the plan, and o
    * - DR-24
      - high
      - The Z check built its decks with the characteriser's deck builder and measured them with its edge code, so at every grid point it compared a table entry with its own run, and a ramp error confined to the three-state decks passed it.
-     - The Z check has its own deck template, ngspice runner, crossing, delay, transition and disable code, and takes its trip points from the written library's header. It shares only the raw reader.
+     - The Z check has its own deck template, ngspice runner, crossing, delay, transition and disable code, and takes its trip points from the written library's header. It is placed in src/rawcorner/checks/ and shares with the characteriser the raw reader, the Liberty function reader that enumerates side states, the Liberty table names, and the kit's paths and corner table.
      - 7.3
      - The Z check tests: test_imports_no_deck_builder_or_measurement_of_the_characteriser; test_own_decks_agree_with_the_characteriser_on_three_state_edges, which the planted fault three_state_ramp_stretched (the input ramp of every enable and disable deck stretched by half) fails. Run: ``rawcorner zcheck --install`` on the committed cmax and cmin libraries, 80 points, largest error 3.7 ps.
    * - DR-25
@@ -228,3 +228,25 @@ For the third review the code of the tt corners was read against the plan, and o
      - The table's last load, the edge of the characterised range, is written, and the README says so.
      - 7.6
      - The library test test_max_capacitance_in_the_last_interval_or_at_the_last_load: a table that reaches the limit just inside its last interval and one that never reaches it, each with the limiting row in the rise and in the fall table, read back from the written file. The max_capacitance test test_committed_max_capacitance_follows_its_own_tables on every committed library.
+
+5 Findings of the fourth review
+===============================
+
+The findings of the fourth review are listed in the following table, and the section column gives the section of rawcorner architecture that holds the fix.
+
+.. list-table:: Findings of the fourth review
+   :header-rows: 1
+   :widths: 6 7 27 27 8 25
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - section
+     - test or run
+   * - DR-31
+     - medium
+     - The Z check held, in one module of 940 lines, the runner, crossings, lookup and report rows that the held-out constraint check and the timed-path check need as well, and its import test read that one file. A second own check could copy the code or import the characteriser's deck builder without a failing test. The README, the three-state document and DR-24 said that the Z check shared only the raw reader, while it also imported the Liberty function reader, the Liberty table names and the kit's paths.
+     - The own checks are placed in src/rawcorner/checks/ with a kernel of their own (batch runner, pipe-mode driver for searches, crossing and transition code, header trip points, bilinear lookup, pass rule and report rows), and the Z check module keeps its Z-specific part. Its deck template moves to src/rawcorner/checks/decks/. The documents name exactly what is shared.
+     - 7.3, 13
+     - The Z check test test_imports_no_deck_builder_or_measurement_of_the_characteriser walks every module under src/rawcorner/checks/ and fixes the shared list (the raw reader, the kit module, ``Function`` and the three timing-type names of the arcs module, and ``DELAY_TABLES``), and test_import_outside_the_shared_readers_is_found shows that an import of the spice, measure, characterise, grids or library modules is found in absolute, relative and aliased imports. tests/test_checks_kernel.py runs the batch runner and the pipe driver on an RC deck against the hand value of its 50% time. CI compares the report of ``rawcorner zcheck`` with reports/zcheck.md. Run: ``rawcorner zcheck`` before and after the move on the same signoff report, 80 points, reports equal byte for byte.

@@ -115,7 +115,7 @@ The 1 to Z table changes sign at slow slews, where only the 0.5 ps bound applies
 
 signoff's arcs check loads Z with the whole index as the external load, so its delay and slew items on Z run at a load larger by Z's capacitance and miss by up to 50.5% at small loads (``signoff run signoff/rawcorner.toml``). These items stand on the pending list under a row whose reason starts with ``tool:``, and ``rawcorner zcheck``, run by CI after signoff, stands in for them. It simulates every Z delay and slew item of signoff's report at its slew and load, and the centre of the middle grid cell of every Z table, with the external load equal to the index less Z's capacitance. A point passes within 5% or 2 ps, and the table lookup at an item's point must also agree with signoff's own table figure within 1% or 1 ps.
 
-The check shares no deck or measurement code with the characteriser, because a check built from the characteriser's decks compares each grid entry with its own run. Its deck template, its ngspice runner and its crossing, delay, transition and disable code are its own, and only the raw file reader is shared. The differences of method are given in the following table.
+The check shares no deck or measurement code with the characteriser, because a check built from the characteriser's decks compares each grid entry with its own run. Its deck template, its ngspice runner and its crossing, delay, transition and disable code are its own. It is placed in src/rawcorner/checks/, where the ngspice runner, the crossing and transition code, the bilinear lookup and the report rows form a small kernel that the held-out constraint check and the timed-path check are to be built on as well, and the Z check module keeps only what is particular to Z. From the rest of the project it imports the raw reader, the Liberty function reader that enumerates side states, the Liberty table names, and the kit's paths and corner table. The Z check test test_imports_no_deck_builder_or_measurement_of_the_characteriser fails when any module under src/rawcorner/checks/ imports anything else. The differences of method are given in the following table.
 
 .. list-table:: Method of the Z check against the characteriser
    :header-rows: 1

@@ -12,7 +12,8 @@ import pytest
 from liberty.parser import parse_liberty
 
 from conftest import JOBS, corner_netlist
-from rawcorner import arcs, characterise, kit, raw, shipped, zcheck
+from rawcorner import arcs, characterise, kit, raw, shipped
+from rawcorner.checks import kernel, table, zcheck
 from rawcorner.extract import extract_cells
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -72,7 +73,7 @@ LIBRARY = """library (zcheck_test) {
 
 
 def header_thresholds(text=LIBRARY):
-    return zcheck.read_thresholds(parse_liberty(text), "test library")
+    return table.read_thresholds(parse_liberty(text), "test library")
 
 
 def ebufn_output(groups, capacitance=0.0097569, netlist=None, thresholds=None):
@@ -305,13 +306,64 @@ def test_table_at_whole_index_load_misses(ebufn_extraction, tmp_path):
 
 # ---- independence from the characteriser ---------------------------------
 
+CHECKS = ROOT / "src" / "rawcorner" / "checks"
+
+# whole modules, or single names where only those may be used
+SHARED = {
+    "rawcorner.raw", "rawcorner.kit",
+    "rawcorner.arcs.Function", "rawcorner.arcs.COMBINATIONAL", "rawcorner.arcs.ENABLE", "rawcorner.arcs.DISABLE",
+    "rawcorner.liberty.DELAY_TABLES",
+}
+WHOLE = {"rawcorner.raw", "rawcorner.kit"}
+
+
+def project_imports(source, module):
+    """Every project module or name outside checks/ that the source imports, relative imports resolved."""
+    package = module.rsplit(".", 1)[0]
+    found = set()
+    for node in ast.walk(ast.parse(source)):
+        if isinstance(node, ast.Import):
+            names = [alias.name for alias in node.names]
+        elif isinstance(node, ast.ImportFrom):
+            base = node.module or ""
+            if node.level:
+                parts = package.split(".")
+                base = ".".join(parts[:len(parts) - node.level + 1] + ([node.module] if node.module else []))
+            names = [f"{base}.{alias.name}" for alias in node.names]
+        else:
+            continue
+        for name in names:
+            if not (name == "rawcorner" or name.startswith("rawcorner.")) or name.startswith("rawcorner.checks"):
+                continue
+            whole = next((shared for shared in WHOLE if name == shared or name.startswith(shared + ".")), None)
+            found.add(whole or name)
+    return found
+
+
 def test_imports_no_deck_builder_or_measurement_of_the_characteriser():
-    tree = ast.parse((ROOT / "src" / "rawcorner" / "zcheck.py").read_text())
-    own = set()
-    for node in ast.walk(tree):
-        if isinstance(node, ast.ImportFrom) and node.level == 1:
-            own |= {node.module} if node.module else {alias.name for alias in node.names}
-    assert own == {"arcs", "kit", "liberty", "raw"}
+    modules = sorted(CHECKS.rglob("*.py"))
+    assert {path.name for path in modules} >= {"__init__.py", "kernel.py", "table.py", "zcheck.py"}
+    found = set()
+    for path in modules:
+        name = ".".join(("rawcorner", *path.relative_to(CHECKS.parent).with_suffix("").parts))
+        found |= project_imports(path.read_text(), name)
+    assert found == SHARED
+
+
+@pytest.mark.parametrize("source", [
+    "from ..spice import run_deck",
+    "from .. import measure",
+    "from rawcorner import characterise",
+    "import rawcorner.grids",
+    "from ..arcs import three_state_arcs",
+    "from .. import arcs",
+    "from ..liberty import write",
+    "from ..library import write_library as write",
+    "import rawcorner",
+])
+def test_import_outside_the_shared_readers_is_found(source):
+    found = project_imports(source, "rawcorner.checks.zcheck")
+    assert found and not found <= SHARED
 
 
 def test_disable_definition_matches_the_characteriser():
@@ -337,7 +389,7 @@ def test_real_signoff_items_land_on_their_groups_and_tables():
     assert len(from_items) == len(items) == 24
     for point, found in zip(from_items, items):
         index_1, index_2, values = point.group.tables[point.table]
-        lookup_ps = zcheck.lookup(index_1, index_2, values, point.slew, point.load) * 1e3
+        lookup_ps = table.lookup(index_1, index_2, values, point.slew, point.load) * 1e3
         assert zcheck.agrees_with_signoff(lookup_ps, found.table_ps), found.name
         if not found.name.endswith("/between"):
             assert point.slew in index_1 and point.load in index_2, found.name
@@ -410,40 +462,6 @@ def test_item_point_snaps_back_to_its_index(printed, snapped):
     assert zcheck.snap(printed, axis) == pytest.approx(snapped, rel=1e-12)
 
 
-# ---- table lookup ------------------------------------------------------
-
-LOOKUP_1 = [0.1, 0.3, 0.7]
-LOOKUP_2 = [0.01, 0.02, 0.05]
-LOOKUP_VALUES = np.array([[1.0, 2.0, 4.0],
-                          [3.0, 5.0, 11.0],
-                          [6.0, 13.0, 29.0]])
-
-
-def by_hand(i, j, u, v):
-    corners = LOOKUP_VALUES
-    return ((1 - u) * (1 - v) * corners[i, j] + u * (1 - v) * corners[i + 1, j]
-            + (1 - u) * v * corners[i, j + 1] + u * v * corners[i + 1, j + 1])
-
-
-@pytest.mark.parametrize("slew, load, expected", [
-    (0.2, 0.015, by_hand(0, 0, 0.5, 0.5)),
-    (0.6, 0.012, by_hand(1, 0, 0.75, 0.2)),        # last slew interval
-    (0.15, 0.044, by_hand(0, 1, 0.25, 0.8)),       # last load interval
-    (0.5, 0.035, by_hand(1, 1, 0.5, 0.5)),         # last interval of both
-    (0.7, 0.05, 29.0),
-    (0.1, 0.01, 1.0),
-    (0.3, 0.02, 5.0),
-])
-def test_lookup_off_the_grid(slew, load, expected):
-    assert zcheck.lookup(LOOKUP_1, LOOKUP_2, LOOKUP_VALUES, slew, load) == pytest.approx(expected, rel=1e-12)
-
-
-@pytest.mark.parametrize("slew, load", [(0.71, 0.02), (0.09, 0.02), (0.3, 0.051), (0.3, 0.0099)])
-def test_lookup_outside_the_table_fails(slew, load):
-    with pytest.raises(zcheck.ZCheckError, match="outside"):
-        zcheck.lookup(LOOKUP_1, LOOKUP_2, LOOKUP_VALUES, slew, load)
-
-
 # ---- side states and edges ---------------------------------------------
 
 def runs_of(group):
@@ -505,6 +523,27 @@ def test_deck_presets_an_enabled_output_and_takes_the_own_capacitance_off(tmp_pa
     assert [float(value) for value in ramps] == pytest.approx([0.6e-9, 2.6e-9])
 
 
+def test_input_ramp_takes_trip_points_and_derate_from_the_header(tmp_path):
+    header = (LIBRARY.replace("slew_derate_from_library : 1.0", "slew_derate_from_library : 0.5")
+              .replace("slew_upper_threshold_pct_rise : 80.0", "slew_upper_threshold_pct_rise : 90.0"))
+    output = ebufn_output([], netlist=write_subckt(tmp_path), thresholds=header_thresholds(header))
+    run = zcheck.Run(CORNER, CELL, "Z", "A", arcs.COMBINATIONAL, (("TE_B", False),), True, True)
+    deck = zcheck.build_deck(output, run, [(0.3, 0.0197569)])
+
+    # 0.3 ns x 0.5 / (0.9 - 0.2) is a full swing of 0.214286 ns from 0.1 ns on
+    assert "vedge A 0 pwl(0 0 1e-10 0 3.14286e-10 1.8)" in deck.text
+    assert "alter @vedge[pwl] = [ 0 0 1e-10 0 3.14286e-10 1.8 ]" in deck.text
+
+
+def test_time_step_of_the_fastest_slew():
+    run = zcheck.Run(CORNER, CELL, "Z", "A", arcs.COMBINATIONAL, (("TE_B", False),), True, True)
+    shape = zcheck.window(ebufn_output([]), run, (0.01, 0.0197569))
+
+    # 0.01 ns over 0.6 is a 16.6667 ps ramp, a twentieth of it 0.833333 ps
+    assert shape.ramp == 1.66667e-11
+    assert shape.step == 8.33333e-13
+
+
 def test_deck_pulls_a_released_output_to_the_other_rail(tmp_path):
     output = ebufn_output([], netlist=write_subckt(tmp_path))
     run = zcheck.Run(CORNER, CELL, "Z", "TE_B", arcs.DISABLE, (("A", False),), True, True)
@@ -531,7 +570,7 @@ def test_deck_at_a_load_within_the_own_capacitance_fails(tmp_path):
 def test_deck_whose_alter_fails_names_the_run(tmp_path):
     deck = zcheck.Deck("failed_alter", (CASES / "failed_alter.sp").read_text(), [(0.1, 0.01), (0.1, 0.02)],
                        [zcheck.Window(0.1e-9, 10e-12, 3e-9)] * 2)
-    with pytest.raises(zcheck.ZCheckError, match="failed_alter, run 1: ngspice reports"):
+    with pytest.raises(kernel.CheckError, match="failed_alter, run 1: ngspice reports"):
         zcheck.simulate(deck, tmp_path)
 
 
@@ -539,7 +578,7 @@ def test_deck_whose_alter_fails_names_the_run(tmp_path):
 def test_deck_with_a_plot_missing_fails(tmp_path):
     deck = zcheck.Deck("one_plot", (CASES / "one_plot.sp").read_text(), [(0.1, 0.01), (0.1, 0.02)],
                        [zcheck.Window(0.1e-9, 10e-12, 3e-9)] * 2)
-    with pytest.raises(zcheck.ZCheckError, match="1 plots for 2 runs"):
+    with pytest.raises(kernel.CheckError, match="1 plots for 2 runs"):
         zcheck.simulate(deck, tmp_path)
 
 
@@ -547,7 +586,7 @@ def test_deck_with_a_plot_missing_fails(tmp_path):
 def test_plot_short_of_its_stop_time_fails(tmp_path):
     deck = zcheck.Deck("one_plot", (CASES / "one_plot.sp").read_text(), [(0.1, 0.01)],
                        [zcheck.Window(0.1e-9, 10e-12, 4e-9)])
-    with pytest.raises(zcheck.ZCheckError, match="ends before"):
+    with pytest.raises(kernel.CheckError, match="ends before"):
         zcheck.simulate(deck, tmp_path)
 
 
@@ -589,6 +628,20 @@ def test_enabled_output_not_at_its_old_level_fails():
         zcheck.measure_run(ebufn_output([]), ENABLE_RUN, plot_of(TIME, FALLING, response))
 
 
+@pytest.mark.parametrize("share, passes", [(0.019, True), (0.021, False)])
+def test_settled_share_at_the_edge_start_and_at_the_end(share, passes):
+    off = share * 1.8
+    late = np.interp(TIME, [0.0, 0.3e-9, 0.5e-9, 1e-9], [0.0, 0.0, 1.8 - off, 1.8 - off])
+    early = np.interp(TIME, [0.0, 0.3e-9, 0.5e-9, 1e-9], [off, off, 1.8, 1.8])
+    for response, message in ((late, "not settled at 1.8 V by the end"), (early, "not at its old level 0 V")):
+        plot = plot_of(TIME, FALLING, response)
+        if passes:
+            assert set(zcheck.measure_run(ebufn_output([]), ENABLE_RUN, plot)) == {"cell_rise", "rise_transition"}
+        else:
+            with pytest.raises(zcheck.ZCheckError, match=message):
+                zcheck.measure_run(ebufn_output([]), ENABLE_RUN, plot)
+
+
 def test_output_not_settled_by_the_end_fails():
     response = np.interp(TIME, [0.0, 0.3e-9, 1e-9], [0.0, 0.0, 1.7])
     with pytest.raises(zcheck.ZCheckError, match="not settled"):
@@ -608,14 +661,6 @@ def test_disable_delay_runs_to_a_tenth_of_the_swing_from_the_driven_level():
         zcheck.measure_run(ebufn_output([]), run, plot_of(TIME, rising, far))
 
 
-def test_crossing_before_the_start_is_passed_over():
-    wave = np.interp(TIME, [0.0, 0.1e-9, 0.2e-9, 0.3e-9, 0.4e-9], [0.0, 1.8, 0.0, 0.0, 1.8])
-    assert zcheck.first_crossing(TIME, wave, 0.9, True) == pytest.approx(0.05e-9, abs=1e-15)
-    assert zcheck.first_crossing(TIME, wave, 0.9, True, 0.1e-9) == pytest.approx(0.35e-9, abs=1e-15)
-    with pytest.raises(zcheck.ZCheckError, match="no rising crossing"):
-        zcheck.first_crossing(TIME, wave, 0.9, True, 0.4e-9)
-
-
 def test_missing_vector_fails_the_point_by_name():
     plot = plot_of(TIME, FALLING, RISING_Z, related="a")
     with pytest.raises(KeyError, match="TE_B"):
@@ -626,10 +671,12 @@ def test_missing_vector_fails_the_point_by_name():
     ("nom_voltage : 1.8;", "", "nom_voltage"),
     ("slew_lower_threshold_pct_fall : 20.0;", "slew_lower_threshold_pct_fall : 85.0;", "not below"),
     ("input_threshold_pct_rise : 50.0;", "input_threshold_pct_rise : 150.0;", "outside"),
+    ("slew_lower_threshold_pct_rise : 20.0;", "slew_lower_threshold_pct_rise : 0.0;", "outside"),
+    ("output_threshold_pct_fall : 50.0;", "output_threshold_pct_fall : 0.0;", "outside"),
     ("slew_derate_from_library : 1.0;", 'slew_derate_from_library : "one";', "slew_derate"),
 ])
 def test_garbled_header_fails(attribute, value, message):
-    with pytest.raises(zcheck.ZCheckError, match=message):
+    with pytest.raises(kernel.CheckError, match=message):
         header_thresholds(LIBRARY.replace(attribute, value))
 
 

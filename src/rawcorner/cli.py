@@ -4,6 +4,7 @@
 
 import argparse
 import os
+import shlex
 import shutil
 import sys
 import time
@@ -41,9 +42,8 @@ def command_wires(arguments):
     from .wires import run_study
 
     cells = _cells(arguments.cells) or list(kit.CELLS)
-    command = "rawcorner wires"
     pending = rows(Path(arguments.pending).read_text())
-    study = run_study(cells, arguments.build, pending, command)
+    study = run_study(cells, arguments.build, pending, "rawcorner wires", arguments.command_line)
     for layer, summary in study.summaries.items():
         verdict = "claimed" if layer in study.claimed else "left out (listed)"
         print(f"wires {layer}: {summary.count} pieces, median {100 * summary.median:+.1f}%, "
@@ -87,7 +87,7 @@ def command_netlists(arguments):
 
 
 def command_grids(arguments):
-    from .library import CORNER_CELLS, refine_grids
+    from .library import CORNER_CELLS, check_grids, grid_report, refine_grids
 
     device = next(name for name, conditions in kit.DEVICE_CORNERS.items()
                   if conditions["process"] == arguments.process)
@@ -95,6 +95,21 @@ def command_grids(arguments):
     command = "rawcorner grids --process " + arguments.process
     if arguments.cells:
         command += " --cells " + " ".join(arguments.cells)
+    if arguments.check:
+        command += " --check"
+        checked = check_grids(arguments.process, cells, arguments.build, arguments.jobs)
+        target = Path(arguments.build) / "reports" / f"grids_{arguments.process}.md"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(grid_report(arguments.process, checked, command))
+        for key, result in checked:
+            status = "misses " + ", ".join(sorted(result.misses)) if result.misses else "meets the limit"
+            print(f"grid {' '.join(key)}: {len(result.index_1)} x {len(result.index_2)}, {status}")
+        print(f"wrote {target}")
+        if arguments.install:
+            installed = Path("reports") / target.name
+            shutil.copyfile(target, installed)
+            print(f"installed {installed}")
+        return
     for key, result in refine_grids(arguments.process, cells, arguments.build, arguments.jobs, command):
         status = "misses " + ", ".join(sorted(result.misses)) if result.misses else "meets the limit"
         print(f"grid {' '.join(key)}: {len(result.index_1)} x {len(result.index_2)} "
@@ -170,7 +185,7 @@ def command_pending(arguments):
 
 
 def command_zcheck(arguments):
-    from .zcheck import run
+    from .checks.zcheck import run
 
     command = "rawcorner " + (f"--build {arguments.build} " if arguments.build != "build" else "")
     command += f"zcheck --report {arguments.report} --config {arguments.config}"
@@ -215,6 +230,9 @@ def main(argv=None):
     refine = commands.add_parser("grids", help="refine and freeze index grids")
     refine.add_argument("--process", default="tt", choices=["tt", "ss", "ff"])
     refine.add_argument("--cells", nargs="+")
+    refine.add_argument("--check", action="store_true",
+                        help="check the frozen grids by the miss rule and write a report; change nothing")
+    refine.add_argument("--install", action="store_true", help="with --check, copy the report into reports/")
     refine.set_defaults(run=command_grids)
 
     characterise = commands.add_parser("characterise", help="stage 4: Liberty by ngspice")
@@ -241,6 +259,7 @@ def main(argv=None):
     zcheck.set_defaults(run=command_zcheck)
 
     arguments = parser.parse_args(argv)
+    arguments.command_line = shlex.join(["rawcorner", *(sys.argv[1:] if argv is None else argv)])
     try:
         arguments.run(arguments)
     except (RuntimeError, ValueError, OSError) as error:

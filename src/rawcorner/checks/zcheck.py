@@ -8,21 +8,22 @@ import math
 import os
 import re
 import string
-import subprocess
 import sys
 import tomllib
 from collections import defaultdict
 from concurrent.futures import ThreadPoolExecutor, as_completed
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
 
 import numpy as np
 from liberty.parser import parse_liberty
 
-from . import arcs, kit
-from .liberty import DELAY_TABLES as TABLES
-from .raw import RawFileError, read_raw
+from .. import kit
+from ..arcs import COMBINATIONAL, DISABLE, ENABLE, Function
+from ..liberty import DELAY_TABLES as TABLES
+from .kernel import CheckError, first_crossing, run_deck, transition
+from .table import Result, Row, Thresholds, lookup, read_table, read_thresholds, row_table, text_of, within
 
 KINDS = {"delay": "cell", "slew": "transition"}
 SENSES = {"pos": "positive_unate", "neg": "negative_unate"}
@@ -58,9 +59,6 @@ STEPS_PER_RAMP = 20
 STEP_FLOOR = 0.2e-12
 STEP_CEILING = 10e-12
 
-# ngspice exits 0 after a failed alter or an aborted transient
-LOG_PROBLEMS = re.compile(r"error|abort|timestep too small|singular matrix|no such|unknown|cannot|fatal|warning",
-                          re.IGNORECASE)
 RUN_MARK = "zcheck-run"
 
 # ---- signoff item grammar ----------------------------------------------
@@ -78,7 +76,7 @@ ITEM_TEXT = re.compile(
     rf"(?:; if the entries around it are right, the index needs more points)?$")
 
 
-class ZCheckError(RuntimeError):
+class ZCheckError(CheckError):
     pass
 
 
@@ -112,25 +110,6 @@ class Group:
         return text + (f" @{self.when}" if self.when else "")
 
 
-@dataclass(frozen=True)
-class Thresholds:
-    """The library's trip points as shares of the swing, its derate and its supply."""
-    vdd: float
-    temperature: float
-    input_rise: float
-    input_fall: float
-    output_rise: float
-    output_fall: float
-    lower_rise: float
-    upper_rise: float
-    lower_fall: float
-    upper_fall: float
-    derate: float
-
-    def slew_points(self, rising):
-        return (self.lower_rise, self.upper_rise) if rising else (self.lower_fall, self.upper_fall)
-
-
 @dataclass
 class Output:
     corner: str                # library corner name
@@ -158,55 +137,14 @@ class Point:
     signoff_ps: float = None
 
 
-@dataclass
-class Row:
-    corner: str
-    cell: str
-    group: str
-    table: str
-    point: str
-    table_ps: float = None
-    ngspice_ps: float = None
-    verdict: str = "fail"
-    reason: str = ""
-
-    @property
-    def passed(self):
-        return self.verdict == "pass"
-
-    @property
-    def error_ps(self):
-        if self.table_ps is None or self.ngspice_ps is None:
-            return None
-        return self.table_ps - self.ngspice_ps
-
-
-@dataclass
-class Result:
-    rows: list = field(default_factory=list)
-    path: Path = None
-
-    @property
-    def checked(self):
-        return [row for row in self.rows if row.ngspice_ps is not None]
-
-    @property
-    def failed(self):
-        return [row for row in self.rows if not row.passed]
-
-    @property
-    def passed(self):
-        return bool(self.checked) and not self.failed
-
-
 # ---- rules -------------------------------------------------------------
 
 def within_limit(table_ps, ngspice_ps):
-    return abs(table_ps - ngspice_ps) <= max(RELATIVE_LIMIT * abs(ngspice_ps), ABSOLUTE_LIMIT_PS)
+    return within(table_ps, ngspice_ps, RELATIVE_LIMIT, ABSOLUTE_LIMIT_PS)
 
 
 def agrees_with_signoff(lookup_ps, signoff_ps):
-    return abs(lookup_ps - signoff_ps) <= max(SIGNOFF_RELATIVE * abs(signoff_ps), SIGNOFF_ABSOLUTE_PS)
+    return within(lookup_ps, signoff_ps, SIGNOFF_RELATIVE, SIGNOFF_ABSOLUTE_PS)
 
 
 def worst(values):
@@ -317,48 +255,6 @@ def read_config(path):
     return found, pattern
 
 
-def _text(group, name):
-    value = group[name]
-    return None if value is None else str(value).strip().strip('"')
-
-
-def _table(group):
-    index_1 = np.asarray(group.get_array("index_1"), dtype=float).ravel()
-    index_2 = np.asarray(group.get_array("index_2"), dtype=float).ravel()
-    values = np.asarray(group.get_array("values"), dtype=float)
-    if values.shape != (len(index_1), len(index_2)):
-        raise ZCheckError(f"table {group.group_name} has values of shape {values.shape} "
-                          f"for indices of {len(index_1)} x {len(index_2)}")
-    return index_1, index_2, values
-
-
-THRESHOLD_ATTRIBUTES = {
-    "input_rise": "input_threshold_pct_rise", "input_fall": "input_threshold_pct_fall",
-    "output_rise": "output_threshold_pct_rise", "output_fall": "output_threshold_pct_fall",
-    "lower_rise": "slew_lower_threshold_pct_rise", "upper_rise": "slew_upper_threshold_pct_rise",
-    "lower_fall": "slew_lower_threshold_pct_fall", "upper_fall": "slew_upper_threshold_pct_fall",
-}
-
-
-def read_thresholds(library, where):
-    """Trip points, derate, supply and temperature from a library's header."""
-    values = {}
-    for name in ("nom_voltage", "nom_temperature", "slew_derate_from_library", *THRESHOLD_ATTRIBUTES.values()):
-        value = library[name]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ZCheckError(f"{where}: header attribute {name} is {value!r}")
-        values[name] = float(value)
-    shares = {field: values[name] / 100 for field, name in THRESHOLD_ATTRIBUTES.items()}
-    if not all(0 < share < 1 for share in shares.values()):
-        raise ZCheckError(f"{where}: a trip point lies outside 0 to 100%")
-    if not (shares["lower_rise"] < shares["upper_rise"] and shares["lower_fall"] < shares["upper_fall"]):
-        raise ZCheckError(f"{where}: a lower slew trip point is not below its upper one")
-    if values["nom_voltage"] <= 0 or values["slew_derate_from_library"] <= 0:
-        raise ZCheckError(f"{where}: nom_voltage and slew_derate_from_library must be positive")
-    return Thresholds(vdd=values["nom_voltage"], temperature=values["nom_temperature"],
-                      derate=values["slew_derate_from_library"], **shares)
-
-
 def read_outputs(corner, path, netlist_pattern=None):
     """Every three-state output pin of the library, with its timing groups and, given a pattern, its netlist."""
     path = Path(path)
@@ -370,23 +266,23 @@ def read_outputs(corner, path, netlist_pattern=None):
     for cell_group in library.get_groups("cell"):
         cell = str(cell_group.args[0]).strip('"')
         inputs = tuple(str(pin.args[0]).strip('"') for pin in cell_group.get_groups("pin")
-                       if _text(pin, "direction") == "input")
+                       if text_of(pin, "direction") == "input")
         power = tuple(str(pin.args[0]).strip('"') for pin in cell_group.get_groups("pg_pin")
-                      if _text(pin, "pg_type") in ("primary_power", "nwell"))
+                      if text_of(pin, "pg_type") in ("primary_power", "nwell"))
         for pin_group in cell_group.get_groups("pin"):
-            three_state = _text(pin_group, "three_state")
+            three_state = text_of(pin_group, "three_state")
             if not three_state:
                 continue
             thresholds = thresholds or read_thresholds(library, path.name)
             pin = str(pin_group.args[0]).strip('"')
             where = f"{path.name} {cell} {pin}"
-            enable = arcs.Function(three_state).pins
+            enable = Function(three_state).pins
             if len(enable) != 1:
                 raise ZCheckError(f"{where}: three_state {three_state!r} does not name one pin")
             capacitance = pin_group["capacitance"]
             if not isinstance(capacitance, (int, float)) or capacitance <= 0:
                 raise ZCheckError(f"{where}: three-state pin without a positive capacitance")
-            function = _text(pin_group, "function")
+            function = text_of(pin_group, "function")
             if not function:
                 raise ZCheckError(f"{where}: three-state pin without a function")
             groups = []
@@ -396,9 +292,9 @@ def read_outputs(corner, path, netlist_pattern=None):
                     found = timing.get_groups(name)
                     # the disable groups' scalar transitions hold no table
                     if found and found[0]["index_1"] is not None:
-                        tables[name] = _table(found[0])
-                group = Group(_text(timing, "related_pin"), _text(timing, "timing_sense"),
-                              _text(timing, "timing_type") or arcs.COMBINATIONAL, _text(timing, "when") or "",
+                        tables[name] = read_table(found[0])
+                group = Group(text_of(timing, "related_pin"), text_of(timing, "timing_sense"),
+                              text_of(timing, "timing_type") or COMBINATIONAL, text_of(timing, "when") or "",
                               tables)
                 if None in (group.related, group.sense):
                     raise ZCheckError(f"{where}: a timing group lacks related_pin or timing_sense")
@@ -415,7 +311,7 @@ def read_outputs(corner, path, netlist_pattern=None):
 
 def find_group(output, item):
     """The group an item was taken from: enable pin to three_state_enable, else combinational."""
-    timing_type = arcs.ENABLE if item.related == output.enable else arcs.COMBINATIONAL
+    timing_type = ENABLE if item.related == output.enable else COMBINATIONAL
     matches = [
         group for group in output.groups
         if group.related == item.related and group.timing_type == timing_type and group.when == item.when
@@ -446,7 +342,7 @@ def plan_points(output, items):
     for item in items:
         try:
             group = find_group(output, item)
-        except ZCheckError as error:
+        except CheckError as error:
             problems.append(_problem(output, item.name, str(error)))
             continue
         index_1, index_2, _ = group.tables[item.table]
@@ -456,7 +352,7 @@ def plan_points(output, items):
         for table, (index_1, index_2, _) in group.tables.items():
             try:
                 slew, load = centre_point(index_1, index_2)
-            except ZCheckError as error:
+            except CheckError as error:
                 problems.append(_problem(output, "centre", str(error), group.label, table))
                 continue
             points.append(Point(output, group, table, slew, load, "centre"))
@@ -478,20 +374,6 @@ def snap(value, axis):
     return float(nearest) if abs(nearest - value) <= ITEM_ROUNDING * abs(nearest) else value
 
 
-def lookup(index_1, index_2, values, slew, load):
-    """Bilinear lookup inside the table, as a timer reads it between grid points."""
-    index_1, index_2 = np.asarray(index_1, dtype=float), np.asarray(index_2, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if not (index_1[0] <= slew <= index_1[-1] and index_2[0] <= load <= index_2[-1]):
-        raise ZCheckError(f"point {slew:.6g} ns, {load:.6g} pF lies outside the table")
-    i = min(int(np.searchsorted(index_1, slew, side="right")) - 1, len(index_1) - 2)
-    j = min(int(np.searchsorted(index_2, load, side="right")) - 1, len(index_2) - 2)
-    u = (slew - index_1[i]) / (index_1[i + 1] - index_1[i])
-    v = (load - index_2[j]) / (index_2[j + 1] - index_2[j])
-    return float((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
-                 + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
-
-
 # ---- runs --------------------------------------------------------------
 
 @dataclass(frozen=True)
@@ -509,7 +391,7 @@ class Run:
     @property
     def tables(self):
         edge = "rise" if self.output_rising else "fall"
-        if self.timing_type == arcs.DISABLE:
+        if self.timing_type == DISABLE:
             return (f"cell_{edge}",)
         return (f"cell_{edge}", f"{edge}_transition")
 
@@ -522,22 +404,22 @@ class Run:
 
 def group_runs(output, group):
     """Every side state and input edge whose run gives a table of the group."""
-    function = arcs.Function(output.function)
-    three_state = arcs.Function(output.three_state)
+    function = Function(output.function)
+    three_state = Function(output.three_state)
     disabling = three_state({output.enable: True})
-    if group.timing_type == arcs.COMBINATIONAL:
+    if group.timing_type == COMBINATIONAL:
         if group.related == output.enable:
             raise ZCheckError(f"{output.cell} {output.pin}: a data group related to the enable pin")
         free = [pin for pin in output.inputs if pin not in (group.related, output.enable)]
         fixed = {output.enable: not disabling}
-    elif group.timing_type in (arcs.ENABLE, arcs.DISABLE):
+    elif group.timing_type in (ENABLE, DISABLE):
         if group.related != output.enable:
             raise ZCheckError(f"{output.cell} {output.pin}: group {group.label} is not related to {output.enable}")
         free = [pin for pin in output.inputs if pin != output.enable]
         fixed = {}
     else:
         raise ZCheckError(f"{output.cell} {output.pin}: timing type {group.timing_type} is not checked")
-    when = arcs.Function(group.when) if group.when else None
+    when = Function(group.when) if group.when else None
 
     runs = []
     for levels in itertools.product((False, True), repeat=len(free)):
@@ -545,7 +427,7 @@ def group_runs(output, group):
         if when and not when(state):
             continue
         key = tuple(sorted({**state, **fixed}.items()))
-        if group.timing_type == arcs.COMBINATIONAL:
+        if group.timing_type == COMBINATIONAL:
             high = function({**state, **fixed, group.related: True})
             low = function({**state, **fixed, group.related: False})
             if high == low or (group.sense == "positive_unate") != high:
@@ -554,7 +436,7 @@ def group_runs(output, group):
                          rising, rising == high) for rising in (True, False)]
         else:
             driven = function(state)
-            enabling = group.timing_type == arcs.ENABLE
+            enabling = group.timing_type == ENABLE
             runs.append(Run(output.corner, output.cell, output.pin, group.related, group.timing_type, key,
                             disabling != enabling, driven if enabling else not driven))
     if not runs:
@@ -576,7 +458,7 @@ def window(output, run, point):
     slew, load = point
     lower, upper = output.thresholds.slew_points(run.input_rising)
     ramp = slew * 1e-9 * output.thresholds.derate / (upper - lower)
-    if run.timing_type == arcs.DISABLE:
+    if run.timing_type == DISABLE:
         settle = SETTLE_BASE + PULL_SETTLE_SHARE * PULL_OHMS * load * 1e-12
     else:
         settle = SETTLE_BASE + SETTLE_PER_FARAD * load * 1e-12
@@ -628,9 +510,9 @@ def build_deck(output, run, points):
         external.append((load - output.capacitance) * 1e-12)
 
     # the enabled output starts at the other rail; the released one is pulled there
-    if run.timing_type == arcs.ENABLE:
+    if run.timing_type == ENABLE:
         output_lines = f".ic v({output.pin})={0.0 if run.output_rising else vdd:g}"
-    elif run.timing_type == arcs.DISABLE:
+    elif run.timing_type == DISABLE:
         output_lines = (f"rpull {output.pin} pull {PULL_OHMS:g}\n"
                         f"vpull pull 0 {vdd if run.output_rising else 0.0:g}")
     else:
@@ -645,7 +527,7 @@ def build_deck(output, run, points):
             f"alter @vedge[pwl] = [ {_pwl(run, output, shape)} ]\n"
             f"tran {shape.step:.6g} {shape.tstop:.6g} 0 {shape.step:.6g}\n"
             f"write out.raw v({run.related}) v({output.pin})")
-    template = string.Template(resources.files("rawcorner").joinpath("decks", "zcheck.sp").read_text())
+    template = string.Template(resources.files("rawcorner.checks").joinpath("decks", "zcheck.sp").read_text())
     text = template.substitute(
         cell=output.cell, related=run.related, output=output.pin, label=run.label,
         models=kit.combined_models(), process=kit.library_corner(output.corner).process,
@@ -661,57 +543,10 @@ def build_deck(output, run, points):
 
 def simulate(deck, root):
     """Plots of one deck run by ngspice in batch in a folder of its own."""
-    folder = Path(root) / deck.name
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in ("out.raw", "ngspice.log"):
-        (folder / stale).unlink(missing_ok=True)
-    (folder / "deck.sp").write_text(deck.text)
-    try:
-        result = subprocess.run(["ngspice", "-b", "-o", "ngspice.log", "deck.sp"], cwd=folder,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"), stdin=subprocess.DEVNULL,
-                                capture_output=True, text=True)
-    except FileNotFoundError:
-        raise ZCheckError("ngspice is not on PATH") from None
-    log = folder / "ngspice.log"
-    if not log.exists():
-        raise ZCheckError(f"deck {deck.name}: ngspice wrote no log")
-    current = None
-    for line in (log.read_text() + result.stderr).splitlines():
-        if line.startswith(RUN_MARK):
-            current = line.split()[-1]
-        elif LOG_PROBLEMS.search(line):
-            where = f", run {current}" if current is not None else ""
-            raise ZCheckError(f"deck {deck.name}{where}: ngspice reports: {line.strip()}")
-    if result.returncode != 0:
-        raise ZCheckError(f"deck {deck.name}: ngspice exit status {result.returncode}")
-    try:
-        plots = read_raw(folder / "out.raw")
-    except (OSError, RawFileError) as error:
-        raise ZCheckError(f"deck {deck.name}: {error}") from None
-    if len(plots) != len(deck.points):
-        raise ZCheckError(f"deck {deck.name}: {len(plots)} plots for {len(deck.points)} runs")
-    for number, (plot, shape) in enumerate(zip(plots, deck.windows)):
-        if plot["time"][-1] < shape.tstop * (1 - 1e-9):
-            raise ZCheckError(f"deck {deck.name}, run {number}: the plot ends before {shape.tstop:.4g} s")
-    return plots
+    return run_deck(deck.name, deck.text, root, [shape.tstop for shape in deck.windows], RUN_MARK)
 
 
 # ---- measurement -------------------------------------------------------
-
-def first_crossing(time, wave, level, rising, after=0.0):
-    """Time at which the wave first passes the level in the given direction, from after on."""
-    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
-    if time.shape != wave.shape or len(time) < 2 or not np.all(np.isfinite(wave)):
-        raise ZCheckError("a waveform is empty, uneven or not finite")
-    beyond = wave >= level if rising else wave <= level
-    steps = np.nonzero(beyond[1:] & ~beyond[:-1])[0] + 1
-    steps = steps[time[steps] >= after]
-    if not len(steps):
-        raise ZCheckError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} V")
-    k = steps[0]
-    share = (level - wave[k - 1]) / (wave[k] - wave[k - 1])
-    return float(time[k - 1] + share * (time[k] - time[k - 1]))
-
 
 def measure_run(output, run, plot):
     """The tables that one run gives, in seconds."""
@@ -725,7 +560,7 @@ def measure_run(output, run, plot):
     start = first_crossing(time, edge, level, run.input_rising)
     name = "rise" if run.output_rising else "fall"
 
-    if run.timing_type == arcs.DISABLE:
+    if run.timing_type == DISABLE:
         rail = 0.0 if run.output_rising else vdd
         if abs(before - rail) > DRIVEN_SHARE * vdd:
             raise ZCheckError(f"driven level {before:.4g} V lies more than {DRIVEN_SHARE:.0%} of the swing "
@@ -740,12 +575,10 @@ def measure_run(output, run, plot):
         raise ZCheckError(f"{output.pin} at {float(response[-1]):.4g} V, not settled at {new:g} V by the end")
     middle = (thresholds.output_rise if run.output_rising else thresholds.output_fall) * vdd
     lower, upper = (share * vdd for share in thresholds.slew_points(run.output_rising))
-    first, second = (lower, upper) if run.output_rising else (upper, lower)
-    entered = first_crossing(time, response, first, run.output_rising, EDGE_START)
-    left = first_crossing(time, response, second, run.output_rising, entered)
     return {
         f"cell_{name}": first_crossing(time, response, middle, run.output_rising, EDGE_START) - start,
-        f"{name}_transition": (left - entered) / thresholds.derate,
+        f"{name}_transition": transition(time, response, lower, upper, run.output_rising, thresholds.derate,
+                                         EDGE_START),
     }
 
 
@@ -758,7 +591,7 @@ def simulate_runs(wanted, outputs, build, workers=None):
         output = by_place[(run.corner, run.cell, run.output)]
         try:
             decks.append((run, output, build_deck(output, run, sorted(points))))
-        except (OSError, ZCheckError) as error:
+        except (OSError, CheckError) as error:
             found.update({(run, point): str(error) for point in points})
 
     def one(entry):
@@ -766,13 +599,13 @@ def simulate_runs(wanted, outputs, build, workers=None):
         results = {}
         try:
             plots = simulate(deck, root)
-        except ZCheckError as error:
+        except CheckError as error:
             return {(run, point): str(error) for point in deck.points}
         for point, plot in zip(deck.points, plots):
             try:
                 tables = measure_run(output, run, plot)
                 results[(run, point)] = {name: value * 1e12 for name, value in tables.items()}
-            except (KeyError, ZCheckError) as error:
+            except (KeyError, CheckError) as error:
                 results[(run, point)] = f"{run.label} at {point[0]:.4g} ns, {point[1]:.4g} pF: {error}"
         return results
 
@@ -804,7 +637,7 @@ def check_points(points, outputs, build, workers=None):
     for point in points:
         try:
             runs = [run for run in group_runs(point.output, point.group) if point.table in run.tables]
-        except ZCheckError as error:
+        except CheckError as error:
             rows.append(_row(point, reason=str(error)))
             continue
         if not runs:
@@ -834,7 +667,7 @@ def evaluate(point, per_run):
     index_1, index_2, values = point.group.tables[point.table]
     try:
         table_ps = lookup(index_1, index_2, values, point.slew, point.load) * 1e3
-    except ZCheckError as error:
+    except CheckError as error:
         return _row(point, ngspice_ps=ngspice_ps, reason=str(error))
     row = _row(point, table_ps=table_ps, ngspice_ps=ngspice_ps)
     if point.signoff_ps is not None and not agrees_with_signoff(table_ps, point.signoff_ps):
@@ -858,7 +691,7 @@ def run(report, config, build, workers=None, command="rawcorner zcheck"):
         outputs = []
         for corner, path in libraries:
             outputs += read_outputs(corner, path, pattern)
-    except ZCheckError as error:
+    except CheckError as error:
         result.rows.append(Row("-", "-", "-", "-", "-", reason=str(error)))
         result.path.write_text(report_text(result, command))
         raise
@@ -881,7 +714,7 @@ def run(report, config, build, workers=None, command="rawcorner zcheck"):
             continue
         try:
             item = parse_item(entry)
-        except ZCheckError as error:
+        except CheckError as error:
             result.rows.append(Row("-", owner, "-", "-", name, reason=str(error)))
             continue
         if (item.corner, item.cell, item.output) not in places:
@@ -899,10 +732,6 @@ def run(report, config, build, workers=None, command="rawcorner zcheck"):
     result.rows += check_outputs(outputs, items, build, workers)
     result.path.write_text(report_text(result, command))
     return result
-
-
-def _figure(value, format_spec):
-    return "-" if value is None else format(value, format_spec)
 
 
 def report_text(result, command):
@@ -924,17 +753,6 @@ def report_text(result, command):
         f"{len(result.checked)} points simulated, {len(result.failed)} rows failed: "
         f"{'pass' if result.passed else 'FAIL'}.",
         "",
-        "| library corner | cell | group | table | point | table ps | ngspice ps | error | verdict |",
-        "|---|---|---|---|---|---|---|---|---|",
+        *row_table(result.rows),
     ]
-    for row in result.rows:
-        error = "-"
-        if row.error_ps is not None:
-            error = f"{row.error_ps:+.1f} ps"
-            if row.ngspice_ps:
-                error += f" ({row.error_ps / abs(row.ngspice_ps):+.1%})"
-        cell = kit.short_name(row.cell) if row.cell != "-" else "-"
-        verdict = row.verdict + (f": {row.reason}" if row.reason else "")
-        lines.append(f"| {row.corner} | {cell} | {row.group} | {row.table} | {row.point} "
-                     f"| {_figure(row.table_ps, '.1f')} | {_figure(row.ngspice_ps, '.1f')} | {error} | {verdict} |")
     return "\n".join(lines) + "\n"
