@@ -7,11 +7,12 @@ import string
 import subprocess
 from pathlib import Path
 
+from dataclasses import replace
+
 import numpy as np
 import pytest
-from liberty.parser import parse_liberty
 
-from conftest import ac_plots, corner_netlist, run_case_deck
+from conftest import ac_plots, corner_netlist, read_library, run_case_deck
 from rawcorner import arcs, characterise, kit, measure, shipped, spice
 from rawcorner.extract import extract_cell, subckt_ports
 
@@ -47,13 +48,91 @@ def test_tstop_on_the_grid_without_its_offset(monkeypatch):
     assert abs(steps - round(steps)) < 0.01
 
 
-@pytest.mark.parametrize("slew, load, expected", [
-    (1e-12, 1e-16, characterise.TMAX_FLOOR),          # below the floor
-    (5e-9, 1e-10, characterise.TMAX_CEILING),         # above the ceiling
-    (0.06e-9, 1e-12, 0.1e-9 / 10),                    # the ramp sets it
+@pytest.mark.parametrize("slew, load, strength, expected", [
+    (1e-12, 1e-16, 1, characterise.TMAX_FLOOR),          # below the floor
+    (5e-9, 1e-10, 1, characterise.TMAX_CEILING),         # above the ceiling
+    (0.03e-9, 1e-12, 1, 0.05e-9 / 5),                    # a fifth of the ramp
+    (1e-9, 1e-15, 1, (45e-12 + 7.5e-12) / 30),           # a thirtieth of the expected edge
+    (1e-9, 8e-15, 8, (45e-12 + 7.5e-12) / 30),           # the load over the drive strength
+    (0.03e-9, 33e-15, 1, (45e-12 + 247.5e-12) / 30),     # the edge's 9.75 ps just under the ramp's 10 ps
+    (0.03e-9, 35e-15, 1, 0.05e-9 / 5),                   # the ramp's 10 ps just under the edge's 10.25 ps
 ])
-def test_time_step_clamps(slew, load, expected):
-    assert characterise.waveform(slew, load, 1, "tt").tmax == pytest.approx(expected, rel=1e-5, abs=0)
+def test_time_step_bound(slew, load, strength, expected):
+    assert characterise.waveform(slew, load, strength, "tt").tmax == pytest.approx(expected, rel=1e-5, abs=0)
+
+
+@pytest.mark.parametrize("slew, load", [(0.06e-9, 1e-12), (1e-9, 1e-15), (5e-9, 1e-10)])
+def test_reference_takes_a_tenth_of_the_step(slew, load):
+    policy = characterise.waveform(slew, load, 1, "tt")
+    reference = characterise.waveform(slew, load, 1, "tt", reference=True)
+    assert reference.tmax == pytest.approx(policy.tmax / 10, rel=1e-5, abs=0)
+    assert reference.tstop == pytest.approx(policy.tstop, rel=0.05)
+
+
+def test_process_without_transition_ratio_fails(monkeypatch):
+    monkeypatch.setitem(characterise.SETTLE_PER_FARAD, "ss", 6.0e4)
+    with pytest.raises(characterise.CharacteriseError, match="transition ratio for process ss"):
+        characterise.waveform(0.1e-9, 1e-15, 1, "ss")
+
+
+# ---- stop ----------------------------------------------------------------
+
+@pytest.mark.parametrize("sense, input_rising, expected", [
+    ("positive_unate", True, "stop when v(A) > 1.79982 when v(X) > 1.7982"),
+    ("positive_unate", False, "stop when v(A) < 0.00018 when v(X) < 0.0018"),
+    ("negative_unate", True, "stop when v(A) > 1.79982 when v(X) < 0.0018"),
+    ("negative_unate", False, "stop when v(A) < 0.00018 when v(X) > 1.7982"),
+])
+def test_stop_waits_for_the_ramp_and_a_tenth_of_a_percent(sense, input_rising, expected):
+    arc = arcs.Arc(CELL, "X", "A", sense, ())
+    assert characterise.stop_condition(arc, 1.8, input_rising) == expected
+
+
+def test_disable_stop_waits_for_a_fifth_of_the_swing_past_the_driven_level():
+    found = {arc.output_rising: arc for arc in arcs.three_state_arcs(EBUFN, "Z", "!A", "TE_B", ["A", "TE_B"])
+             if arc.timing_type == arcs.DISABLE}
+    # the driven level lies within 10% of its rail, so Z stops 30% from the rail
+    assert characterise.stop_condition(found[True], 1.8, True) == "stop when v(TE_B) > 1.79982 when v(Z) > 0.54"
+    assert characterise.stop_condition(found[False], 1.8, True) == "stop when v(TE_B) > 1.79982 when v(Z) < 1.26"
+
+
+def test_deck_stops_every_point_but_the_table_s_first(monkeypatch):
+    monkeypatch.setattr(spice, "model_includes", lambda netlist: [])
+    job = fake_job([(1e-11, 5e-16), (1e-10, 1e-14)])
+    deck = characterise.arc_deck(job)
+    blocks = deck.text.split(f"echo {spice.POINT_MARK} ")[1:]
+    assert all(block.startswith(f"{number}\ndelete all\n") for number, block in enumerate(blocks))
+    assert ["stop when" in block for block in blocks] == [False, False, True, True] == deck.stops
+
+    # a stopped point's block takes up a pause left pending before the next point
+    assert [block.rstrip().endswith(f"delete all\n{characterise.FLUSH}") for block in blocks[:-1]] == \
+           [False, False, True]
+    assert deck.ramp_ends == [pytest.approx(1e-10 + 0.9999e-11 / 0.6)] * 2 + [pytest.approx(1e-10 + 0.9999e-10 / 0.6)] * 2
+    assert ".save v(A) v(X) i(vin)" in deck.text.splitlines()
+
+    # a later piece of the table stops from its first point on; a reference run never stops
+    assert characterise.arc_deck(replace(job, first=40)).stops == [True] * 4
+    reference = characterise.arc_deck(replace(job, reference=True))
+    assert reference.stops == [False] * 4 and "stop when" not in reference.text
+    assert reference.name.endswith("__reference")
+
+
+def test_armed_stop_that_never_fires_reruns_the_point():
+    arc = arcs.Arc(CELL, "X", "A", "positive_unate", ())
+    corner = kit.library_corner("tt_025C_1v80")
+    point = (0.1e-9, 1e-14)
+    shape = characterise.waveform(*point, 8, "tt")
+    time = np.linspace(0.0, shape.tstop, 400)
+    edge = np.clip((time - shape.edge_delay) / shape.ramp, 0.0, 1.0) * 1.8
+    output = 1.8 * (1 - np.exp(-np.clip(time - shape.edge_delay - shape.ramp, 0.0, None) / 50e-12))
+    plot = {"time": time, "v(a)": edge, "v(x)": output, "i(vin)": np.zeros_like(time)}
+    characterise.measure_edge(arc, corner, point, plot, 8, True)
+    with pytest.raises(characterise.Unsettled, match="not within 0.1% of its rail"):
+        characterise.measure_edge(arc, corner, point, plot, 8, True, armed=True)
+
+    # the same plot ended by its stop is measured
+    ended = {name: values[:300] for name, values in plot.items()}
+    characterise.measure_edge(arc, corner, point, ended, 8, True, armed=True)
 
 
 # ---- decks and edges ---------------------------------------------------
@@ -72,7 +151,7 @@ def test_every_edge_starts_from_the_dc_state(monkeypatch):
     assert len(pulses) == 4 == len(deck.points) == len(deck.tstops)
     assert [pulse.split()[3:5] for pulse in pulses] == [["0", "1.8"], ["1.8", "0"]] * 2
     assert deck.points[1] == "(0.01 ns, 0.0005 pF) falling input"
-    assert deck.text.count("\ntran ") == 4
+    assert deck.text.count("\ntran ") - deck.text.count(f"\n{characterise.FLUSH}\n") == 4
 
 
 def test_missing_edge_plot_names_point_and_edge(monkeypatch):
@@ -148,7 +227,7 @@ def test_process_without_settling_figure_fails():
 
 def library_entry(cell, related, when, table):
     """First entry and first indices of one timing table of the committed library."""
-    library = parse_liberty(LIBRARY.read_text())
+    library = read_library(LIBRARY)
     found = library.get_groups("cell", cell)[0]
     for timing in found.get_groups("pin", "X")[0].get_groups("timing"):
         if timing["related_pin"] == related and timing["when"] == when:
@@ -290,7 +369,7 @@ def slow_cell_plots(deck, settle_at):
     return plots
 
 
-@pytest.mark.parametrize("settle_at, expected_stretch", [(0.4e-9, 1), (0.9e-9, 2), (2.5e-9, 8)])
+@pytest.mark.parametrize("settle_at, expected_stretch", [(0.4e-9, 1), (1.6e-9, 2), (4.5e-9, 8)])
 def test_unsettled_point_runs_again_with_a_longer_window(monkeypatch, settle_at, expected_stretch):
     stretches = []
 

@@ -152,12 +152,78 @@ def test_cache_reuses_unchanged_deck_only(tmp_path):
     cache = tmp_path / "cache"
     deck = rc_deck(tmp_path, [("1p", "4n")])
     spice.run_deck(deck, tmp_path / "runs", cache)
-    assert len(list(cache.iterdir())) == 1
-    spice.run_deck(deck, tmp_path / "runs", cache)
-    assert len(list(cache.iterdir())) == 1
+    assert len(list(cache.glob("*.raw"))) == 1 == len(list(cache.glob("*.log")))
+    usage = {}
+    spice.run_deck(deck, tmp_path / "runs", cache, usage)
+    assert usage["cached"] and len(list(cache.glob("*.raw"))) == 1
     (tmp_path / "extra.sp").write_text("* a changed netlist\n")
     spice.run_deck(deck, tmp_path / "runs", cache)
-    assert len(list(cache.iterdir())) == 2
+    assert len(list(cache.glob("*.raw"))) == 2
+
+    # a passed deck leaves no run folder, its raw file being in the cache
+    assert list((tmp_path / "runs").iterdir()) == []
+
+
+def stopped_rc_deck(tmp_path, level="0.999"):
+    """Two RC steps, the second stopped once the ramp has ended and out has settled to level."""
+    deck = rc_deck(tmp_path, [("1p", "4n"), ("1p", "4n")], name="stopped")
+    stop = f"stop when v(in) > 0.9999 when v(out) > {level}\n"
+    marker = f"echo {spice.POINT_MARK} 1\n"
+    deck.text = deck.text.replace(marker, marker + "delete all\n" + stop)
+    deck.stops = [False, True]
+    deck.ramp_ends = [0.11e-9, 0.11e-9]
+    return deck
+
+
+@pytest.mark.slow
+def test_plot_ended_by_its_stop_passes_and_is_cached_with_its_log(tmp_path):
+    cache = tmp_path / "cache"
+    plots = spice.run_deck(stopped_rc_deck(tmp_path), tmp_path / "runs", cache)
+
+    # 1 - exp(-t / 1 ns) reaches 0.999 at 6.9 ns, after the 4 ns tstop of the first plot
+    assert plots[0]["time"][-1] == pytest.approx(4e-9)
+    assert 0.11e-9 < plots[1]["time"][-1] < 4e-9 or plots[1]["time"][-1] == pytest.approx(4e-9)
+
+    # the cached raw file is checked against the cached log
+    usage = {}
+    again = spice.run_deck(stopped_rc_deck(tmp_path), tmp_path / "runs", cache, usage)
+    assert usage["cached"] and again[1]["time"][-1] == plots[1]["time"][-1]
+    (log,) = cache.glob("*.log")
+    log.unlink()
+    spice.run_deck(stopped_rc_deck(tmp_path), tmp_path / "runs", cache, usage)
+    assert not usage["cached"]
+
+
+@pytest.mark.slow
+def test_stop_that_fires_is_read_from_the_log(tmp_path):
+    # out reaches 0.5 near 0.8 ns, well inside the 4 ns tstop
+    plots = spice.run_deck(stopped_rc_deck(tmp_path, "0.5"), tmp_path / "runs")
+    assert 0.7e-9 < plots[1]["time"][-1] < 0.9e-9
+
+
+def test_stopped_plot_needs_its_stop_in_the_log_and_past_its_ramp():
+    deck = Deck(name="d", text="", points=["p0", "p1"], tstops=[4e-9, 4e-9], stops=[False, True],
+                ramp_ends=[0.11e-9, 0.11e-9])
+    complete = {"time": np.array([0.0, 4e-9])}
+    stopped = {"time": np.array([0.0, 0.8e-9])}
+    spice.check_plots(deck, [complete, stopped], {1})
+    with pytest.raises(DeckError, match="log reports no stop"):
+        spice.check_plots(deck, [complete, stopped], set())
+    with pytest.raises(DeckError, match="holds no stop"):
+        spice.check_plots(deck, [stopped, complete], {0})
+    with pytest.raises(DeckError, match="before its input ramp ends"):
+        spice.check_plots(deck, [complete, {"time": np.array([0.0, 0.1e-9])}], {1})
+
+
+def test_log_names_the_points_that_their_stop_ended():
+    deck = Deck(name="d", text="", points=["p0", "p1", "p2"], tstops=[1.0] * 3)
+    log = (f"{spice.POINT_MARK} 0\nNo. of Data Rows : 10\n"
+           f"{spice.POINT_MARK} 1\n4 : condition met: stop  when v(a) > 1.79982 when v(x) > 1.7982\n"
+           "doAnalyses: pause requested\ntran simulation interrupted\n"
+           f"{spice.POINT_MARK} 2\nNo. of Data Rows : 10\n")
+    assert spice.check_log(deck, log) == {1}
+    with pytest.raises(DeckError, match="stop condition met before any point"):
+        spice.check_log(deck, "3 : condition met: stop  when v(a) > 1\n")
 
 
 def test_model_files_follow_includes_outside_the_folder():

@@ -16,23 +16,41 @@ from . import arcs, kit, measure, spice
 from .extract import subckt_ports
 
 EDGE_DELAY = 0.1e-9
-SETTLE_FLOOR = 0.5e-9
+SETTLE_FLOOR = 1.0e-9
 
-# Settling time per farad of load for a drive-1 cell, divided by the drive
-# strength. At tt it leaves every edge of the frozen grid settled to 2%; the
-# settle check fails a point whose window was still too short. The ss and
-# ff figures come with their corners.
-SETTLE_PER_FARAD = {"tt": 6.0e4}
+# Settling window per farad of load for a drive-1 cell, divided by the drive
+# strength. A table transient ends at its stop once the output has settled,
+# so the window is only the limit past which a point runs again with it
+# doubled; at tt it is twice the window that settled every edge of the
+# frozen grid to 2%. The ss and ff figures come with their corners.
+SETTLE_PER_FARAD = {"tt": 1.2e5}
 
-# expected output slew per farad, used only to bound the time step
-SLEW_PER_FARAD = 7.5e3
-SLEW_FLOOR = 15e-12
-
-# time step bound: a tenth of the faster edge
-STEPS_PER_EDGE = 10
+# ---- time step ------------------------------------------------------------
+# The step bound is the smaller of a fifth of the input ramp, whose corners
+# are breakpoints, and a thirtieth of the expected output edge. The expected
+# edge is set at tt and scaled per device corner by the kit's transition
+# ratio to tt; the ss and ff ratios come with their corners.
+EDGE_BASE = 45e-12
+EDGE_PER_FARAD = 7.5e3
+TRANSITION_RATIO = {"tt": 1.0}
+STEPS_PER_RAMP = 5
+STEPS_PER_EDGE = 30
 TMAX_FLOOR = 0.5e-12
 TMAX_CEILING = 20e-12
 TSTOP_OFFSET = 0.37
+
+# a reference run takes a tenth of the step and runs to its tstop
+REFERENCE_STEP_SHARE = 0.1
+
+# ---- stop ---------------------------------------------------------------
+# A table transient stops once the input ramp has ended and the output lies
+# within SETTLED_SHARE of the swing of its new rail. A disable edge stops
+# once Z lies DISABLE_STOP_SHARE of the swing beyond the furthest driven level
+# that the measurement accepts, because its pull takes ln(1000) RC to settle.
+SETTLED_SHARE = 0.001
+RAMP_END_SHARE = 1e-4
+DISABLE_STOP_SHARE = 0.2
+FLUSH = "tran 1e-12 2e-12"
 
 SETTLE_TOLERANCE = 0.02
 
@@ -61,7 +79,7 @@ DISABLE_SHARE = 0.1
 DRIVEN_SHARE = 0.1
 
 # the crossing comes about 0.105 RC after the driver lets go
-DISABLE_SETTLE_PER_RC = 0.3
+DISABLE_SETTLE_PER_RC = 0.5
 
 # Z's capacitance with the driver off: a ramp on Z of this 20% to 80% time
 OUTPUT_CHARGE_SLEW = 0.01e-9
@@ -107,6 +125,7 @@ class Job:
     first: int = 0             # index of the first point within the arc's table
     stretch: int = 1           # factor on the settling window
     self_load: float = 0.0     # output pin's own capacitance, taken off each load index
+    reference: bool = False    # a tenth of the step and no stop, to hold the policy to
 
 
 def drive_strength(cell):
@@ -118,18 +137,20 @@ def drive_strength(cell):
 
 # ---- stimulus timing ---------------------------------------------------
 
-def waveform(slew, load, strength, process, stretch=1, pull_ohms=0.0):
+def waveform(slew, load, strength, process, stretch=1, pull_ohms=0.0, reference=False):
     """One input edge from the DC state, and the window in which the output settles."""
-    if process not in SETTLE_PER_FARAD:
-        raise CharacteriseError(f"no settling figure for process {process}")
+    if process not in SETTLE_PER_FARAD or process not in TRANSITION_RATIO:
+        raise CharacteriseError(f"no settling figure or transition ratio for process {process}")
     ramp = slew / (measure.SLEW_UPPER - measure.SLEW_LOWER)
     settle = SETTLE_FLOOR + SETTLE_PER_FARAD[process] * load / strength
     if pull_ohms:
         settle = SETTLE_FLOOR + DISABLE_SETTLE_PER_RC * pull_ohms * load
     settle *= stretch
     window = ramp + settle
-    expected_slew = SLEW_FLOOR + SLEW_PER_FARAD * load / strength
-    tmax = min(TMAX_CEILING, max(TMAX_FLOOR, min(ramp, expected_slew) / STEPS_PER_EDGE))
+    expected_edge = (EDGE_BASE + EDGE_PER_FARAD * load / strength) * TRANSITION_RATIO[process]
+    tmax = min(TMAX_CEILING, max(TMAX_FLOOR, min(ramp / STEPS_PER_RAMP, expected_edge / STEPS_PER_EDGE)))
+    if reference:
+        tmax *= REFERENCE_STEP_SHARE
 
     # every figure as the deck prints it, so checks see the simulated times
     ramp, window, tmax = (float(spice.number(value)) for value in (ramp, window, tmax))
@@ -142,6 +163,27 @@ def waveform(slew, load, strength, process, stretch=1, pull_ohms=0.0):
 
     # the input holds its new level beyond tstop
     return Waveform(EDGE_DELAY, ramp, 2 * tstop, 4 * tstop, tstop, tmax)
+
+
+def stop_condition(arc, vdd, input_rising):
+    """ngspice stop line of a table transient: the ramp has ended and the output has settled."""
+    ramp_done = (f"v({arc.related}) > {spice.number(vdd * (1 - RAMP_END_SHARE))}" if input_rising
+                 else f"v({arc.related}) < {spice.number(vdd * RAMP_END_SHARE)}")
+    if arc.timing_type == arcs.DISABLE:
+        share = DRIVEN_SHARE + DISABLE_STOP_SHARE
+        settled = (f"v({arc.output}) > {spice.number(vdd * share)}" if arc.output_rising
+                   else f"v({arc.output}) < {spice.number(vdd * (1 - share))}")
+    else:
+        rising = output_rises(arc, input_rising)
+        settled = (f"v({arc.output}) > {spice.number(vdd * (1 - SETTLED_SHARE))}" if rising
+                   else f"v({arc.output}) < {spice.number(vdd * SETTLED_SHARE)}")
+    return f"stop when {ramp_done} when {settled}"
+
+
+def output_rises(arc, input_rising):
+    if arc.timing_type == arcs.ENABLE:
+        return arc.output_rising
+    return input_rising == (arc.sense == "positive_unate")
 
 
 # ---- decks -------------------------------------------------------------
@@ -189,6 +231,16 @@ def external_load(job, load):
     return external
 
 
+def armed(job, number):
+    """Whether the job's point of this number stops once settled.
+
+    The table's first point gives the pin's charge, which still arrives
+    after the output has settled, so it runs to its tstop, as a reference
+    run does.
+    """
+    return not job.reference and not (job.first == 0 and number == 0)
+
+
 def arc_deck(job):
     """One transient per grid point and input edge, each from the DC state or a preset."""
     arc, corner = job.arc, job.corner
@@ -197,25 +249,39 @@ def arc_deck(job):
         f"vside{index} {pin} 0 {spice.number(corner.vdd if level else 0.0)}"
         for index, (pin, level) in enumerate(arc.levels)
     )
-    blocks, labels, tstops = [], [], []
-    for point in job.points:
+    blocks, labels, tstops, stops, ramp_ends = [], [], [], [], []
+    for number, point in enumerate(job.points):
         slew, load = point
-        shape = waveform(slew, load, strength, corner.process, job.stretch, pull_ohms(arc))
+        shape = waveform(slew, load, strength, corner.process, job.stretch, pull_ohms(arc), job.reference)
+
+        stopped = armed(job, number)
         for edge in input_edges(arc):
             start, end = (0.0, corner.vdd) if edge == "rising" else (corner.vdd, 0.0)
             pulse = " ".join(spice.number(value) for value in (
                 start, end, shape.edge_delay, shape.ramp, shape.ramp, shape.width, shape.period))
-            blocks.append(
+            stop = stop_condition(arc, corner.vdd, edge == "rising") + "\n" if stopped else ""
+            block = (
                 f"echo {spice.POINT_MARK} {len(blocks)}\n"
+                f"delete all\n"
                 f"alter cload {spice.number(external_load(job, load))}\n"
                 f"alter @vin[pulse] [ {pulse} ]\n"
+                f"{stop}"
                 f"tran {spice.number(shape.tmax)} {spice.number(shape.tstop)} 0 {spice.number(shape.tmax)}\n"
                 f"write out.raw v({arc.related}) v({arc.output}) i(vin)"
             )
+
+            # A stop met on the last time point leaves its pause pending, and
+            # ngspice then ends the next transient at time 0, so a two-step
+            # transient takes it up before the next point.
+            if stopped:
+                block += f"\ndelete all\n{FLUSH}"
+            blocks.append(block)
             labels.append(plot_label(point, edge))
             tstops.append(shape.tstop)
+            stops.append(stopped)
+            ramp_ends.append(shape.edge_delay + shape.ramp * (1 - RAMP_END_SHARE))
 
-    first = waveform(*job.points[0], strength, corner.process, job.stretch, pull_ohms(arc))
+    first = waveform(*job.points[0], strength, corner.process, job.stretch, pull_ohms(arc), job.reference)
     state = arc.when or "no side inputs"
     if arc.timing_type != arcs.COMBINATIONAL:
         state = f"{arc.timing_type}, {state}"
@@ -235,8 +301,10 @@ def arc_deck(job):
     name = f"{corner.name}__{kit.short_name(arc.cell)}__{arc.label}__{job.first}"
     if job.stretch > 1:
         name += f"__x{job.stretch}"
+    if job.reference:
+        name += "__reference"
     return spice.Deck(name=name, text=text, points=labels, tstops=tstops,
-                      includes=spice.model_includes(job.netlist))
+                      includes=spice.model_includes(job.netlist), stops=stops, ramp_ends=ramp_ends)
 
 
 # ---- measurement -------------------------------------------------------
@@ -245,20 +313,24 @@ def _waves(arc, plot):
     return plot["time"], plot[f"v({arc.related.lower()})"], plot[f"v({arc.output.lower()})"]
 
 
-def measure_edge(arc, corner, point, plot, strength, input_rising, stretch=1):
+def stop_never_fired(shape, time, armed):
+    """A stop was armed, and the plot still ran to its tstop."""
+    return armed and float(time[-1]) >= shape.tstop * (1 - 1e-9)
+
+
+def measure_edge(arc, corner, point, plot, strength, input_rising, stretch=1, armed=False, reference=False):
     """Delay, transition and input charge of one edge from the DC state or an enable preset."""
     slew, load = point
-    shape = waveform(slew, load, strength, corner.process, stretch)
+    shape = waveform(slew, load, strength, corner.process, stretch, reference=reference)
     time, stimulus, response = _waves(arc, plot)
     vdd = corner.vdd
-    if arc.timing_type == arcs.ENABLE:
-        output_rising = arc.output_rising
-    else:
-        output_rising = input_rising == (arc.sense == "positive_unate")
+    output_rising = output_rises(arc, input_rising)
     tolerance = SETTLE_TOLERANCE * vdd
     where = f"{arc.cell} {arc.label} {plot_label(point, EDGES[0] if input_rising else EDGES[1])}"
+    if stop_never_fired(shape, time, armed):
+        raise Unsettled(f"{where}: output not within {SETTLED_SHARE:.1%} of its rail by {shape.tstop:.4g} s")
 
-    # the plot may end a rounding step short of tstop
+    # the plot may end a rounding step short of tstop, or at its stop
     stop = min(shape.tstop, float(time[-1]))
     edge = "rise" if output_rising else "fall"
     before, after = (0.0, vdd) if output_rising else (vdd, 0.0)
@@ -278,13 +350,16 @@ def measure_edge(arc, corner, point, plot, strength, input_rising, stretch=1):
     return results, charge if input_rising else -charge
 
 
-def measure_disable(arc, corner, point, plot, strength, input_rising, stretch=1):
+def measure_disable(arc, corner, point, plot, strength, input_rising, stretch=1, armed=False, reference=False):
     """Delay from the input's mid-point to Z leaving its driven level by a share of the swing."""
     slew, load = point
-    shape = waveform(slew, load, strength, corner.process, stretch, PULL_OHMS)
+    shape = waveform(slew, load, strength, corner.process, stretch, PULL_OHMS, reference)
     time, stimulus, response = _waves(arc, plot)
     vdd = corner.vdd
     where = f"{arc.cell} {arc.label} {plot_label(point, EDGES[0] if input_rising else EDGES[1])}"
+    if stop_never_fired(shape, time, armed):
+        raise Unsettled(f"{where}: output has not moved {DISABLE_STOP_SHARE:.0%} of the swing past its driven "
+                        f"level by {shape.tstop:.4g} s")
     stop = min(shape.tstop, float(time[-1]))
     rail = 0.0 if arc.output_rising else vdd
     try:
@@ -322,7 +397,8 @@ def run_job(job):
         try:
             for offset, edge in enumerate(edges):
                 found, charge = measure_one(job.arc, job.corner, point, plots[len(edges) * number + offset],
-                                            strength, edge == "rising", job.stretch)
+                                            strength, edge == "rising", job.stretch, armed(job, number),
+                                            job.reference)
                 values.update(found)
                 charges[edge] = charge
         except Unsettled as error:
@@ -362,7 +438,7 @@ def output_charge_deck(cell, output, enable_pin, disabling_level, data, corner, 
             alters = "".join(f"alter vdata{index} dc = {spice.number(corner.vdd if level else 0.0)}\n"
                              for index, level in enumerate(levels))
             blocks.append(
-                f"echo {spice.POINT_MARK} {len(blocks)}\n{alters}"
+                f"echo {spice.POINT_MARK} {len(blocks)}\ndelete all\n{alters}"
                 f"alter @vz[pulse] [ {pulse} ]\n"
                 f"tran {spice.number(shape.tmax)} {spice.number(shape.tstop)} 0 {spice.number(shape.tmax)}\n"
                 f"write out.raw v({output}) i(vz)"

@@ -449,7 +449,7 @@ def grid_report(process, checked, command):
         relative = max(result.worst[name].fraction for name in names)
         missed = result.misses
         if missed:
-            count = sum(len(points) for points in missed.values())
+            count = len({(point[0], point[1]) for points in missed.values() for point in points})
             x, y, interpolated, simulated = max((point for points in missed.values() for point in points),
                                                 key=lambda point: abs(point[2] - point[3]))
             where = (f"{1e3 * (interpolated - simulated):+.2f} ps ({1e3 * simulated:.1f} ps simulated) "
@@ -462,7 +462,9 @@ def grid_report(process, checked, command):
                      f"| {100 * relative:.2f}% | {tables} | {count} | {where} |")
     lines += ["", "The largest errors are those of the worst group of each arc (worst/), the greatest over its "
               "side states, which the library writes without `when`. The tables that miss are named by side "
-              "state (related pin, output, state) or worst/, and the largest miss is taken over all of them."]
+              "state (related pin, output, state) or worst/, a test point that misses in several of them is "
+              "counted once, and the largest miss is taken over all of them. A disable delay passes through zero "
+              "at slow input slews, where only the 0.5 ps bound applies, so its relative error is large there."]
     return "\n".join(lines) + "\n"
 
 

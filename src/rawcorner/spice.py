@@ -37,6 +37,8 @@ class Deck:
     tstops: list
     includes: list = field(default_factory=list)
     raw_name: str = "out.raw"
+    stops: list = None         # per plot, whether a stop condition may end it before tstop
+    ramp_ends: list = None     # per plot, the time the input ramp ends
 
 
 # ---- templates ---------------------------------------------------------
@@ -93,32 +95,52 @@ def deck_key(deck):
 POINT_MARK = "rawcorner-point"
 
 
+STOP_MET = re.compile(r"^\s*\d+\s*:\s*condition met: stop\b")
+
+
 def check_log(deck, log_text):
+    """Failures by grid point; the numbers of the blocks whose stop condition ended them."""
     current = None
+    stopped = set()
     for line in log_text.splitlines():
         if line.startswith(POINT_MARK):
             fields = line.split()
             if len(fields) != 2 or not fields[1].isdigit() or int(fields[1]) >= len(deck.points):
                 raise DeckError(f"deck {deck.name}: garbled point mark in the log: {line.strip()}")
             current = int(fields[1])
+        elif STOP_MET.match(line):
+            if current is None:
+                raise DeckError(f"deck {deck.name}: a stop condition met before any point: {line.strip()}")
+            stopped.add(current)
         elif LOG_FAILURES.search(line):
             where = f", grid point {deck.points[current]}" if current is not None else ""
             raise DeckError(f"deck {deck.name}{where}: ngspice reports: {line.strip()}")
+    return stopped
 
 
-def check_plots(deck, plots):
+def check_plots(deck, plots, stopped=frozenset()):
+    """One plot per point, each to its tstop or, where the log reports its stop, past its ramp."""
     if len(plots) != len(deck.points):
         raise DeckError(
             f"deck {deck.name}: {len(plots)} plots for {len(deck.points)} grid points; "
             f"the first point without a plot is {deck.points[min(len(plots), len(deck.points) - 1)]}"
         )
-    for point, plot, tstop in zip(deck.points, plots, deck.tstops):
+    for number, (point, plot, tstop) in enumerate(zip(deck.points, plots, deck.tstops)):
         time = plot["time"]
-        if len(time) < 2 or time[-1] < tstop * (1 - 1e-9):
+        if len(time) < 2:
+            raise DeckError(f"deck {deck.name}: the plot of point {point} holds fewer than two samples")
+        if time[-1] >= tstop * (1 - 1e-9):
+            continue
+        if number not in stopped:
             raise DeckError(
                 f"deck {deck.name}: the plot of point {point} ends at {time[-1]:.4g} s "
-                f"before its tstop {tstop:.4g} s"
+                f"before its tstop {tstop:.4g} s, and the log reports no stop"
             )
+        if not (deck.stops and deck.stops[number]):
+            raise DeckError(f"deck {deck.name}: the plot of point {point} was stopped, but it holds no stop")
+        if time[-1] < deck.ramp_ends[number]:
+            raise DeckError(f"deck {deck.name}: the plot of point {point} stops at {time[-1]:.4g} s, "
+                            f"before its input ramp ends at {deck.ramp_ends[number]:.4g} s")
 
 
 # ---- runs --------------------------------------------------------------
@@ -129,9 +151,12 @@ def run_deck(deck, run_root, cache_dir=None, usage=None):
     usage.update(cpu_seconds=0.0, cached=False)
     key = deck_key(deck)
     cached = Path(cache_dir) / f"{key}.raw" if cache_dir else None
-    if cached is not None and cached.exists():
+    cached_log = cached.with_suffix(".log") if cached is not None else None
+
+    # a cached plot that its stop ended is checked against the cached log
+    if cached is not None and cached.exists() and cached_log.exists():
         plots = read_raw(cached)
-        check_plots(deck, plots)
+        check_plots(deck, plots, check_log(deck, cached_log.read_text()))
         usage["cached"] = True
         return plots
 
@@ -162,7 +187,7 @@ def run_deck(deck, run_root, cache_dir=None, usage=None):
     log_text = log_path.read_text()
     if result.returncode != 0:
         raise DeckError(f"deck {deck.name}: ngspice exit status {result.returncode}")
-    check_log(deck, log_text + result.stderr)
+    stopped = check_log(deck, log_text + result.stderr)
 
     raw_path = run_dir / deck.raw_name
     if not raw_path.exists():
@@ -171,11 +196,15 @@ def run_deck(deck, run_root, cache_dir=None, usage=None):
         plots = read_raw(raw_path)
     except RawFileError as error:
         raise DeckError(f"deck {deck.name}: {error}") from None
-    check_plots(deck, plots)
+    check_plots(deck, plots, stopped)
 
     if cached is not None:
         cached.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(log_path, cached_log)
         shutil.copyfile(raw_path, cached)
+
+    # the raw file is in the cache, so the run folder goes
+    shutil.rmtree(run_dir)
     return plots
 
 

@@ -20,6 +20,7 @@ cload ${output} 0 ${load}
 ${fixture}
 
 xdut ${ports} ${cell}
+.save v(${related}) v(${output}) i(vin)
 
 .control
 set num_threads=1

@@ -18,6 +18,7 @@ ${sources}
 vz ${output} 0 pulse(0 ${vdd} ${edge_delay} ${ramp} ${ramp} ${width} ${period})
 
 xdut ${ports} ${cell}
+.save v(${output}) i(vz)
 
 .control
 set num_threads=1
