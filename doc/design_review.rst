@@ -244,9 +244,39 @@ The findings of the fourth review are listed in the following table, and the sec
      - fix
      - section
      - test or run
+   * - DR-28
+     - high
+     - ``rawcorner wires --cells sdfxtp_1`` passes met1 at 7.0% over 4 pieces and wrote "rawcorner wires" as its command, so with the met1 row removed its result file would have scaled met1 in every cell's cmax netlist.
+     - The result file names the cells that the study covered and the whole command line, in build/wires/ only, so that the committed report stays equal to CI's rebuild of it. The report names the cells it covers, and stage 3 refuses a result that did not cover every cell of the mission.
+     - 6
+     - The netlist tests test_one_cell_study_is_refused (with the met1 row listed and removed), test_study_of_all_six_cells_is_taken and the one-cell case of test_stage_3_refuses, which writes no netlist and no RC table. tests/cases/wires/one_cell.toml holds the result of ``rawcorner wires --cells sdfxtp_1``. The wire study tests test_result_round_trip and test_result_without_its_cells_fails.
    * - DR-31
      - medium
      - The Z check held, in one module of 940 lines, the runner, crossings, lookup and report rows that the held-out constraint check and the timed-path check need as well, and its import test read that one file. A second own check could copy the code or import the characteriser's deck builder without a failing test. The README, the three-state document and DR-24 said that the Z check shared only the raw reader, while it also imported the Liberty function reader, the Liberty table names and the kit's paths.
      - The own checks are placed in src/rawcorner/checks/ with a kernel of their own (batch runner, pipe-mode driver for searches, crossing and transition code, header trip points, bilinear lookup, pass rule and report rows), and the Z check module keeps its Z-specific part. Its deck template moves to src/rawcorner/checks/decks/. The documents name exactly what is shared.
      - 7.3, 13
      - The Z check test test_imports_no_deck_builder_or_measurement_of_the_characteriser walks every module under src/rawcorner/checks/ and fixes the shared list (the raw reader, the kit module, ``Function`` and the three timing-type names of the arcs module, and ``DELAY_TABLES``), and test_import_outside_the_shared_readers_is_found shows that an import of the spice, measure, characterise, grids or library modules is found in absolute, relative and aliased imports. tests/test_checks_kernel.py runs the batch runner and the pipe driver on an RC deck against the hand value of its 50% time. CI compares the report of ``rawcorner zcheck`` with reports/zcheck.md. Run: ``rawcorner zcheck`` before and after the move on the same signoff report, 80 points, reports equal byte for byte.
+   * - DR-32
+     - medium
+     - Against a reference at a tenth of the step, the committed transitions read high by up to 1.09% (buf_8, 0.63 ns, 0.141 pF) and on 69 of 72 edges, and most of the transient CPU followed an output that had already settled.
+     - The step bound is the smaller of a fifth of the input ramp and a thirtieth of the expected output edge (45 ps plus 7.5 ps per fF over the drive strength at tt), within 0.5 ps and 20 ps. A table transient stops once the ramp has ended and the output lies within 0.1% of the swing of its new rail. Each block begins with ``delete all``, and a stopped block ends with a two-step transient that takes up a stop met on its last time point, because ngspice otherwise ends the next transient at time 0. Decks save only the vectors that they write. The plot check accepts a plot that ends before its tstop only where the log reports its stop and the plot reaches past the ramp.
+     - 7.1
+     - tests/test_time_step.py: fixed points of every cell and arc kind at tt against a reference at a tenth of the step, within 0.2% or 0.2 ps. The characteriser tests test_time_step_bound (each clamp, and the ramp's and the edge's bound just either side of the crossover), test_stop_waits_for_the_ramp_and_a_tenth_of_a_percent, test_deck_stops_every_point_but_the_table_s_first and test_armed_stop_that_never_fires_reruns_the_point. The spice tests test_stopped_plot_needs_its_stop_in_the_log_and_past_its_ramp, test_plot_ended_by_its_stop_passes_and_is_cached_with_its_log and test_log_names_the_points_that_their_stop_ended.
+   * - DR-33
+     - high
+     - The 0.1% stop never fires on a disable edge, whose pull takes ln(1000) RC (39.6 ns at 0.229 pF through 25 kOhm) to settle, and the output-charge deck reaches its rail as the ramp ends and would lose the charge after it.
+     - A disable edge stops once Z lies a fifth of the swing beyond the furthest driven level that the measurement accepts, 30% of the swing from its rail. The output-charge deck and the table's first point, whose input charge gives the pin capacitance, run to the end of their window.
+     - 7.1
+     - tests/test_time_step.py: the disable arc at its table's largest load. The characteriser test test_disable_stop_waits_for_a_fifth_of_the_swing_past_the_driven_level.
+   * - DR-34
+     - high
+     - A settling stop would break the setup, hold and pulse-width searches: a passing hold probe never settles to the new level, and a passing setup probe would stop before the tstop that its classification needs.
+     - Search probes are never stopped by a settling condition. Each runs to its own tstop and is classified.
+     - 7.1, 7.5
+     - Not built yet: the searches come with sdfxtp_1, whose row stands on signoff/pending. The own checks' pipe driver sets no stop.
+   * - DR-37
+     - medium
+     - The kit's buf_8 transitions at ff are 0.72 to 0.76 of those at tt, so a step set at tt would be a third too coarse there.
+     - The expected edge is scaled per device corner by the kit's transition ratio to tt. Only tt's ratio (1.0) is set, and a device corner without one fails by name until its corner is built.
+     - 7.1
+     - The characteriser test test_process_without_transition_ratio_fails. tests/test_time_step.py lists its arcs per device corner, tt today, and takes each corner as it is built.

@@ -55,6 +55,11 @@ def _number(value):
     return f"{value:.7f}"
 
 
+def as_written(values):
+    """Values as the writer prints them, so a figure derived from them follows from the file."""
+    return [float(_number(value)) for value in values]
+
+
 def _quoted(text):
     return EscapedString(text)
 

@@ -85,7 +85,8 @@ def pin_capacitance(charges, vdd):
 def output_max_capacitance(models, max_transition):
     """The least of the limits that the worst groups' rise and fall transitions give."""
     limits = [
-        liberty.max_capacitance(model.index_2, model.tables[table][0], max_transition)
+        liberty.max_capacitance(liberty.as_written(model.index_2), liberty.as_written(model.tables[table][0]),
+                                max_transition)
         for model in models if not model.when
         for table in ("rise_transition", "fall_transition") if table in model.tables
     ]
@@ -206,7 +207,7 @@ def last_load_pins(models):
     found = []
     for model in models:
         for pin in model.pins:
-            loads = [timing.index_2[-1] for timing in pin.timing
+            loads = [liberty.as_written(timing.index_2)[-1] for timing in pin.timing
                      if not timing.when and timing.timing_type != arcs.DISABLE]
             if loads and pin.max_capacitance >= max(loads):
                 found.append((model.name, pin.name))

@@ -6,8 +6,8 @@ A three-state output's tables are indexed by the whole load with the pin's own c
 
 | cell | entries | median (%) | worst (%) | in the library |
 |---|---|---|---|---|
-| buf_8 | 196 | 9.32 | 189.5 | yes |
-| a2bb2o_1 | 784 | 10.44 | 18.4 | no |
-| mux2i_2 | 784 | 9.76 | 26.0 | yes |
-| fa_1 | 1764 | 8.95 | 18.3 | yes |
-| ebufn_4 | 392 | 10.07 | 24.3 | no |
+| buf_8 | 196 | 9.36 | 189.5 | yes |
+| a2bb2o_1 | 784 | 10.42 | 18.4 | no |
+| mux2i_2 | 784 | 9.75 | 26.0 | yes |
+| fa_1 | 1764 | 8.90 | 18.3 | yes |
+| ebufn_4 | 392 | 10.18 | 24.3 | no |
