@@ -21,6 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "rawcorner.limits.toml"
 CORNER_FILE = ROOT / "corners" / "interconnect.toml"
 CASES = Path(__file__).parent / "cases" / "wires"
+FIXTURES = Path(__file__).parent / "fixtures" / "extract"
 
 # the pending list and the result file of the run rawcorner wires, which leave met1 out at 12.0%
 PENDING = pending_rows((ROOT / "signoff" / "pending").read_text())
@@ -30,6 +31,10 @@ RENAMED = [("own:layer:m1" if key == MET1_ROW else key, reason) for key, reason 
 WITHOUT_MET1 = [(key, reason) for key, reason in PENDING if key != MET1_ROW]
 
 CELL = "sky130_fd_sc_hd__buf_8"
+FIXTURE_CELL = "sky130_fd_sc_hd__a2bb2o_1"
+
+# every folder under tests/fixtures/extract; ebufn_4 serves the Z check's tests
+FIXTURE_CELLS = [FIXTURE_CELL, "sky130_fd_sc_hd__ebufn_4"]
 
 # tops of the lower conductors that never move, um
 FIXED_TOPS = {"substrate": 0.0, "diffusion": 0.3262, "poly": 0.5062}
@@ -238,24 +243,28 @@ def ext_nets(path, layer_tech):
             for name, node in read_ext(path).nodes.items()}
 
 
-@pytest.mark.slow
-def test_values_follow_the_header_corner(corners, extraction):
+def scaled_corners():
+    named = [name for name in locked_corners() if interconnect_of(name) != "nominal"]
+    assert len(named) == 7
+    return named
+
+
+def check_values_follow_the_header_corner(extract, netlists, cells):
+    """Every capacitor of each scaled corner's netlist against an own ratio at the corner its header names."""
     layer_tech = tech.read_tech()
     permittivity = {layer: layer_tech.wire(layer).permittivity for layer in scaling.LAYERS}
     nominal = wire_geometry("nominal")
-    named = [name for name in locked_corners() if interconnect_of(name) != "nominal"]
-    assert len(named) == 7
 
     wrong = []
     checked = 0
-    for cell in kit.CELLS:
-        folder = extraction["folder"] / cell
+    for cell in cells:
+        folder = extract / cell
         parts = read_parts(folder / "parts.csv").parts
         nets = ext_nets(folder / f"{cell}.ext", layer_tech)
-        source = extraction["netlists"][cell].read_text()
+        source = (folder / f"{cell}.spice").read_text()
 
-        for library in named:
-            written = (corners["build"] / "netlists" / library / f"{cell}.spice").read_text()
+        for library in scaled_corners():
+            written = (netlists / library / f"{cell}.spice").read_text()
             header_text, body = split_netlist(written, source)
             header = scaling.read_header("\n".join(header_text))
             assert header["interconnect"] == interconnect_of(library)
@@ -280,6 +289,43 @@ def test_values_follow_the_header_corner(corners, extraction):
                     wrong.append((library, line, expected))
     assert checked > 0
     assert not wrong, f"{len(wrong)} of {checked} capacitors differ, first {wrong[:3]}"
+
+
+@pytest.mark.slow
+def test_values_follow_the_header_corner(corners, extraction):
+    check_values_follow_the_header_corner(extraction["folder"], corners["build"] / "netlists", kit.CELLS)
+
+
+def test_a2bb2o_1_values_follow_the_header_corner(tmp_path):
+    build = make_build(tmp_path / "build", {"folder": FIXTURES})
+    for name in scaled_corners():
+        write_corner(name, [FIXTURE_CELL], build, PENDING)
+    check_values_follow_the_header_corner(FIXTURES, build / "netlists", [FIXTURE_CELL])
+
+
+# ---- committed extractions -----------------------------------------------
+
+def ext_lines(path):
+    """Lines of an .ext file, its cap lines sorted, because Magic writes them in hash-table order."""
+    lines = path.read_text().split("\n")
+    return ([line for line in lines if not line.startswith("cap ")],
+            sorted(line for line in lines if line.startswith("cap ")))
+
+
+def test_fixture_folders_hold_what_stage_3_reads():
+    assert sorted(path.name for path in FIXTURES.iterdir() if path.is_dir()) == FIXTURE_CELLS
+    for cell in FIXTURE_CELLS:
+        names = sorted(path.name for path in (FIXTURES / cell).iterdir())
+        assert names == sorted([f"{cell}.spice", f"{cell}.ext", "parts.csv"])
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("cell", FIXTURE_CELLS)
+def test_committed_extraction_matches_a_fresh_one(extraction, cell):
+    committed, fresh = FIXTURES / cell, extraction["folder"] / cell
+    for name in (f"{cell}.spice", "parts.csv"):
+        assert (committed / name).read_bytes() == (fresh / name).read_bytes(), f"{cell} {name}"
+    assert ext_lines(committed / f"{cell}.ext") == ext_lines(fresh / f"{cell}.ext")
 
 
 # ---- failures ----------------------------------------------------------

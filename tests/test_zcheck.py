@@ -5,6 +5,7 @@
 import ast
 import json
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -703,6 +704,45 @@ def test_own_decks_agree_with_the_characteriser_on_three_state_edges(ebufn_extra
               for group in groups for table in group.tables for slew in index_1 for load in index_2]
     rows = zcheck.check_points(points, [output], build, workers=2)
     assert len(rows) == 4 * 4 * 2 - 2 * 4          # disable groups give no transition table
+    misses = [f"{row.group} {row.table} {row.point}: {row.table_ps} against {row.ngspice_ps} ps"
+              for row in rows if not row.passed]
+    assert not misses
+
+
+# ---- the same on the committed extraction, slowest slew only ------------
+
+FIXTURES = ROOT / "tests" / "fixtures" / "extract"
+
+
+# Z's own capacitance is read from the committed cmax library, so no output
+# charge deck runs. One enable and one disable arc keep the test to four
+# ngspice runs, and only the slowest slew is checked because an input ramp of
+# the wrong length moves the tables most there.
+@pytest.mark.slow
+def test_own_decks_agree_on_one_enable_and_one_disable_at_the_slowest_slew(tmp_path):
+    (written,) = zcheck.read_outputs(CMAX, CMAX_LIBRARY)
+    own_pf = written.capacitance
+    build, netlist = corner_netlist({"folder": FIXTURES}, tmp_path, CMAX, CELL)
+    corner = kit.library_corner(CMAX)
+    _, cells = shipped.read(corner.device, [CELL])
+    plan = characterise.plan_cell(cells[CELL], netlist)
+
+    index_1 = [0.01, 1.5]
+    index_2 = [own_pf + 0.005, own_pf + 0.05]
+    chosen = [arc for arc in plan.arcs if arc.timing_type in (arcs.ENABLE, arcs.DISABLE) and arc.when == "A"]
+    assert sorted(arc.timing_type for arc in chosen) == [arcs.DISABLE, arcs.ENABLE]
+    jobs = [characterise.plan_job(plan, arc, corner, characterise.grid_points(index_1, index_2), build,
+                                  self_load=own_pf * 1e-12) for arc in chosen]
+    groups = []
+    for job, values, _, _ in characterise.run_jobs(jobs, workers=1):
+        tables = {name: (index_1, index_2, series.reshape(2, 2) * 1e9) for name, series in values.items()}
+        groups.append(zcheck.Group(job.arc.related, job.arc.sense, job.arc.timing_type, job.arc.when, tables))
+    output = replace(written, groups=groups, netlist=netlist)
+
+    points = [zcheck.Point(output, group, table, index_1[-1], index_2[0], "grid point")
+              for group in groups for table in group.tables]
+    rows = zcheck.check_points(points, [output], build, workers=1)
+    assert len(rows) == 2 + 1                       # the disable group gives no transition table
     misses = [f"{row.group} {row.table} {row.point}: {row.table_ps} against {row.ngspice_ps} ps"
               for row in rows if not row.passed]
     assert not misses

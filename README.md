@@ -58,13 +58,15 @@ A pin whose output follows it with both senses (mux2i_2's S, and every input of 
 
 Every measured edge of a data arc starts from the DC state: each grid point runs one transient per input edge, with the input source starting at that edge's initial level. ebufn_4's three-state output is described in doc/three_state.rst. Its Z carries its own capacitance, measured with the driver off, and its tables are indexed by the whole load with that capacitance in it, as OpenSTA looks them up. An enable edge starts with Z preset at the other rail, and the disable delay runs to a move of a tenth of the swing through a 25 kΩ pull. A released output has no transition, so the three_state_disable groups carry scalar zero transitions, as the kit writes them. No run makes these zeros, and the comment of each library that holds ebufn_4 says so.
 
+Each transient's time step is bounded by the smaller of a fifth of the input ramp and a thirtieth of the expected output edge, 45 ps plus 7.5 ps per fF of load over the drive strength at tt, within 0.5 ps and 20 ps. A table transient stops once the input ramp has ended and the output lies within 0.1% of the swing of its new rail, and a disable edge once Z lies 30% of the swing from its rail, a fifth of the swing past the furthest driven level that the measurement accepts. The table's first point runs to the end of its window, because its input charge gives the pin capacitance, and a point whose stop never fires runs again with its window doubled. tests/test_time_step.py holds the policy to 0.2% or 0.2 ps of a reference run at a tenth of the step, on one arc of every cell and arc kind at tt, each at its grid's smallest slew with its largest load and its largest slew with its smallest load, the disable table's largest load among them. Against the libraries of the earlier policy (a tenth of the faster edge, no stop), the rebuilt tt tables moved by at most 0.34% (1.75 ps) in delay and 1.28% (1.15 ps) in transition, with fewer than a fifth of the transitions higher than before, and the disable delays by at most 0.53 ps (every table entry of the committed libraries compared before and after `make libs`).
+
 max_capacitance is the largest load at which the output transition at the smallest input slew stays within the header's default_max_transition of 1.5 ns, read from the project's own table. Where the transition stays within it up to the table's last load (mux2i_2's Y and ebufn_4's Z at the tt corners), the last load is written. That load is the edge of the characterised range, not a limit that a run found, so no run makes it either, and the library comment names the outputs that carry it. The disable groups' zero transitions and these last loads are the only written values that no run makes.
 
 The cmax and cmin libraries are characterised on the scaled netlists with the tt grids, and their comment says which layers were scaled. met1 is left out of the scaling (section 6), so only the li1 classes move. The corner netlists are described in doc/corner_netlists.rst.
 
-Each arc has its own index grid, frozen in grids/tt.toml. The grids start from the kit's tt indices and gain points until bilinear interpolation meets every edge midpoint and cell centre to 1.25% or 0.5 ps. The refinement that froze them applied the 1.25% bound alone, because its 0.5 ps floor was given in seconds to tables in ns, so the frozen grids meet a stricter rule, and the repair stands on signoff/pending until the next refinement (`rawcorner grids --process tt`: buf_8 17 by 15 points, a2bb2o_1 9 by 7 for A1_N and A2_N, 10 by 8 for B1 and 11 by 7 for B2, mux2i_2 18 by 13 for A0 and A1 and 14 by 11 for S, fa_1 10 by 9 to 13 by 8, no table left missing; `rawcorner grids --process tt --cells ebufn_4`: 11 by 9 for A, 13 by 11 for TE_B's enable arcs and 27 by 24 for its disable arcs, whose 1 to Z table still misses the limit after three rounds by up to 0.56 ps and is listed in the grid file and on signoff/pending). A point whose output has not settled by the end of its window runs again with the window doubled, at most three times; fa_1's SUM needs this at the smallest loads.
+Each arc has its own index grid, frozen in grids/tt.toml. The grids start from the kit's tt indices and gain points until bilinear interpolation meets every edge midpoint and cell centre to 1.25% or 0.5 ps (`rawcorner grids --process tt`: buf_8 17 by 15 points, a2bb2o_1 9 by 7 for A1_N and A2_N, 10 by 8 for B1 and 11 by 7 for B2, mux2i_2 18 by 13 for A0 and A1 and 14 by 11 for S, fa_1 10 by 9 to 13 by 8; `rawcorner grids --process tt --cells ebufn_4`: 11 by 9 for A, 13 by 11 for TE_B's enable arcs and 27 by 24 for its disable arcs). The refinement that froze them applied the 1.25% bound alone, because its 0.5 ps floor was given in seconds to tables in ns; the floor is now applied in the tables' unit, and constraint and pulse-width tables will take 2.5 ps. `rawcorner grids --process tt --check` simulated every frozen grid again at its midpoints and centres, unchanged, under the corrected rule (reports/grids_tt.md): every table meets it but the ebufn_4 disable 1 to Z table, which misses at 2 test points by up to 0.56 ps where the delay is -12.1 ps, and stands in the grid file and on signoff/pending. A point whose output has not settled by the end of its window runs again with the window doubled, at most three times.
 
-The kit median of each cell is in reports/kit_median_tt_025C_1v80.md, made by `rawcorner characterise --corner tt_025C_1v80` and copied by its `--install`: buf_8 9.32%, mux2i_2 9.76% and fa_1 8.95% over the worst groups, within the 10% that keeps a cell in the library, and a2bb2o_1 10.44% and ebufn_4 10.07%, which leave them out of tt_025C_1v80. Both stand on signoff/pending with their medians. Their cmax and cmin tables stay, because the gate at those corners is the direct runs. `signoff run signoff/rawcorner.toml` puts the tt_025C_1v80 corner (buf_8, mux2i_2 and fa_1) at 8.88% over 19312 entries from the kit's tables and passes its arcs check on 1210 of the 1249 items of the three tt libraries, where each table is simulated again on the netlist of its own corner. The 39 that miss are delay and slew items on ebufn_4's Z, which signoff simulates with the whole index as the external load; they stand on signoff/pending under a `tool:` row, and `rawcorner zcheck` runs the same points from its own decks with Z's own capacitance taken off the load (80 points, largest error 3.7 ps, `rawcorner zcheck --install` on the report of `signoff run signoff/rawcorner.toml`). signoff names mux2i_2 furthest, at 10.2% over all its groups; the project's leave-out rule, fixed before any library was measured, takes the worst groups, where mux2i_2 is at 9.76%.
+The kit median of each cell is in reports/kit_median_tt_025C_1v80.md, made by `rawcorner characterise --corner tt_025C_1v80` and copied by its `--install`: buf_8 9.36%, mux2i_2 9.75% and fa_1 8.90% over the worst groups, within the 10% that keeps a cell in the library, and a2bb2o_1 10.42% and ebufn_4 10.18%, which leave them out of tt_025C_1v80. Both stand on signoff/pending with their medians. Their cmax and cmin tables stay, because the gate at those corners is the direct runs. `signoff run signoff/rawcorner.toml` puts the tt_025C_1v80 corner (buf_8, mux2i_2 and fa_1) at 8.87% over 19312 entries from the kit's tables and passes its arcs check on 1210 of the 1249 items of the three tt libraries, where each table is simulated again on the netlist of its own corner. The 39 that miss are delay and slew items on ebufn_4's Z, which signoff simulates with the whole index as the external load; they stand on signoff/pending under a `tool:` row, and `rawcorner zcheck` runs the same points from its own decks with Z's own capacitance taken off the load (80 points, largest error 3.8 ps, `rawcorner zcheck --install` on the report of `signoff run signoff/rawcorner.toml`). signoff names mux2i_2 furthest, at 10.3% over all its groups; the project's leave-out rule, fixed before any library was measured, takes the worst groups, where mux2i_2 is at 9.75%.
 
 From nominal to cmax the delays move by a median per arc of +0.42% for buf_8 (worst entry +7.94%), +0.97% to +1.29% for a2bb2o_1 (+2.14%), +0.27% to +0.49% for mux2i_2 (+4.39%) and +0.77% to +1.28% for fa_1 (+1.95%); cmin moves them by about as much the other way (`rawcorner shifts`, reports/shifts_tt_025C_1v80.md).
 
