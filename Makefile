@@ -2,10 +2,11 @@
 # Makefile  Install, default job, tests and libraries
 # ----------------------------------------------------------------------
 
-PYTHON  ?= python3
-SAMPLE  ?= tt_025C_1v80_cmax
-CORNERS ?= tt_025C_1v80 tt_025C_1v80_cmax tt_025C_1v80_cmin
-RUN      = rawcorner $(if $(JOBS),--jobs $(JOBS))
+PYTHON       ?= python3
+SAMPLE       ?= tt_025C_1v80_cmax
+CORNERS      ?= tt_025C_1v80 tt_025C_1v80_cmax tt_025C_1v80_cmin
+TEST_WORKERS ?= $(shell nproc)
+RUN           = rawcorner $(if $(JOBS),--jobs $(JOBS))
 
 .PHONY: all install job test grids libs reports
 
@@ -21,7 +22,7 @@ job:
 	$(RUN) characterise --corner $(SAMPLE)
 
 test: install
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(TEST_WORKERS)
 
 grids:
 	$(RUN) grids --process tt

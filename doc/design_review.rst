@@ -274,6 +274,18 @@ The findings of the fourth review are listed in the following table, and the sec
      - Search probes are never stopped by a settling condition. Each runs to its own tstop and is classified.
      - 7.1, 7.5
      - Not built yet: the searches come with sdfxtp_1, whose row stands on signoff/pending. The own checks' pipe driver sets no stop.
+   * - DR-35
+     - medium
+     - Under pytest-xdist a session fixture is built once per worker, so both workers would extract the six cells at once, and a worker count in the pytest configuration would also start workers in every fault command.
+     - The worker count is given only on the command line of ``make test`` (``-n $(TEST_WORKERS)``, the usable CPUs by default). The extraction is made once per test run under a file lock in the run's shared temporary folder, and a failed extraction fails every worker's tests. Pools inside tests take the usable CPUs over PYTEST_XDIST_WORKER_COUNT, and the committed libraries are parsed once per worker. Tests parametrised over lib/*.lib fail when lib/ holds no library.
+     - 12
+     - The library tests test_empty_lib_folder_gives_one_case_that_fails and test_lib_folder_without_ebufn_4_gives_one_case_that_fails. Run: ``make test`` on cores 6 and 7 of an idle machine, 936 tests in 184 s with two workers and 182 s in one process.
+   * - DR-36
+     - medium
+     - signoff runs each fault's command on a clean and on a planted copy of the project, two side by side, and the commands of cmin_ratios_in_cmax_deck and three_state_ramp_stretched extracted cells with Magic and characterised ebufn_4 (61 s and 62 s on one core).
+     - Each command reaches its bug through committed fixtures: the stage-1 extractions of a2bb2o_1 and ebufn_4 under tests/fixtures/extract/, and Z's capacitance read from the committed cmax library, so that no command extracts or measures an output charge. Commands select their test with ``-k``. A deck that passes leaves no run folder, its raw file and log being in the cache.
+     - 12
+     - Run: each command on one core on a clean and on a planted copy, at most 17.8 s (three_state_ramp_stretched) with its planted copy failing by its named test, and ``signoff run signoff/rawcorner.toml --only faults`` 8 of 8 in 47 s on six cores. The netlist test test_committed_extraction_matches_a_fresh_one compares the fixtures with the run's own extraction, so they cannot go stale silently.
    * - DR-37
      - medium
      - The kit's buf_8 transitions at ff are 0.72 to 0.76 of those at tt, so a step set at tt would be a third too coarse there.

@@ -1,17 +1,36 @@
 # ----------------------------------------------------------------------
-# conftest.py  Shared extraction of the six cells
+# conftest.py  Shared extraction, worker CPUs and committed libraries
 # ----------------------------------------------------------------------
 
+import fcntl
+import functools
+import json
 import os
+import tempfile
+from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
+from liberty.parser import parse_liberty
 
 from rawcorner import kit
-from rawcorner.extract import extract_cells
+from rawcorner.extract import ExtractError, extract_cells
 
-JOBS = min(4, len(os.sched_getaffinity(0)))
+ROOT = Path(__file__).resolve().parents[1]
 
+
+# ---- CPUs per worker ---------------------------------------------------
+
+def worker_cpus():
+    """Usable CPUs shared out over the xdist workers of the run, at least one."""
+    workers = int(os.environ.get("PYTEST_XDIST_WORKER_COUNT", "1"))
+    return max(1, len(os.sched_getaffinity(0)) // workers)
+
+
+JOBS = min(4, worker_cpus())
+
+
+# ---- shared extraction -------------------------------------------------
 
 def snapshot(folder):
     return {
@@ -21,14 +40,93 @@ def snapshot(folder):
     }
 
 
-# one stage-1 run, with its class split, serves every test module
+def run_folder(tmp_path_factory):
+    """Base temporary folder of the whole run, which every xdist worker's own folder sits in."""
+    base = tmp_path_factory.getbasetemp()
+    return base.parent if "PYTEST_XDIST_WORKER" in os.environ else base
+
+
+def write_marker(marker, outcome):
+    written = marker.with_suffix(".part")
+    written.write_text(json.dumps(outcome))
+    written.replace(marker)
+
+
+def extract_once(shared, marker):
+    """Stage 1 into a fresh folder under shared, its outcome or its error written to marker."""
+    folder = Path(tempfile.mkdtemp(prefix="extract-", dir=shared))
+    try:
+        before = snapshot(kit.pdk_root())
+        # the workers that need it wait on this one run, so it takes every usable CPU
+        netlists = extract_cells(kit.CELLS, folder, jobs=min(4, len(os.sched_getaffinity(0))))
+        after = snapshot(kit.pdk_root())
+    except Exception as error:
+        write_marker(marker, {"error": f"{type(error).__name__}: {error}"})
+        raise
+
+    write_marker(marker, {
+        "folder": str(folder),
+        "netlists": {cell: str(path) for cell, path in netlists.items()},
+        "before": [[str(path), *stat] for path, stat in before.items()],
+        "after": [[str(path), *stat] for path, stat in after.items()],
+    })
+
+
+# One stage-1 run, with its class split, serves every test module of every
+# worker. The first worker to take the lock extracts and the others wait on
+# it, so the kit snapshot still brackets exactly one extraction.
 @pytest.fixture(scope="session")
 def extraction(tmp_path_factory):
-    before = snapshot(kit.pdk_root())
-    folder = tmp_path_factory.mktemp("extract")
-    netlists = extract_cells(kit.CELLS, folder, jobs=JOBS)
-    after = snapshot(kit.pdk_root())
-    return {"folder": folder, "netlists": netlists, "before": before, "after": after}
+    shared = run_folder(tmp_path_factory)
+    marker = shared / "extraction.json"
+    with open(shared / "extraction.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not marker.exists():
+            extract_once(shared, marker)
+        outcome = json.loads(marker.read_text())
+
+    if "error" in outcome:
+        raise ExtractError(f"the shared extraction of this run failed: {outcome['error']}")
+    return {
+        "folder": Path(outcome["folder"]),
+        "netlists": {cell: Path(path) for cell, path in outcome["netlists"].items()},
+        "before": {Path(path): (size, mtime) for path, size, mtime in outcome["before"]},
+        "after": {Path(path): (size, mtime) for path, size, mtime in outcome["after"]},
+    }
+
+
+# ---- committed libraries -----------------------------------------------
+
+@dataclass(frozen=True)
+class NoLibrary:
+    """Stands in for the libraries of a folder that holds none."""
+    folder: Path
+
+
+def committed_libraries(folder=ROOT / "lib"):
+    """One case per library under folder, or one failing case when there is none."""
+    paths = sorted(Path(folder).glob("*.lib"))
+    if not paths:
+        return [pytest.param(NoLibrary(Path(folder)), id="no-library")]
+    return [pytest.param(path, id=path.name) for path in paths]
+
+
+def committed(case):
+    """The library of one case; the stand-in of an empty folder fails the test."""
+    if isinstance(case, NoLibrary):
+        pytest.fail(f"no library under {case.folder}, so nothing was checked")
+    return case
+
+
+@functools.lru_cache(maxsize=None)
+def parsed_library(path, mtime_ns):
+    return parse_liberty(Path(path).read_text())
+
+
+def read_library(path):
+    """A committed library, parsed once per worker; callers must not change it."""
+    path = Path(path).resolve()
+    return parsed_library(path, path.stat().st_mtime_ns)
 
 
 def corner_netlist(extraction, folder, corner, cell):

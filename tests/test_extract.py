@@ -7,6 +7,7 @@ import stat
 
 import pytest
 
+from conftest import JOBS
 from rawcorner import kit
 from rawcorner.extract import (
     ExtractError,
@@ -15,8 +16,6 @@ from rawcorner.extract import (
     sort_capacitors,
     subckt_ports,
 )
-
-JOBS = 4
 
 
 # a missing Magic or kit makes these tests fail, never skip

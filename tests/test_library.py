@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
+from conftest import NoLibrary, committed, committed_libraries
 from rawcorner import arcs, characterise, grids, kit, liberty, library, reference, shipped
 from rawcorner.characterise import ArcResult
 
@@ -564,12 +565,25 @@ def test_comment_names_every_last_load_output_in_library_order():
     assert library.last_load_pins([second, limited, first]) == [("sky130_fd_sc_hd__ebufn_4", "Z"),
                                                                 ("sky130_fd_sc_hd__mux2i_2", "Y")]
 
-@pytest.mark.parametrize("path", sorted((ROOT / "lib").glob("*.lib")), ids=lambda path: path.name)
+@pytest.mark.parametrize("path", committed_libraries())
 def test_committed_comment_names_the_disable_zeros_where_ebufn_4_is(path):
-    text = path.read_text()
+    text = committed(path).read_text()
     header, spans = shipped.split_library(text)
     comment = str(parse_liberty(header + "}\n")["comment"]).strip('"')
     assert (DISABLE_SENTENCE in comment) == ("sky130_fd_sc_hd__ebufn_4" in spans)
+
+
+def test_empty_lib_folder_gives_one_case_that_fails(tmp_path):
+    (case,) = committed_libraries(tmp_path)
+    assert case.values == (NoLibrary(tmp_path),)
+    with pytest.raises(pytest.fail.Exception, match="no library under") as failure:
+        committed(*case.values)
+    assert str(tmp_path) in str(failure.value)
+
+    # one library gives its own case and no stand-in
+    (tmp_path / "one.lib").write_text("library (one) {\n}\n")
+    (case,) = committed_libraries(tmp_path)
+    assert committed(*case.values) == tmp_path / "one.lib" and case.id == "one.lib"
 
 
 # ---- interconnect shift --------------------------------------------------

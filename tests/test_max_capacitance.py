@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from liberty.parser import parse_liberty
 
+from conftest import committed, committed_libraries, read_library
 from rawcorner import arcs, characterise, kit, shipped
 from rawcorner.extract import extract_cell, subckt_ports
 
@@ -17,7 +17,7 @@ CELL = "sky130_fd_sc_hd__buf_8"
 
 
 def committed_pin(cell, pin):
-    library = parse_liberty(LIBRARY.read_text())
+    library = read_library(LIBRARY)
     group = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell][0]
     pin_group = [group for group in group.get_groups("pin") if str(group.args[0]).strip('"') == pin][0]
     return library, pin_group
@@ -40,10 +40,10 @@ def test_limit_load_in_the_last_interval_and_beyond_it():
     assert limit_load(loads, [0.02, 2.0, 1.0, 1.2], 1.5) == pytest.approx(0.001 + 0.009 * 1.48 / 1.98)
 
 
-@pytest.mark.parametrize("path", sorted((ROOT / "lib").glob("*.lib")), ids=lambda path: path.name)
+@pytest.mark.parametrize("path", committed_libraries())
 def test_committed_max_capacitance_follows_its_own_tables(path):
     # the least limit over the worst groups' smallest-slew rows, or the last load where none is reached
-    library = parse_liberty(path.read_text())
+    library = read_library(committed(path))
     limit = float(library["default_max_transition"])
     outputs = 0
     for cell in library.get_groups("cell"):

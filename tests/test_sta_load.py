@@ -12,6 +12,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
+from conftest import NoLibrary, committed, committed_libraries
 from rawcorner import kit, liberty, shipped
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -157,9 +158,15 @@ def synthetic_library(tmp_path_factory):
 # ---- committed libraries -----------------------------------------------
 # Until a library under lib/ holds ebufn_4, one case stands in for them and
 # fails, because a skip would hide that nothing was checked.
-COMMITTED = sorted(path for path in (ROOT / "lib").glob("*.lib") if holds(path, TRISTATE))
-COMMITTED_CASES = [pytest.param(path, id=path.name) for path in COMMITTED] or [
-    pytest.param(None, id="awaiting-ebufn_4-in-lib")]
+def committed_cases(folder=ROOT / "lib"):
+    cases = committed_libraries(folder)
+    if isinstance(cases[0].values[0], NoLibrary):
+        return cases
+    found = [case for case in cases if holds(case.values[0], TRISTATE)]
+    return found or [pytest.param(None, id="awaiting-ebufn_4-in-lib")]
+
+
+COMMITTED_CASES = committed_cases()
 
 
 # ---- checks ------------------------------------------------------------
@@ -208,6 +215,7 @@ def test_synthetic_load_step_passes_through(synthetic_library):
 @pytest.mark.parametrize("load", LOADS)
 @pytest.mark.parametrize("library", COMMITTED_CASES)
 def test_committed_z_looked_up_with_own_capacitance(library, load):
+    library = committed(library)
     if library is None:
         pytest.fail(f"no library under lib/ holds {TRISTATE} yet")
     loads = check_loads(library, load, COMMITTED_ARCS)
@@ -216,6 +224,18 @@ def test_committed_z_looked_up_with_own_capacitance(library, load):
 
 @pytest.mark.parametrize("library", COMMITTED_CASES)
 def test_committed_load_step_passes_through(library):
+    library = committed(library)
     if library is None:
         pytest.fail(f"no library under lib/ holds {TRISTATE} yet")
     check_load_steps(library)
+
+
+def test_lib_folder_without_ebufn_4_gives_one_case_that_fails(tmp_path):
+    (case,) = committed_cases(tmp_path)
+    with pytest.raises(pytest.fail.Exception, match="no library under"):
+        committed(*case.values)
+
+    # a library without ebufn_4 leaves the stand-in that fails in the test body
+    (tmp_path / "buffer.lib").write_text(f"library (buffer) {{\n  cell ({BUFFER}) {{\n  }}\n}}\n")
+    (case,) = committed_cases(tmp_path)
+    assert case.values == (None,) and case.id == "awaiting-ebufn_4-in-lib"

@@ -7,9 +7,8 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from liberty.parser import parse_liberty
 
-from conftest import ac_plots, corner_netlist, mean_ac_capacitance, run_case_deck
+from conftest import ac_plots, corner_netlist, mean_ac_capacitance, read_library, run_case_deck
 from rawcorner import characterise, kit, measure, shipped, spice
 
 CASES = Path(__file__).parent / "cases"
@@ -99,7 +98,7 @@ def test_preset_moves_the_enable_delay_by_less_than_half_a_percent(nominal, when
 # ---- disable delay by a second simulation ------------------------------
 
 def library_group(timing_type, when):
-    library = parse_liberty(LIBRARY.read_text())
+    library = read_library(LIBRARY)
     cell = library.get_groups("cell", CELL)[0]
     pin = cell.get_groups("pin", "Z")[0]
     for timing in pin.get_groups("timing"):

@@ -25,7 +25,7 @@ The tools that the project needs are given in the following table. They are used
 | Yosys | reading the written libraries and mapping designs |
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 
-The sky130A kit is read in place through $PDK_ROOT. The Python packages imported are numpy, scipy, matplotlib, klayout (its klayout.db module reads the kit's GDS) and liberty-parser, with pytest and spicelib for the tests (spicelib only cross-checks the raw reader).
+The sky130A kit is read in place through $PDK_ROOT. The Python packages imported are numpy, scipy, matplotlib, klayout (its klayout.db module reads the kit's GDS) and liberty-parser, with pytest, pytest-xdist and spicelib for the tests (spicelib only cross-checks the raw reader, and `make test` spreads the tests over the usable CPUs with pytest-xdist).
 
 ## 3 Stages
 
