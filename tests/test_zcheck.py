@@ -12,7 +12,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from conftest import JOBS, corner_netlist
+from conftest import JOBS, corner_netlist, worker_cpus
 from rawcorner import arcs, characterise, kit, raw, shipped
 from rawcorner.checks import kernel, table, zcheck
 from rawcorner.extract import extract_cells
@@ -296,7 +296,7 @@ def test_table_at_whole_index_load_misses(ebufn_extraction, tmp_path):
         tables = {name: (index_1, index_2, series.reshape(2, 2) * 1e9) for name, series in values.items()}
         group = zcheck.Group("A", arc.sense, arcs.COMBINATIONAL, "", tables)
         output = ebufn_output([group], own_pf, netlist)
-        rows = zcheck.check_outputs([output], [], build, workers=2)
+        rows = zcheck.check_outputs([output], [], build, workers=worker_cpus())
         assert sorted(row.table for row in rows) == sorted(zcheck.TABLES)
         assert all(row.point.startswith("centre") for row in rows)
         verdicts[meaning] = [row.passed for row in rows]
@@ -695,14 +695,14 @@ def test_own_decks_agree_with_the_characteriser_on_three_state_edges(ebufn_extra
     jobs = [characterise.plan_job(plan, arc, corner, characterise.grid_points(index_1, index_2), build,
                                   self_load=own) for arc in states]
     groups = []
-    for job, values, _, _ in characterise.run_jobs(jobs, workers=2):
+    for job, values, _, _ in characterise.run_jobs(jobs, workers=worker_cpus()):
         tables = {name: (index_1, index_2, series.reshape(2, 2) * 1e9) for name, series in values.items()}
         groups.append(zcheck.Group(job.arc.related, job.arc.sense, job.arc.timing_type, job.arc.when, tables))
     output = ebufn_output(groups, own_pf, netlist)
 
     points = [zcheck.Point(output, group, table, slew, load, "grid point")
               for group in groups for table in group.tables for slew in index_1 for load in index_2]
-    rows = zcheck.check_points(points, [output], build, workers=2)
+    rows = zcheck.check_points(points, [output], build, workers=worker_cpus())
     assert len(rows) == 4 * 4 * 2 - 2 * 4          # disable groups give no transition table
     misses = [f"{row.group} {row.table} {row.point}: {row.table_ps} against {row.ngspice_ps} ps"
               for row in rows if not row.passed]
