@@ -215,7 +215,7 @@ For the third review the code of the tt corners was read against the plan, and o
      - The Z check built its decks with the characteriser's deck builder and measured them with its edge code, so at every grid point it compared a table entry with its own run, and a ramp error confined to the three-state decks passed it.
      - The Z check has its own deck template, ngspice runner, crossing, delay, transition and disable code, and takes its trip points from the written library's header. It is placed in src/rawcorner/checks/ and shares with the characteriser the raw reader, the Liberty function reader that enumerates side states, the Liberty table names, and the kit's paths and corner table.
      - 7.3
-     - The Z check tests: test_imports_no_deck_builder_or_measurement_of_the_characteriser; test_own_decks_agree_with_the_characteriser_on_three_state_edges, which the planted fault three_state_ramp_stretched (the input ramp of every enable and disable deck stretched by half) fails. Run: ``rawcorner zcheck --install`` on the committed cmax and cmin libraries, 80 points, largest error 3.7 ps.
+     - The Z check tests: test_imports_no_deck_builder_or_measurement_of_the_characteriser; test_own_decks_agree_with_the_characteriser_on_three_state_edges and test_own_decks_agree_on_one_enable_and_one_disable_at_the_slowest_slew, which the planted fault three_state_ramp_stretched (the input ramp of every enable and disable deck stretched by half) fails; the fault's command runs the second. Run: ``rawcorner zcheck --install`` on the committed cmax and cmin libraries, 80 points, largest error 3.8 ps.
    * - DR-25
      - high
      - The scaled layers followed the absence of a pending row, so a row renamed to own:layer:m1 turned met1 on in the corner netlists, and ``make libs`` never ran the wire study.

@@ -113,7 +113,7 @@ The 1 to Z table changes sign at slow slews, where only the 0.5 ps bound applies
 7 Z check
 =========
 
-signoff's arcs check loads Z with the whole index as the external load, so its delay and slew items on Z run at a load larger by Z's capacitance and miss by up to 50.5% at small loads (``signoff run signoff/rawcorner.toml``). These items stand on the pending list under a row whose reason starts with ``tool:``, and ``rawcorner zcheck``, run by CI after signoff, stands in for them. It simulates every Z delay and slew item of signoff's report at its slew and load, and the centre of the middle grid cell of every Z table, with the external load equal to the index less Z's capacitance. A point passes within 5% or 2 ps, and the table lookup at an item's point must also agree with signoff's own table figure within 1% or 1 ps.
+signoff's arcs check loads Z with the whole index as the external load, so its delay and slew items on Z run at a load larger by Z's capacitance and miss by up to 50.9% at small loads (``signoff run signoff/rawcorner.toml``). These items stand on the pending list under a row whose reason starts with ``tool:``, and ``rawcorner zcheck``, run by CI after signoff, stands in for them. It simulates every Z delay and slew item of signoff's report at its slew and load, and the centre of the middle grid cell of every Z table, with the external load equal to the index less Z's capacitance. A point passes within 5% or 2 ps, and the table lookup at an item's point must also agree with signoff's own table figure within 1% or 1 ps.
 
 The check shares no deck or measurement code with the characteriser, because a check built from the characteriser's decks compares each grid entry with its own run. Its deck template, its ngspice runner and its crossing, delay, transition and disable code are its own. It is placed in src/rawcorner/checks/, where the ngspice runner, the crossing and transition code, the bilinear lookup and the report rows form a small kernel that the held-out constraint check and the timed-path check are to be built on as well, and the Z check module keeps only what is particular to Z. From the rest of the project it imports the raw reader, the Liberty function reader that enumerates side states, the Liberty table names, and the kit's paths and corner table. The Z check test test_imports_no_deck_builder_or_measurement_of_the_characteriser fails when any module under src/rawcorner/checks/ imports anything else. The differences of method are given in the following table.
 
@@ -142,6 +142,6 @@ The check shares no deck or measurement code with the characteriser, because a c
      - not looked up
      - its own bilinear lookup
 
-The disable arc keeps its definition, the 25 kΩ pull and the tenth of the swing, and the test test_disable_definition_matches_the_characteriser ties the two copies of those numbers together. On the committed cmax and cmin libraries the check passed 80 points, 48 of them signoff items and 32 centres, with the largest error 3.7 ps (0.6%) at the A to Z cell_fall point between grid points of the cmin library, and the largest relative error 2.6% (0.9 ps) on an A to Z fall_transition point between grid points of the cmax library (``rawcorner zcheck --install``, report "Three-state output tables against ngspice"). In the Z check test test_table_at_whole_index_load_misses the check passes on a small A to Z table made with Z's capacitance taken off the load and fails on one made with the whole index as the load.
+The disable arc keeps its definition, the 25 kΩ pull and the tenth of the swing, and the test test_disable_definition_matches_the_characteriser ties the two copies of those numbers together. On the committed cmax and cmin libraries the check passed 80 points, 48 of them signoff items and 32 centres, with the largest error 3.8 ps (0.6%) at the A to Z cell_fall point between grid points of the cmin library, and the largest relative error 2.9% (1.0 ps) on an A to Z fall_transition point between grid points of the cmax library (``rawcorner zcheck --install``, report "Three-state output tables against ngspice"). In the Z check test test_table_at_whole_index_load_misses the check passes on a small A to Z table made with Z's capacitance taken off the load and fails on one made with the whole index as the load.
 
 Two planted faults are patches under tests/faults/ with [[fault]] entries in the signoff configuration. ``z_capacitance_left_on_the_load`` simulates every point of a three-state output's tables with the whole index as the external load, and the characteriser test test_every_z_table_is_simulated_with_own_capacitance_taken_off, which checks the load of every job of ebufn_4's Z tables, catches it. ``three_state_ramp_stretched`` stretches the input ramp of every enable and disable deck by half while the data decks keep theirs. The Z check test test_own_decks_agree_with_the_characteriser_on_three_state_edges catches it: it characterises the four enable and disable arcs on a grid of two slews and two loads and runs the check's own decks at every grid point of every table.
