@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from conftest import NoLibrary, committed, committed_libraries
+from conftest import NoLibrary, committed, committed_libraries, read_library
 from rawcorner import arcs, characterise, grids, kit, liberty, library, reference, shipped
 from rawcorner.characterise import ArcResult
 
@@ -572,6 +572,27 @@ def test_committed_comment_names_the_disable_zeros_where_ebufn_4_is(path):
     comment = str(parse_liberty(header + "}\n")["comment"]).strip('"')
     assert (DISABLE_SENTENCE in comment) == ("sky130_fd_sc_hd__ebufn_4" in spans)
 
+
+
+@pytest.mark.parametrize("path", committed_libraries())
+def test_committed_comment_names_exactly_the_last_load_outputs(path):
+    # every output whose max_capacitance is its tables' last load, read from the file itself
+    library_group = read_library(committed(path))
+    comment = str(library_group["comment"]).strip('"')
+    limited = []
+    for cell in library_group.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            if pin["max_capacitance"] is None:
+                continue
+            loads = [shipped.table(group)[1][-1] for timing in pin.get_groups("timing") if timing["when"] is None
+                     and str(timing["timing_type"] or "").strip('"') != arcs.DISABLE
+                     for name in ("rise_transition", "fall_transition") for group in timing.get_groups(name)]
+            if float(pin["max_capacitance"]) >= max(loads):
+                limited.append((str(cell.args[0]).strip('"'), str(pin.args[0]).strip('"')))
+    if limited:
+        assert library.last_load_note(limited) in comment
+    else:
+        assert "is the last load of the tables" not in comment
 
 def test_empty_lib_folder_gives_one_case_that_fails(tmp_path):
     (case,) = committed_libraries(tmp_path)
