@@ -250,6 +250,12 @@ The findings of the fourth review are listed in the following table, and the sec
      - The result file names the cells that the study covered and the whole command line, in build/wires/ only, so that the committed report stays equal to CI's rebuild of it. The report names the cells it covers, and stage 3 refuses a result that did not cover every cell of the mission.
      - 6
      - The netlist tests test_one_cell_study_is_refused (with the met1 row listed and removed), test_study_of_all_six_cells_is_taken and the one-cell case of test_stage_3_refuses, which writes no netlist and no RC table. tests/cases/wires/one_cell.toml holds the result of ``rawcorner wires --cells sdfxtp_1``. The wire study tests test_result_round_trip and test_result_without_its_cells_fails.
+   * - DR-29
+     - high
+     - The parts still to come (sdfxtp_1 in the sample, ten libraries in signoff, the own checks on every library, the timed paths, three more faults) would take CI past 60 minutes at the costs measured with five cells in three tt libraries (2240 s).
+     - Tests spread over the usable CPUs, fault commands bounded to 30 s on one core through committed fixtures, the step and stop policy of section 7.1, and a fixed count of points in each own check.
+     - 12
+     - Run: .ci/run on a clean clone with an empty HOME under ``taskset -c 0,1``: install 3 s, tests 166 s, job 263 s (the cmax sample 238 s wall, 467 s ngspice CPU), signoff 41 s (its fault check 29 s), Z check 13 s, 486 s in all.
    * - DR-31
      - medium
      - The Z check held, in one module of 940 lines, the runner, crossings, lookup and report rows that the held-out constraint check and the timed-path check need as well, and its import test read that one file. A second own check could copy the code or import the characteriser's deck builder without a failing test. The README, the three-state document and DR-24 said that the Z check shared only the raw reader, while it also imported the Liberty function reader, the Liberty table names and the kit's paths.

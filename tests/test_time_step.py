@@ -73,7 +73,13 @@ def policy_jobs(corner_name, build):
 
 
 def run_pairs(jobs):
-    """Each job's values by the policy and by the reference, two ngspice processes an arc."""
+    """Each job's values by the policy and by the reference, two ngspice processes an arc.
+
+    One circuit holding every cell would pay the model load once a corner,
+    but its idle cells doubled the reference's transient CPU (11.4 s against
+    5.1 s on the same buf_8 blocks with five idle cells), which outweighs
+    the 4 s of a model load per arc.
+    """
     with ThreadPoolExecutor(max_workers=worker_cpus()) as pool:
         policy = list(pool.map(characterise.run_job, [job for _, job, _ in jobs]))
         reference = list(pool.map(characterise.run_job, [job for _, _, job in jobs]))

@@ -42,7 +42,7 @@ Stage 5 (timed paths) is not built yet. `rawcorner shifts` compares the scaled l
 
 ## 4 Sign-off
 
-`signoff run signoff/rawcorner.toml` judges the committed libraries against fresh ngspice runs on the same netlists, and compares the CI sample and the wire and corner reports with the ones just built. Its last line is the verdict, and only SIGNOFF PASS is signed off. signoff/pending lists every corner, cell, fault and check that is not built or not met yet, each with its reason, and `rawcorner pending` prints it and fails if one of the project's own accuracy gates (wire model, setup and hold at unseen points, timed paths) stands on it. signoff simulates a three-state output's tables with the whole index as the external load, while the index holds the pin's own capacitance, so `rawcorner zcheck` stands in for its items on such outputs: it simulates them again from its own deck template and measures them with its own code, with the pin's capacitance taken off the load, and fails when a point misses 5% or 2 ps. It lives in src/rawcorner/checks/, beside the small kernel that the own checks have in common, and it shares with the characteriser the raw reader, the Liberty function reader that enumerates side states, the Liberty table names, and the kit's paths and corner table. Its report goes to reports/zcheck.md through `rawcorner zcheck --install`, and CI fails when the report of its own run differs from that file. CI runs .ci/run, which installs what it uses, runs the tests, the default job, the sign-off and the Z check, and prints the time of each step.
+`signoff run signoff/rawcorner.toml` judges the committed libraries against fresh ngspice runs on the same netlists, and compares the CI sample and the wire and corner reports with the ones just built. Its last line is the verdict, and only SIGNOFF PASS is signed off. signoff/pending lists every corner, cell, fault and check that is not built or not met yet, each with its reason, and `rawcorner pending` prints it and fails if one of the project's own accuracy gates (wire model, setup and hold at unseen points, timed paths) stands on it. signoff simulates a three-state output's tables with the whole index as the external load, while the index holds the pin's own capacitance, so `rawcorner zcheck` stands in for its items on such outputs: it simulates them again from its own deck template and measures them with its own code, with the pin's capacitance taken off the load, and fails when a point misses 5% or 2 ps. It lives in src/rawcorner/checks/, beside the small kernel that the own checks have in common, and it shares with the characteriser the raw reader, the Liberty function reader that enumerates side states, the Liberty table names, and the kit's paths and corner table. Its report goes to reports/zcheck.md through `rawcorner zcheck --install`, and CI fails when the report of its own run differs from that file. CI runs .ci/run, which installs what it uses, runs the tests, the default job, the sign-off and the Z check, fails when the Z check's report differs from reports/zcheck.md, so that the figures cited from it cannot go stale, and prints the time of each step.
 
 ## 5 Libraries
 
