@@ -76,9 +76,9 @@ def run_pairs(jobs):
     """Each job's values by the policy and by the reference, two ngspice processes an arc.
 
     One circuit holding every cell would pay the model load once a corner,
-    but its idle cells doubled the reference's transient CPU (11.4 s against
-    5.1 s on the same buf_8 blocks with five idle cells), which outweighs
-    the 4 s of a model load per arc.
+    but its idle cells raised one reference run of four buf_8 blocks from
+    5.1 s to 11.4 s of CPU, model load included, which outweighs the 4 s of
+    a model load per arc.
     """
     with ThreadPoolExecutor(max_workers=worker_cpus()) as pool:
         policy = list(pool.map(characterise.run_job, [job for _, job, _ in jobs]))
