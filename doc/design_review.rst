@@ -42,7 +42,7 @@ The findings on the architecture are listed in the following table. The section 
      - Bilinear interpolation on the kit's grid misses delay and constraint values by far more than the bounds.
      - Refinement at every edge midpoint, the last interval included, and every cell centre, at most three rounds, misses listed by table.
      - 7.4
-     - tests/test_grids.py (synthetic tables off the grid in both axes and in the last interval); grids/tt.toml from ``rawcorner grids --process tt``. Setup and hold at unseen points come with the sequential cell.
+     - tests/test_grids.py (synthetic tables off the grid in both axes and in the last interval); grids/tt.toml from ``rawcorner grids --process tt``. The sequential tests test_constraint_lookup_off_the_grid_in_both_axes, test_constraint_lookup_in_the_last_interval_of_both_axes and test_constraint_refinement_floor_just_inside_and_past (2.49 and 2.51 ps). CI: ``rawcorner heldout`` searches setup and hold directly at fixed-seed points off the grid in both axes of every constraint table of every committed library, within 5 ps.
    * - DR-05
      - high
      - The met1 wire model misses its 10% gate on the planning figures (12.0% median over 19 pieces).
@@ -54,7 +54,7 @@ The findings on the architecture are listed in the following table. The section 
      - A missing crossing is the normal outcome of a failing search probe and of a disable arc.
      - Probes are classified by Q's level after checks on the clock edge and tstop; the disable arc uses a pull resistor and a 10% threshold.
      - 7.3, 7.5
-     - Not built yet for the constraint search, which carries its own tests and stands on the pending list. For delay tables a missing crossing fails the deck (tests/test_measure.py). tests/test_characterise.py: a disable edge measures to a tenth of the swing from the driven level, a driven level just past a tenth of the swing from its rail fails, and an output that never leaves its level runs again with a longer window. tests/test_three_state.py: ebufn_4's disable delay at the first grid point of the cmax library against a second simulation with its own deck (tests/cases/ebufn_4_disable.sp), for both edges.
+     - tests/test_constraints.py: the classifier on a pass, a fail, a missing clock edge, a short plot and Q away from its old level, each limit with a case just past it; a window that brackets at once, after one and after four doublings, and one that never does, which fails by name. For delay tables a missing crossing fails the deck (tests/test_measure.py). tests/test_characterise.py: a disable edge measures to a tenth of the swing from the driven level, a driven level just past a tenth of the swing from its rail fails, and an output that never leaves its level runs again with a longer window. tests/test_three_state.py: ebufn_4's disable delay at the first grid point of the cmax library against a second simulation with its own deck (tests/cases/ebufn_4_disable.sp), for both edges.
    * - DR-07
      - high
      - ngspice exits 0 after an aborted transient or a failed ``alter``.
@@ -66,7 +66,7 @@ The findings on the architecture are listed in the following table. The section 
      - A hold probe that passes when Q takes the new value makes hold the negated setup.
      - Hold passes when Q keeps the old value with no glitch beyond 10% of the swing.
      - 7.5
-     - Not built yet: the constraint search carries the test with a behavioural flop.
+     - tests/test_constraints.py: test_behavioural_flop_hold_is_its_own_not_the_setup gives back a behavioural flop's setup and hold within 0.5 ps with the two in both orders; the planted fault hold_passes_on_setup_rule fails it. tests/test_sequential.py: D's hold at one point against a second simulation from its own deck (tests/cases/constraints/second_probe.sp), 3 ps to either side.
    * - DR-09
      - medium
      - Magic writes the .ext beside the kit's .mag when run as root, and parallel runs read each other's files.
@@ -90,7 +90,7 @@ The findings on the architecture are listed in the following table. The section 
      - The kit ships a different grid at each corner.
      - One frozen grid per device corner.
      - 7.4, 12
-     - grids/tt.toml starts from the shipped tt indices of each arc. The ss and ff grids come with their corners.
+     - grids/tt.toml starts from the shipped tt indices of each arc, sdfxtp_1's constraint and pulse-width tables included. The ss and ff grids come with their corners.
    * - DR-13
      - high
      - A left-out corner turns CI green, and nothing stops an accuracy gate from standing on the pending list.
@@ -114,7 +114,7 @@ The findings on the architecture are listed in the following table. The section 
      - The DC state loses a stored level. sdfxtp_1 with CLK and SCE low settles Q opposite D, and ebufn_4 with TE_B high settles Z between the rails (1.345 V with A high, 0.448 V with A low), so the measured edge does not start from the old level.
      - The DC start applies to combinational arcs. Sequential and three-state decks set the level with a loading phase, let it settle, and check Q or Z at the old level just before the edge.
      - 7.2
-     - tests/test_three_state.py: before every measured enable edge of ebufn_4, for both states of A at the smallest and the largest grid point, Z lies within 2% of the swing of the other rail; with the preset removed the DC point leaves Z more than a tenth of the swing from that rail and the edge is refused; the preset moves the enable delay by less than 0.5% against an initial condition at the smallest slew and load. tests/test_characterise.py: an enable edge from 1.345, 0.448 or 0.037 V fails. Not built yet for sdfxtp_1, which carries its part of the test and stands on the pending list.
+     - tests/test_three_state.py: before every measured enable edge of ebufn_4, for both states of A at the smallest and the largest grid point, Z lies within 2% of the swing of the other rail; with the preset removed the DC point leaves Z more than a tenth of the swing from that rail and the edge is refused; the preset moves the enable delay by less than 0.5% against an initial condition at the smallest slew and load. tests/test_characterise.py: an enable edge from 1.345, 0.448 or 0.037 V fails. tests/test_sequential.py: test_q_holds_its_old_level_before_every_measured_clock_edge runs both clock arcs of sdfxtp_1 at the smallest and the largest point, both directions of Q, and finds Q within 0.1% of the swing of its old rail at the start of the measured clock edge. tests/test_constraints.py: a probe whose Q is away from its old level is refused.
    * - DR-17
      - medium
      - A deck of N points writes 2N plots, so a check for one plot per grid point fails every deck, and a check for at least N plots misses a lost edge.
@@ -133,6 +133,30 @@ The findings on the architecture are listed in the following table. The section 
      - The pool is sized by the usable CPUs, and the deck size is tied to the worker count (whole tables at 2 workers). The per-point CPU cost and signoff's time are measured again before the CI sample grows.
      - 7.1, 12
      - Run: the step times of every CI log. The tt library's wall and CPU times are given in the closing note of issue 8.
+   * - DR-20
+     - high
+     - SCE's setup and hold depend on which input SCE selects: 60 to 80 ps with D = 0 and SCD = 1 against 160 to 180 ps with D = 1 and SCD = 0 at tt (planning run), and signoff's arcs check stores either level.
+     - Each SCE point is searched in both states with D unequal to SCD, and the greater is written; the pulse width takes the greater of its two captured values, and hold the greater of Q kept and Q moved (DR-38). The held-out check takes the same rule.
+     - 7.5
+     - tests/test_constraints.py: the greater of the states through one table point, with unequal values in both orders, for SCE's setup, hold and the pulse width, the other state probed once where it is no greater. tests/test_heldout.py: test_sce_row_takes_the_greater_state in both orders. Run: ``signoff run signoff/rawcorner.toml``, SCE's setup and hold items at every tt corner.
+   * - DR-21
+     - high
+     - ``extract_fa`` finds no full adder straight after ``synth -run :fine``.
+     - ``techmap`` and ``opt -fast`` before ``extract_fa``.
+     - 8
+     - Not built yet: stage 5 carries the test, and its row stands on signoff/pending.
+   * - DR-22
+     - medium
+     - A pulse-width search from the setup window simulates negative widths, which ngspice 45 only warns about and runs with CLK flat, and widths below the ramp time never reach the rail.
+     - The width is searched from the ramp time upward, a pulse shorter than its ramp is a failing probe, the table is one-dimensional over the clock's slew, and a session fails on any warning, "non-increasing PWL" among them.
+     - 7.5
+     - tests/test_constraints.py: a pulse shorter than its ramp fails unsimulated; a step whose log warns of a non-increasing PWL fails its table by name, with the fake ngspice and with ngspice itself. tests/test_sequential.py: the high pulse width at one point against a second simulation, 3 ps to either side.
+   * - DR-23
+     - high
+     - With one deck a probe, the constraint searches would pay a model load at every step, 45 to 67 CPU-min a tt corner.
+     - One ngspice process in pipe mode serves a whole table, all its states included, and the next point starts from 50 ps either side of its neighbour's value; once bracketed, the search takes secant steps on the push-out or the glitch.
+     - 7.5, 12
+     - tests/test_constraints.py: the secant steps close a bracket in fewer probes than halving, and a score out of range leaves the search to halving. Run: the CPU of the constraint tables in the closing note of the issue that built sdfxtp_1.
 
 2 Cases on the cache and the reach of the checks
 ================================================
@@ -279,11 +303,11 @@ The findings of the fourth review are listed in the following table, and the sec
      - A settling stop would break the setup, hold and pulse-width searches: a passing hold probe never settles to the new level, and a passing setup probe would stop before the tstop that its classification needs.
      - Search probes are never stopped by a settling condition. Each runs to its own tstop and is classified.
      - 7.1, 7.5
-     - Not built yet: the searches come with sdfxtp_1, whose row stands on signoff/pending. The own checks' pipe driver sets no stop.
+     - The constraint searches send no stop: each probe's ``tran`` runs to the tstop of its shape, and the session fails a plot that ends before it (tests/test_constraints.py, the fake ngspice's short plot). The own checks' pipe driver sets no stop.
    * - DR-35
      - medium
      - Under pytest-xdist a session fixture is built once per worker, so both workers would extract the six cells at once, and a worker count in the pytest configuration would also start workers in every fault command.
-     - The worker count is given only on the command line of ``make test`` (``-n $(TEST_WORKERS)``, the usable CPUs by default). The extraction is made once per test run under a file lock in the run's shared temporary folder, and a failed extraction fails every worker's tests. Pools inside tests take the usable CPUs over PYTEST_XDIST_WORKER_COUNT, and the committed libraries are parsed once per worker. Tests parametrised over lib/*.lib fail when lib/ holds no library.
+     - The worker count is given only on the command line of ``make test`` (``-n $(TEST_WORKERS)``, the usable CPUs by default). The extraction is made once per test run under a file lock in the run's shared temporary folder, and a failed extraction fails every worker's tests. Pools inside tests take the usable CPUs over PYTEST_XDIST_WORKER_COUNT, and the committed libraries are parsed once per worker. Tests parametrised over ``lib/*.lib`` fail when lib/ holds no library.
      - 12
      - The library tests test_empty_lib_folder_gives_one_case_that_fails and test_lib_folder_without_ebufn_4_gives_one_case_that_fails. Run: ``make test`` on cores 6 and 7 of an idle machine, 936 tests in 184 s with two workers and 182 s in one process.
    * - DR-36
@@ -298,3 +322,43 @@ The findings of the fourth review are listed in the following table, and the sec
      - The expected edge is scaled per device corner by the kit's transition ratio to tt. Only tt's ratio (1.0) is set, and a device corner without one fails by name until its corner is built.
      - 7.1
      - The characteriser test test_process_without_transition_ratio_fails. tests/test_time_step.py lists its arcs per device corner, tt today, and takes each corner as it is built.
+
+6 Findings on the sequential cell
+=================================
+
+The findings made while sdfxtp_1 was built are listed in the following table, and the section column gives the section of rawcorner architecture that holds the fix.
+
+.. list-table:: Findings on the sequential cell
+   :header-rows: 1
+   :widths: 6 7 27 27 8 25
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - section
+     - test or run
+   * - DR-38
+     - high
+     - A hold probe that keeps Q's level sees no push-out. signoff's arcs check loads Q at the other rail for its hold items, and a trial library whose hold tables came from the kept probe alone (kit grid, nominal tt netlist) failed four of its eight hold items: the cell still failed 11 to 19 ps on the safe side of the written value at a 0.5 ns data slew.
+     - Hold is searched with Q kept at the level it must end at and with Q loaded at the other rail, where a probe passes as a setup probe does against a far-late data edge, and the greater value is written. The held-out check takes the same two states.
+     - 7.5
+     - tests/test_constraints.py: a hold table's two states and their order, and the greater of them through one table point. tests/test_heldout.py: test_hold_is_searched_keeping_and_moving_q. Run: ``signoff run signoff/rawcorner.toml``, every hold item of sdfxtp_1 at the three tt corners.
+   * - DR-39
+     - high
+     - The 2.5 ps rule grew the constraint grids from the kit's 3 by 3 to between 9 by 6 (SCD setup) and 15 by 15 (SCE setup), and a tt library's searches to 14556 probes and 1780 s of ngspice CPU, with the process, the neighbour's window and the secant steps of DR-23 already in place.
+     - One process serves a table with all its states. At each point the state that gave the greatest value at the point before is searched in full, and every other state is probed once at that value and searched upward only where it fails there. The far reference probe is simulated once per state and clock slew, an end that a widening leaves bounds the other side, a pulse tries its ramp time first, and a probe ends 0.6 ns after its later edge.
+     - 7.5, 12
+     - tests/test_constraints.py: test_table_point_writes_the_greater_state, test_reference_probe_serves_every_point_of_its_clock_slew, test_bracket_ends_within_resolution_on_the_passing_side, test_a_low_end_known_to_fail_is_not_run_again and test_pulse_width_tries_its_ramp_time_first. Run: ``rawcorner characterise --corner tt_025C_1v80`` and the CI times of the closing note.
+   * - DR-40
+     - high
+     - The held-out check found D's and SCD's hold rise tables 5.5 to 10.5 ps more pessimistic than its direct searches. With a low phase of 0.4 ns after the loading edge, the master had not settled after taking back the old level, and the hold with Q loaded opposite came out short by up to 28 ps (D at 0.01 ns slews, -49.1 against -77.0 ps).
+     - The low phase lasts 1 ns; with 2 ns every value stayed within 0.2 ps. The held-out check's own probes start their measured edges 1.1 ns after the loading edge falls for the same reason.
+     - 7.2, 7.5
+     - tests/test_sequential.py: test_hold_does_not_move_with_a_longer_low_phase. CI: ``rawcorner heldout`` on every committed library.
+   * - DR-41
+     - medium
+     - The classifier took the first 50% crossing of CLK within one ramp of the planned edge, which for a 1.5 ns clock slew reaches back to the loading edge, so every probe read a CLK to Q delay of 2.77 ns and SCD's setup failed after four doublings.
+     - The measured clock edge must cross 50% within its own ramp, give or take 1 ps.
+     - 7.5
+     - tests/test_constraints.py: test_clock_edge_outside_its_ramp_is_a_probe_error, just inside and just past the slack.

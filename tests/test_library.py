@@ -349,9 +349,21 @@ def test_frozen_tt_grid_starts_from_shipped_indices():
     frozen = grids.read_grid_toml(library.grid_file("tt"))
     cells = sorted({key[0] for key in frozen})
     _, shipped_cells = shipped.read("tt_025C_1v80", cells)
-    for (cell, related, output, *_), grid in frozen.items():
+    for (cell, related, output, *kind), grid in frozen.items():
         index_1, index_2 = grid["index_1"], grid["index_2"]
         pin = shipped_cells[cell].pins[output]
+
+        # a flop's constraint tables start from the kit's constraint indices
+        if kind and kind[0] in liberty.CONSTRAINT_TYPES:
+            for kit_1, kit_2, _ in shipped.constraint_tables(shipped_cells[cell], output, kind[0], related).values():
+                for value in kit_1:
+                    assert min(abs(value - point) for point in index_1) <= 1e-6 * value
+                if kit_2 is None:
+                    assert index_2 is None
+                    continue
+                for value in kit_2:
+                    assert min(abs(value - point) for point in index_2) <= 1e-6 * value
+            continue
 
         # every sense of a pin shares one grid
         for tables in shipped.timing_groups(shipped_cells[cell], output, related).values():
@@ -420,14 +432,25 @@ def test_frozen_grid_covers_every_built_arc():
         _, shipped_cells = shipped.read(kit.library_corner(corner).device, list(cells))
         for cell in cells:
             found = shipped_cells[cell]
+            flop = found.flip_flop
             for output in found.outputs:
                 pin = found.pins[output]
-                if pin.three_state:
+                if flop is not None and pin.function == flop.variables[0]:
+                    built = arcs.clock_arcs(cell, output, flop.clocked_on, flop.next_state, found.inputs)
+                elif pin.three_state:
                     built = arcs.three_state_arcs(cell, output, pin.function, pin.three_state, found.inputs)
                 else:
                     built = arcs.combinational_arcs(cell, output, pin.function, found.inputs)
                 for arc in built:
                     assert arc.grid_key in frozen
+
+            # a flop's constraint tables have grids of their own
+            if flop is not None:
+                class Plan:
+                    cell = found
+
+                for key in library.constraint_keys(Plan()):
+                    assert key in frozen
 
 
 # ---- three-state groups ------------------------------------------------

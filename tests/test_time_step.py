@@ -32,6 +32,7 @@ ARCS = {
         ("sky130_fd_sc_hd__ebufn_4", "A", arcs.COMBINATIONAL),
         ("sky130_fd_sc_hd__ebufn_4", "TE_B", arcs.ENABLE),
         ("sky130_fd_sc_hd__ebufn_4", "TE_B", arcs.DISABLE),
+        ("sky130_fd_sc_hd__sdfxtp_1", "CLK", arcs.RISING_EDGE),
     ],
 }
 
@@ -108,7 +109,8 @@ def test_every_cell_and_arc_kind_is_held_to_the_reference(compared):
     for corner_name, chosen in ARCS.items():
         labels = {label for corner, label, _, _ in compared if corner == corner_name}
         assert {label.split()[0] for label in labels} == {kit.short_name(cell) for cell, _, _ in chosen}
-        assert {timing_type for _, _, timing_type in chosen} == {arcs.COMBINATIONAL, arcs.ENABLE, arcs.DISABLE}
+        assert {timing_type for _, _, timing_type in chosen} == {arcs.COMBINATIONAL, arcs.ENABLE, arcs.DISABLE,
+                                                                 arcs.RISING_EDGE}
 
         # the disable table's largest load is among the points
         grid = library.load_grid(kit.library_corner(corner_name).grid_name)

@@ -151,6 +151,7 @@ class Function:
 COMBINATIONAL = "combinational"
 ENABLE = "three_state_enable"
 DISABLE = "three_state_disable"
+RISING_EDGE = "rising_edge"
 
 
 @dataclass(frozen=True)
@@ -237,6 +238,75 @@ def three_state_arcs(cell, output, function_text, three_state_text, inputs):
         value = function(dict(side))
         found.append(Arc(cell, output, enable_pin, enable_sense, side, ENABLE, output_rising=value))
         found.append(Arc(cell, output, enable_pin, disable_sense, side, DISABLE, output_rising=not value))
+    return found
+
+
+# ---- clock arcs ----------------------------------------------------------
+
+@dataclass(frozen=True)
+class ClockArc:
+    """Clock to output through one data input, with the select inputs that pick it.
+
+    The data input moves to Q's new level before the measured clock edge;
+    every other data input stays at Q's old level.
+    """
+    cell: str
+    output: str
+    related: str
+    data: str
+    side: tuple                # select inputs' levels
+    others: tuple = ()         # data inputs not selected
+    timing_type: str = RISING_EDGE
+    sense: str = "non_unate"
+
+    @property
+    def when(self):
+        return "&".join(pin if level else f"!{pin}" for pin, level in self.side)
+
+    @property
+    def label(self):
+        return f"{self.related}-{self.output}-{self.data}"
+
+    @property
+    def grid_key(self):
+        return (self.cell, self.related, self.output, self.timing_type)
+
+    def levels_for(self, rising):
+        """Held inputs for an edge to Q's new level rising or falling."""
+        return self.side + tuple((pin, not rising) for pin in self.others)
+
+
+def clock_arcs(cell, output, clock, next_state_text, inputs):
+    """One clock arc per data input of next_state and select state that passes it on.
+
+    A select input is one that next_state follows with both senses in
+    different states; a data input is followed with positive sense only.
+    """
+    function = Function(next_state_text)
+    data_inputs = [pin for pin in inputs if pin != clock]
+    unknown = function.pins - set(data_inputs)
+    if unknown:
+        raise FunctionError(f"{cell}: next_state names pins {sorted(unknown)} that are not data inputs")
+    senses = {pin: set() for pin in data_inputs}
+    for arc in combinational_arcs(cell, output, next_state_text, data_inputs):
+        senses[arc.related].add(arc.sense)
+    selects = [pin for pin in data_inputs if len(senses[pin]) > 1]
+    datas = [pin for pin in data_inputs if senses[pin] == {"positive_unate"}]
+    if not datas:
+        raise FunctionError(f"{cell}: next_state {next_state_text!r} follows no data input")
+
+    found = []
+    for pin in datas:
+        others = [other for other in datas if other != pin]
+        for levels in itertools.product((False, True), repeat=len(selects)):
+            state = dict(zip(selects, levels))
+            follows = all(
+                function({**state, **dict(zip(others, other_levels)), pin: True})
+                and not function({**state, **dict(zip(others, other_levels)), pin: False})
+                for other_levels in itertools.product((False, True), repeat=len(others))
+            )
+            if follows:
+                found.append(ClockArc(cell, output, clock, pin, tuple(state.items()), tuple(others)))
     return found
 
 

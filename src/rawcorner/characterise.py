@@ -84,6 +84,20 @@ DISABLE_SETTLE_PER_RC = 0.5
 # Z's capacitance with the driver off: a ramp on Z of this 20% to 80% time
 OUTPUT_CHARGE_SLEW = 0.01e-9
 
+# ---- clock arcs ----------------------------------------------------------
+# From the DC point a flop's Q settles opposite D, so every measured clock
+# edge follows a loading edge of fast ramps that stores the old level. The
+# data input moves to the new level while CLK is high, and the low phase
+# lasts until Q has settled through its load at the old level.
+LOADING_START = 0.1e-9
+LOADING_RAMP = 0.01e-9 / (measure.SLEW_UPPER - measure.SLEW_LOWER)
+LOADING_HIGH = 1.0e-9
+LOADING_LOW = 0.6e-9
+LOADING_EDGES = 6          # expected output edges in the low phase
+
+# input pins of a cell without arcs from them take their charge over this ramp
+INPUT_CHARGE_SLEW = 0.01e-9
+
 
 class CharacteriseError(RuntimeError):
     pass
@@ -181,7 +195,7 @@ def stop_condition(arc, vdd, input_rising):
 
 
 def output_rises(arc, input_rising):
-    if arc.timing_type == arcs.ENABLE:
+    if arc.timing_type in (arcs.ENABLE, arcs.RISING_EDGE):
         return arc.output_rising
     return input_rising == (arc.sense == "positive_unate")
 
@@ -197,8 +211,11 @@ def plot_label(point, edge):
 
 
 def input_edges(arc):
-    """Input edges a grid point runs: both for a data arc, the one that enables or disables Z."""
-    if arc.timing_type == arcs.COMBINATIONAL:
+    """Input edges a grid point runs: both for a data arc, the one that enables or disables Z.
+
+    A clock arc's edges name the data input's move, which Q follows.
+    """
+    if arc.timing_type in (arcs.COMBINATIONAL, arcs.RISING_EDGE):
         return EDGES
     return ("rising",) if arc.sense == "positive_unate" else ("falling",)
 
@@ -307,6 +324,131 @@ def arc_deck(job):
                       includes=spice.model_includes(job.netlist), stops=stops, ramp_ends=ramp_ends)
 
 
+# ---- clock decks ---------------------------------------------------------
+
+@dataclass
+class ClockShape:
+    clock: list                # PWL pairs of the clock
+    data: list                 # PWL pairs of the selected data input
+    edge_start: float          # the measured clock edge's ramp starts here
+    ramp: float
+    tstop: float
+    tmax: float
+
+
+def clock_shape(slew, load, strength, process, data_rising, vdd, stretch=1, reference=False):
+    """Loading edge, settling low phase and measured edge of one clock-arc run."""
+    shape = waveform(slew, load, strength, process, stretch, reference=reference)
+    expected_edge = (EDGE_BASE + EDGE_PER_FARAD * load / strength) * TRANSITION_RATIO[process]
+    loading_fall = LOADING_START + LOADING_RAMP + LOADING_HIGH
+    edge_start = float(spice.number(loading_fall + LOADING_RAMP + LOADING_LOW
+                                    + LOADING_EDGES * expected_edge * stretch))
+    clock = [(0.0, 0.0), (LOADING_START, 0.0), (LOADING_START + LOADING_RAMP, vdd), (loading_fall, vdd),
+             (loading_fall + LOADING_RAMP, 0.0), (edge_start, 0.0), (edge_start + shape.ramp, vdd)]
+    old, new = (0.0, vdd) if data_rising else (vdd, 0.0)
+    move = LOADING_START + LOADING_RAMP + LOADING_HIGH / 2
+    data = [(0.0, old), (move, old), (move + LOADING_RAMP, new)]
+
+    # as in waveform, tstop lies a fixed part of a step past the tmax grid
+    steps = math.ceil((edge_start + shape.tstop - shape.edge_delay) / shape.tmax)
+    tstop = float(spice.number((steps + TSTOP_OFFSET) * shape.tmax))
+    return ClockShape(clock, data, edge_start, shape.ramp, tstop, shape.tmax)
+
+
+def pwl(pairs):
+    return " ".join(f"{time:.9g} {spice.number(level)}" for time, level in pairs)
+
+
+def clock_stop(arc, vdd, edge_start, output_rising):
+    settled = (f"v({arc.output}) > {spice.number(vdd * (1 - SETTLED_SHARE))}" if output_rising
+               else f"v({arc.output}) < {spice.number(vdd * SETTLED_SHARE)}")
+    return (f"stop when time > {spice.number(edge_start)} "
+            f"when v({arc.related}) > {spice.number(vdd * (1 - RAMP_END_SHARE))} when {settled}")
+
+
+def clock_deck(job):
+    """One run per grid point and direction of Q, each after its own loading edge."""
+    arc, corner = job.arc, job.corner
+    vdd = corner.vdd
+    strength = drive_strength(arc.cell)
+    held = sorted({pin for pin, _ in arc.levels_for(True)})
+    blocks, labels, tstops, stops, ramp_ends = [], [], [], [], []
+    for number, point in enumerate(job.points):
+        slew, load = point
+        stopped = armed(job, number)
+        for edge in input_edges(arc):
+            rising = edge == "rising"
+            shape = clock_shape(slew, load, strength, corner.process, rising, vdd, job.stretch, job.reference)
+            levels = dict(arc.levels_for(rising))
+            alters = "".join(f"alter vside{index} dc = {spice.number(vdd if levels[pin] else 0.0)}\n"
+                             for index, pin in enumerate(held))
+            stop = clock_stop(arc, vdd, shape.edge_start, rising) + "\n" if stopped else ""
+            block = (
+                f"echo {spice.POINT_MARK} {len(blocks)}\n"
+                f"delete all\n"
+                f"{alters}"
+                f"alter cload {spice.number(load)}\n"
+                f"alter @vin[pwl] = [ {pwl(shape.clock)} ]\n"
+                f"alter @vdata[pwl] = [ {pwl(shape.data)} ]\n"
+                f"{stop}"
+                f"tran {spice.number(shape.tmax)} {spice.number(shape.tstop)} 0 {spice.number(shape.tmax)}\n"
+                f"write out.raw v({arc.related}) v({arc.output}) i(vin)"
+            )
+            if stopped:
+                block += f"\ndelete all\n{FLUSH}"
+            blocks.append(block)
+            labels.append(plot_label(point, edge).replace("input", f"{arc.data}"))
+            tstops.append(shape.tstop)
+            stops.append(stopped)
+            ramp_ends.append(shape.edge_start + shape.ramp * (1 - RAMP_END_SHARE))
+
+    first = clock_shape(*job.points[0], strength, corner.process, True, vdd, job.stretch, job.reference)
+    side = "\n".join(f"vside{index} {pin} 0 0" for index, pin in enumerate(held))
+    text = spice.render(
+        "clock.sp",
+        cell=arc.cell, related=arc.related, output=arc.output, data=arc.data,
+        state=f"{arc.timing_type} through {arc.data}" + (f", {arc.when}" if arc.when else ""),
+        models=str(kit.combined_models()), process=corner.process,
+        netlist=job.netlist, temp=spice.number(corner.temp), vdd=spice.number(vdd),
+        clock=pwl(first.clock), data_wave=pwl(first.data), side_sources=side or "* none",
+        load=spice.number(job.points[0][1]), ports=" ".join(job.ports), points="\n".join(blocks),
+    )
+    name = f"{corner.name}__{kit.short_name(arc.cell)}__{arc.label}__{job.first}"
+    if job.stretch > 1:
+        name += f"__x{job.stretch}"
+    if job.reference:
+        name += "__reference"
+    return spice.Deck(name=name, text=text, points=labels, tstops=tstops,
+                      includes=spice.model_includes(job.netlist), stops=stops, ramp_ends=ramp_ends)
+
+
+def measure_clock(arc, corner, point, plot, strength, input_rising, stretch=1, armed=False, reference=False):
+    """Clock to output delay and transition of one run; Q must hold its old level up to the edge."""
+    slew, load = point
+    vdd = corner.vdd
+    shape = clock_shape(slew, load, strength, corner.process, input_rising, vdd, stretch, reference)
+    time, clock, response = _waves(arc, plot)
+    where = f"{arc.cell} {arc.label} {plot_label(point, EDGES[0] if input_rising else EDGES[1])}"
+    if armed and float(time[-1]) >= shape.tstop * (1 - 1e-9):
+        raise Unsettled(f"{where}: output not within {SETTLED_SHARE:.1%} of its rail by {shape.tstop:.4g} s")
+    stop = min(shape.tstop, float(time[-1]))
+    before, after = (0.0, vdd) if input_rising else (vdd, 0.0)
+    try:
+        # the loading edge stored the old level, or the run is refused
+        if not measure.settled(time, response, before, SETTLED_SHARE * vdd, shape.edge_start):
+            raise Unsettled(f"{where}: {arc.output} not at its old level at {shape.edge_start:.4g} s")
+        if not measure.settled(time, response, after, SETTLE_TOLERANCE * vdd, stop):
+            raise Unsettled(f"{where}: output not settled at {stop:.4g} s")
+        edge = "rise" if input_rising else "fall"
+        results = {
+            f"cell_{edge}": measure.delay(time, clock, response, vdd, True, input_rising, shape.edge_start, stop),
+            f"{edge}_transition": measure.transition(time, response, vdd, input_rising, shape.edge_start, stop),
+        }
+    except measure.MeasureError as error:
+        raise CharacteriseError(f"{where}: {error}") from None
+    return results, None
+
+
 # ---- measurement -------------------------------------------------------
 
 def _waves(arc, plot):
@@ -381,7 +523,8 @@ def measure_disable(arc, corner, point, plot, strength, input_rising, stretch=1,
 
 
 def run_job(job):
-    deck = arc_deck(job)
+    clocked = job.arc.timing_type == arcs.RISING_EDGE
+    deck = clock_deck(job) if clocked else arc_deck(job)
     usage = {}
     try:
         plots = spice.run_deck(deck, job.run_root, job.cache_dir, usage)
@@ -390,6 +533,8 @@ def run_job(job):
     strength = drive_strength(job.arc.cell)
     edges = input_edges(job.arc)
     measure_one = measure_disable if job.arc.timing_type == arcs.DISABLE else measure_edge
+    if clocked:
+        measure_one = measure_clock
     measured = {}
     unsettled = []
     for number, point in enumerate(job.points):
@@ -499,6 +644,71 @@ def greatest_capacitance(charges, vdd, where):
     return float(values.max()) / vdd, {label: charge / vdd for label, charge in charges.items()}
 
 
+# ---- input pins without arcs ---------------------------------------------
+
+def input_charge_deck(cell, pin, others, load_pins, corner, netlist, ports):
+    """Both edges of one input from the DC point, in every state of the other inputs."""
+    shape = waveform(INPUT_CHARGE_SLEW, 0.0, drive_strength(cell), corner.process)
+    blocks, labels, tstops = [], [], []
+    for levels in itertools.product((False, True), repeat=len(others)):
+        state = " ".join(f"{other}={int(level)}" for other, level in zip(others, levels))
+        for edge in EDGES:
+            start, end = (0.0, corner.vdd) if edge == "rising" else (corner.vdd, 0.0)
+            pulse = " ".join(spice.number(value) for value in (
+                start, end, shape.edge_delay, shape.ramp, shape.ramp, shape.width, shape.period))
+            alters = "".join(f"alter vheld{index} dc = {spice.number(corner.vdd if level else 0.0)}\n"
+                             for index, level in enumerate(levels))
+            blocks.append(
+                f"echo {spice.POINT_MARK} {len(blocks)}\ndelete all\n{alters}"
+                f"alter @vin[pulse] [ {pulse} ]\n"
+                f"tran {spice.number(shape.tmax)} {spice.number(shape.tstop)} 0 {spice.number(shape.tmax)}\n"
+                f"write out.raw v({pin}) i(vin)"
+            )
+            labels.append(f"{state} {edge} {pin}")
+            tstops.append(shape.tstop)
+    sources = [f"vheld{index} {other} 0 0" for index, other in enumerate(others)]
+    text = spice.render(
+        "input_charge.sp",
+        cell=cell, pin=pin, models=str(kit.combined_models()), process=corner.process,
+        netlist=netlist, temp=spice.number(corner.temp), vdd=spice.number(corner.vdd),
+        sources="\n".join(sources) or "* none", edge_delay=spice.number(shape.edge_delay),
+        ramp=spice.number(shape.ramp), width=spice.number(shape.width), period=spice.number(shape.period),
+        loads="\n".join(f"cload{index} {output} 0 {spice.number(load)}"
+                        for index, (output, load) in enumerate(load_pins)) or "* none",
+        ports=" ".join(ports), points="\n".join(blocks),
+    )
+    name = f"{corner.name}__{kit.short_name(cell)}__{pin}-charge"
+    return spice.Deck(name=name, text=text, points=labels, tstops=tstops,
+                      includes=spice.model_includes(netlist)), shape
+
+
+def input_charges(plan, pins, corner, build, load=0.0):
+    """Rise and fall charges of each pin, by state, in coulombs: {pin: ([rise], [fall])}.
+
+    Each output carries load farads.
+    """
+    cell = plan.cell
+    found = {}
+    for pin in pins:
+        others = [other for other in cell.inputs if other != pin]
+        deck, shape = input_charge_deck(cell.name, pin, others, [(output, load) for output in cell.outputs],
+                                        corner, str(plan.netlist.resolve()), plan.ports)
+        try:
+            plots = spice.run_deck(deck, str(Path(build, "runs").resolve()), str(Path(build, "cache").resolve()))
+        except spice.DeckError as error:
+            raise CharacteriseError(str(error)) from None
+        rises, falls = [], []
+        for label, plot in zip(deck.points, plots):
+            rising = "rising" in label
+            try:
+                charge = measure.charge(plot["time"], plot["i(vin)"], shape.edge_delay, shape.tstop * (1 - 1e-9))
+            except measure.MeasureError as error:
+                raise CharacteriseError(f"{cell.name} {label}: {error}") from None
+            (rises if rising else falls).append(charge if rising else -charge)
+        found[pin] = (rises, falls)
+    return found
+
+
 # ---- pool --------------------------------------------------------------
 
 # A deck pays 4.3 s of model load, and a point about 0.4 s of transients.
@@ -588,11 +798,17 @@ class CellPlan:
 def plan_cell(shipped_cell, netlist):
     ports = subckt_ports(netlist)
     found = []
+    flop = shipped_cell.flip_flop
     for output in shipped_cell.outputs:
         pin = shipped_cell.pins[output]
         if not pin.function:
             raise CharacteriseError(f"{shipped_cell.name} {output}: only outputs with a function are built")
-        if pin.three_state:
+        if flop is not None and pin.function.strip() in flop.variables:
+            if pin.function.strip() != flop.variables[0]:
+                raise CharacteriseError(f"{shipped_cell.name} {output}: only an output of the state itself is built")
+            found += arcs.clock_arcs(shipped_cell.name, output, flop.clocked_on, flop.next_state,
+                                     shipped_cell.inputs)
+        elif pin.three_state:
             found += arcs.three_state_arcs(shipped_cell.name, output, pin.function, pin.three_state,
                                            shipped_cell.inputs)
         else:

@@ -86,6 +86,12 @@ def command_netlists(arguments):
         print(f"installed {installed}")
 
 
+def grid_size(result):
+    if result.index_2 is None:
+        return f"{len(result.index_1)} points"
+    return f"{len(result.index_1)} x {len(result.index_2)}"
+
+
 def command_grids(arguments):
     from .library import CORNER_CELLS, check_grids, grid_report, refine_grids
 
@@ -95,6 +101,8 @@ def command_grids(arguments):
     command = "rawcorner grids --process " + arguments.process
     if arguments.cells:
         command += " --cells " + " ".join(arguments.cells)
+    if arguments.timing_types:
+        command += " --timing-types " + " ".join(arguments.timing_types)
     if arguments.check:
         command += " --check"
         checked = check_grids(arguments.process, cells, arguments.build, arguments.jobs)
@@ -103,17 +111,17 @@ def command_grids(arguments):
         target.write_text(grid_report(arguments.process, checked, command))
         for key, result in checked:
             status = "misses " + ", ".join(sorted(result.misses)) if result.misses else "meets the limit"
-            print(f"grid {' '.join(key)}: {len(result.index_1)} x {len(result.index_2)}, {status}")
+            print(f"grid {' '.join(key)}: {grid_size(result)}, {status}")
         print(f"wrote {target}")
         if arguments.install:
             installed = Path("reports") / target.name
             shutil.copyfile(target, installed)
             print(f"installed {installed}")
         return
-    for key, result in refine_grids(arguments.process, cells, arguments.build, arguments.jobs, command):
+    for key, result in refine_grids(arguments.process, cells, arguments.build, arguments.jobs, command,
+                                    arguments.timing_types):
         status = "misses " + ", ".join(sorted(result.misses)) if result.misses else "meets the limit"
-        print(f"grid {' '.join(key)}: {len(result.index_1)} x {len(result.index_2)} "
-              f"after {result.rounds_run} rounds, {status}")
+        print(f"grid {' '.join(key)}: {grid_size(result)} after {result.rounds_run} rounds, {status}")
         for name, points in sorted(result.misses.items()):
             largest = max(points, key=lambda point: abs(point[2] - point[3]))
             print(f"  {name}: {len(points)} test points miss, the largest by "
@@ -141,8 +149,17 @@ def command_characterise(arguments):
             per_point = f", {figures['cpu_seconds'] / simulated:.2f} s a point" if simulated else ""
             print(f"ngspice {kit.short_name(cell)} at {corner}: {figures['points']} points in {figures['decks']} "
                   f"decks ({figures['cached']} from the cache), {figures['cpu_seconds']:.0f} s CPU{per_point}")
-        print(f"library {corner}: {path} in {time.monotonic() - started:.0f} s wall, "
-              f"{sum(figures['cpu_seconds'] for figures in usage.values()):.0f} s ngspice CPU")
+            searches = figures.get("searches")
+            if searches:
+                print(f"ngspice {kit.short_name(cell)} at {corner}: {searches['searches']} searches, "
+                      f"{searches['probes']} probes ({searches['cached']} searches from the cache), "
+                      f"{searches['cpu_seconds']:.0f} s CPU")
+                for table, slew in searches.get("at_floor", []):
+                    print(f"{kit.short_name(cell)} {table} at a CLK slew of {slew:.4g} ns: the flop captures at the "
+                          f"ramp time, which is written")
+        total = sum(figures["cpu_seconds"] + figures.get("searches", {}).get("cpu_seconds", 0.0)
+                    for figures in usage.values())
+        print(f"library {corner}: {path} in {time.monotonic() - started:.0f} s wall, {total:.0f} s ngspice CPU")
         if arguments.install:
             target = Path("lib") / path.name
             target.parent.mkdir(exist_ok=True)
@@ -202,6 +219,28 @@ def command_zcheck(arguments):
         print(f"installed {installed}")
 
 
+def command_heldout(arguments):
+    from .checks.heldout import run
+
+    command = "rawcorner " + (f"--build {arguments.build} " if arguments.build != "build" else "")
+    command += f"heldout --config {arguments.config}"
+    if arguments.library or arguments.corner:
+        command += f" --library {arguments.library} --corner {arguments.corner}"
+    result = run(arguments.config, arguments.build, arguments.jobs, command, arguments.library, arguments.corner)
+    for row in result.failed:
+        print(f"heldout {row.label}: {row.reason}")
+    print(f"heldout: {len(result.checked)} tables searched, {result.searches} searches of {result.probes} probes, "
+          f"{len(result.failed)} rows failed")
+    print(f"heldout: CPU {result.cpu:.1f} s, wall {result.wall:.1f} s")
+    print(f"wrote {result.path}")
+    if not result.passed:
+        raise RuntimeError(f"the held-out check fails; see {result.path}")
+    if arguments.install:
+        installed = Path("reports") / result.path.name
+        shutil.copyfile(result.path, installed)
+        print(f"installed {installed}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rawcorner", description=__doc__)
     parser.add_argument("--build", default="build", help="build folder (default: build)")
@@ -230,6 +269,7 @@ def main(argv=None):
     refine = commands.add_parser("grids", help="refine and freeze index grids")
     refine.add_argument("--process", default="tt", choices=["tt", "ss", "ff"])
     refine.add_argument("--cells", nargs="+")
+    refine.add_argument("--timing-types", nargs="+", help="refine only the arcs of these timing types")
     refine.add_argument("--check", action="store_true",
                         help="check the frozen grids by the miss rule and write a report; change nothing")
     refine.add_argument("--install", action="store_true", help="with --check, copy the report into reports/")
@@ -257,6 +297,13 @@ def main(argv=None):
     zcheck.add_argument("--config", default="signoff/rawcorner.toml", help="signoff configuration")
     zcheck.add_argument("--install", action="store_true", help="copy the report into reports/")
     zcheck.set_defaults(run=command_zcheck)
+
+    heldout = commands.add_parser("heldout", help="setup and hold at off-grid points against direct searches")
+    heldout.add_argument("--config", default="signoff/rawcorner.toml", help="signoff configuration")
+    heldout.add_argument("--library", help="check this library alone, at --corner")
+    heldout.add_argument("--corner", help="library corner of --library")
+    heldout.add_argument("--install", action="store_true", help="copy the report into reports/")
+    heldout.set_defaults(run=command_heldout)
 
     arguments = parser.parse_args(argv)
     arguments.command_line = shlex.join(["rawcorner", *(sys.argv[1:] if argv is None else argv)])

@@ -286,6 +286,9 @@ def refine(index_1, index_2, simulate, rounds=3, rel=DELAY_REL, abs_=DELAY_ABS):
 # ---- grid file ----------------------------------------------------------
 
 BARE_KEY = re.compile(r"[A-Za-z0-9_-]+")
+
+# the one kind of table over a single axis, the clock's pulse width
+ONE_AXIS_KEY = "min_pulse_width"
 GRID_FIELDS = ("index_1", "index_2", "misses", "self_capacitance")
 
 
@@ -349,7 +352,11 @@ def write_grid_toml(path, grids, comment):
         lines.append("")
         lines.append(f"[{_toml_key(key)}]")
         lines.append(f"index_1 = {_toml_numbers(_axis(grid['index_1'], 'index_1').tolist())}")
-        lines.append(f"index_2 = {_toml_numbers(_axis(grid['index_2'], 'index_2').tolist())}")
+        # a table over one slew, as a pulse width's, has no index_2
+        if grid.get("index_2") is None and key[-1] != ONE_AXIS_KEY:
+            raise ValueError(f"grid {key} has no index_2")
+        if grid.get("index_2") is not None:
+            lines.append(f"index_2 = {_toml_numbers(_axis(grid['index_2'], 'index_2').tolist())}")
         missed = list(grid.get("misses") or [])
         if missed:
             if not all(isinstance(name, str) for name in missed):
@@ -388,7 +395,8 @@ def _read_grid(table, key, path):
         raise GridFileError(f"{path}: grid {'.'.join(key)} misses is not a list of names")
     grid = {
         "index_1": _read_numbers(table, "index_1", key, path),
-        "index_2": _read_numbers(table, "index_2", key, path),
+        "index_2": _read_numbers(table, "index_2", key, path) if "index_2" in table or key[-1] != ONE_AXIS_KEY
+        else None,
         "misses": missed,
     }
     if "self_capacitance" in table:

@@ -11,6 +11,8 @@ from liberty.types import Attribute, EscapedString, Group
 NS = 1e-9
 PF = 1e-12
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "min_pulse_width")
 
 
 class WriterError(ValueError):
@@ -29,6 +31,23 @@ class TimingModel:
 
 
 @dataclass
+class ConstraintModel:
+    pin: str               # the constrained pin, which carries the group
+    related: str
+    timing_type: str       # setup_rising, hold_rising or min_pulse_width
+    index_1: list          # ns, the related pin's slew
+    index_2: list          # ns, the constrained pin's slew; None for a pulse width
+    tables: dict           # rise_constraint, fall_constraint in ns
+
+
+@dataclass
+class FlipFlopModel:
+    variables: tuple
+    clocked_on: str
+    next_state: str
+
+
+@dataclass
 class PinModel:
     name: str
     direction: str
@@ -39,6 +58,8 @@ class PinModel:
     timing: list = field(default_factory=list)
     three_state: str = ""
     capacitance: float = 0.0         # pF, a three-state output's own
+    clock: bool = False
+    constraints: list = field(default_factory=list)
 
 
 @dataclass
@@ -47,6 +68,7 @@ class CellModel:
     area: float
     pg_pins: list
     pins: list
+    flip_flop: FlipFlopModel = None
 
 
 # ---- formatting --------------------------------------------------------
@@ -79,6 +101,13 @@ def template_name(index_1, index_2):
     return f"del_1_{len(index_1)}_{len(index_2)}"
 
 
+def constraint_template_name(index_1, index_2):
+    """The kit's names: vio_N_M_1 over both slews, constraint_N_0_1 over the clock's alone."""
+    if index_2 is None:
+        return f"constraint_{len(index_1)}_0_1"
+    return f"vio_{len(index_1)}_{len(index_2)}_1"
+
+
 # ---- max_capacitance ---------------------------------------------------
 
 def max_capacitance(index_2, transitions, limit):
@@ -104,7 +133,7 @@ def max_capacitance(index_2, transitions, limit):
 
 # ---- header ------------------------------------------------------------
 
-def header(shipped, corner, comment, templates):
+def header(shipped, corner, comment, templates, constraint_templates=()):
     library = copy.deepcopy(shipped)
     library.args = [_quoted(f"rawcorner_sky130_fd_sc_hd__{corner.name}")]
     library.groups = [group for group in library.groups if group.group_name != "cell"]
@@ -141,6 +170,19 @@ def header(shipped, corner, comment, templates):
         ], [])
         position += 1
         library.groups.insert(position, group)
+        existing.add(name)
+    for (size_1, size_2) in sorted(constraint_templates, key=lambda sizes: (sizes[0], sizes[1] or 0)):
+        name = constraint_template_name(range(size_1), None if size_2 is None else range(size_2))
+        if name in existing:
+            continue
+        attributes = [Attribute("variable_1", _quoted("related_pin_transition"))]
+        if size_2 is not None:
+            attributes.append(Attribute("variable_2", _quoted("constrained_pin_transition")))
+        attributes.append(Attribute("index_1", _index(range(1, size_1 + 1))))
+        if size_2 is not None:
+            attributes.append(Attribute("index_2", _index(range(1, size_2 + 1))))
+        position += 1
+        library.groups.insert(position, Group("lu_table_template", [_quoted(name)], attributes, []))
         existing.add(name)
     return library
 
@@ -190,8 +232,38 @@ def _timing_group(model):
     return Group("timing", [], attributes, groups)
 
 
+def _constraint_group(model):
+    if model.timing_type not in CONSTRAINT_TYPES:
+        raise WriterError(f"constraint from {model.related} has timing type {model.timing_type}")
+    missing = set(CONSTRAINT_TABLES) - set(model.tables)
+    if missing:
+        raise WriterError(f"{model.timing_type} from {model.related} lacks {sorted(missing)}")
+    groups = []
+    for name in CONSTRAINT_TABLES:
+        attributes = [Attribute("index_1", _index(model.index_1))]
+        values = np.asarray(model.tables[name], dtype=float)
+        if model.index_2 is None:
+            if values.shape != (len(model.index_1),):
+                raise WriterError(f"{model.timing_type} {name} does not fit its index")
+            values = [_quoted(", ".join(_number(value) for value in values))]
+            if not np.all(np.isfinite(model.tables[name])):
+                raise WriterError("a table holds NaN or infinity")
+        else:
+            if values.shape != (len(model.index_1), len(model.index_2)):
+                raise WriterError(f"{model.timing_type} {name} does not fit its indices")
+            attributes.append(Attribute("index_2", _index(model.index_2)))
+            values = _values(values)
+        attributes.append(Attribute("values", values))
+        groups.append(Group(name, [constraint_template_name(model.index_1, model.index_2)], attributes, []))
+    attributes = [Attribute("related_pin", _quoted(model.related)),
+                  Attribute("timing_type", _quoted(model.timing_type))]
+    return Group("timing", [], attributes, groups)
+
+
 def _pin_group(pin):
     attributes = [Attribute("direction", _quoted(pin.direction))]
+    if pin.clock:
+        attributes.append(Attribute("clock", _quoted("true")))
     if pin.direction == "input":
         capacitance = max(pin.rise_capacitance, pin.fall_capacitance)
         if capacitance <= 0:
@@ -217,11 +289,21 @@ def _pin_group(pin):
         Attribute("related_power_pin", _quoted("VPWR")),
     ]
     groups = [_timing_group(model) for model in pin.timing]
+    groups += [_constraint_group(model) for model in pin.constraints]
     return Group("pin", [_quoted(pin.name)], attributes, groups)
+
+
+def _flip_flop_group(flop):
+    return Group("ff", [_quoted(name) for name in flop.variables], [
+        Attribute("clocked_on", _quoted(flop.clocked_on)),
+        Attribute("next_state", _quoted(flop.next_state)),
+    ], [])
 
 
 def cell_group(cell):
     groups = [copy.deepcopy(group) for group in cell.pg_pins]
+    if cell.flip_flop is not None:
+        groups.append(_flip_flop_group(cell.flip_flop))
     groups += [_pin_group(pin) for pin in cell.pins]
     return Group("cell", [_quoted(cell.name)], [Attribute("area", cell.area)], groups)
 
@@ -231,7 +313,11 @@ def write(path, shipped, corner, comment, cells):
         (len(model.index_1), len(model.index_2))
         for cell in cells for pin in cell.pins for model in pin.timing
     }
-    library = header(shipped, corner, comment, templates)
+    constraint_templates = {
+        (len(model.index_1), None if model.index_2 is None else len(model.index_2))
+        for cell in cells for pin in cell.pins for model in pin.constraints
+    }
+    library = header(shipped, corner, comment, templates, constraint_templates)
     library.groups += [cell_group(cell) for cell in cells]
     text = str(library)
     path.parent.mkdir(parents=True, exist_ok=True)

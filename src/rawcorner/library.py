@@ -3,17 +3,18 @@
 # ----------------------------------------------------------------------
 
 import csv
+import sys
 from collections import defaultdict
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
-from dataclasses import replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from . import arcs, characterise, grids, kit, liberty, reference, scaling, shipped
+from . import arcs, characterise, constraints, grids, kit, liberty, reference, scaling, shipped
 
-TT_CELLS = ("sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__a2bb2o_1",
-            "sky130_fd_sc_hd__mux2i_2", "sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__ebufn_4")
+TT_CELLS = ("sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__a2bb2o_1", "sky130_fd_sc_hd__mux2i_2",
+            "sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__ebufn_4", "sky130_fd_sc_hd__sdfxtp_1")
 CORNER_CELLS = {
     "tt_025C_1v80": TT_CELLS,
     "tt_025C_1v80_cmax": TT_CELLS,
@@ -64,7 +65,9 @@ def timing_models(results):
         for result in group:
             if (result.index_1, result.index_2) != (first.index_1, first.index_2):
                 raise LibraryError(f"{result.arc.cell} {related}: side states differ in grid")
-        if any(result.arc.side for result in group):
+
+        # a clock arc is written as its worst group only, as the kit writes it
+        if timing_type != arcs.RISING_EDGE and any(result.arc.side for result in group):
             models += [
                 liberty.TimingModel(related, sense, result.arc.when, result.index_1, result.index_2, result.tables,
                                     timing_type)
@@ -95,13 +98,29 @@ def output_max_capacitance(models, max_transition):
     return min(limits)
 
 
-def cell_model(plan, results, vdd, max_transition, self_loads=None):
-    """self_loads gives each three-state output's own capacitance in farads."""
+def cell_model(plan, results, vdd, max_transition, self_loads=None, sequential=None):
+    """self_loads gives each three-state output's own capacitance in farads.
+
+    sequential, for a flop, holds its constraint models and the charges of
+    its inputs, which no delay arc drives.
+    """
     cell = plan.cell
     self_loads = self_loads or {}
     pg_pins = cell.group.get_groups("pg_pin")
     pins = []
+    flop = cell.flip_flop
+    if (flop is None) != (sequential is None):
+        raise LibraryError(f"{cell.name}: constraint tables and an ff group come together")
     for name in cell.inputs:
+        if sequential is not None:
+            if name not in sequential.charges:
+                raise LibraryError(f"{cell.name} input {name} has no charge")
+            rises, falls = sequential.charges[name]
+            rise, fall = pin_capacitance(rises, vdd), pin_capacitance(falls, vdd)
+            pins.append(liberty.PinModel(
+                name, "input", rise_capacitance=rise, fall_capacitance=fall, clock=name == flop.clocked_on,
+                constraints=[model for model in sequential.models if model.pin == name]))
+            continue
         related = [result for result in results if result.arc.related == name]
         if not related:
             raise LibraryError(f"{cell.name} input {name} has no arc")
@@ -120,7 +139,104 @@ def cell_model(plan, results, vdd, max_transition, self_loads=None):
             three_state=three_state,
             capacitance=self_loads[(cell.name, name)] / 1e-12 if three_state else 0.0,
         ))
-    return liberty.CellModel(cell.name, cell.area, pg_pins, pins)
+    flop_model = None if flop is None else liberty.FlipFlopModel(flop.variables, flop.clocked_on, flop.next_state)
+    return liberty.CellModel(cell.name, cell.area, pg_pins, pins, flop_model)
+
+
+# ---- flops -------------------------------------------------------------
+
+@dataclass
+class Sequential:
+    models: list               # liberty.ConstraintModel, each with its pin
+    charges: dict              # pin -> ([rise], [fall]) in coulombs
+    usage: dict
+    at_floor: list             # (table name, clock slew in ns) where a pulse passed at its ramp time
+
+
+def constraint_keys(plan):
+    """Grid keys of a flop's constraint tables: setup and hold of each data input, and CLK's pulse width."""
+    cell, flop = plan.cell, plan.cell.flip_flop
+    data = [pin for pin in cell.inputs if pin != flop.clocked_on and pin in arcs.Function(flop.next_state).pins]
+    keys = [(cell.name, flop.clocked_on, pin, timing_type)
+            for pin in data for timing_type in (constraints.SETUP, constraints.HOLD)]
+    return keys + [(cell.name, flop.clocked_on, flop.clocked_on, constraints.PULSE)]
+
+
+def key_searches(key):
+    """Each table of a constraint key with its searches, whose greatest value is written."""
+    cell, _, pin, timing_type = key
+    tables = {}
+    for rising in (True, False):
+        table = constraints.RISE if rising else constraints.FALL
+        tables[table] = (constraints.pulse_searches(cell, rising) if timing_type == constraints.PULSE
+                         else constraints.data_searches(cell, pin, timing_type, rising))
+    return tables
+
+
+def search_points(index_1, index_2):
+    """Points in seconds, row by row; a pulse width has no second slew."""
+    if index_2 is None:
+        return [(slew * 1e-9, None) for slew in index_1]
+    return [(clock * 1e-9, data * 1e-9) for clock in index_1 for data in index_2]
+
+
+def search_load(grid, plan):
+    """Q's load for every search: the first load of its clock arcs' grid, in farads."""
+    keys = {arc.grid_key for arc in plan.arcs if arc.timing_type == arcs.RISING_EDGE}
+    if len(keys) != 1 or next(iter(keys)) not in grid:
+        raise LibraryError(f"{plan.cell.name}: no clock-arc grid to take the search load from")
+    return grid[next(iter(keys))][1][0] * 1e-12
+
+
+def constraint_jobs(plan, key, index_1, index_2, corner, build, load, known=None):
+    """(table, job) of each table of one key over its grid; known maps a state's label to values found."""
+    points = search_points(index_1, index_2)
+    largest = max(index_1 + ([] if index_2 is None else index_2)) * 1e-9
+    return [(table, constraints.TableJob(
+        searches=searches, corner=corner, netlist=str(plan.netlist.resolve()), ports=list(plan.ports),
+        load=load, points=points, run_root=str(Path(build, "runs").resolve()),
+        cache_dir=str(Path(build, "cache").resolve()), largest_slew=largest,
+        known={search.label: dict((known or {}).get(search.label, {})) for search in searches}))
+        for table, searches in key_searches(key).items()]
+
+
+def constraint_tables(jobs, results, points):
+    """Each table's values in ns, point by point, and (table, clock slew in ns) where a pulse's ramp time is written."""
+    tables, at_floor = {}, []
+    for (table, _), result in zip(jobs, results):
+        tables[table] = np.array([result.values[point] for point in points]) * 1e9
+        at_floor += [(table, point[0] * 1e9) for point in result.at_floor]
+    return tables, sorted(at_floor)
+
+
+def build_sequential(plan, corner, grid, build, workers):
+    """Constraint models and input charges of a flop on the frozen grid."""
+    load = search_load(grid, plan)
+    entries, usage, floors = [], {"searches": 0, "probes": 0, "cpu_seconds": 0.0, "cached": 0}, []
+    for key in constraint_keys(plan):
+        if key not in grid:
+            raise LibraryError(f"no frozen grid for {' '.join(key)}")
+        index_1, index_2 = grid[key]
+        entries.append((key, index_1, index_2, constraint_jobs(plan, key, index_1, index_2, corner, build, load)))
+    flat = [job for *_, jobs in entries for _, job in jobs]
+    results = iter(constraints.run_tables(flat, workers or characterise.workers_available()))
+
+    models = []
+    for key, index_1, index_2, jobs in entries:
+        found = [next(results) for _ in jobs]
+        for result in found:
+            usage["searches"] += 1
+            usage["probes"] += result.probes
+            usage["cpu_seconds"] += result.cpu_seconds
+            usage["cached"] += result.cached
+        tables, at_floor = constraint_tables(jobs, found, search_points(index_1, index_2))
+        if index_2 is not None:
+            tables = {name: values.reshape(len(index_1), len(index_2)) for name, values in tables.items()}
+        models.append(liberty.ConstraintModel(key[2], key[1], key[3], list(index_1),
+                                              None if index_2 is None else list(index_2), tables))
+        floors += [(f"{key[2]} {key[3]} {table}", slew) for table, slew in at_floor]
+    charges = characterise.input_charges(plan, plan.cell.inputs, corner, build, load)
+    return Sequential(models, charges, usage, floors)
 
 
 def default_tables(results):
@@ -155,7 +271,50 @@ def write_tables(path, results):
                                          name, slew, load, f"{result.tables[name][row][column]:.7f}"])
 
 
-def kit_report(path, corner, command, errors, kept):
+def write_constraints(path, models):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["pin", "related", "timing_type", "table", "related_slew_ns", "pin_slew_ns", "value_ns"])
+        for model in models:
+            for name, table in model.tables.items():
+                values = np.atleast_1d(np.asarray(table, dtype=float))
+                for row, related_slew in enumerate(model.index_1):
+                    if model.index_2 is None:
+                        writer.writerow([model.pin, model.related, model.timing_type, name, related_slew, "",
+                                         f"{values[row]:.7f}"])
+                        continue
+                    for column, pin_slew in enumerate(model.index_2):
+                        writer.writerow([model.pin, model.related, model.timing_type, name, related_slew, pin_slew,
+                                         f"{values[row][column]:.7f}"])
+
+
+def constraint_comparison(shipped_cell, models):
+    """(pin, timing type, table, entries, median and largest difference in ps) against the kit's tables.
+
+    Each of the project's tables is interpolated at the kit's index points.
+    """
+    rows = []
+    for model in models:
+        kit_tables = shipped.constraint_tables(shipped_cell, model.pin, model.timing_type, model.related)
+        for name in liberty.CONSTRAINT_TABLES:
+            kit_index_1, kit_index_2, kit_values = kit_tables[name]
+            differences = []
+            for row, related_slew in enumerate(kit_index_1):
+                if model.index_2 is None:
+                    ours = grids.interpolate_1d(model.index_1, model.tables[name], related_slew)
+                    differences.append(ours - kit_values[row])
+                    continue
+                for column, pin_slew in enumerate(kit_index_2):
+                    ours = grids.interpolate(model.index_1, model.index_2, model.tables[name], related_slew, pin_slew)
+                    differences.append(ours - kit_values[row][column])
+            differences = 1e3 * np.array(differences)
+            rows.append((model.pin, model.timing_type, name, len(differences), float(np.median(differences)),
+                         float(differences[np.argmax(np.abs(differences))])))
+    return rows
+
+
+def kit_report(path, corner, command, errors, kept, constraint_rows=None):
     lines = [
         f"# Kit median at {corner.name}",
         "",
@@ -178,6 +337,18 @@ def kit_report(path, corner, command, errors, kept):
             f"| {kit.short_name(error.cell)} | {error.entries} | {100 * error.median:.2f} | "
             f"{100 * error.worst:.1f} | {'yes' if error.cell in kept else 'no'} |"
         )
+    for cell, rows in (constraint_rows or {}).items():
+        lines += [
+            "",
+            f"The constraint tables of {kit.short_name(cell)} are compared with the kit's as differences, ours less "
+            "the kit's, in ps at the kit's index points. They do not enter the median, which takes the CLK to Q "
+            "tables only.",
+            "",
+            "| pin | timing type | table | entries | median difference (ps) | largest difference (ps) |",
+            "|---|---|---|---|---|---|",
+        ]
+        lines += [f"| {pin} | {timing_type} | {name} | {entries} | {median:+.1f} | {largest:+.1f} |"
+                  for pin, timing_type, name, entries, median, largest in rows]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
 
@@ -264,12 +435,25 @@ def build_corner(corner_name, cells, build, workers=None, command=None):
             for cell in cells
         ]
         kept = [error.cell for error in errors if error.passes]
-        kit_report(build / "reports" / f"kit_median_{corner.name}.md", corner, command, errors, kept)
 
-    models = [cell_model(plan, by_cell[plan.cell.name], corner.vdd, max_transition, self_loads)
+    sequential = {}
+    for plan in plans:
+        if plan.cell.name in kept and plan.cell.flip_flop is not None:
+            sequential[plan.cell.name] = build_sequential(plan, corner, grid, build, workers)
+            usage[plan.cell.name]["searches"] = {**sequential[plan.cell.name].usage,
+                                                 "at_floor": sequential[plan.cell.name].at_floor}
+    if errors:
+        compared = {cell: constraint_comparison(shipped_cells[cell], found.models)
+                    for cell, found in sequential.items()}
+        kit_report(build / "reports" / f"kit_median_{corner.name}.md", corner, command, errors, kept, compared)
+
+    models = [cell_model(plan, by_cell[plan.cell.name], corner.vdd, max_transition, self_loads,
+                         sequential.get(plan.cell.name))
               for plan in plans if plan.cell.name in kept]
     for cell in cells:
         write_tables(build / "char" / corner.name / f"{cell}.csv", by_cell[cell])
+    for cell, found in sequential.items():
+        write_constraints(build / "char" / corner.name / f"{cell}.constraints.csv", found.models)
     path = library_path(build / "lib", corner.name)
     note = interconnect_note(plans[0].netlist) if corner.interconnect != "nominal" else ""
     liberty.write(path, shipped_library, corner, library_comment(command, models, note), models)
@@ -357,7 +541,60 @@ def refine_arc(plan, key, corner, build, self_load, run, axes=None, rounds=3):
     return result
 
 
-def _refine_all(process, cells, build, workers, frozen=None):
+def kit_search_load(plan):
+    """Q's load for searches while grids are refined: the kit's first load, which refinement keeps (farads)."""
+    arc = next(arc for arc in plan.arcs if arc.timing_type == arcs.RISING_EDGE)
+    tables = next(iter(shipped.timing_groups(plan.cell, arc.output, arc.related).values()))
+    return float(tables["cell_rise"][1][0]) * 1e-12
+
+
+def refine_constraint(plan, key, corner, build, load, run, axes=None, rounds=3):
+    """Refined grid of one constraint key from the kit's indices, by the 2.5 ps rule.
+
+    run takes a list of constraints.TableJob and returns their results in
+    order. A pulse width's single axis is refined with a one-point second
+    axis, which the result drops.
+    """
+    _, related, pin, timing_type = key
+    one_axis = timing_type == constraints.PULSE
+    if axes is None:
+        index_1, index_2, _ = shipped.constraint_tables(plan.cell, pin, timing_type, related)["rise_constraint"]
+        index_1 = [float(value) for value in index_1]
+        index_2 = None if one_axis else [float(value) for value in index_2]
+    else:
+        index_1 = [float(value) for value in axes[0]]
+        index_2 = None if axes[1] is None else [float(value) for value in axes[1]]
+    known = defaultdict(dict)
+
+    def simulate(points):
+        slews_1 = sorted({x for x, _ in points})
+        wanted = [(x * 1e-9, None if one_axis else y * 1e-9) for x, y in points]
+        jobs = constraint_jobs(plan, key, slews_1, None if one_axis else sorted({y for _, y in points}),
+                               corner, build, load, known)
+        for _, job in jobs:
+            job.points = wanted
+            job.largest_slew = max(max(index_1), max(index_2 or [0.0])) * 1e-9
+        results = run([job for _, job in jobs])
+        print(f"grid {' '.join(key[1:])}: {len(points)} points searched in {len(jobs)} tables", file=sys.stderr,
+              flush=True)
+        for result in results:
+            for label, values in result.states.items():
+                known[label].update(values)
+        tables, _ = constraint_tables(jobs, results, wanted)
+        return tables
+
+    result = grids.refine(index_1, index_2 or [0.0], simulate, rounds=rounds, rel=0.0,
+                          abs_=TABLE_FLOORS["constraint"])
+    if one_axis:
+        result.index_2 = None
+    return result
+
+
+def timing_type_of(key):
+    return key[3] if len(key) > 3 else arcs.COMBINATIONAL
+
+
+def _refine_all(process, cells, build, workers, frozen=None, timing_types=None):
     """(key, RefineResult) of every arc, refined from the kit's indices or, given frozen grids, checked on them."""
     device = next(name for name, conditions in kit.DEVICE_CORNERS.items() if conditions["process"] == process)
     corner = kit.library_corner(device)
@@ -372,6 +609,12 @@ def _refine_all(process, cells, build, workers, frozen=None):
         plans.append(characterise.plan_cell(shipped_cells[cell], netlist))
 
     keys = {arc.grid_key: plan for plan in plans for arc in plan.arcs}
+    searched = {key: plan for plan in plans if plan.cell.flip_flop is not None for key in constraint_keys(plan)}
+    keys.update(searched)
+    if timing_types:
+        keys = {key: plan for key, plan in keys.items() if timing_type_of(key) in timing_types}
+        if not keys:
+            raise LibraryError(f"no arc of {', '.join(cells)} has timing type {', '.join(timing_types)}")
     if frozen is not None:
         missing = sorted(set(keys) - set(frozen))
         if missing:
@@ -379,11 +622,21 @@ def _refine_all(process, cells, build, workers, frozen=None):
 
     self_loads = characterise.output_capacitances(plans, corner, build)
     pool = ProcessPoolExecutor(max_workers=workers)
+    sessions = ThreadPoolExecutor(max_workers=workers or characterise.workers_available())
 
     def run(jobs):
         return list(pool.map(characterise.run_job, jobs))
 
+    def search(jobs):
+        return list(sessions.map(constraints.run_table, jobs))
+
     def refine_pin(plan, key):
+        if key in searched:
+            load = kit_search_load(plan)
+            if frozen is None:
+                return key, refine_constraint(plan, key, corner, build, load, search)
+            axes = (frozen[key]["index_1"], frozen[key]["index_2"])
+            return key, refine_constraint(plan, key, corner, build, load, search, axes=axes, rounds=0)
         self_load = self_loads.get((plan.cell.name, key[2]))
         if frozen is None:
             return key, refine_arc(plan, key, corner, build, self_load, run)
@@ -395,12 +648,13 @@ def _refine_all(process, cells, build, workers, frozen=None):
             return list(threads.map(lambda key: refine_pin(keys[key], key), sorted(keys)))
     finally:
         pool.shutdown()
+        sessions.shutdown()
 
 
-def refine_grids(process, cells, build, workers=None, command=None):
-    """Refine every arc's grid on the nominal netlist of the device corner."""
+def refine_grids(process, cells, build, workers=None, command=None, timing_types=None):
+    """Refine every arc's grid, or those of some timing types, on the nominal netlist of the device corner."""
     command = command or f"rawcorner grids --process {process}"
-    refined = _refine_all(process, cells, build, workers)
+    refined = _refine_all(process, cells, build, workers, timing_types=timing_types)
 
     path = grid_file(process)
     existing = grids.read_grid_toml(path) if path.exists() else {}
@@ -436,7 +690,8 @@ def grid_report(process, checked, command):
         "nominal netlist of its device corner at each grid point, at every interval midpoint of each axis on "
         "every grid line of the other, and at every cell centre, each side state apart. A test point misses "
         f"where bilinear interpolation between grid points is off the simulated value by more than {limit}, "
-        "whichever is larger. The grids were not changed.",
+        f"whichever is larger, or by more than {TABLE_FLOORS['constraint'] * 1e3:g} ps in a constraint or "
+        "pulse-width table. The grids were not changed.",
         "",
         "| cell | pin | timing type | grid | largest error | largest relative error | tables that miss "
         "| test points that miss | largest miss |",
@@ -458,9 +713,15 @@ def grid_report(process, checked, command):
             tables = ", ".join(sorted(missed))
         else:
             count, where, tables = 0, "-", "none"
+        size = (f"{len(result.index_1)} points" if result.index_2 is None
+                else f"{len(result.index_1)} x {len(result.index_2)}")
+        if timing_type in liberty.CONSTRAINT_TYPES:
+            where = where.replace(" pF", " ns")
+            relative_text = "-"
+        else:
+            relative_text = f"{100 * relative:.2f}%"
         lines.append(f"| {kit.short_name(cell)} | {related} to {output} | {timing_type} "
-                     f"| {len(result.index_1)} x {len(result.index_2)} | {1e3 * largest:.2f} ps "
-                     f"| {100 * relative:.2f}% | {tables} | {count} | {where} |")
+                     f"| {size} | {1e3 * largest:.2f} ps | {relative_text} | {tables} | {count} | {where} |")
     lines += ["", "The largest errors are those of the worst group of each arc (worst/), the greatest over its "
               "side states, which the library writes without `when`. The tables that miss are named by side "
               "state (related pin, output, state) or worst/, a test point that misses in several of them is "

@@ -41,6 +41,27 @@ class Cell:
     def outputs(self):
         return [pin.name for pin in self.pins.values() if pin.direction == "output"]
 
+    @property
+    def flip_flop(self):
+        """The cell's own ff group (not its test_cell's), or None."""
+        groups = self.group.get_groups("ff")
+        if not groups:
+            return None
+        if len(groups) > 1:
+            raise LibertyError(f"cell {self.name} has {len(groups)} ff groups")
+        group = groups[0]
+        clocked_on, next_state = _value(group, "clocked_on"), _value(group, "next_state")
+        if not clocked_on or not next_state:
+            raise LibertyError(f"cell {self.name}: its ff group lacks clocked_on or next_state")
+        return FlipFlop(tuple(str(name).strip('"') for name in group.args), str(clocked_on), str(next_state))
+
+
+@dataclass
+class FlipFlop:
+    variables: tuple           # state and its complement, as (IQ, IQ_N)
+    clocked_on: str
+    next_state: str
+
 
 # ---- text slicing ------------------------------------------------------
 
@@ -171,3 +192,27 @@ def timing_tables(cell, output, related, sense=None):
     if sense not in groups:
         raise LibertyError(f"{cell.name} has no {sense} timing from {related} to {output}")
     return groups[sense]
+
+def constraint_tables(cell, pin, timing_type, related=None):
+    """The shipped rise and fall constraint tables of one pin and timing type; index_2 None over one slew."""
+    groups = cell.group.get_groups("pin", pin) or [
+        group for group in cell.group.get_groups("pin") if str(group.args[0]).strip('"') == pin]
+    if not groups:
+        raise LibertyError(f"{cell.name} has no pin {pin}")
+    found = None
+    for timing in groups[0].get_groups("timing"):
+        if str(_value(timing, "timing_type")) != timing_type:
+            continue
+        if related is not None and str(_value(timing, "related_pin")) != related:
+            continue
+        if found is not None:
+            raise LibertyError(f"{cell.name} {pin} has two {timing_type} groups")
+        found = {}
+        for name in ("rise_constraint", "fall_constraint"):
+            tables = timing.get_groups(name)
+            if not tables:
+                raise LibertyError(f"{cell.name} {pin} {timing_type} has no {name}")
+            found[name] = table(tables[0])
+    if found is None:
+        raise LibertyError(f"{cell.name} {pin} has no {timing_type} group")
+    return found

@@ -237,3 +237,127 @@ def model_includes(netlist):
     """Every file a deck may read: the combined models, what they include, the netlist."""
     folder = kit.combined_models().parent
     return [folder, *external_includes(folder), Path(netlist)]
+
+
+# ---- pipe sessions -------------------------------------------------------
+
+# ngspice 45 only warns on a PWL whose times do not increase, and runs the
+# transient with the source held flat
+PIPE_FAILURES = re.compile(LOG_FAILURES.pattern + r"|non-increasing PWL|warning", re.IGNORECASE)
+PIPE_PROMPT = re.compile(r"^ngspice \d+ -> ?")
+STEP_MARK = "rawcorner-step"
+
+
+class Session:
+    """One ngspice process in pipe mode that runs a search's steps on one loaded deck.
+
+    Each step's commands end with a write of its own raw file and an echoed
+    mark; the step is read once the mark comes back. A step that fails
+    closes the process.
+    """
+
+    def __init__(self, name, text, run_root, includes=()):
+        self.name = name
+        self.folder = Path(run_root) / name
+        if self.folder.exists():
+            shutil.rmtree(self.folder)
+        self.folder.mkdir(parents=True)
+        (self.folder / "deck.sp").write_text(text)
+        self.log = (self.folder / "ngspice.log").open("w")
+        self.steps = 0
+        self.cpu_seconds = 0.0
+        try:
+            self.process = subprocess.Popen(
+                ["ngspice", "-p", "deck.sp"], cwd=self.folder, env=dict(os.environ, OMP_NUM_THREADS="1"),
+                stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except FileNotFoundError:
+            self.log.close()
+            raise DeckError("ngspice is not on PATH") from None
+        self.send("load", ["set num_threads=1", "set filetype=binary"])
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close(keep=any(exception))
+
+    def send(self, label, commands):
+        """Send commands and wait for the step's mark; any problem line fails the step."""
+        where = f"session {self.name}, step {label}"
+        if self.log.closed:
+            raise DeckError(f"{where}: ngspice is closed")
+        mark = f"{STEP_MARK} {self.steps}"
+        self.steps += 1
+        try:
+            self.process.stdin.write("\n".join([*commands, f"echo {mark}"]) + "\n")
+            self.process.stdin.flush()
+        except OSError:
+            pass
+        echoed = {command.strip() for command in commands} | {f"echo {mark}"}
+        problem, finished = None, False
+        for line in self.process.stdout:
+            self.log.write(line)
+            text = PIPE_PROMPT.sub("", line.strip()).strip()
+            if text == mark:
+                finished = True
+                break
+            if problem is None and text not in echoed and PIPE_FAILURES.search(text):
+                problem = text
+        if problem is not None:
+            self.fail(f"{where}: ngspice reports: {problem}")
+        if not finished:
+            self.close(keep=True)
+            raise DeckError(f"{where}: ngspice ended with status {self.process.returncode}")
+
+    def run(self, label, commands, vectors, tstop):
+        """The one plot of a step, checked to reach its tstop."""
+        raw = self.folder / f"step_{self.steps}.raw"
+        self.send(label, ["destroy all", *commands, f"write {raw.name} {' '.join(vectors)}"])
+        where = f"session {self.name}, step {label}"
+        try:
+            plots = read_raw(raw)
+        except (OSError, RawFileError) as error:
+            self.fail(f"{where}: {error}")
+        raw.unlink()
+        if len(plots) != 1:
+            self.fail(f"{where}: {len(plots)} plots in one step")
+        try:
+            time = plots[0]["time"]
+        except KeyError as error:
+            self.fail(f"{where}: {error}")
+        if len(time) < 2:
+            self.fail(f"{where}: the plot holds fewer than two samples")
+        if time[-1] < tstop * (1 - 1e-9):
+            self.fail(f"{where}: the plot ends at {time[-1]:.4g} s before its tstop {tstop:.4g} s")
+        return plots[0]
+
+    def fail(self, message):
+        self.close(keep=True)
+        raise DeckError(message)
+
+    def close(self, keep=False):
+        """End ngspice; the folder stays for a look only when a step failed."""
+        if self.log.closed:
+            return
+        self.cpu_seconds = process_cpu(self.process.pid)
+        try:
+            if self.process.poll() is None:
+                self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except OSError:
+            pass
+        self.log.write(self.process.stdout.read())
+        self.process.stdout.close()
+        self.process.wait()
+        self.log.close()
+        if not keep:
+            shutil.rmtree(self.folder, ignore_errors=True)
+
+
+def process_cpu(pid):
+    """CPU seconds of a live process; sessions run side by side in threads, so child totals would mix them."""
+    try:
+        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    except OSError:
+        return 0.0
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")

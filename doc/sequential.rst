@@ -1,0 +1,121 @@
+================
+Sequential cells
+================
+
+1 Design
+========
+
+sky130_fd_sc_hd__sdfxtp_1 is a rising-edge scan flop. Its state and function come from the kit's Liberty: an ``ff ("IQ", "IQ_N")`` group with ``clocked_on : "CLK"`` and ``next_state : "(D&!SCE) | (SCD&SCE)"``, and Q with ``function : "IQ"``. The project writes the same ff group, marks CLK with ``clock : "true"``, and writes the groups given in the following table. Every table is indexed as the kit's template is: the clock's slew and Q's load for CLK to Q (del_1_N_M), the clock's slew and the constrained pin's slew for setup and hold (vio_N_M_1), and the clock's slew alone for the pulse width (constraint_N_0_1).
+
+.. list-table:: Timing groups of sdfxtp_1
+   :header-rows: 1
+
+   * - pin
+     - timing_type
+     - related pin
+     - tables
+   * - Q
+     - rising_edge (non_unate)
+     - CLK
+     - cell_rise, cell_fall, rise_transition, fall_transition
+   * - D, SCD, SCE
+     - setup_rising
+     - CLK
+     - rise_constraint, fall_constraint
+   * - D, SCD, SCE
+     - hold_rising
+     - CLK
+     - rise_constraint, fall_constraint
+   * - CLK
+     - min_pulse_width
+     - CLK
+     - rise_constraint (high pulse), fall_constraint (low pulse)
+
+A constraint's rise_constraint is the constrained pin rising, and its fall_constraint the pin falling. Offsets are taken between the 50% points of the two ramps. Setup is the time by which the data edge leads the clock edge, and hold the time by which it follows it, so a larger value is always the safe side.
+
+2 Loading phase
+===============
+
+From ngspice's DC point with CLK low, Q settles opposite D, so no measured edge of the flop starts from the DC state. Every run first stores the old level with a loading clock edge: CLK rises with the ramp of the smallest slew index (a 20% to 80% time of 10 ps), stays high, and falls, while the data input sits at the level that gives Q's old value. The measured edges follow once Q and the master have settled, and Q is checked at its old level just before the measured clock edge. A search probe's low phase lasts 1 ns: with 0.4 ns, the master had not settled after taking back the old level, and D's hold with Q loaded at the other rail came out 28 ps short at the smallest slews, while 1 ns and 2 ns gave values within 0.2 ps of each other. A run whose Q is not there is refused: a table point runs again with a longer low phase, and a search probe fails its table by name.
+
+3 Clock to Q
+============
+
+The rising_edge arc is measured once for each data input that next_state passes on, with the select input that picks it: D with SCE low and SCD with SCE high. The data input moves to Q's new level while CLK is high after the loading edge, and the data input not selected stays at Q's old level. Each grid point runs one transient per direction of Q. The delay runs from the measured clock edge's 50% point to Q's, and the transition is Q's 20% to 80% time. The low phase lasts 0.6 ns plus six expected output edges, so Q settles within 0.1% of its rail through the largest load before the measured edge. The table transient stops as a combinational one does, once the clock's ramp has ended and Q lies within 0.1% of its new rail. The written group has no ``when`` and holds the worst of the two data inputs entry by entry, as the kit writes the arc.
+
+Pin capacitances of CLK, D, SCD and SCE come from a deck of their own. Each input is ramped over 10 ps, both edges, from the DC point in every state of the other inputs, with Q loaded by the smallest load index, and the greatest charge over the swing is written, rise and fall apart.
+
+4 Setup and hold
+================
+
+4.1 Probes
+----------
+
+A probe is one transient at one offset, classified by Q's waveform from the measured clock edge to the end of the run. Before any verdict, the measured clock edge must cross 50% within its own ramp, the plot must reach its tstop, and Q must lie within a tenth of the swing of its old level at the start of the clock ramp; a probe that fails these is an error that fails the table by name. Q is loaded by the smallest load index of the CLK to Q tables (0.0005 pF at tt). The rules are given in the following table.
+
+.. list-table:: Probe rules
+   :header-rows: 1
+
+   * - probe
+     - Q before the clock edge
+     - passes when
+   * - setup
+     - the value selected before the data edge
+     - Q takes the value selected after it, with a CLK to Q delay of at most 1.1 times its value for a data edge 2 ns plus both ramps early, and ends within a tenth of the swing of its rail
+   * - hold, Q kept
+     - the value selected before the data edge
+     - Q stays within a tenth of the swing of that level from the clock edge to the end of the run
+   * - hold, Q moved
+     - the other rail
+     - Q takes the value selected before the data edge, with a CLK to Q delay of at most 1.1 times its value for a data edge 2 ns plus both ramps late, and ends there
+   * - pulse width
+     - the value selected before the capture
+     - Q takes the new value, with a CLK to Q delay of at most 1.1 times its value for a pulse 4 ns longer than its ramp, and keeps it
+
+A hold probe that keeps Q sees no push-out, because Q does not move. signoff's arcs check loads Q at the other rail for its hold items. On a trial library whose hold tables came from the kept probe alone (kit grid, nominal tt netlist), four of its eight hold items failed (D rise and fall, SCD fall, SCE rise, each at a 0.5 ns data slew): the cell still failed 11 to 19 ps on the safe side of the written value (``signoff run signoff/rawcorner.toml --only arcs``). Hold is therefore searched with Q loaded at both rails, and the greater value is written. For a capturing hold probe Q is loaded through the constrained pin held at its new level during the loading edge, which moves back to the old level while CLK is high.
+
+4.2 Search
+----------
+
+The offset of each table point is found by a bracketed search on the probes. Both ends of the window are simulated first. A window whose ends agree is widened on the side that needs it, its half-width doubled each time, at most four times, after which the point fails by name; the end that the widening leaves bounds the other side. The first point of a table starts from plus and minus twice the table's largest slew index, and every later point from plus and minus 50 ps around the value of the nearest point already found. The search ends when its bracket is 0.5 ps wide, and the passing end is written. Once both ends carry a moderate score (the push-out or the glitch within twice its limit), the next probe sits at the secant zero of the score, nudged toward the middle by a quarter of the resolution, with the Illinois halving of an end that is kept twice; otherwise the bracket is halved. The far probe that gives the push-out reference is simulated once per state and clock slew, because its data edge lies 2 ns beyond both ramps.
+
+Each table has several states, whose greatest value is written: SCE's two states with D unequal to SCD, hold's two loaded levels of Q, and the pulse width's two captured values. At each point the state that gave the greatest value at the point before is searched in full first. Every other state is probed once at the value found, and searched upward from it only where it fails there. D is timed with SCE low and SCD at D's old level, and SCD with SCE high and D at SCD's old level.
+
+One ngspice process in pipe mode serves a whole table. It loads the probe deck once and takes each probe as ``alter`` commands on the sources and a ``tran``, and writes one raw file per probe, which is read before the next probe is sent. A missing or garbled raw file, a plot that ends early, or a log line that reports an error, an abort or a warning (ngspice 45 only warns on a PWL whose times do not increase, and then runs with the source held flat) closes the process and fails the table by name. A finished table's values are cached by its deck, its points and the code that runs and judges its probes.
+
+5 Pulse width
+=============
+
+min_pulse_width is a table over the clock's slew alone. A high pulse captures at its own rising edge and must keep the value once CLK falls; a low pulse follows a high phase and captures at the rising edge that ends it. The width is taken between the pulse's 50% points and searched from the ramp time (slew / 0.6) upward, because a shorter pulse never reaches the rail. The ramp time is probed first, and where the flop captures there, the ramp time is the value written. A pulse shorter than its ramp is a failing probe, not a deck error.
+
+6 Grids
+=======
+
+Every table starts from the kit's tt indices and is refined on the nominal tt netlist, by the rule of the other tables: a point is inserted where bilinear interpolation misses the simulated value at an edge midpoint or a cell centre, at most three rounds. The limit is 1.25% or 0.5 ps for CLK to Q and 2.5 ps for the constraint and pulse-width tables. The grids are frozen in grids/tt.toml with the other arcs' grids unchanged.
+
+7 Results
+=========
+
+The figures below come from ``rawcorner characterise --corner tt_025C_1v80 tt_025C_1v80_cmax tt_025C_1v80_cmin --install`` on 8 cores, ``signoff run signoff/rawcorner.toml`` and ``rawcorner heldout``. They are given in the following table.
+
+.. list-table:: sdfxtp_1 at the tt corners
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - kit median of the CLK to Q tables at tt_025C_1v80
+     - 4.53% over 196 entries, so the cell is kept
+   * - setup against the kit, median per table
+     - +15.2 to +46.8 ps (the project's values are larger)
+   * - hold against the kit, median per table
+     - -24.8 to +35.2 ps
+   * - pulse width against the kit
+     - equal at 0.5 and 1.5 ns, where both write the ramp time; at 0.01 ns -7.6 ps (high pulse) and +22.0 ps (low pulse)
+   * - signoff's arcs items of sdfxtp_1
+     - 78 of 78 pass at the three tt corners
+   * - held-out check
+     - 36 of 36 tables within 5 ps, the largest difference -2.0 ps
+   * - searches of one tt library
+     - 14 tables, 13035 probes, 1939 s of ngspice CPU at tt_025C_1v80 (423 s wall on 8 cores with the other cells cached)
+
+The written pulse width equals the ramp time at every CLK slew from 0.1325 ns up for the high pulse and from 0.255 ns up for the low pulse, where the flop captures at the ramp time itself.

@@ -42,7 +42,7 @@ Stage 5 (timed paths) is not built yet. `rawcorner shifts` compares the scaled l
 
 ## 4 Sign-off
 
-`signoff run signoff/rawcorner.toml` judges the committed libraries against fresh ngspice runs on the same netlists, and compares the CI sample and the wire and corner reports with the ones just built. Its last line is the verdict, and only SIGNOFF PASS is signed off. signoff/pending lists every corner, cell, fault and check that is not built or not met yet, each with its reason, and `rawcorner pending` prints it and fails if one of the project's own accuracy gates (wire model, setup and hold at unseen points, timed paths) stands on it. signoff simulates a three-state output's tables with the whole index as the external load, while the index holds the pin's own capacitance, so `rawcorner zcheck` stands in for its items on such outputs: it simulates them again from its own deck template and measures them with its own code, with the pin's capacitance taken off the load, and fails when a point misses 5% or 2 ps. It lives in src/rawcorner/checks/, beside the small kernel that the own checks have in common, and it shares with the characteriser the raw reader, the Liberty function reader that enumerates side states, the Liberty table names, and the kit's paths and corner table. Its report goes to reports/zcheck.md through `rawcorner zcheck --install`, and CI fails when the report of its own run differs from that file. CI runs .ci/run, which installs what it uses, runs the tests, the default job, the sign-off and the Z check, fails when the Z check's report differs from reports/zcheck.md, so that the figures cited from it cannot go stale, and prints the time of each step.
+`signoff run signoff/rawcorner.toml` judges the committed libraries against fresh ngspice runs on the same netlists, and compares the CI sample and the wire and corner reports with the ones just built. It is a tool that the project needs, installed on the machine and not part of the repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. signoff/pending lists every corner, cell, fault and check that is not built or not met yet, each with its reason, and `rawcorner pending` prints it and fails if one of the project's own accuracy gates (wire model, setup and hold at unseen points, timed paths) stands on it. signoff simulates a three-state output's tables with the whole index as the external load, while the index holds the pin's own capacitance, so `rawcorner zcheck` stands in for its items on such outputs: it simulates them again from its own deck template and measures them with its own code, with the pin's capacitance taken off the load, and fails when a point misses 5% or 2 ps. It lives in src/rawcorner/checks/, beside the small kernel that the own checks have in common, and it shares with the characteriser the raw reader, the Liberty function reader that enumerates side states, the Liberty table names, and the kit's paths and corner table. Its report goes to reports/zcheck.md through `rawcorner zcheck --install`, and CI fails when the report of its own run differs from that file. signoff compares setup, hold and pulse width only roughly, at one grid point, so `rawcorner heldout` is the project's own gate on them: at one point per table, drawn with a fixed seed off the grid in both axes, it searches every setup and hold table of every committed library directly from its own deck template and probe code, and fails when the direct value lies more than 5 ps from the table's interpolated value, or when a probe 5 ps on the safe side of the table fails or one 5 ps on the other side passes (reports/heldout.md, `rawcorner heldout --install`). CI runs .ci/run, which installs what it uses, runs the tests, the default job, the sign-off, the Z check and the held-out check, fails when either check's report differs from its committed copy, so that the figures cited from them cannot go stale, and prints the time of each step.
 
 ## 5 Libraries
 
@@ -50,13 +50,13 @@ The libraries written so far are given in the following table.
 
 | library | interconnect | cells | arcs |
 |---|---|---|---|
-| lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80.lib | nominal | buf_8, mux2i_2, fa_1 | every side state with `when`, and one worst group per output, pin, sense and timing type |
-| lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80_cmax.lib | cmax, li1 scaled | buf_8, a2bb2o_1, mux2i_2, fa_1, ebufn_4 | as at nominal, with three_state_enable and three_state_disable on ebufn_4's Z |
-| lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80_cmin.lib | cmin, li1 scaled | buf_8, a2bb2o_1, mux2i_2, fa_1, ebufn_4 | as at nominal, with three_state_enable and three_state_disable on ebufn_4's Z |
+| lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80.lib | nominal | buf_8, mux2i_2, fa_1, sdfxtp_1 | every side state with `when`, and one worst group per output, pin, sense and timing type; on sdfxtp_1 an ff group, CLK to Q (rising_edge), setup_rising and hold_rising on D, SCD and SCE, and min_pulse_width on CLK |
+| lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80_cmax.lib | cmax, li1 scaled | buf_8, a2bb2o_1, mux2i_2, fa_1, ebufn_4, sdfxtp_1 | as at nominal, with three_state_enable and three_state_disable on ebufn_4's Z |
+| lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80_cmin.lib | cmin, li1 scaled | buf_8, a2bb2o_1, mux2i_2, fa_1, ebufn_4, sdfxtp_1 | as at nominal, with three_state_enable and three_state_disable on ebufn_4's Z |
 
 A pin whose output follows it with both senses (mux2i_2's S, and every input of fa_1 to SUM) gets a group without `when` for each sense, as the kit does. fa_1 has two outputs, and an input's capacitance is the greatest charge over its arcs to both.
 
-Every measured edge of a data arc starts from the DC state: each grid point runs one transient per input edge, with the input source starting at that edge's initial level. ebufn_4's three-state output is described in doc/three_state.rst. Its Z carries its own capacitance, measured with the driver off, and its tables are indexed by the whole load with that capacitance in it, as OpenSTA looks them up. An enable edge starts with Z preset at the other rail, and the disable delay runs to a move of a tenth of the swing through a 25 kΩ pull. A released output has no transition, so the three_state_disable groups carry scalar zero transitions, as the kit writes them. No run makes these zeros, and the comment of each library that holds ebufn_4 says so.
+Every measured edge of a data arc starts from the DC state: each grid point runs one transient per input edge, with the input source starting at that edge's initial level. The scan flop sdfxtp_1 is described in doc/sequential.rst. From the DC state its Q settles opposite D, so each of its measured clock edges follows a loading clock edge that stores the old level, and Q is checked there before the edge. Setup, hold and pulse width are found by a bracketed search to 0.5 ps at every grid point, each table by one ngspice process in pipe mode, and each table writes the greatest value over its states: SCE's two states with D unequal to SCD, hold with Q kept at its level and with Q loaded at the other rail, and the pulse width's two captured values. ebufn_4's three-state output is described in doc/three_state.rst. Its Z carries its own capacitance, measured with the driver off, and its tables are indexed by the whole load with that capacitance in it, as OpenSTA looks them up. An enable edge starts with Z preset at the other rail, and the disable delay runs to a move of a tenth of the swing through a 25 kΩ pull. A released output has no transition, so the three_state_disable groups carry scalar zero transitions, as the kit writes them. No run makes these zeros, and the comment of each library that holds ebufn_4 says so.
 
 Each transient's time step is bounded by the smaller of a fifth of the input ramp and a thirtieth of the expected output edge, 45 ps plus 7.5 ps per fF of load over the drive strength at tt, within 0.5 ps and 20 ps. A table transient stops once the input ramp has ended and the output lies within 0.1% of the swing of its new rail, and a disable edge once Z lies 30% of the swing from its rail, a fifth of the swing past the furthest driven level that the measurement accepts. The table's first point runs to the end of its window, because its input charge gives the pin capacitance, and a point whose stop never fires runs again with its window doubled. tests/test_time_step.py holds the policy to 0.2% or 0.2 ps of a reference run at a tenth of the step, on one arc of every cell and arc kind at tt, each at its grid's smallest slew with its largest load and its largest slew with its smallest load, the disable table's largest load among them. Against the libraries of the earlier policy (a tenth of the faster edge, no stop), the rebuilt tt tables moved by at most 0.34% (1.75 ps) in delay and 1.28% (1.15 ps) in transition, with fewer than a fifth of the transitions higher than before, and the disable delays by at most 0.53 ps (every table entry of the committed libraries compared before and after `make libs`).
 
@@ -64,9 +64,9 @@ max_capacitance is the largest load at which the output transition at the smalle
 
 The cmax and cmin libraries are characterised on the scaled netlists with the tt grids, and their comment says which layers were scaled. met1 is left out of the scaling (section 6), so only the li1 classes move. The corner netlists are described in doc/corner_netlists.rst.
 
-Each arc has its own index grid, frozen in grids/tt.toml. The grids start from the kit's tt indices and gain points until bilinear interpolation meets every edge midpoint and cell centre to 1.25% or 0.5 ps (`rawcorner grids --process tt`: buf_8 17 by 15 points, a2bb2o_1 9 by 7 for A1_N and A2_N, 10 by 8 for B1 and 11 by 7 for B2, mux2i_2 18 by 13 for A0 and A1 and 14 by 11 for S, fa_1 10 by 9 to 13 by 8; `rawcorner grids --process tt --cells ebufn_4`: 11 by 9 for A, 13 by 11 for TE_B's enable arcs and 27 by 24 for its disable arcs). The refinement that froze them applied the 1.25% bound alone, because its 0.5 ps floor was given in seconds to tables in ns; the floor is now applied in the tables' unit, and constraint and pulse-width tables will take 2.5 ps. `rawcorner grids --process tt --check` simulated every frozen grid again at its midpoints and centres, unchanged, under the corrected rule (reports/grids_tt.md): every table meets it but the ebufn_4 disable 1 to Z table, which misses at 2 test points by up to 0.56 ps where the delay is -12.1 ps, and stands in the grid file and on signoff/pending. A point whose output has not settled by the end of its window runs again with the window doubled, at most three times.
+Each arc has its own index grid, frozen in grids/tt.toml. The grids start from the kit's tt indices and gain points until bilinear interpolation meets every edge midpoint and cell centre to 1.25% or 0.5 ps (`rawcorner grids --process tt`: buf_8 17 by 15 points, a2bb2o_1 9 by 7 for A1_N and A2_N, 10 by 8 for B1 and 11 by 7 for B2, mux2i_2 18 by 13 for A0 and A1 and 14 by 11 for S, fa_1 10 by 9 to 13 by 8; `rawcorner grids --process tt --cells ebufn_4`: 11 by 9 for A, 13 by 11 for TE_B's enable arcs and 27 by 24 for its disable arcs). The refinement that froze them applied the 1.25% bound alone, because its 0.5 ps floor was given in seconds to tables in ns; the floor is now applied in the tables' unit. sdfxtp_1's grids were refined by `rawcorner grids --process tt --cells sdfxtp_1`, its hold grids again by `rawcorner grids --process tt --cells sdfxtp_1 --timing-types hold_rising` once the probes' low phase had been lengthened (doc/sequential.rst): CLK to Q 8 by 7 points to 1.25% or 0.5 ps, and to 2.5 ps the setup grids of D 10 by 10, SCD 9 by 6 and SCE 15 by 15, the hold grids of D 9 by 10, SCD 8 by 7 and SCE 10 by 13, and the pulse width 7 points. SCE's setup and hold tables still miss by up to 3.23 ps at 1 or 2 test points, and the high pulse width by 18.74 ps where the flop's own need meets the ramp time; they stand in the grid file and on signoff/pending. `rawcorner grids --process tt --check` simulated every frozen grid again at its midpoints and centres, unchanged, under the corrected rule (reports/grids_tt.md): every table meets it but the ebufn_4 disable 1 to Z table, which misses at 2 test points by up to 0.56 ps where the delay is -12.1 ps, and stands in the grid file and on signoff/pending. A point whose output has not settled by the end of its window runs again with the window doubled, at most three times.
 
-The kit median of each cell is in reports/kit_median_tt_025C_1v80.md, made by `rawcorner characterise --corner tt_025C_1v80` and copied by its `--install`: buf_8 9.36%, mux2i_2 9.75% and fa_1 8.90% over the worst groups, within the 10% that keeps a cell in the library, and a2bb2o_1 10.42% and ebufn_4 10.18%, which leave them out of tt_025C_1v80. Both stand on signoff/pending with their medians. Their cmax and cmin tables stay, because the gate at those corners is the direct runs. `signoff run signoff/rawcorner.toml` puts the tt_025C_1v80 corner (buf_8, mux2i_2 and fa_1) at 8.87% over 19312 entries from the kit's tables and passes its arcs check on 1210 of the 1249 items of the three tt libraries, where each table is simulated again on the netlist of its own corner. The 39 that miss are delay and slew items on ebufn_4's Z, which signoff simulates with the whole index as the external load; they stand on signoff/pending under a `tool:` row, and `rawcorner zcheck` runs the same points from its own decks with Z's own capacitance taken off the load (80 points, largest error 3.8 ps, `rawcorner zcheck --install` on the report of `signoff run signoff/rawcorner.toml`). signoff names mux2i_2 furthest, at 10.3% over all its groups; the project's leave-out rule, fixed before any library was measured, takes the worst groups, where mux2i_2 is at 9.75%.
+The kit median of each cell is in reports/kit_median_tt_025C_1v80.md, made by `rawcorner characterise --corner tt_025C_1v80` and copied by its `--install`: buf_8 9.36%, mux2i_2 9.75%, fa_1 8.90% and sdfxtp_1 4.53% (its CLK to Q tables) over the worst groups, within the 10% that keeps a cell in the library, and a2bb2o_1 10.42% and ebufn_4 10.18%, which leave them out of tt_025C_1v80. The same report compares sdfxtp_1's constraint tables with the kit's in ps: the project's setup values lie above the kit's by a median of +15.2 to +46.8 ps per table, its hold values from -24.8 to +35.2 ps, and its pulse widths equal the kit's ramp times at 0.5 and 1.5 ns. Both stand on signoff/pending with their medians. Their cmax and cmin tables stay, because the gate at those corners is the direct runs. `signoff run signoff/rawcorner.toml` puts the tt_025C_1v80 corner (buf_8, mux2i_2, fa_1 and sdfxtp_1) at 8.83% over 19536 entries from the kit's tables and passes its arcs check on 1288 of the 1327 items of the three tt libraries, where each table is simulated again on the netlist of its own corner; all 78 items of sdfxtp_1 pass (delay, slew, capacitance, and setup, hold and pulse width at one grid point each, which signoff compares only roughly). `rawcorner heldout` found every one of the 36 setup and hold tables of the three libraries within 5 ps of its direct search, the largest difference -2.0 ps, with every side probe on its side (reports/heldout.md). The 39 that miss are delay and slew items on ebufn_4's Z, which signoff simulates with the whole index as the external load; they stand on signoff/pending under a `tool:` row, and `rawcorner zcheck` runs the same points from its own decks with Z's own capacitance taken off the load (80 points, largest error 3.8 ps, `rawcorner zcheck --install` on the report of `signoff run signoff/rawcorner.toml`). signoff names mux2i_2 furthest, at 10.3% over all its groups; the project's leave-out rule, fixed before any library was measured, takes the worst groups, where mux2i_2 is at 9.75%.
 
 From nominal to cmax the delays move by a median per arc of +0.42% for buf_8 (worst entry +7.94%), +0.97% to +1.29% for a2bb2o_1 (+2.14%), +0.27% to +0.49% for mux2i_2 (+4.39%) and +0.77% to +1.28% for fa_1 (+1.95%); cmin moves them by about as much the other way (`rawcorner shifts`, reports/shifts_tt_025C_1v80.md).
 

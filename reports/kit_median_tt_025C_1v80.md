@@ -11,3 +11,23 @@ A three-state output's tables are indexed by the whole load with the pin's own c
 | mux2i_2 | 784 | 9.75 | 26.0 | yes |
 | fa_1 | 1764 | 8.90 | 18.3 | yes |
 | ebufn_4 | 392 | 10.18 | 24.3 | no |
+| sdfxtp_1 | 196 | 4.53 | 15.4 | yes |
+
+The constraint tables of sdfxtp_1 are compared with the kit's as differences, ours less the kit's, in ps at the kit's index points. They do not enter the median, which takes the CLK to Q tables only.
+
+| pin | timing type | table | entries | median difference (ps) | largest difference (ps) |
+|---|---|---|---|---|---|
+| D | setup_rising | rise_constraint | 9 | +46.8 | +69.6 |
+| D | setup_rising | fall_constraint | 9 | +15.2 | +36.2 |
+| D | hold_rising | rise_constraint | 9 | -24.8 | -52.1 |
+| D | hold_rising | fall_constraint | 9 | +17.4 | +97.8 |
+| SCD | setup_rising | rise_constraint | 9 | +25.5 | +41.9 |
+| SCD | setup_rising | fall_constraint | 9 | +43.5 | +72.1 |
+| SCD | hold_rising | rise_constraint | 9 | -9.3 | -33.5 |
+| SCD | hold_rising | fall_constraint | 9 | -0.7 | -37.4 |
+| SCE | setup_rising | rise_constraint | 9 | +29.8 | +118.3 |
+| SCE | setup_rising | fall_constraint | 9 | +27.8 | +114.3 |
+| SCE | hold_rising | rise_constraint | 9 | -0.6 | +93.6 |
+| SCE | hold_rising | fall_constraint | 9 | +35.2 | +103.5 |
+| CLK | min_pulse_width | rise_constraint | 3 | +0.0 | -7.6 |
+| CLK | min_pulse_width | fall_constraint | 3 | +0.0 | +22.0 |

@@ -1,0 +1,44 @@
+# Setup and hold at held-out points: `rawcorner heldout --config signoff/rawcorner.toml`
+
+Each rise_constraint and fall_constraint table of the setup_rising and hold_rising groups on D, SCD and SCE of sdfxtp_1 got 1 point, drawn by numpy's default_rng(130) inside an interval of each index and at least 10% of its width from either end. At each point the check's own deck and probes bisected the offset between the 50% points of the clock and data ramps to 0.5 ps, starting 50 ps either side of the table's bilinear value: a setup probe passes when Q takes the new level within 1.1 times the CLK-to-Q delay of a far-early data edge. A hold probe must leave Q at the level selected before the edge: loaded at that level, it passes when Q stays within 10% of the swing of it, and loaded at the other rail, when Q moves to it within 1.1 times the CLK-to-Q delay of a far-late data edge. Each table takes the greater over its states, SCE's two with D unequal to SCD and hold's two loaded levels. A row passes when the direct value lies within 5 ps of the table's, the probe 5 ps on the safe side passes in every state and the one 5 ps on the other side fails in the state of the greater value. The probe columns give the states in the order D=0, SCD=1 before D=1, SCD=0, and for hold the loaded level kept before the other rail.
+
+36 tables searched, 0 rows failed: pass.
+
+| library corner | pin | timing type | table | CLK, pin slew (ns) | table ps | direct ps | difference | +5 ps probe | -5 ps probe | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | D | setup_rising | rise_constraint | 0.2749, 0.1846 | 127.0 | 127.4 | +0.4 ps | pass | fail | pass |
+| tt_025C_1v80 | D | setup_rising | fall_constraint | 0.6163, 0.0410 | 98.5 | 97.0 | -1.6 ps | pass | fail | pass |
+| tt_025C_1v80 | D | hold_rising | rise_constraint | 0.5251, 0.3418 | -120.2 | -120.5 | -0.4 ps | pass / pass | pass / fail | pass |
+| tt_025C_1v80 | D | hold_rising | fall_constraint | 0.5599, 1.3709 | -449.1 | -449.1 | +0.0 ps | pass / pass | pass / fail | pass |
+| tt_025C_1v80 | SCD | setup_rising | rise_constraint | 0.3006, 0.9348 | 281.7 | 281.3 | -0.4 ps | pass | fail | pass |
+| tt_025C_1v80 | SCD | setup_rising | fall_constraint | 0.0376, 0.9421 | 592.8 | 592.4 | -0.4 ps | pass | fail | pass |
+| tt_025C_1v80 | SCD | hold_rising | rise_constraint | 0.1612, 0.0446 | -83.8 | -84.2 | -0.4 ps | pass / pass | pass / fail | pass |
+| tt_025C_1v80 | SCD | hold_rising | fall_constraint | 0.5935, 0.4613 | -224.0 | -223.6 | +0.4 ps | pass / pass | pass / fail | pass |
+| tt_025C_1v80 | SCE | setup_rising | rise_constraint | 0.2122, 0.5806 | 302.3 | 302.3 | +0.0 ps | pass / pass | pass / fail | pass |
+| tt_025C_1v80 | SCE | setup_rising | fall_constraint | 1.1351, 0.5252 | 315.6 | 315.6 | +0.0 ps | pass / pass | pass / fail | pass |
+| tt_025C_1v80 | SCE | hold_rising | rise_constraint | 1.3546, 0.0312 | -24.6 | -23.8 | +0.8 ps | pass / pass / pass / pass | pass / pass / pass / fail | pass |
+| tt_025C_1v80 | SCE | hold_rising | fall_constraint | 0.8136, 0.2291 | -67.5 | -67.1 | +0.4 ps | pass / pass / pass / pass | pass / fail / pass / pass | pass |
+| tt_025C_1v80_cmax | D | setup_rising | rise_constraint | 0.2749, 0.1846 | 129.6 | 129.9 | +0.4 ps | pass | fail | pass |
+| tt_025C_1v80_cmax | D | setup_rising | fall_constraint | 0.6163, 0.0410 | 102.4 | 100.4 | -2.0 ps | pass | fail | pass |
+| tt_025C_1v80_cmax | D | hold_rising | rise_constraint | 0.5251, 0.3418 | -122.3 | -122.7 | -0.4 ps | pass / pass | pass / fail | pass |
+| tt_025C_1v80_cmax | D | hold_rising | fall_constraint | 0.5599, 1.3709 | -453.8 | -454.2 | -0.4 ps | pass / pass | pass / fail | pass |
+| tt_025C_1v80_cmax | SCD | setup_rising | rise_constraint | 0.3006, 0.9348 | 285.6 | 285.2 | -0.4 ps | pass | fail | pass |
+| tt_025C_1v80_cmax | SCD | setup_rising | fall_constraint | 0.0376, 0.9421 | 598.6 | 598.6 | +0.0 ps | pass | fail | pass |
+| tt_025C_1v80_cmax | SCD | hold_rising | rise_constraint | 0.1612, 0.0446 | -85.6 | -86.0 | -0.4 ps | pass / pass | pass / fail | pass |
+| tt_025C_1v80_cmax | SCD | hold_rising | fall_constraint | 0.5935, 0.4613 | -226.3 | -225.5 | +0.8 ps | pass / pass | pass / fail | pass |
+| tt_025C_1v80_cmax | SCE | setup_rising | rise_constraint | 0.2122, 0.5806 | 309.4 | 309.4 | +0.0 ps | pass / pass | pass / fail | pass |
+| tt_025C_1v80_cmax | SCE | setup_rising | fall_constraint | 1.1351, 0.5252 | 320.7 | 320.7 | +0.0 ps | pass / pass | pass / fail | pass |
+| tt_025C_1v80_cmax | SCE | hold_rising | rise_constraint | 1.3546, 0.0312 | -27.1 | -26.4 | +0.8 ps | pass / pass / pass / pass | pass / pass / pass / fail | pass |
+| tt_025C_1v80_cmax | SCE | hold_rising | fall_constraint | 0.8136, 0.2291 | -69.1 | -68.7 | +0.4 ps | pass / pass / pass / pass | pass / fail / pass / pass | pass |
+| tt_025C_1v80_cmin | D | setup_rising | rise_constraint | 0.2749, 0.1846 | 124.5 | 124.9 | +0.4 ps | pass | fail | pass |
+| tt_025C_1v80_cmin | D | setup_rising | fall_constraint | 0.6163, 0.0410 | 94.9 | 93.3 | -1.6 ps | pass | fail | pass |
+| tt_025C_1v80_cmin | D | hold_rising | rise_constraint | 0.5251, 0.3418 | -118.1 | -118.5 | -0.4 ps | pass / pass | pass / fail | pass |
+| tt_025C_1v80_cmin | D | hold_rising | fall_constraint | 0.5599, 1.3709 | -444.5 | -444.5 | +0.0 ps | pass / pass | pass / fail | pass |
+| tt_025C_1v80_cmin | SCD | setup_rising | rise_constraint | 0.3006, 0.9348 | 278.0 | 277.6 | -0.4 ps | pass | fail | pass |
+| tt_025C_1v80_cmin | SCD | setup_rising | fall_constraint | 0.0376, 0.9421 | 587.4 | 587.0 | -0.4 ps | pass | fail | pass |
+| tt_025C_1v80_cmin | SCD | hold_rising | rise_constraint | 0.1612, 0.0446 | -82.1 | -82.5 | -0.4 ps | pass / pass | pass / fail | pass |
+| tt_025C_1v80_cmin | SCD | hold_rising | fall_constraint | 0.5935, 0.4613 | -221.8 | -221.4 | +0.4 ps | pass / pass | pass / fail | pass |
+| tt_025C_1v80_cmin | SCE | setup_rising | rise_constraint | 0.2122, 0.5806 | 295.4 | 295.4 | +0.0 ps | pass / pass | pass / fail | pass |
+| tt_025C_1v80_cmin | SCE | setup_rising | fall_constraint | 1.1351, 0.5252 | 310.6 | 310.6 | +0.0 ps | pass / pass | pass / fail | pass |
+| tt_025C_1v80_cmin | SCE | hold_rising | rise_constraint | 1.3546, 0.0312 | -22.1 | -21.3 | +0.8 ps | pass / pass / pass / pass | pass / pass / pass / fail | pass |
+| tt_025C_1v80_cmin | SCE | hold_rising | fall_constraint | 0.8136, 0.2291 | -65.9 | -65.5 | +0.4 ps | pass / pass / pass / pass | pass / fail / pass / pass | pass |
