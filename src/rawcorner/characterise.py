@@ -568,28 +568,36 @@ def run_job(job):
     return job, values, charges, usage
 
 
+# ---- charge decks ---------------------------------------------------------
+
+def ramp_blocks(node, source, held_prefix, held, shape, vdd):
+    """Both edges of a ramp source on one node, in every state of the held DC sources."""
+    blocks, labels, tstops = [], [], []
+    for levels in itertools.product((False, True), repeat=len(held)):
+        state = " ".join(f"{pin}={int(level)}" for pin, level in zip(held, levels))
+        for edge in EDGES:
+            start, end = (0.0, vdd) if edge == "rising" else (vdd, 0.0)
+            pulse = " ".join(spice.number(value) for value in (
+                start, end, shape.edge_delay, shape.ramp, shape.ramp, shape.width, shape.period))
+            alters = "".join(f"alter {held_prefix}{index} dc = {spice.number(vdd if level else 0.0)}\n"
+                             for index, level in enumerate(levels))
+            blocks.append(
+                f"echo {spice.POINT_MARK} {len(blocks)}\ndelete all\n{alters}"
+                f"alter @{source}[pulse] [ {pulse} ]\n"
+                f"tran {spice.number(shape.tmax)} {spice.number(shape.tstop)} 0 {spice.number(shape.tmax)}\n"
+                f"write out.raw v({node}) i({source})"
+            )
+            labels.append(f"{state} {edge} {node}")
+            tstops.append(shape.tstop)
+    return blocks, labels, tstops
+
+
 # ---- output capacitance --------------------------------------------------
 
 def output_charge_deck(cell, output, enable_pin, disabling_level, data, corner, netlist, ports):
     """Z driven by a ramp with the driver off, once per data state and edge."""
     shape = waveform(OUTPUT_CHARGE_SLEW, 0.0, drive_strength(cell), corner.process)
-    blocks, labels, tstops = [], [], []
-    for levels in itertools.product((False, True), repeat=len(data)):
-        state = " ".join(f"{pin}={int(level)}" for pin, level in zip(data, levels))
-        for edge in EDGES:
-            start, end = (0.0, corner.vdd) if edge == "rising" else (corner.vdd, 0.0)
-            pulse = " ".join(spice.number(value) for value in (
-                start, end, shape.edge_delay, shape.ramp, shape.ramp, shape.width, shape.period))
-            alters = "".join(f"alter vdata{index} dc = {spice.number(corner.vdd if level else 0.0)}\n"
-                             for index, level in enumerate(levels))
-            blocks.append(
-                f"echo {spice.POINT_MARK} {len(blocks)}\ndelete all\n{alters}"
-                f"alter @vz[pulse] [ {pulse} ]\n"
-                f"tran {spice.number(shape.tmax)} {spice.number(shape.tstop)} 0 {spice.number(shape.tmax)}\n"
-                f"write out.raw v({output}) i(vz)"
-            )
-            labels.append(f"{state} {edge} {output}")
-            tstops.append(shape.tstop)
+    blocks, labels, tstops = ramp_blocks(output, "vz", "vdata", data, shape, corner.vdd)
     sources = [f"vdata{index} {pin} 0 0" for index, pin in enumerate(data)]
     sources.append(f"venable {enable_pin} 0 {spice.number(corner.vdd if disabling_level else 0.0)}")
     text = spice.render(
@@ -649,23 +657,7 @@ def greatest_capacitance(charges, vdd, where):
 def input_charge_deck(cell, pin, others, load_pins, corner, netlist, ports):
     """Both edges of one input from the DC point, in every state of the other inputs."""
     shape = waveform(INPUT_CHARGE_SLEW, 0.0, drive_strength(cell), corner.process)
-    blocks, labels, tstops = [], [], []
-    for levels in itertools.product((False, True), repeat=len(others)):
-        state = " ".join(f"{other}={int(level)}" for other, level in zip(others, levels))
-        for edge in EDGES:
-            start, end = (0.0, corner.vdd) if edge == "rising" else (corner.vdd, 0.0)
-            pulse = " ".join(spice.number(value) for value in (
-                start, end, shape.edge_delay, shape.ramp, shape.ramp, shape.width, shape.period))
-            alters = "".join(f"alter vheld{index} dc = {spice.number(corner.vdd if level else 0.0)}\n"
-                             for index, level in enumerate(levels))
-            blocks.append(
-                f"echo {spice.POINT_MARK} {len(blocks)}\ndelete all\n{alters}"
-                f"alter @vin[pulse] [ {pulse} ]\n"
-                f"tran {spice.number(shape.tmax)} {spice.number(shape.tstop)} 0 {spice.number(shape.tmax)}\n"
-                f"write out.raw v({pin}) i(vin)"
-            )
-            labels.append(f"{state} {edge} {pin}")
-            tstops.append(shape.tstop)
+    blocks, labels, tstops = ramp_blocks(pin, "vin", "vheld", others, shape, corner.vdd)
     sources = [f"vheld{index} {other} 0 0" for index, other in enumerate(others)]
     text = spice.render(
         "input_charge.sp",
