@@ -16,7 +16,7 @@ from rawcorner import constraints, kit, spice
 from rawcorner.constraints import (
     EDGE_SLACK, GLITCH_SHARE, HOLD, LEVEL_SHARE, PULSE, PUSH_OUT, SETUP, STEP_CEILING, STEP_FLOOR,
     STEPS_PER_RAMP, ProbeError, Search, SearchError, TableResult, bracket, classify, data_probe, data_searches,
-    pulse_probe, pulse_searches, pwl_text,
+    pulse_probe, pulse_searches,
 )
 from rawcorner.extract import subckt_ports
 from rawcorner.spice import DeckError
@@ -646,8 +646,8 @@ def sessions(monkeypatch):
 
 
 def step_commands(shape):
-    return [f"alter @vclk[pwl] = [ {pwl_text(shape.clock)} ]",
-            f"alter @vdata[pwl] = [ {pwl_text(shape.data)} ]",
+    return [f"alter @vclk[pwl] = [ {spice.pwl(shape.clock)} ]",
+            f"alter @vdata[pwl] = [ {spice.pwl(shape.data)} ]",
             f"tran {spice.number(shape.tmax)} {spice.number(shape.tstop)} 0 {spice.number(shape.tmax)}"]
 
 
@@ -775,7 +775,7 @@ def backwards(pairs):
 def test_ngspice_step_whose_pwl_goes_back_fails_by_name(flop_job, tmp_path):
     shape = data_probe(flop_job.searches[0], *POINT, OFFSET, VDD)
     commands = step_commands(shape)
-    commands[1] = f"alter @vdata[pwl] = [ {pwl_text(backwards(shape.data))} ]"
+    commands[1] = f"alter @vdata[pwl] = [ {spice.pwl(backwards(shape.data))} ]"
     session = spice.Session("pwl-back", constraints.probe_deck(flop_job), tmp_path)
     try:
         with pytest.raises(DeckError, match=r"session pwl-back, step data back: .*non-increasing PWL"):
@@ -790,8 +790,8 @@ def test_ngspice_step_whose_pwl_goes_back_fails_by_name(flop_job, tmp_path):
 def test_ngspice_deck_whose_pwl_goes_back_fails_by_name(flop_job, tmp_path):
     text = constraints.probe_deck(flop_job)
     data = data_probe(flop_job.searches[0], *POINT, 0.0, VDD).data
-    assert f"pwl({pwl_text(data)})" in text
-    text = text.replace(f"pwl({pwl_text(data)})", f"pwl({pwl_text(backwards(data))})")
+    assert f"pwl({spice.pwl(data)})" in text
+    text = text.replace(f"pwl({spice.pwl(data)})", f"pwl({spice.pwl(backwards(data))})")
     with pytest.raises(DeckError, match=r"session pwl-back-deck, step load: .*non-increasing PWL"):
         spice.Session("pwl-back-deck", text, tmp_path).close()
 

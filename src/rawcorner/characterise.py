@@ -355,10 +355,6 @@ def clock_shape(slew, load, strength, process, data_rising, vdd, stretch=1, refe
     return ClockShape(clock, data, edge_start, shape.ramp, tstop, shape.tmax)
 
 
-def pwl(pairs):
-    return " ".join(f"{time:.9g} {spice.number(level)}" for time, level in pairs)
-
-
 def clock_stop(arc, vdd, edge_start, output_rising):
     settled = (f"v({arc.output}) > {spice.number(vdd * (1 - SETTLED_SHARE))}" if output_rising
                else f"v({arc.output}) < {spice.number(vdd * SETTLED_SHARE)}")
@@ -388,8 +384,8 @@ def clock_deck(job):
                 f"delete all\n"
                 f"{alters}"
                 f"alter cload {spice.number(load)}\n"
-                f"alter @vin[pwl] = [ {pwl(shape.clock)} ]\n"
-                f"alter @vdata[pwl] = [ {pwl(shape.data)} ]\n"
+                f"alter @vin[pwl] = [ {spice.pwl(shape.clock)} ]\n"
+                f"alter @vdata[pwl] = [ {spice.pwl(shape.data)} ]\n"
                 f"{stop}"
                 f"tran {spice.number(shape.tmax)} {spice.number(shape.tstop)} 0 {spice.number(shape.tmax)}\n"
                 f"write out.raw v({arc.related}) v({arc.output}) i(vin)"
@@ -410,7 +406,7 @@ def clock_deck(job):
         state=f"{arc.timing_type} through {arc.data}" + (f", {arc.when}" if arc.when else ""),
         models=str(kit.combined_models()), process=corner.process,
         netlist=job.netlist, temp=spice.number(corner.temp), vdd=spice.number(vdd),
-        clock=pwl(first.clock), data_wave=pwl(first.data), side_sources=side or "* none",
+        clock=spice.pwl(first.clock), data_wave=spice.pwl(first.data), side_sources=side or "* none",
         load=spice.number(job.points[0][1]), ports=" ".join(job.ports), points="\n".join(blocks),
     )
     name = f"{corner.name}__{kit.short_name(arc.cell)}__{arc.label}__{job.first}"
@@ -429,7 +425,7 @@ def measure_clock(arc, corner, point, plot, strength, input_rising, stretch=1, a
     shape = clock_shape(slew, load, strength, corner.process, input_rising, vdd, stretch, reference)
     time, clock, response = _waves(arc, plot)
     where = f"{arc.cell} {arc.label} {plot_label(point, EDGES[0] if input_rising else EDGES[1])}"
-    if armed and float(time[-1]) >= shape.tstop * (1 - 1e-9):
+    if stop_never_fired(shape, time, armed):
         raise Unsettled(f"{where}: output not within {SETTLED_SHARE:.1%} of its rail by {shape.tstop:.4g} s")
     stop = min(shape.tstop, float(time[-1]))
     before, after = (0.0, vdd) if input_rising else (vdd, 0.0)

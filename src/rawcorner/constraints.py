@@ -231,11 +231,6 @@ def pulse_probe(search, clock_slew, width, vdd):
                  step_bound(ramp, LOAD_RAMP))
 
 
-def pwl_text(pairs):
-    # times to 0.01 fs, well below the search's resolution
-    return " ".join(f"{time:.9g} {spice.number(level)}" for time, level in pairs)
-
-
 def check_pwl(pairs, where):
     times = [time for time, _ in pairs]
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
@@ -435,14 +430,14 @@ def probe_deck(job):
     else:
         shape = data_probe(search, first[0], first[1], 0.0, vdd)
     data_pin = "D" if search.timing_type == PULSE else search.pin
-    sources = [f"vdata {data_pin} 0 pwl({pwl_text(shape.data)})"]
+    sources = [f"vdata {data_pin} 0 pwl({spice.pwl(shape.data)})"]
     sources += [f"vheld{number} {pin} 0 {spice.number(vdd if level else 0.0)}"
                 for number, (pin, level) in enumerate(search.held)]
     held_pins(job.searches)
     return spice.render(
         "probe.sp", cell=search.cell, label=f"{job.label}, {len(job.searches)} states",
         models=str(kit.combined_models()), process=corner.process, netlist=job.netlist,
-        temp=spice.number(corner.temp), vdd=spice.number(vdd), clock=pwl_text(shape.clock),
+        temp=spice.number(corner.temp), vdd=spice.number(vdd), clock=spice.pwl(shape.clock),
         sources="\n".join(sources), load=spice.number(job.load), ports=" ".join(job.ports),
     )
 
@@ -500,8 +495,8 @@ def run_table(job):
                 check_pwl(shape.clock, label)
                 check_pwl(shape.data, label)
                 commands = [*levels.splitlines(),
-                            f"alter @vclk[pwl] = [ {pwl_text(shape.clock)} ]",
-                            f"alter @vdata[pwl] = [ {pwl_text(shape.data)} ]",
+                            f"alter @vclk[pwl] = [ {spice.pwl(shape.clock)} ]",
+                            f"alter @vdata[pwl] = [ {spice.pwl(shape.data)} ]",
                             f"tran {spice.number(shape.tmax)} {spice.number(shape.tstop)} 0 "
                             f"{spice.number(shape.tmax)}"]
                 try:

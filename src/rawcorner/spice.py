@@ -59,6 +59,11 @@ def number(value):
     return f"{value:.6g}"
 
 
+def pwl(pairs):
+    """PWL (time, level) pairs as a source's text; times to 0.01 fs, well below any step or search resolution."""
+    return " ".join(f"{time:.9g} {number(level)}" for time, level in pairs)
+
+
 # ---- cache key ---------------------------------------------------------
 
 _file_digests = {}
