@@ -4,7 +4,11 @@
 
 PYTHON       ?= python3
 SAMPLE       ?= tt_025C_1v80_cmax
-CORNERS      ?= tt_025C_1v80 tt_025C_1v80_cmax tt_025C_1v80_cmin
+# each nominal corner first: its kit report is quoted by its cmax and cmin
+# libraries; sdfxtp_1 is left out at ss, whose constraint grids miss (signoff/pending)
+CORNERS      ?= tt_025C_1v80 tt_025C_1v80_cmax tt_025C_1v80_cmin \
+                ff_n40C_1v95 ff_n40C_1v95_cmax ff_n40C_1v95_cmin
+SS_CORNERS   ?= ss_100C_1v60 ss_100C_1v60_cmax ss_100C_1v60_cmin ss_150C_1v60_cmax
 TEST_WORKERS ?= $(shell nproc)
 RUN           = rawcorner $(if $(JOBS),--jobs $(JOBS))
 
@@ -26,6 +30,8 @@ test: install
 
 grids:
 	$(RUN) grids --process tt
+	$(RUN) grids --process ss --constraint-rounds 2
+	$(RUN) grids --process ff
 
 reports:
 	$(RUN) wires --install
@@ -36,4 +42,7 @@ libs:
 	$(RUN) wires
 	$(RUN) netlists
 	$(RUN) characterise --corner $(CORNERS) --install
-	$(RUN) shifts --install
+	$(RUN) characterise --corner $(SS_CORNERS) --leave-out sdfxtp_1 --install
+	$(RUN) shifts --nominal tt_025C_1v80 --corner tt_025C_1v80_cmax tt_025C_1v80_cmin --install
+	$(RUN) shifts --nominal ss_100C_1v60 --corner ss_100C_1v60_cmax ss_100C_1v60_cmin --install
+	$(RUN) shifts --nominal ff_n40C_1v95 --corner ff_n40C_1v95_cmax ff_n40C_1v95_cmin --install

@@ -84,13 +84,13 @@ The findings on the architecture are listed in the following table. The section 
      - The kit median sits near or past 10% at every shipped corner.
      - No design fix. The median is judged per cell as well as per corner, by a rule fixed before any library was measured.
      - 11
-     - Run: ``rawcorner characterise --corner tt_025C_1v80`` writes the per-cell medians into build/reports/, and ``--install`` copies them to reports/kit_median_tt_025C_1v80.md: buf_8 9.32% is kept, a2bb2o_1 10.44% is left out and listed. signoff's reference check judges the corner.
+     - Run: ``rawcorner characterise --corner tt_025C_1v80`` writes the per-cell medians into build/reports/, and ``--install`` copies them to reports/kit_median_tt_025C_1v80.md: buf_8 9.32% is kept, a2bb2o_1 10.44% is left out and listed. The same runs at ss_100C_1v60 and ff_n40C_1v95 kept two and three cells (ss: a2bb2o_1 6.70%, fa_1 7.68%; ff: buf_8 7.00%, mux2i_2 7.89%, ebufn_4 9.24%) and listed the others with their medians (doc/libraries.rst, section 4). signoff's reference check judges each corner. tests/test_corners.py: test_left_out_rule_at_a_shipped_corner, a cell just past 10% and one at it, in both orders.
    * - DR-12
      - high
      - The kit ships a different grid at each corner.
      - One frozen grid per device corner.
      - 7.4, 12
-     - grids/tt.toml starts from the shipped tt indices of each arc, sdfxtp_1's constraint and pulse-width tables included. The ss and ff grids come with their corners.
+     - grids/tt.toml, grids/ss.toml and grids/ff.toml start from the shipped indices of their own device corner for each arc, sdfxtp_1's constraint and pulse-width tables included. tests/test_corners.py: test_grid_file_starts_from_its_own_corner_indices, and test_grid_of_another_corner_is_refused for each grid file at each other corner; a library refuses such a grid before it runs.
    * - DR-13
      - high
      - A left-out corner turns CI green, and nothing stops an accuracy gate from standing on the pending list.
@@ -362,3 +362,55 @@ The findings made while sdfxtp_1 was built are listed in the following table, an
      - The measured clock edge must cross 50% within its own ramp, give or take 1 ps.
      - 7.5
      - tests/test_constraints.py: test_clock_edge_outside_its_ramp_is_a_probe_error, just inside and just past the slack.
+
+7 Findings on the ss and ff corners
+===================================
+
+The findings made while the ss and ff corners were built are listed in the following table, and the section column gives the section of rawcorner architecture that holds the fix.
+
+.. list-table:: Findings on the ss and ff corners
+   :header-rows: 1
+   :widths: 6 7 27 27 8 25
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - section
+     - test or run
+   * - DR-42
+     - high
+     - ``rawcorner grids --process ss`` stopped on ebufn_4's 1 to Z table: through the 25 kOhm pull the driver held Z high at 1.412 V, 11.8% of the swing below the supply at the first grid point of the ss_100C_1v60 netlist (tt 8.5%, ff 7.3%), past the tenth of the swing that the disable measurement requires.
+     - The pull is that of the device corner's process: 50 kOhm at ss (1.507 V, 5.8%, and 5.8% at 150 C), 25 kOhm at tt and ff. The Z check takes its own copy of the same table.
+     - 7.3
+     - tests/test_characterise.py: test_disable_pull_follows_the_device_corner and test_disable_pull_of_an_unknown_process_fails. tests/test_zcheck.py: test_disable_definition_matches_the_characteriser.
+   * - DR-43
+     - high
+     - Every pipe-mode step at ss failed on "Warning: Eta0 = -0.0286127 is negative.", BSIM4's check of some bins of the kit's ss model section at 100 C, which the sessions took as a warning about the stimulus; the ff section prints the same for three bins at -40 C, and the own checks' kernel, which fails on any warning, would have stopped on both.
+     - That one warning, matched whole, passes a step; every other warning still fails it, in the characteriser's sessions and in the checks' kernel alike.
+     - 7.5
+     - tests/test_spice.py: test_model_check_is_the_eta0_warning_alone and test_session_step_passes_the_model_check_and_fails_another_warning. tests/test_checks_kernel.py: test_model_warning_is_the_eta0_check_alone and test_only_the_model_check_warning_passes_a_step.
+   * - DR-44
+     - high
+     - ``rawcorner grids --process ff`` stopped on buf_8 at a 5 ns input and 0.0005 pF: the output crossed 50% 0.26 ns before the input did, and the delay was looked for only after the input's crossing. The kit's own ff table holds -0.485 ns there, which the kit-median rule, taking |table / kit - 1|, refused as a reference, and the shift report refused as a nominal entry.
+     - A delay is the output's first 50% crossing after the edge starts less the input's, and may fall below zero. A kit entry at or below zero is counted and left out of the kit median, and the kit report says how many. A shift group whose nominal table holds such an entry is given in ps, as the disable arcs are.
+     - 7.2, 11
+     - tests/test_measure.py: test_delay_below_zero_where_the_output_crosses_first. tests/test_reference.py: test_non_positive_kit_entry_is_counted_not_compared and test_entry_that_is_no_number_fails. tests/test_library.py: test_shift_of_a_group_with_an_entry_at_or_below_zero_is_absolute.
+   * - DR-45
+     - medium
+     - The settling windows, the expected output edge and the probes' phases were set at tt. The kit's transition tables of the six cells lie 1.734 times tt's at ss and 0.730 times at ff (median over 2058 and 2030 entries at the tt index points), and the master's settling after the loading edge, which DR-40 found to need 1 ns at tt, slows with them.
+     - The expected edge scales with the kit's transition ratio, and the settling window per farad is tt's times 1.75 at ss. The search probes' loading high and low phases and their classifying tail are tt's times 1.75 at ss; ff keeps tt's. The held-out check stretches its own loading phase and settling by the library's own first CLK to Q entry over 0.30 ns, above every tt library's, so its tt decks are unchanged.
+     - 7.1, 7.5
+     - tests/test_corners.py: test_transition_ratio_is_the_kit_figure, test_slow_corner_windows_are_no_shorter_than_its_edges and test_probe_phases_lengthen_at_ss_only. tests/test_heldout.py: test_timeline_stretches_with_the_first_clock_to_q.
+   * - DR-46
+     - high
+     - ``rawcorner grids --process ss`` stopped on D's setup fall table at a 0.01 ns clock and a 2.5 ns data slew: the window around the neighbour's value, 0.351 ns, and its four doublings reached 1.151 ns, and the setup lay beyond it. At ss one step of the data slew index moves the setup by more than 0.8 ns.
+     - A point whose neighbour's window brackets nothing after its doublings is searched again from the first point's window, plus and minus twice the table's largest slew, with the same doublings. A table's first point still fails by name.
+     - 7.5
+     - tests/test_constraints.py: test_point_far_from_its_neighbour_starts_again_from_the_wide_window and test_first_point_that_brackets_nothing_fails_by_name.
+   * - DR-47
+     - high
+     - At ss the constraint searches of the grid refinement took most of the session that built the corners: after two rounds the 9 by 9 grids still miss the direct search by up to 38 ps at 56 to 79 test points a table, and the pulse width by up to 205 ps, so interpolated setup and hold values would miss the 5 ps of the unseen-point gate.
+     - The ss constraint grids were refined for two rounds (``--constraint-rounds 2``) and frozen as they stand, and sdfxtp_1 is left out of the four ss libraries by ``rawcorner characterise --leave-out sdfxtp_1``, which still characterises it and compares it with the kit. It stands on signoff/pending with its largest miss until a third round and the held-out check pass.
+     - 7.4, 11
+     - Run: ``rawcorner grids --process ss --constraint-rounds 2``. tests/test_corners.py: test_cell_to_leave_out_must_be_one_characterised and test_kit_report_names_a_cell_left_out_by_another_gate.

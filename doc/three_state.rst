@@ -83,7 +83,7 @@ The three-state test test_z_at_the_other_rail_before_every_enable_edge shows Z a
 5 Disable arcs
 ==============
 
-A disabled output keeps its level on a capacitive load, so the disable delay is the named exception to the 50% rule. Z is pulled toward the other rail through 25 kΩ, and the delay runs from TE_B at 50% to Z moving a tenth of the swing away from its driven level, which is Z's level when TE_B starts to move. The pull also loads the driver, so the driven level must lie within a tenth of the swing of its rail, and a point that misses this fails by name. The driver holds Z high more weakly than low, and a pull of 10 kΩ or 20 kΩ left the high level more than a tenth of the swing below the supply in planning runs at tt. The delay contains the pull's time constant, so it grows with the load (from 86 ps to 693 ps for 0 to Z at the smallest slew in the tt_025C_1v80_cmax library), while the kit's disable delays hardly change with the load. At slow TE_B slews the 1 to Z delay falls below zero, because the TE_B header weakens while TE_B rises and Z starts to droop before TE_B reaches 50%.
+A disabled output keeps its level on a capacitive load, so the disable delay is the named exception to the 50% rule. Z is pulled toward the other rail through 25 kΩ, and the delay runs from TE_B at 50% to Z moving a tenth of the swing away from its driven level, which is Z's level when TE_B starts to move. The pull also loads the driver, so the driven level must lie within a tenth of the swing of its rail, and a point that misses this fails by name. The driver holds Z high more weakly than low, and a pull of 10 kΩ or 20 kΩ left the high level more than a tenth of the swing below the supply in planning runs at tt. At ss the 25 kΩ pull held Z high at 1.412 V, 11.8% of the swing below the supply, at the first grid point of the ss_100C_1v60 netlist (tt 8.5%, ff 7.3%), so the ss corners take 50 kΩ, which holds it at 1.507 V (5.8%, and 5.8% at 150 C); the tt and ff corners keep 25 kΩ. The delay therefore contains a time constant twice as long at ss. The delay contains the pull's time constant, so it grows with the load (from 86 ps to 693 ps for 0 to Z at the smallest slew in the tt_025C_1v80_cmax library), while the kit's disable delays hardly change with the load. At slow TE_B slews the 1 to Z delay falls below zero, because the TE_B header weakens while TE_B rises and Z starts to droop before TE_B reaches 50%.
 
 The three-state test test_disable_delay_matches_a_second_simulation simulates the first grid point of both disable tables of the cmax library again with a deck of its own ("ebufn_4 TE_B rising with Z pulled to the other rail, one grid point"), in which TE_B is a piecewise-linear ramp, the pull is a resistor to the supply rail and the crossing is found by the test itself. Both delays must agree within 2% or 1 ps. The two edges differ by about 20% at that point (86.4 ps and 67.8 ps in that library), so an exchanged edge or a factor of 2 fails. signoff does not simulate three_state_disable.
 
@@ -142,6 +142,6 @@ The check shares no deck or measurement code with the characteriser, because a c
      - not looked up
      - its own bilinear lookup
 
-The disable arc keeps its definition, the 25 kΩ pull and the tenth of the swing, and the test test_disable_definition_matches_the_characteriser ties the two copies of those numbers together. On the committed cmax and cmin libraries the check passed 80 points, 48 of them signoff items and 32 centres, with the largest error 3.8 ps (0.6%) at the A to Z cell_fall point between grid points of the cmin library, and the largest relative error 2.9% (1.0 ps) on an A to Z fall_transition point between grid points of the cmax library (``rawcorner zcheck --install``, report "Three-state output tables against ngspice"). In the Z check test test_table_at_whole_index_load_misses the check passes on a small A to Z table made with Z's capacitance taken off the load and fails on one made with the whole index as the load.
+The disable arc keeps its definition, the pull of each device corner and the tenth of the swing, and the test test_disable_definition_matches_the_characteriser ties the two copies of those numbers together. On the committed cmax and cmin libraries the check passed 80 points, 48 of them signoff items and 32 centres, with the largest error 3.8 ps (0.6%) at the A to Z cell_fall point between grid points of the cmin library, and the largest relative error 2.9% (1.0 ps) on an A to Z fall_transition point between grid points of the cmax library (``rawcorner zcheck --install``, report "Three-state output tables against ngspice"). In the Z check test test_table_at_whole_index_load_misses the check passes on a small A to Z table made with Z's capacitance taken off the load and fails on one made with the whole index as the load.
 
 Two planted faults are patches under tests/faults/ with [[fault]] entries in the signoff configuration. ``z_capacitance_left_on_the_load`` simulates every point of a three-state output's tables with the whole index as the external load, and the characteriser test test_every_z_table_is_simulated_with_own_capacitance_taken_off, which checks the load of every job of ebufn_4's Z tables, catches it. ``three_state_ramp_stretched`` stretches the input ramp of every enable and disable deck by half while the data decks keep theirs. The Z check test test_own_decks_agree_with_the_characteriser_on_three_state_edges catches it: it characterises the four enable and disable arcs on a grid of two slews and two loads and runs the check's own decks at every grid point of every table.

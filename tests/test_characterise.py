@@ -70,7 +70,7 @@ def test_reference_takes_a_tenth_of_the_step(slew, load):
 
 
 def test_process_without_transition_ratio_fails(monkeypatch):
-    monkeypatch.setitem(characterise.SETTLE_PER_FARAD, "ss", 6.0e4)
+    monkeypatch.delitem(characterise.TRANSITION_RATIO, "ss")
     with pytest.raises(characterise.CharacteriseError, match="transition ratio for process ss"):
         characterise.waveform(0.1e-9, 1e-15, 1, "ss")
 
@@ -328,11 +328,8 @@ def test_no_test_or_run_has_a_time_limit():
 
 # ---- missing crossings ------------------------------------------------
 
-@pytest.mark.parametrize("case, message", [
-    ("stuck", "output not settled"),
-    ("early", "no rising crossing"),
-])
-def test_output_without_crossing_fails_the_point(case, message):
+def buffer_plot(case):
+    """A buffer's edge whose output is stuck low, or switches before the input's mid-point."""
     cell = "sky130_fd_sc_hd__buf_8"
     corner = kit.library_corner("tt_025C_1v80")
     arc = arcs.Arc(cell, "X", "A", "positive_unate", ())
@@ -341,16 +338,25 @@ def test_output_without_crossing_fails_the_point(case, message):
     shape = characterise.waveform(*point, strength, corner.process)
     time = np.linspace(0.0, shape.tstop, 20001)
     stimulus = corner.vdd * np.clip((time - shape.edge_delay) / shape.ramp, 0.0, 1.0)
-
-    # the stuck output never leaves the low rail, and the early one switches
-    # before the input's mid-point
     if case == "stuck":
         response = np.zeros_like(time)
     else:
         response = corner.vdd * np.clip((time - shape.edge_delay) / (0.2 * shape.ramp), 0.0, 1.0)
     plot = {"time": time, "v(a)": stimulus, "v(x)": response, "i(vin)": np.zeros_like(time)}
-    with pytest.raises(characterise.CharacteriseError, match=message):
+    return arc, corner, point, plot, strength, shape
+
+
+def test_output_without_crossing_fails_the_point():
+    arc, corner, point, plot, strength, _ = buffer_plot("stuck")
+    with pytest.raises(characterise.CharacteriseError, match="output not settled"):
         characterise.measure_edge(arc, corner, point, plot, strength, True)
+
+
+def test_output_ahead_of_the_input_gives_a_delay_below_zero():
+    # output at 50% a tenth of the ramp in, input at half of it
+    arc, corner, point, plot, strength, shape = buffer_plot("early")
+    results, _ = characterise.measure_edge(arc, corner, point, plot, strength, True)
+    assert results["cell_rise"] == pytest.approx(-0.4 * shape.ramp, rel=1e-3)
 
 
 # ---- settling window -----------------------------------------------------
@@ -504,7 +510,7 @@ def disable_plot(driven, corner, shape, leave_after, falling=True, rate=1e10):
 def test_disable_delay_runs_to_a_tenth_of_the_swing_from_the_driven_level():
     corner = kit.library_corner("tt_025C_1v80")
     point = (0.1e-9, 1e-14)
-    shape = characterise.waveform(*point, 4, corner.process, pull_ohms=characterise.PULL_OHMS)
+    shape = characterise.waveform(*point, 4, corner.process, pull_ohms=characterise.PULL_OHMS["tt"])
 
     # 1 to Z: 0.18 V at 1e10 V/s takes 18 ps after a 30 ps wait
     arc = ebufn_arc("three_state_disable", True)
@@ -524,7 +530,7 @@ def test_disable_delay_runs_to_a_tenth_of_the_swing_from_the_driven_level():
 def test_driven_level_just_past_its_limit_fails(driven, fails):
     corner = kit.library_corner("tt_025C_1v80")
     point = (0.1e-9, 1e-14)
-    shape = characterise.waveform(*point, 4, corner.process, pull_ohms=characterise.PULL_OHMS)
+    shape = characterise.waveform(*point, 4, corner.process, pull_ohms=characterise.PULL_OHMS["tt"])
     arc = ebufn_arc("three_state_disable", True)
     plot = disable_plot(driven, corner, shape, 30e-12)
     if fails:
@@ -537,7 +543,7 @@ def test_driven_level_just_past_its_limit_fails(driven, fails):
 def test_disabled_output_that_never_moves_is_unsettled():
     corner = kit.library_corner("tt_025C_1v80")
     point = (0.1e-9, 1e-14)
-    shape = characterise.waveform(*point, 4, corner.process, pull_ohms=characterise.PULL_OHMS)
+    shape = characterise.waveform(*point, 4, corner.process, pull_ohms=characterise.PULL_OHMS["tt"])
     plot = disable_plot(1.78, corner, shape, 30e-12, rate=0.0)
     with pytest.raises(characterise.Unsettled, match="driven level"):
         characterise.measure_disable(ebufn_arc("three_state_disable", True), corner, point, plot, 4, True)
@@ -563,3 +569,16 @@ def test_every_z_table_is_simulated_with_own_capacitance_taken_off(monkeypatch):
     assert self_loads == {(EBUFN, "Z"): 9.5e-15}
     assert {(job.arc.cell, job.self_load) for job in seen} == {(EBUFN, 9.5e-15), (CELL, 0.0)}
     assert len(seen) == 6
+
+
+@pytest.mark.parametrize("process, ohms", [("tt", 25e3), ("ss", 50e3), ("ff", 25e3)])
+def test_disable_pull_follows_the_device_corner(process, ohms):
+    arc = ebufn_arc("three_state_disable", True)
+    assert characterise.pull_ohms(arc, process) == ohms
+    assert f"rpull Z zpull {spice.number(ohms)}\n" in characterise.output_fixture(arc, 1.6, process)
+    assert characterise.pull_ohms(ebufn_arc("three_state_enable", True), process) == 0.0
+
+
+def test_disable_pull_of_an_unknown_process_fails():
+    with pytest.raises(characterise.CharacteriseError, match="no disable pull for process nokit"):
+        characterise.pull_ohms(ebufn_arc("three_state_disable", False), "nokit")

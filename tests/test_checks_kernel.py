@@ -104,6 +104,27 @@ def test_failed_pipe_step_is_named_and_closes_ngspice(tmp_path, commands, messag
 
 
 @pytest.mark.slow
+def test_only_the_model_check_warning_passes_a_step(tmp_path):
+    # ngspice prints an echo's text without a prompt, as it prints a warning
+    with kernel.Pipe("rc", RC_DECK, tmp_path) as pipe:
+        plot = rc_step(pipe, "eta0", "echo Warning: Eta0 = -0.0286127 is negative.")
+        assert half_time(plot) == pytest.approx(rc_half_time(1e-12), abs=1e-12)
+        with pytest.raises(kernel.CheckError, match="step vth0: ngspice reports: Warning: Vth0"):
+            rc_step(pipe, "vth0", "echo Warning: Vth0 = -0.1 is negative.")
+
+
+@pytest.mark.parametrize("line, allowed", [
+    ("Warning: Eta0 = -0.0286127 is negative.", True),
+    ("warning: eta0 = -3.28129e-02 is negative.", True),
+    ("Warning: Eta0 = -0.0286127 is negative. Then a step failed", False),
+    ("Warning: Vth0 = -0.1 is negative.", False),
+    ("Warning: non-increasing PWL time points", False),
+])
+def test_model_warning_is_the_eta0_check_alone(line, allowed):
+    assert bool(kernel.MODEL_WARNING.match(line)) is allowed
+
+
+@pytest.mark.slow
 def test_pipe_step_short_of_its_stop_time_fails(tmp_path):
     with kernel.Pipe("rc", RC_DECK, tmp_path) as pipe:
         with pytest.raises(kernel.CheckError, match="step short: the plot ends before 3e-09 s"):

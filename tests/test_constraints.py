@@ -357,6 +357,40 @@ def searched(search, flop, points):
     return values
 
 
+def test_point_far_from_its_neighbour_starts_again_from_the_wide_window():
+    # the true setup lies 1.2 ns above the neighbour's value, past four doublings of 50 ps
+    search = data_searches(CELL, "D", SETUP, False)[0]
+    point, true_value = (0.01e-9, 2.5e-9), 1.55e-9
+    tried = []
+
+    def probe_passes(search, point, value, vdd, simulate, reference, where, scale=1.0):
+        tried.append(value)
+        return value >= true_value, None
+
+    result = TableResult(search.label, {})
+    known = {(0.01e-9, 1.25e-9): 0.35e-9}
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(constraints, "probe_passes", probe_passes)
+        patch.setattr(constraints, "shared_reference", lambda *arguments, **keywords: 0.46e-9)
+        value, at_floor = constraints.search_point(search, point, known, 5e-9, VDD, None, result, "far")
+    assert true_value <= value <= true_value + constraints.RESOLUTION and not at_floor
+    assert result.probes == len(tried)
+    # the neighbour's window and its four doublings came first, then the wide window of +-10 ns
+    assert max(tried[:6]) == pytest.approx(0.35e-9 + 16 * constraints.NEIGHBOUR_WINDOW)
+    assert tried[6:8] == pytest.approx([-10e-9, 10e-9])
+
+
+def test_first_point_that_brackets_nothing_fails_by_name():
+    search = data_searches(CELL, "D", SETUP, False)[0]
+    result = TableResult(search.label, {})
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(constraints, "probe_passes", lambda *arguments, **keywords: (False, None))
+        patch.setattr(constraints, "shared_reference", lambda *arguments, **keywords: 0.46e-9)
+        with pytest.raises(constraints.Unbracketed, match="first: no pass and fail") as raised:
+            constraints.search_point(search, (0.01e-9, 2.5e-9), {}, 5e-9, VDD, None, result, "first")
+    assert raised.value.probes == 2 + constraints.DOUBLINGS
+
+
 # the second point starts from the first one's value
 POINTS = [POINT, (0.4e-9, 0.05e-9)]
 ORDERS = [pytest.param(83.0e-12, -41.0e-12, id="setup-greater"),
@@ -918,12 +952,12 @@ def test_pulse_width_tries_its_ramp_time_first(monkeypatch, share, at_floor):
     ramp = constraints.ramp_of(point[0])
     tried = []
 
-    def passes(search, point, value, vdd, simulate, reference, where):
+    def passes(search, point, value, vdd, simulate, reference, where, scale=1.0):
         tried.append(value)
         return value >= ramp * share, None
 
     monkeypatch.setattr(constraints, "probe_passes", passes)
-    monkeypatch.setattr(constraints, "shared_reference", lambda *arguments: 0.46e-9)
+    monkeypatch.setattr(constraints, "shared_reference", lambda *arguments, **keywords: 0.46e-9)
 
     # the nearest value found lies 0.8 ns above this point's ramp time, beyond four doublings of 50 ps
     known = {(1.5e-9, None): 2.5e-9}

@@ -327,6 +327,28 @@ def test_library_without_a_constraint_group_names_it(tmp_path):
     assert found.tables[("SCE", heldout.HOLD, "rise_constraint")] == "no rise_constraint in a hold_rising group on SCE"
 
 
+def test_timeline_stretches_with_the_first_clock_to_q(tmp_path, library):
+    # at tt every first entry lies below the figure the timeline was set on
+    assert library.stretch == 1.0
+    text = LIBRARY.read_text()
+    start = text.index("values", text.index("cell_rise", text.index('pin ("Q")')))
+    first = text.index('"', start) + 1
+    end = text.index(",", first)
+    path = tmp_path / "slow.lib"
+    path.write_text(text[:first] + "0.6000000" + text[end:])
+    slow = heldout.read_library(CORNER, path)
+    assert slow.stretch == pytest.approx(0.6 / heldout.TIMELINE_CLOCK_TO_Q)
+
+    # the loading high phase and the settling stretch; the loading edges do not
+    settling = heldout.QUIET - heldout.LOAD_START - 2 * heldout.LOAD_RAMP
+    assert heldout.quiet(1.0) == pytest.approx(heldout.QUIET)
+    assert heldout.quiet(2.0) - heldout.QUIET == pytest.approx(settling)
+    probe = heldout.plan_probe(thresholds(), D_RISING, 0.01, 0.01, 0.0, 1e-9, 2.0)
+    assert min(probe.clock_start, probe.data_start) >= heldout.quiet(2.0) - 1e-18
+    clock = [float(value) for value in heldout.source_shapes(VDD, D_RISING, probe, 2.0)["CLK"].split()[::2]]
+    assert clock[3] - clock[2] == pytest.approx(2 * heldout.LOAD_HIGH)
+
+
 def test_library_reads_the_load_and_supplies(library):
     assert library.load == 0.0005
     assert library.supplies == {"VGND": False, "VNB": False, "VPB": True, "VPWR": True}

@@ -332,6 +332,7 @@ def test_kit_report_rows(tmp_path):
     assert rows == [
         ["a2bb2o_1", "392", "9.87", "41.2", "yes"],
         ["buf_8", "196", "12.03", "30.5", "no"],
+        ["all cells", "588", "0.00", "0.0", "-"],
     ]
 
 
@@ -654,8 +655,16 @@ def test_shift_worst_is_the_largest_magnitude_in_either_order():
         assert worst == pytest.approx(-0.2) and median == pytest.approx(-0.05)
 
 
-def test_shift_of_non_positive_data_entry_or_unequal_tables_fails():
-    with pytest.raises(library.LibraryError, match="non-positive"):
-        library.shifts(shift_entry("cell_rise", 0.0), shift_entry("cell_rise", 0.1))
+@pytest.mark.parametrize("below", [0.0, -0.485])
+def test_shift_of_a_group_with_an_entry_at_or_below_zero_is_absolute(below):
+    nominal = {**shift_entry("cell_rise", 0.100), **shift_entry("cell_fall", below)}
+    scaled = {**shift_entry("cell_rise", 0.104), **shift_entry("cell_fall", below + 0.001)}
+    (median, worst), = library.shifts(nominal, scaled).values()
+    assert (median, worst) == pytest.approx((0.0025, 0.004))
+    assert library.absolute_groups(nominal) == {("cell_1", "Z", "TE_B", "A", "positive_unate", "combinational",
+                                                 "delay")}
+
+
+def test_shift_of_unequal_tables_fails():
     with pytest.raises(library.LibraryError, match="differ"):
         library.shifts(shift_entry("cell_rise", 0.1), shift_entry("cell_fall", 0.1))

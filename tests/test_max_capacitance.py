@@ -45,9 +45,10 @@ def test_committed_max_capacitance_follows_its_own_tables(path):
     # the least limit over the worst groups' smallest-slew rows, or the last load where none is reached
     library = read_library(committed(path))
     limit = float(library["default_max_transition"])
-    outputs = 0
+    outputs, declared = 0, 0
     for cell in library.get_groups("cell"):
         for pin in cell.get_groups("pin"):
+            declared += str(pin["direction"]).strip('"') == "output"
             if pin["max_capacitance"] is None:
                 continue
             found = []
@@ -63,7 +64,8 @@ def test_committed_max_capacitance_follows_its_own_tables(path):
             assert float(pin["max_capacitance"]) == pytest.approx(min(found), abs=5e-8), \
                 f"{cell.args[0]} {pin.args[0]}"
             outputs += 1
-    assert outputs >= 4
+    # every output carries a limit, and the smallest library (ff_n40C_1v95) has three
+    assert outputs == declared >= 3
 
 
 @pytest.mark.slow

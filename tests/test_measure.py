@@ -72,6 +72,17 @@ def test_delay_rising_input_falling_output():
     assert measure.delay(time, stimulus, response, VDD, True, False) == pytest.approx(0.45e-9, abs=1e-14)
 
 
+def test_delay_below_zero_where_the_output_crosses_first():
+    # a slow input: output at 50% at 3.0 ns, input at 50% at 5.0 ns
+    time = np.linspace(0, 10e-9, 10001)
+    stimulus = ramp(time, 1e-9, 8e-9, True)
+    response = ramp(time, 2.9e-9, 0.2e-9, True)
+    assert measure.delay(time, stimulus, response, VDD, True, True, 0.5e-9) == pytest.approx(-2.0e-9, abs=1e-14)
+    # an output crossing before the window counts for nothing
+    with pytest.raises(MeasureError):
+        measure.delay(time, stimulus, response, VDD, True, True, 3.5e-9)
+
+
 def test_transition_both_edges():
     time = np.linspace(0, 10e-9, 100001)
     rising = ramp(time, 1e-9, 1e-9, True)

@@ -29,24 +29,32 @@ def kit_defaults(cell, factors):
 def test_table_error_by_hand():
     kit_table = [[1.0, 2.0], [4.0, 8.0]]
     ours = [[1.1, 2.0], [4.0, 6.0]]
-    errors = reference.table_errors([0.1, 0.2], [1.0, 2.0], ours, [0.1, 0.2], [1.0, 2.0], kit_table)
-    assert errors == pytest.approx([0.1, 0.0, 0.0, 0.25])
+    errors, skipped = reference.table_errors([0.1, 0.2], [1.0, 2.0], ours, [0.1, 0.2], [1.0, 2.0], kit_table)
+    assert errors == pytest.approx([0.1, 0.0, 0.0, 0.25]) and skipped == 0
 
 
 def test_table_error_interpolates_our_finer_grid():
     # our grid holds an extra point at 0.15; the kit's points are matched exactly
     ours = [[1.0, 2.0], [9.0, 9.0], [4.0, 8.0]]
-    errors = reference.table_errors([0.1, 0.15, 0.2], [1.0, 2.0], ours, [0.1, 0.2], [1.0, 2.0],
-                                    [[1.0, 2.0], [4.0, 8.0]])
-    assert errors == pytest.approx([0.0, 0.0, 0.0, 0.0])
+    errors, skipped = reference.table_errors([0.1, 0.15, 0.2], [1.0, 2.0], ours, [0.1, 0.2], [1.0, 2.0],
+                                             [[1.0, 2.0], [4.0, 8.0]])
+    assert errors == pytest.approx([0.0, 0.0, 0.0, 0.0]) and skipped == 0
 
 
 @pytest.mark.parametrize("entry", [0.0, -1.0])
-def test_non_positive_kit_entry_fails(entry):
+def test_non_positive_kit_entry_is_counted_not_compared(entry):
     kit_table = [[1.0, 2.0], [entry, 8.0]]
-    with pytest.raises(ValueError, match="is not positive"):
-        reference.table_errors([0.1, 0.2], [1.0, 2.0], [[1.0, 2.0], [4.0, 8.0]],
-                               [0.1, 0.2], [1.0, 2.0], kit_table)
+    errors, skipped = reference.table_errors([0.1, 0.2], [1.0, 2.0], [[1.1, 2.0], [4.0, 8.0]],
+                                             [0.1, 0.2], [1.0, 2.0], kit_table)
+    assert errors == pytest.approx([0.1, 0.0, 0.0]) and skipped == 1
+
+
+@pytest.mark.parametrize("ours, entry", [(4.0, float("nan")), (float("nan"), 4.0)])
+def test_entry_that_is_no_number_fails(ours, entry):
+    # the lookup refuses a table of ours that holds one
+    with pytest.raises(ValueError, match="is not a number|NaN"):
+        reference.table_errors([0.1, 0.2], [1.0, 2.0], [[1.0, 2.0], [ours, 8.0]],
+                               [0.1, 0.2], [1.0, 2.0], [[1.0, 2.0], [entry, 8.0]])
 
 
 # ---- cell error --------------------------------------------------------

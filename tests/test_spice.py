@@ -234,3 +234,26 @@ def test_model_files_follow_includes_outside_the_folder():
     assert files[0] == folder and files[-1].name == "cell.spice"
     assert any(path.name == "sky130_fd_pr__esd_nfet_01v8__tt.corner.spice" for path in outside)
     assert all(path.is_file() for path in outside)
+
+
+# ---- the one warning a pipe step may print ---------------------------------
+
+@pytest.mark.parametrize("line, allowed", [
+    ("Warning: Eta0 = -0.0286127 is negative.", True),
+    ("Warning: Eta0 = -0.0344511 is negative.", True),
+    ("Warning: Eta0 = -0.0286127 is negative. Then a step failed", False),
+    ("Warning: Vth0 = -0.1 is negative.", False),
+    ("Warning: non-increasing PWL time points", False),
+])
+def test_model_check_is_the_eta0_warning_alone(line, allowed):
+    assert bool(spice.MODEL_CHECK.match(line)) is allowed
+    assert spice.PIPE_FAILURES.search(line)
+
+
+def test_session_step_passes_the_model_check_and_fails_another_warning(tmp_path):
+    deck = "* rc\nvin in 0 pwl(0 0 0.1n 0 0.101n 1)\nr1 in out 1k\nc1 out 0 1p\n.end\n"
+    with spice.Session("eta0", deck, tmp_path) as session:
+        plot = session.run("eta0", ["echo Warning: Eta0 = -0.0286127 is negative.", "tran 1p 3n"], ["v(out)"], 3e-9)
+        assert float(plot["v(out)"][-1]) > 0.9
+        with pytest.raises(spice.DeckError, match="step vth0: ngspice reports: Warning: Vth0"):
+            session.run("vth0", ["echo Warning: Vth0 = -0.1 is negative.", "tran 1p 3n"], ["v(out)"], 3e-9)

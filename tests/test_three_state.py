@@ -120,7 +120,7 @@ def test_disable_delay_matches_a_second_simulation(extraction, tmp_path, when, t
     edge_end = 100e-12 + slew * 1e-9 / (measure.SLEW_UPPER - measure.SLEW_LOWER)
     deck = string.Template((CASES / "ebufn_4_disable.sp").read_text()).substitute(
         models=kit.combined_models(), netlist=setup["netlist"], data="1.8" if high else "0",
-        rail="VGND" if high else "VPWR", pull=f"{characterise.PULL_OHMS:g}",
+        rail="VGND" if high else "VPWR", pull=f"{characterise.PULL_OHMS['tt']:g}",
         edge_end=f"{edge_end:.6g}", load=f"{(load - capacitance) * 1e-12:.6g}", tstop="3n")
     plot = run_case_deck(tmp_path, deck, "disable", 3e-9)
 

@@ -22,17 +22,21 @@ SETTLE_FLOOR = 1.0e-9
 # strength. A table transient ends at its stop once the output has settled,
 # so the window is only the limit past which a point runs again with it
 # doubled; at tt it is twice the window that settled every edge of the
-# frozen grid to 2%. The ss and ff figures come with their corners.
-SETTLE_PER_FARAD = {"tt": 1.2e5}
+# frozen grid to 2%. ss takes the tt figure times its transition ratio
+# below; ff keeps the tt figure, which outlasts its faster edges.
+SETTLE_PER_FARAD = {"tt": 1.2e5, "ss": 2.1e5, "ff": 1.2e5}
 
 # ---- time step ------------------------------------------------------------
 # The step bound is the smaller of a fifth of the input ramp, whose corners
 # are breakpoints, and a thirtieth of the expected output edge. The expected
 # edge is set at tt and scaled per device corner by the kit's transition
-# ratio to tt; the ss and ff ratios come with their corners.
+# ratio to tt: the median over every transition entry of the six cells of
+# the corner's table, interpolated at the tt index points, over the tt
+# table (ss 1.734 over 2058 entries, ff 0.730 over 2030;
+# library.kit_transition_ratio).
 EDGE_BASE = 45e-12
 EDGE_PER_FARAD = 7.5e3
-TRANSITION_RATIO = {"tt": 1.0}
+TRANSITION_RATIO = {"tt": 1.0, "ss": 1.734, "ff": 0.730}
 STEPS_PER_RAMP = 5
 STEPS_PER_EDGE = 30
 TMAX_FLOOR = 0.5e-12
@@ -73,8 +77,11 @@ PRESET_FADE = 0.02e-9
 # the other rail through PULL_OHMS and the delay runs to a move of
 # DISABLE_SHARE of the swing from the driven level. The pull loads the
 # driver too, so the driven level must lie within DRIVEN_SHARE of the swing
-# from its rail; ebufn_4 holds Z high more weakly than low.
-PULL_OHMS = 25e3
+# from its rail; ebufn_4 holds Z high more weakly than low. At ss a 25 kOhm
+# pull held Z high at 1.412 V, 11.8% of the swing from its rail (tt 8.5%,
+# ff 7.3%, at the first grid point), so ss takes 50 kOhm (5.8%, and 5.8% at
+# 150 C).
+PULL_OHMS = {"tt": 25e3, "ss": 50e3, "ff": 25e3}
 DISABLE_SHARE = 0.1
 DRIVEN_SHARE = 0.1
 
@@ -220,11 +227,16 @@ def input_edges(arc):
     return ("rising",) if arc.sense == "positive_unate" else ("falling",)
 
 
-def pull_ohms(arc):
-    return PULL_OHMS if arc.timing_type == arcs.DISABLE else 0.0
+def pull_ohms(arc, process):
+    """The disable pull of a device corner's process; no pull on any other arc."""
+    if arc.timing_type != arcs.DISABLE:
+        return 0.0
+    if process not in PULL_OHMS:
+        raise CharacteriseError(f"no disable pull for process {process}")
+    return PULL_OHMS[process]
 
 
-def output_fixture(arc, vdd):
+def output_fixture(arc, vdd, process):
     """Preset of Z before an enable edge, or the pull that moves Z after a disable edge."""
     other = 0.0 if arc.output_rising else vdd
     if arc.timing_type == arcs.ENABLE:
@@ -234,7 +246,7 @@ def output_fixture(arc, vdd):
                 f"* preset released from {spice.number(start)} s to {spice.number(PRESET_RELEASE)} s")
     if arc.timing_type == arcs.DISABLE:
         pulled = vdd if arc.output_rising else 0.0
-        return (f"rpull {arc.output} zpull {spice.number(PULL_OHMS)}\n"
+        return (f"rpull {arc.output} zpull {spice.number(pull_ohms(arc, process))}\n"
                 f"vpull zpull 0 {spice.number(pulled)}")
     return "* none"
 
@@ -269,7 +281,8 @@ def arc_deck(job):
     blocks, labels, tstops, stops, ramp_ends = [], [], [], [], []
     for number, point in enumerate(job.points):
         slew, load = point
-        shape = waveform(slew, load, strength, corner.process, job.stretch, pull_ohms(arc), job.reference)
+        shape = waveform(slew, load, strength, corner.process, job.stretch, pull_ohms(arc, corner.process),
+                         job.reference)
 
         stopped = armed(job, number)
         for edge in input_edges(arc):
@@ -298,7 +311,8 @@ def arc_deck(job):
             stops.append(stopped)
             ramp_ends.append(shape.edge_delay + shape.ramp * (1 - RAMP_END_SHARE))
 
-    first = waveform(*job.points[0], strength, corner.process, job.stretch, pull_ohms(arc), job.reference)
+    first = waveform(*job.points[0], strength, corner.process, job.stretch, pull_ohms(arc, corner.process),
+                     job.reference)
     state = arc.when or "no side inputs"
     if arc.timing_type != arcs.COMBINATIONAL:
         state = f"{arc.timing_type}, {state}"
@@ -311,7 +325,7 @@ def arc_deck(job):
         edge_delay=spice.number(first.edge_delay), ramp=spice.number(first.ramp),
         width=spice.number(first.width), period=spice.number(first.period),
         load=spice.number(external_load(job, job.points[0][1])),
-        fixture=output_fixture(arc, corner.vdd),
+        fixture=output_fixture(arc, corner.vdd, corner.process),
         ports=" ".join(job.ports),
         points="\n".join(blocks),
     )
@@ -491,7 +505,7 @@ def measure_edge(arc, corner, point, plot, strength, input_rising, stretch=1, ar
 def measure_disable(arc, corner, point, plot, strength, input_rising, stretch=1, armed=False, reference=False):
     """Delay from the input's mid-point to Z leaving its driven level by a share of the swing."""
     slew, load = point
-    shape = waveform(slew, load, strength, corner.process, stretch, PULL_OHMS, reference)
+    shape = waveform(slew, load, strength, corner.process, stretch, pull_ohms(arc, corner.process), reference)
     time, stimulus, response = _waves(arc, plot)
     vdd = corner.vdd
     where = f"{arc.cell} {arc.label} {plot_label(point, EDGES[0] if input_rising else EDGES[1])}"

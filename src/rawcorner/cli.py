@@ -12,7 +12,7 @@ from pathlib import Path
 
 from . import kit
 
-NETLIST_CORNERS = ("tt_025C_1v80", "tt_025C_1v80_cmax", "tt_025C_1v80_cmin")
+NETLIST_CORNERS = kit.LIBRARY_CORNERS
 
 
 def _cells(names):
@@ -103,6 +103,8 @@ def command_grids(arguments):
         command += " --cells " + " ".join(arguments.cells)
     if arguments.timing_types:
         command += " --timing-types " + " ".join(arguments.timing_types)
+    if arguments.constraint_rounds != 3:
+        command += f" --constraint-rounds {arguments.constraint_rounds}"
     if arguments.check:
         command += " --check"
         checked = check_grids(arguments.process, cells, arguments.build, arguments.jobs)
@@ -118,8 +120,18 @@ def command_grids(arguments):
             shutil.copyfile(target, installed)
             print(f"installed {installed}")
         return
-    for key, result in refine_grids(arguments.process, cells, arguments.build, arguments.jobs, command,
-                                    arguments.timing_types):
+    refined = refine_grids(arguments.process, cells, arguments.build, arguments.jobs, command, arguments.timing_types,
+                           arguments.constraint_rounds)
+    target = Path(arguments.build) / "reports" / f"grids_{arguments.process}.md"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(grid_report(arguments.process, refined, command, refined=True,
+                                  constraint_rounds=arguments.constraint_rounds))
+    print(f"wrote {target}")
+    if arguments.install:
+        installed = Path("reports") / target.name
+        shutil.copyfile(target, installed)
+        print(f"installed {installed}")
+    for key, result in refined:
         status = "misses " + ", ".join(sorted(result.misses)) if result.misses else "meets the limit"
         print(f"grid {' '.join(key)}: {grid_size(result)} after {result.rounds_run} rounds, {status}")
         for name, points in sorted(result.misses.items()):
@@ -137,8 +149,12 @@ def command_characterise(arguments):
         if not cells:
             raise SystemExit(f"rawcorner: no cells are built at corner {corner}")
         started = time.monotonic()
+        leave_out = _cells(arguments.leave_out) or []
+        command = f"rawcorner characterise --corner {corner}"
+        if leave_out:
+            command += " --leave-out " + " ".join(kit.short_name(cell) for cell in leave_out)
         path, errors, kept, usage, self_loads = build_corner(corner, cells, arguments.build, arguments.jobs,
-                                                             f"rawcorner characterise --corner {corner}")
+                                                             command, leave_out=leave_out)
         for (cell, output), load in sorted(self_loads.items()):
             print(f"capacitance of {kit.short_name(cell)} {output} at {corner}, driver off: {load * 1e15:.4f} fF")
         for error in errors:
@@ -159,12 +175,19 @@ def command_characterise(arguments):
                           f"ramp time, which is written")
         total = sum(figures["cpu_seconds"] + figures.get("searches", {}).get("cpu_seconds", 0.0)
                     for figures in usage.values())
-        print(f"library {corner}: {path} in {time.monotonic() - started:.0f} s wall, {total:.0f} s ngspice CPU")
+        written = path if path is not None else "no cell kept by the kit-median rule, no library written"
+        print(f"library {corner}: {written} in {time.monotonic() - started:.0f} s wall, {total:.0f} s ngspice CPU")
         if arguments.install:
-            target = Path("lib") / path.name
-            target.parent.mkdir(exist_ok=True)
-            shutil.copyfile(path, target)
-            print(f"installed {target}")
+            if path is not None:
+                target = Path("lib") / path.name
+                target.parent.mkdir(exist_ok=True)
+                shutil.copyfile(path, target)
+                print(f"installed {target}")
+            else:
+                stale = Path("lib") / f"rawcorner_sky130_fd_sc_hd__{corner}.lib"
+                if stale.exists():
+                    stale.unlink()
+                    print(f"removed {stale}")
             report = Path(arguments.build) / "reports" / f"kit_median_{corner}.md"
             if report.exists():
                 installed = Path("reports") / report.name
@@ -270,14 +293,18 @@ def main(argv=None):
     refine.add_argument("--process", default="tt", choices=["tt", "ss", "ff"])
     refine.add_argument("--cells", nargs="+")
     refine.add_argument("--timing-types", nargs="+", help="refine only the arcs of these timing types")
+    refine.add_argument("--constraint-rounds", type=int, default=3,
+                        help="rounds of point insertion of the constraint and pulse-width grids (default 3)")
     refine.add_argument("--check", action="store_true",
                         help="check the frozen grids by the miss rule and write a report; change nothing")
-    refine.add_argument("--install", action="store_true", help="with --check, copy the report into reports/")
+    refine.add_argument("--install", action="store_true", help="copy the grid report into reports/")
     refine.set_defaults(run=command_grids)
 
     characterise = commands.add_parser("characterise", help="stage 4: Liberty by ngspice")
     characterise.add_argument("--corner", nargs="+", default=["tt_025C_1v80"])
     characterise.add_argument("--cells", nargs="+")
+    characterise.add_argument("--leave-out", nargs="+",
+                              help="cells characterised and compared with the kit, but not written")
     characterise.add_argument("--install", action="store_true", help="copy the library into lib/")
     characterise.set_defaults(run=command_characterise)
 

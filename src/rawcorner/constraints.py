@@ -44,6 +44,12 @@ LOAD_HIGH = 0.6e-9
 LOAD_LOW = 1.0e-9
 FAR_EARLY = 2.0e-9         # data lead of the reference probe, beyond both ramps
 CLASSIFY_AFTER = 0.6e-9    # tstop past the later edge's end
+
+# The high and low phases and the classifying tail are those of tt times
+# this factor of the device corner: at ss the kit's transition ratio to tt
+# (1.734, characterise.TRANSITION_RATIO) rounded up; ff keeps the tt phases,
+# which outlast its faster edges.
+PHASE_SCALE = {"tt": 1.0, "ss": 1.75, "ff": 1.0}
 STEP_FLOOR = 0.2e-12
 STEP_CEILING = 5.0e-12
 STEPS_PER_RAMP = 5
@@ -54,6 +60,14 @@ EDGE_SLACK = 1e-12
 
 class SearchError(RuntimeError):
     pass
+
+
+class Unbracketed(SearchError):
+    """A window whose every probe gave one verdict, after its doublings."""
+
+    def __init__(self, message, probes):
+        super().__init__(message)
+        self.probes = probes
 
 
 # ---- searches ----------------------------------------------------------
@@ -168,10 +182,20 @@ def _edge(start, ramp, low, high):
     return [(start, low), (start + ramp, high)]
 
 
-def data_probe(search, clock_slew, data_slew, offset, vdd):
-    """CLK and data waveforms at one offset: setup is data ahead of CLK, hold data after it."""
+def phase_scale(process):
+    if process not in PHASE_SCALE:
+        raise SearchError(f"no probe phases for process {process}")
+    return PHASE_SCALE[process]
+
+
+def data_probe(search, clock_slew, data_slew, offset, vdd, scale=1.0):
+    """CLK and data waveforms at one offset: setup is data ahead of CLK, hold data after it.
+
+    scale lengthens the loading phases and the classifying tail (PHASE_SCALE).
+    """
     clock_ramp, data_ramp = ramp_of(clock_slew), ramp_of(data_slew)
-    settled = LOAD_START + LOAD_RAMP + LOAD_HIGH + LOAD_RAMP + LOAD_LOW
+    high, low = LOAD_HIGH * scale, LOAD_LOW * scale
+    settled = LOAD_START + LOAD_RAMP + high + LOAD_RAMP + low
     lead = offset if search.timing_type == SETUP else -offset
 
     # the earlier of the two edges starts once the loading phase is over
@@ -179,7 +203,7 @@ def data_probe(search, clock_slew, data_slew, offset, vdd):
     data_mid = clock_edge - lead
     old, new = (0.0, vdd) if search.rising else (vdd, 0.0)
     clock = [(0.0, 0.0), *_edge(LOAD_START, LOAD_RAMP, 0.0, vdd),
-             *_edge(LOAD_START + LOAD_RAMP + LOAD_HIGH, LOAD_RAMP, vdd, 0.0),
+             *_edge(LOAD_START + LOAD_RAMP + high, LOAD_RAMP, vdd, 0.0),
              *_edge(clock_edge - clock_ramp / 2, clock_ramp, 0.0, vdd)]
     data = [(0.0, old), *_edge(data_mid - data_ramp / 2, data_ramp, old, new)]
 
@@ -187,16 +211,16 @@ def data_probe(search, clock_slew, data_slew, offset, vdd):
     # moves back while CLK is high. Both hold probes share one deck, so a
     # keeping probe holds the pin through the same PWL points.
     if search.timing_type == HOLD:
-        move = LOAD_START + LOAD_RAMP + LOAD_HIGH / 2
+        move = LOAD_START + LOAD_RAMP + high / 2
         loaded = new if search.captures else old
         data = [(0.0, loaded), *_edge(move, LOAD_RAMP, loaded, old),
                 *_edge(data_mid - data_ramp / 2, data_ramp, old, new)]
     later = max(clock_edge + clock_ramp / 2, data_mid + data_ramp / 2)
     return Probe(clock, data, clock_edge, clock_ramp, clock_edge - clock_ramp / 2,
-                 printed(later + CLASSIFY_AFTER), step_bound(clock_ramp, data_ramp, LOAD_RAMP))
+                 printed(later + CLASSIFY_AFTER * scale), step_bound(clock_ramp, data_ramp, LOAD_RAMP))
 
 
-def pulse_probe(search, clock_slew, width, vdd):
+def pulse_probe(search, clock_slew, width, vdd, scale=1.0):
     """A CLK pulse of the width between its 50% points; the capture is at its rising edge or its end.
 
     A high pulse captures at its own rising edge and must hold the value
@@ -207,27 +231,28 @@ def pulse_probe(search, clock_slew, width, vdd):
     ramp = ramp_of(clock_slew)
     if width < ramp:
         raise SearchError(f"{search.label}: a pulse of {width:.4g} s is shorter than its ramp {ramp:.4g} s")
-    settled = LOAD_START + LOAD_RAMP + LOAD_HIGH + LOAD_RAMP + LOAD_LOW
+    high, low = LOAD_HIGH * scale, LOAD_LOW * scale
+    settled = LOAD_START + LOAD_RAMP + high + LOAD_RAMP + low
     plateau = max(width - ramp, PLATEAU_FLOOR)
-    load_fall = LOAD_START + LOAD_RAMP + LOAD_HIGH
+    load_fall = LOAD_START + LOAD_RAMP + high
     loading = [(0.0, 0.0), *_edge(LOAD_START, LOAD_RAMP, 0.0, vdd)]
     if search.rising:
         start = settled
         clock = [*loading, *_edge(load_fall, LOAD_RAMP, vdd, 0.0),
                  *_edge(start, ramp, 0.0, vdd), *_edge(start + ramp + plateau, ramp, vdd, 0.0)]
         clock_edge = start + ramp / 2
-        data_move = load_fall + LOAD_RAMP + LOAD_LOW / 2
+        data_move = load_fall + LOAD_RAMP + low / 2
         end = start + 2 * ramp + plateau
     else:
         # the loading edge's high phase runs on into the pulse
         start = settled
         clock = [*loading, *_edge(start, ramp, vdd, 0.0), *_edge(start + ramp + plateau, ramp, 0.0, vdd)]
         clock_edge = start + ramp + plateau + ramp / 2
-        data_move = LOAD_START + LOAD_RAMP + LOAD_HIGH / 2
+        data_move = LOAD_START + LOAD_RAMP + high / 2
         end = clock_edge + ramp / 2
     old, new = (vdd, 0.0) if not search.new else (0.0, vdd)
     data = [(0.0, old), *_edge(data_move, LOAD_RAMP, old, new)]
-    return Probe(clock, data, clock_edge, ramp, start, printed(end + CLASSIFY_AFTER),
+    return Probe(clock, data, clock_edge, ramp, start, printed(end + CLASSIFY_AFTER * scale),
                  step_bound(ramp, LOAD_RAMP))
 
 
@@ -337,8 +362,8 @@ def bracket(probe, low, high, floor=None, doublings=DOUBLINGS, resolution=RESOLU
         if low_passes and floor is not None and low <= floor:
             return Found(floor, count, at_floor=True)
         if widened == doublings:
-            raise SearchError(f"{where}: no pass and fail between {low:.4g} and {high:.4g} s after "
-                              f"{doublings} doublings of the window")
+            raise Unbracketed(f"{where}: no pass and fail between {low:.4g} and {high:.4g} s after "
+                              f"{doublings} doublings of the window", count)
         widened += 1
         half *= 2
         if low_passes:
@@ -426,9 +451,9 @@ def probe_deck(job):
     vdd = corner.vdd
     first = job.points[0]
     if search.timing_type == PULSE:
-        shape = pulse_probe(search, first[0], ramp_of(first[0]) + PULSE_WINDOW, vdd)
+        shape = pulse_probe(search, first[0], ramp_of(first[0]) + PULSE_WINDOW, vdd, phase_scale(corner.process))
     else:
-        shape = data_probe(search, first[0], first[1], 0.0, vdd)
+        shape = data_probe(search, first[0], first[1], 0.0, vdd, phase_scale(corner.process))
     data_pin = "D" if search.timing_type == PULSE else search.pin
     sources = [f"vdata {data_pin} 0 pwl({spice.pwl(shape.data)})"]
     sources += [f"vheld{number} {pin} 0 {spice.number(vdd if level else 0.0)}"
@@ -508,7 +533,8 @@ def run_table(job):
         leader = job.searches[0]
         for point in job.points:
             where = f"{name} at {point_text(point)}"
-            written, floor, leader = table_point(job, point, leader, simulator, vdd, result, where)
+            written, floor, leader = table_point(job, point, leader, simulator, vdd, result, where,
+                                                 phase_scale(job.corner.process))
             result.values[point] = written
             if floor:
                 result.at_floor.append(point)
@@ -524,7 +550,7 @@ def run_table(job):
     return result
 
 
-def table_point(job, point, leader, simulator, vdd, result, where):
+def table_point(job, point, leader, simulator, vdd, result, where, scale=1.0):
     """The greatest value over the table's states at one point, whether it is a pulse's ramp time, and its state.
 
     simulator(search) gives the simulate function of one state's probes.
@@ -539,18 +565,18 @@ def table_point(job, point, leader, simulator, vdd, result, where):
         known = {**job.known.get(search.label, {}), **result.states.setdefault(search.label, {})}
         if written is None:
             value, at_floor = search_point(search, point, known, job.largest_slew, vdd, simulate, result,
-                                           state_where)
+                                           state_where, scale=scale)
         else:
             # a state that passes at the value found so far is no greater
             reference = None
             if search.captures:
-                reference = shared_reference(search, point, vdd, simulate, result, state_where)
-            passes, _ = probe_passes(search, point, written, vdd, simulate, reference, state_where)
+                reference = shared_reference(search, point, vdd, simulate, result, state_where, scale=scale)
+            passes, _ = probe_passes(search, point, written, vdd, simulate, reference, state_where, scale=scale)
             result.probes += 1
             if passes:
                 continue
             value, at_floor = search_point(search, point, known, job.largest_slew, vdd, simulate, result,
-                                           state_where, reference=reference, above=written)
+                                           state_where, reference=reference, above=written, scale=scale)
         result.states[search.label][point] = value
         if written is None or value > written:
             written, floor, leader = value, at_floor, search
@@ -567,12 +593,12 @@ def point_text(point):
     return text if data_slew is None else f"{text}, data {data_slew * 1e9:.4g} ns"
 
 
-def probe_shape(search, point, value, vdd):
+def probe_shape(search, point, value, vdd, scale=1.0):
     """The probe at one search value: a data offset, or a clock pulse width."""
     clock_slew, data_slew = point
     if search.timing_type == PULSE:
-        return pulse_probe(search, clock_slew, value, vdd)
-    return data_probe(search, clock_slew, data_slew, value, vdd)
+        return pulse_probe(search, clock_slew, value, vdd, scale)
+    return data_probe(search, clock_slew, data_slew, value, vdd, scale)
 
 
 def far_value(search, point):
@@ -587,7 +613,7 @@ def floor_of(search, point):
     return ramp_of(point[0]) if search.timing_type == PULSE else None
 
 
-def shared_reference(search, point, vdd, simulate, result, where):
+def shared_reference(search, point, vdd, simulate, result, where, scale=1.0):
     """The far probe's CLK to Q delay, simulated once per state and clock slew.
 
     The far probe's data edge lies 2 ns beyond both ramps, so its delay
@@ -595,14 +621,14 @@ def shared_reference(search, point, vdd, simulate, result, where):
     """
     key = (search.label, point[0])
     if key not in result.references:
-        result.references[key] = reference_delay(search, point, vdd, simulate, where)
+        result.references[key] = reference_delay(search, point, vdd, simulate, where, scale)
         result.probes += 1
     return result.references[key]
 
 
-def reference_delay(search, point, vdd, simulate, where):
+def reference_delay(search, point, vdd, simulate, where, scale=1.0):
     """CLK to Q of the far probe, which must pass."""
-    shape = probe_shape(search, point, far_value(search, point), vdd)
+    shape = probe_shape(search, point, far_value(search, point), vdd, scale)
     plot = simulate(f"{where} reference", shape)
     try:
         outcome = classify(search, shape, plot, vdd)
@@ -613,12 +639,12 @@ def reference_delay(search, point, vdd, simulate, where):
     return outcome.delay
 
 
-def probe_passes(search, point, value, vdd, simulate, reference, where):
+def probe_passes(search, point, value, vdd, simulate, reference, where, scale=1.0):
     """One probe's verdict and score; a pulse shorter than its ramp never reaches the rail, so it fails unsimulated."""
     floor = floor_of(search, point)
     if floor is not None and value < floor:
         return False, None
-    shape = probe_shape(search, point, value, vdd)
+    shape = probe_shape(search, point, value, vdd, scale)
     plot = simulate(f"{where} at {value * 1e12:.2f} ps", shape)
     try:
         outcome = classify(search, shape, plot, vdd, reference)
@@ -653,17 +679,18 @@ def first_window(search, point, found_before, largest_slew):
     return low, high
 
 
-def search_point(search, point, known, largest_slew, vdd, simulate, result, where, reference=None, above=None):
+def search_point(search, point, known, largest_slew, vdd, simulate, result, where, reference=None, above=None,
+                 scale=1.0):
     """One state's value at one point and whether it lies at a pulse's ramp time.
 
     above, where given, is a value at which the state is known to fail, so
     the window starts there and reaches 50 ps past it.
     """
     if reference is None and search.captures:
-        reference = shared_reference(search, point, vdd, simulate, result, where)
+        reference = shared_reference(search, point, vdd, simulate, result, where, scale=scale)
 
     def probe(value):
-        return probe_passes(search, point, value, vdd, simulate, reference, where)
+        return probe_passes(search, point, value, vdd, simulate, reference, where, scale=scale)
 
     # a pulse width is searched from its ramp time up, so the ramp time goes first
     floor = floor_of(search, point)
@@ -675,7 +702,17 @@ def search_point(search, point, known, largest_slew, vdd, simulate, result, wher
         low, high = first_window(search, point, known, largest_slew)
     else:
         low, high = above, above + NEIGHBOUR_WINDOW
-    found = bracket(probe, low, high, floor=floor, where=where, low_fails=above is not None)
+    try:
+        found = bracket(probe, low, high, floor=floor, where=where, low_fails=above is not None)
+    except Unbracketed as error:
+        # At ss a neighbour one slew step away lay more than 0.8 ns off (D's
+        # setup at a 2.5 ns data slew), so such a point starts again from the
+        # first point's wide window.
+        result.probes += error.probes
+        if above is not None or not known:
+            raise
+        low, high = first_window(search, point, {}, largest_slew)
+        found = bracket(probe, low, high, floor=floor, where=where)
     result.probes += found.probes
     return found.value, found.at_floor
 

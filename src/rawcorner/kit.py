@@ -23,8 +23,13 @@ DEVICE_CORNERS = {
     "ff_n40C_1v95": {"process": "ff", "vdd": 1.95, "temp": -40.0},
 }
 
-
 INTERCONNECT_SUFFIXES = ("cmax", "cmin")
+
+# the ten library corners of the architecture's section 3.2
+LIBRARY_CORNERS = ("tt_025C_1v80", "tt_025C_1v80_cmax", "tt_025C_1v80_cmin",
+                   "ss_100C_1v60", "ss_100C_1v60_cmax", "ss_100C_1v60_cmin",
+                   "ff_n40C_1v95", "ff_n40C_1v95_cmax", "ff_n40C_1v95_cmin",
+                   "ss_150C_1v60_cmax")
 
 
 class KitError(RuntimeError):
@@ -43,6 +48,11 @@ class LibraryCorner:
     @property
     def grid_name(self):
         return self.process
+
+    @property
+    def extrapolated(self):
+        """Whether the corner lies beyond the conditions of every table that the kit ships."""
+        return self.temp != DEVICE_CORNERS[self.device]["temp"]
 
 
 def library_corner(name):

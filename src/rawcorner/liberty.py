@@ -6,7 +6,7 @@ import copy
 from dataclasses import dataclass, field
 
 import numpy as np
-from liberty.types import Attribute, EscapedString, Group
+from liberty.types import Attribute, Define, EscapedString, Group
 
 NS = 1e-9
 PF = 1e-12
@@ -133,6 +133,9 @@ def max_capacitance(index_2, transitions, limit):
 
 # ---- header ------------------------------------------------------------
 
+EXTRAPOLATED = "extrapolated"
+
+
 def header(shipped, corner, comment, templates, constraint_templates=()):
     library = copy.deepcopy(shipped)
     library.args = [_quoted(f"rawcorner_sky130_fd_sc_hd__{corner.name}")]
@@ -152,6 +155,11 @@ def header(shipped, corner, comment, templates, constraint_templates=()):
         for attribute in library.attributes
     ]
     library.attributes.insert(0, Attribute("comment", _quoted(comment)))
+
+    # a corner beyond the kit's conditions carries a boolean that tools can read
+    if corner.extrapolated:
+        library.defines.append(Define(EXTRAPOLATED, "library", "boolean"))
+        library.attributes.insert(1, Attribute(EXTRAPOLATED, "true"))
 
     existing = {str(group.args[0]).strip('"') for group in library.get_groups("lu_table_template")}
     position = max(

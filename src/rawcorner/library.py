@@ -13,13 +13,9 @@ import numpy as np
 
 from . import arcs, characterise, constraints, grids, kit, liberty, reference, scaling, shipped
 
-TT_CELLS = ("sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__a2bb2o_1", "sky130_fd_sc_hd__mux2i_2",
-            "sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__ebufn_4", "sky130_fd_sc_hd__sdfxtp_1")
-CORNER_CELLS = {
-    "tt_025C_1v80": TT_CELLS,
-    "tt_025C_1v80_cmax": TT_CELLS,
-    "tt_025C_1v80_cmin": TT_CELLS,
-}
+ALL_CELLS = ("sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__a2bb2o_1", "sky130_fd_sc_hd__mux2i_2",
+             "sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__ebufn_4", "sky130_fd_sc_hd__sdfxtp_1")
+CORNER_CELLS = {corner: ALL_CELLS for corner in kit.LIBRARY_CORNERS}
 
 
 class LibraryError(RuntimeError):
@@ -34,12 +30,55 @@ def grid_file(process):
     return Path("grids") / f"{process}.toml"
 
 
-def load_grid(process):
+def load_grid(process, shipped_cells=None, device=None):
+    """The frozen grid of a process; given the device corner's kit cells, a grid of another corner is refused."""
     path = grid_file(process)
     if not path.exists():
         raise LibraryError(f"no frozen grid {path}; run rawcorner grids --process {process}")
     frozen = grids.read_grid_toml(path)
+    if shipped_cells is not None:
+        try:
+            check_grid_corner(frozen, shipped_cells, device)
+        except LibraryError as error:
+            raise LibraryError(f"{path}: {error}") from None
     return {key: (entry["index_1"], entry["index_2"]) for key, entry in frozen.items()}
+
+
+def kit_transition_ratio(device, cells):
+    """Median over every transition entry of the cells' kit tables at a device corner, over tt's.
+
+    Each of the corner's tables is interpolated at the tt table's index
+    points that lie within its own range; returns (ratio, entries).
+    """
+    _, tt_cells = shipped.read("tt_025C_1v80", list(cells))
+    _, corner_cells = shipped.read(device, list(cells))
+    ratios = []
+    for cell in cells:
+        tt_cell, corner_cell = tt_cells[cell], corner_cells[cell]
+        for output in tt_cell.outputs:
+            for related in tt_cell.inputs:
+                try:
+                    tt_groups = shipped.timing_groups(tt_cell, output, related)
+                    corner_groups = shipped.timing_groups(corner_cell, output, related)
+                except shipped.LibertyError:
+                    continue
+                for when in set(tt_groups) & set(corner_groups):
+                    for name in ("rise_transition", "fall_transition"):
+                        if name not in tt_groups[when] or name not in corner_groups[when]:
+                            continue
+                        index_1, index_2, values = tt_groups[when][name]
+                        axis_1, axis_2, table = corner_groups[when][name]
+                        axis_1, axis_2 = [float(value) for value in axis_1], [float(value) for value in axis_2]
+                        values, table = np.asarray(values, dtype=float), np.asarray(table, dtype=float)
+                        if values.ndim != 2:
+                            continue
+                        ratios += [
+                            grids.interpolate(axis_1, axis_2, table, float(slew), float(load)) / values[row][column]
+                            for row, slew in enumerate(index_1) for column, load in enumerate(index_2)
+                            if float(slew) <= axis_1[-1] and axis_2[0] <= float(load) <= axis_2[-1]]
+    if not ratios:
+        raise LibraryError(f"no transition entry of the kit at {device} to compare with tt")
+    return float(np.median(ratios)), len(ratios)
 
 
 # ---- models ------------------------------------------------------------
@@ -314,7 +353,59 @@ def constraint_comparison(shipped_cell, models):
     return rows
 
 
-def kit_report(path, corner, command, errors, kept, constraint_rows=None):
+ALL_ROW = "all cells"
+
+
+def judged_by_kit(corner):
+    """Whether a corner is one that the kit ships a table of, whose cells the kit-median rule judges."""
+    return corner.interconnect == "nominal" and not corner.extrapolated
+
+
+def kept_cells(errors):
+    """Cells whose own kit median is within the limit, in the order given; the rule is fixed before any run."""
+    return [error.cell for error in errors if error.passes]
+
+
+def read_kit_offset(path):
+    """(cell medians in %, the median over every entry in %) from a kit report's table."""
+    path = Path(path)
+    if not path.exists():
+        raise LibraryError(f"no kit report {path}; run rawcorner characterise --corner at the device corner "
+                           "with --install first")
+    medians, every = {}, None
+    for line in path.read_text().splitlines():
+        fields = [field.strip() for field in line.strip().strip("|").split("|")]
+        if not line.startswith("| ") or len(fields) != 5 or fields[0] in ("cell", "pin"):
+            continue
+        try:
+            median = float(fields[2])
+        except ValueError:
+            raise LibraryError(f"{path}: garbled row {line!r}") from None
+        if fields[0] == ALL_ROW:
+            every = median
+        else:
+            medians[kit.full_name(fields[0])] = median
+    if every is None or not medians:
+        raise LibraryError(f"{path}: no kit median table with its {ALL_ROW} row")
+    return medians, every
+
+
+def kit_offset_note(device, report):
+    """What a scaled library's comment says of its device corner's offset from the kit."""
+    medians, every = read_kit_offset(report)
+    cells = ", ".join(f"{kit.short_name(cell)} {median:.2f}%" for cell, median in medians.items())
+    return (f"kit offset of the device corner {device}, measured on its nominal netlists: median "
+            f"|table / kit - 1| {every:.2f}% over every entry of the six cells ({cells}; {report})")
+
+
+def extrapolated_note(corner):
+    hottest = kit.DEVICE_CORNERS[corner.device]["temp"]
+    return (f"extrapolated: devices at {corner.temp:g} C, beyond the {hottest:g} C of the hottest table that the "
+            f"kit ships, on the header of {corner.device} with its own temperature; no kit table exists at these "
+            "conditions to compare with")
+
+
+def kit_report(path, corner, command, errors, kept, constraint_rows=None, leave_out=()):
     lines = [
         f"# Kit median at {corner.name}",
         "",
@@ -337,6 +428,17 @@ def kit_report(path, corner, command, errors, kept, constraint_rows=None):
             f"| {kit.short_name(error.cell)} | {error.entries} | {100 * error.median:.2f} | "
             f"{100 * error.worst:.1f} | {'yes' if error.cell in kept else 'no'} |"
         )
+    every = np.concatenate([error.errors for error in errors])
+    lines.append(f"| {ALL_ROW} | {len(every)} | {100 * float(np.median(every)):.2f} | "
+                 f"{100 * float(every.max()):.1f} | - |")
+    if leave_out:
+        names = " and ".join(kit.short_name(cell) for cell in leave_out)
+        lines += ["", f"{names} {'is' if len(leave_out) == 1 else 'are'} compared here but left out of the "
+                  "library whatever the median, because another gate is not met at this corner (signoff/pending)."]
+    skipped = [f"{kit.short_name(error.cell)} {error.skipped}" for error in errors if error.skipped]
+    if skipped:
+        lines += ["", "Kit entries at or below zero have no relative error and are counted here, not compared "
+                  f"(entries left out: {', '.join(skipped)})."]
     for cell, rows in (constraint_rows or {}).items():
         lines += [
             "",
@@ -405,13 +507,25 @@ def library_comment(command, models, note=""):
     return comment
 
 
-def build_corner(corner_name, cells, build, workers=None, command=None):
+def build_corner(corner_name, cells, build, workers=None, command=None, reports="reports", leave_out=()):
+    """One corner's library in build/lib; reports holds the committed kit report that a scaled corner quotes.
+
+    Cells in leave_out are characterised and compared with the kit, but
+    neither searched nor written, because a gate of theirs is not met at
+    this corner (the pending list gives the reason).
+    """
     corner = kit.library_corner(corner_name)
+    unknown = sorted(set(leave_out) - set(cells))
+    if unknown:
+        raise LibraryError(f"cells to leave out are not characterised: {', '.join(unknown)}")
     build = Path(build)
     command = command or f"rawcorner characterise --corner {corner_name}"
     shipped_library, shipped_cells = shipped.read(corner.device, list(cells))
     max_transition = float(shipped_library["default_max_transition"])
-    grid = load_grid(corner.grid_name)
+    grid = load_grid(corner.grid_name, shipped_cells, corner.device)
+    offset = None
+    if corner.interconnect != "nominal":
+        offset = kit_offset_note(corner.device, Path(reports) / f"kit_median_{corner.device}.md")
 
     plans = []
     for cell in cells:
@@ -428,13 +542,14 @@ def build_corner(corner_name, cells, build, workers=None, command=None):
     # cells that miss the kit median stay out of a shipped corner's library
     kept = list(cells)
     errors = []
-    if corner.interconnect == "nominal" and corner.temp == kit.DEVICE_CORNERS[corner.device]["temp"]:
+    if judged_by_kit(corner):
         errors = [
             reference.cell_error(shipped_cells[cell], default_tables(by_cell[cell]),
                                  {output: load / 1e-12 for (owner, output), load in self_loads.items() if owner == cell})
             for cell in cells
         ]
-        kept = [error.cell for error in errors if error.passes]
+        kept = kept_cells(errors)
+    kept = [cell for cell in kept if cell not in leave_out]
 
     sequential = {}
     for plan in plans:
@@ -445,7 +560,8 @@ def build_corner(corner_name, cells, build, workers=None, command=None):
     if errors:
         compared = {cell: constraint_comparison(shipped_cells[cell], found.models)
                     for cell, found in sequential.items()}
-        kit_report(build / "reports" / f"kit_median_{corner.name}.md", corner, command, errors, kept, compared)
+        kit_report(build / "reports" / f"kit_median_{corner.name}.md", corner, command, errors, kept, compared,
+                   leave_out)
 
     models = [cell_model(plan, by_cell[plan.cell.name], corner.vdd, max_transition, self_loads,
                          sequential.get(plan.cell.name))
@@ -454,9 +570,18 @@ def build_corner(corner_name, cells, build, workers=None, command=None):
         write_tables(build / "char" / corner.name / f"{cell}.csv", by_cell[cell])
     for cell, found in sequential.items():
         write_constraints(build / "char" / corner.name / f"{cell}.constraints.csv", found.models)
+
+    # a corner whose every cell misses the kit median has no library
     path = library_path(build / "lib", corner.name)
-    note = interconnect_note(plans[0].netlist) if corner.interconnect != "nominal" else ""
-    liberty.write(path, shipped_library, corner, library_comment(command, models, note), models)
+    if not models:
+        path.unlink(missing_ok=True)
+        return None, errors, kept, usage, self_loads
+    notes = []
+    if corner.extrapolated:
+        notes.append(extrapolated_note(corner))
+    if corner.interconnect != "nominal":
+        notes += [interconnect_note(plans[0].netlist), offset]
+    liberty.write(path, shipped_library, corner, library_comment(command, models, "; ".join(notes)), models)
     return path, errors, kept, usage, self_loads
 
 
@@ -504,6 +629,50 @@ def state_tables(states, finished):
     return merged
 
 
+def kit_axes(shipped_cell, key, self_capacitance=None):
+    """The kit's indices that a grid key's refinement starts from, in ns and pF; None for a pulse's second axis.
+
+    Both senses of a pin share them. A three-state output's load axis is
+    the kit's external loads plus the project's own capacitance (pF).
+    """
+    if timing_type_of(key) in liberty.CONSTRAINT_TYPES:
+        _, related, pin, timing_type = key
+        index_1, index_2, _ = shipped.constraint_tables(shipped_cell, pin, timing_type, related)["rise_constraint"]
+        index_1 = [float(value) for value in index_1]
+        return index_1, None if timing_type == constraints.PULSE else [float(value) for value in index_2]
+    _, related, output = key[:3]
+    kit_tables = next(iter(shipped.timing_groups(shipped_cell, output, related).values()))
+    index_1, index_2, _ = kit_tables["cell_rise"]
+    index_1, index_2 = [float(value) for value in index_1], [float(value) for value in index_2]
+    if self_capacitance is not None:
+        index_2 = own_load_axis(shipped_cell, output, index_2, self_capacitance)
+    return index_1, index_2
+
+
+GRID_SLACK = 1e-6   # relative; the grid file prints seven significant digits
+
+
+def check_grid_corner(frozen, shipped_cells, device):
+    """Refuse a frozen grid that does not hold its device corner's shipped indices on every axis.
+
+    frozen is read_grid_toml's mapping; shipped_cells are the device
+    corner's kit cells by name. Refinement only inserts points, so every
+    kit index of the corner lies on the grid that was refined from it.
+    """
+    for key, entry in frozen.items():
+        if key[0] not in shipped_cells:
+            continue
+        start = kit_axes(shipped_cells[key[0]], key, entry.get("self_capacitance"))
+        for name, kit_axis, axis in (("index_1", start[0], entry["index_1"]), ("index_2", start[1], entry["index_2"])):
+            if kit_axis is None:
+                continue
+            missing = [value for value in kit_axis
+                       if not any(abs(value - point) <= GRID_SLACK * max(abs(value), 1e-12) for point in axis)]
+            if missing:
+                raise LibraryError(f"the grid of {' '.join(key)} does not start from the {device} kit's {name}: "
+                                   f"{', '.join(f'{value:g}' for value in missing)} missing")
+
+
 def refine_arc(plan, key, corner, build, self_load, run, axes=None, rounds=3):
     """Refined grid of one pin pair from the kit's indices, every side state at each point.
 
@@ -515,13 +684,7 @@ def refine_arc(plan, key, corner, build, self_load, run, axes=None, rounds=3):
     states = [arc for arc in plan.arcs if arc.grid_key == key]
 
     if axes is None:
-        # both senses of a pin share the kit's indices
-        _, related, output = key[:3]
-        kit_tables = next(iter(shipped.timing_groups(plan.cell, output, related).values()))
-        index_1, index_2, _ = kit_tables["cell_rise"]
-        index_2 = [float(value) for value in index_2]
-        if self_load is not None:
-            index_2 = own_load_axis(plan.cell, output, index_2, self_load / 1e-12)
+        index_1, index_2 = kit_axes(plan.cell, key, None if self_load is None else self_load / 1e-12)
     else:
         index_1, index_2 = ([float(value) for value in axis] for axis in axes)
 
@@ -555,12 +718,9 @@ def refine_constraint(plan, key, corner, build, load, run, axes=None, rounds=3):
     order. A pulse width's single axis is refined with a one-point second
     axis, which the result drops.
     """
-    _, related, pin, timing_type = key
-    one_axis = timing_type == constraints.PULSE
+    one_axis = key[3] == constraints.PULSE
     if axes is None:
-        index_1, index_2, _ = shipped.constraint_tables(plan.cell, pin, timing_type, related)["rise_constraint"]
-        index_1 = [float(value) for value in index_1]
-        index_2 = None if one_axis else [float(value) for value in index_2]
+        index_1, index_2 = kit_axes(plan.cell, key)
     else:
         index_1 = [float(value) for value in axes[0]]
         index_2 = None if axes[1] is None else [float(value) for value in axes[1]]
@@ -594,7 +754,7 @@ def timing_type_of(key):
     return key[3] if len(key) > 3 else arcs.COMBINATIONAL
 
 
-def _refine_all(process, cells, build, workers, frozen=None, timing_types=None):
+def _refine_all(process, cells, build, workers, frozen=None, timing_types=None, constraint_rounds=3):
     """(key, RefineResult) of every arc, refined from the kit's indices or, given frozen grids, checked on them."""
     device = next(name for name, conditions in kit.DEVICE_CORNERS.items() if conditions["process"] == process)
     corner = kit.library_corner(device)
@@ -634,7 +794,7 @@ def _refine_all(process, cells, build, workers, frozen=None, timing_types=None):
         if key in searched:
             load = kit_search_load(plan)
             if frozen is None:
-                return key, refine_constraint(plan, key, corner, build, load, search)
+                return key, refine_constraint(plan, key, corner, build, load, search, rounds=constraint_rounds)
             axes = (frozen[key]["index_1"], frozen[key]["index_2"])
             return key, refine_constraint(plan, key, corner, build, load, search, axes=axes, rounds=0)
         self_load = self_loads.get((plan.cell.name, key[2]))
@@ -651,10 +811,11 @@ def _refine_all(process, cells, build, workers, frozen=None, timing_types=None):
         sessions.shutdown()
 
 
-def refine_grids(process, cells, build, workers=None, command=None, timing_types=None):
+def refine_grids(process, cells, build, workers=None, command=None, timing_types=None, constraint_rounds=3):
     """Refine every arc's grid, or those of some timing types, on the nominal netlist of the device corner."""
     command = command or f"rawcorner grids --process {process}"
-    refined = _refine_all(process, cells, build, workers, timing_types=timing_types)
+    refined = _refine_all(process, cells, build, workers, timing_types=timing_types,
+                          constraint_rounds=constraint_rounds)
 
     path = grid_file(process)
     existing = grids.read_grid_toml(path) if path.exists() else {}
@@ -680,18 +841,25 @@ def check_grids(process, cells, build, workers=None):
     return _refine_all(process, cells, build, workers, frozen=grids.read_grid_toml(path))
 
 
-def grid_report(process, checked, command):
-    """Each frozen grid's size, its largest interpolation error and the tables that miss."""
+def grid_report(process, checked, command, refined=False, constraint_rounds=3):
+    """Each frozen grid's size, its largest interpolation error and the tables that miss.
+
+    refined says that the grids were refined by the same run, whose last
+    check on the final grids the figures are.
+    """
     limit = f"{100 * grids.DELAY_REL:g}% or {TABLE_FLOORS['delay'] * 1e3:g} ps"
+    how = (f"Every arc's grid was refined from the kit's indices of its device corner, at most three rounds "
+           f"({constraint_rounds} for the constraint and pulse-width grids), and frozen in grids/{process}.toml; "
+           "its final grid" if refined else f"Every arc's frozen grid in grids/{process}.toml")
     lines = [
         f"# Frozen grids of {process} against the miss rule",
         "",
-        f"Generated by `{command}`. Every arc's frozen grid in grids/{process}.toml was simulated on the "
+        f"Generated by `{command}`. {how} was simulated on the "
         "nominal netlist of its device corner at each grid point, at every interval midpoint of each axis on "
         "every grid line of the other, and at every cell centre, each side state apart. A test point misses "
         f"where bilinear interpolation between grid points is off the simulated value by more than {limit}, "
         f"whichever is larger, or by more than {TABLE_FLOORS['constraint'] * 1e3:g} ps in a constraint or "
-        "pulse-width table. The grids were not changed.",
+        "pulse-width table." + ("" if refined else " The grids were not changed."),
         "",
         "| cell | pin | timing type | grid | largest error | largest relative error | tables that miss "
         "| test points that miss | largest miss |",
@@ -754,23 +922,33 @@ def read_tables(path):
     return entries
 
 
+def shift_kind(key):
+    return next(name for name, tables in SHIFT_KINDS.items() if key[6] in tables)
+
+
+def absolute_groups(nominal):
+    """(arc, kind) groups whose changes are taken in ns: disable arcs, and any group with a nominal entry at or
+    below zero, as buf_8's delay at ff and a 5 ns input."""
+    return {key[:6] + (shift_kind(key),) for key, before in nominal.items()
+            if key[5] == arcs.DISABLE or before <= 0}
+
+
 def shifts(nominal, scaled):
     """Median and largest change per arc and kind, from two tables on one grid.
 
-    Changes are relative, value / nominal - 1, except on disable arcs, whose
-    delays pass through zero: there they are scaled - nominal in ns.
+    Changes are relative, value / nominal - 1, except in the absolute groups,
+    whose delays pass through zero: there they are scaled - nominal in ns.
     """
     if set(nominal) != set(scaled):
         raise LibraryError("the two corners' tables differ in their entries")
+    absolute = absolute_groups(nominal)
     changes = defaultdict(list)
     for key, before in nominal.items():
-        kind = next(name for name, tables in SHIFT_KINDS.items() if key[6] in tables)
-        if key[5] == arcs.DISABLE:
-            changes[key[:6] + (kind,)].append(scaled[key] - before)
-            continue
-        if before <= 0:
-            raise LibraryError(f"non-positive nominal entry {key}: {before}")
-        changes[key[:6] + (kind,)].append(scaled[key] / before - 1.0)
+        group = key[:6] + (shift_kind(key),)
+        if group in absolute:
+            changes[group].append(scaled[key] - before)
+        else:
+            changes[group].append(scaled[key] / before - 1.0)
     return {key: (float(np.median(values)), max(values, key=abs)) for key, values in changes.items()}
 
 
@@ -782,7 +960,8 @@ def shift_report(nominal_corner, scaled_corners, cells, build, command):
         "interconnect library to the scaled one, value / nominal - 1, over every entry of the arc's "
         "delay tables (cell_rise, cell_fall) or transition tables, on the same grid. The worst is the "
         "largest magnitude. A three_state_disable arc's delays pass through zero, so its figures are "
-        "scaled - nominal in ps, and it has no transition table.",
+        "scaled - nominal in ps, and it has no transition table; so are those of an arc whose nominal table "
+        "holds an entry at or below zero.",
     ]
     for corner in scaled_corners:
         lines += ["", f"## {corner}", "",
@@ -792,16 +971,20 @@ def shift_report(nominal_corner, scaled_corners, cells, build, command):
             before = read_tables(Path(build) / "char" / nominal_corner / f"{cell}.csv")
             after = read_tables(Path(build) / "char" / corner / f"{cell}.csv")
             found = shifts(before, after)
+            absolute = absolute_groups(before)
             arcs_seen = sorted({key[:6] for key in found})
             for arc in arcs_seen:
                 name = f"{arc[2]} to {arc[1]}"
                 if arc[5] != arcs.COMBINATIONAL:
                     name += f" ({arc[5].replace('three_state_', '')})"
-                delay, transition = found[arc + ("delay",)], found.get(arc + ("transition",))
-                if arc[5] == arcs.DISABLE:
-                    figures = f"| {1e3 * delay[0]:+.2f} ps | {1e3 * delay[1]:+.2f} ps | - | - |"
-                else:
-                    figures = (f"| {100 * delay[0]:+.2f}% | {100 * delay[1]:+.2f}% "
-                               f"| {100 * transition[0]:+.2f}% | {100 * transition[1]:+.2f}% |")
-                lines.append(f"| {kit.short_name(cell)} | {name} | {arc[3] or '-'} {figures}")
+                figures = ""
+                for kind in SHIFT_KINDS:
+                    group = arc + (kind,)
+                    if group not in found:
+                        figures += " - | - |"
+                    elif group in absolute:
+                        figures += f" {1e3 * found[group][0]:+.2f} ps | {1e3 * found[group][1]:+.2f} ps |"
+                    else:
+                        figures += f" {100 * found[group][0]:+.2f}% | {100 * found[group][1]:+.2f}% |"
+                lines.append(f"| {kit.short_name(cell)} | {name} | {arc[3] or '-'} |{figures}")
     return "\n".join(lines) + "\n"

@@ -52,9 +52,14 @@ def crossing(time, values, level, rising, after=None, before=None):
 
 
 def delay(time, input_wave, output_wave, vdd, input_rising, output_rising, after=None, before=None):
+    """The output's first 50% crossing in the window less the input's, below zero where the output crosses first.
+
+    A slow input ramp makes that happen at ff, where a buffer switches
+    below half the swing: the kit's ff table of buf_8 holds -0.485 ns at 5 ns.
+    """
     level = DELAY_THRESHOLD * vdd
     start = crossing(time, input_wave, level, input_rising, after, before)
-    end = crossing(time, output_wave, level, output_rising, start, before)
+    end = crossing(time, output_wave, level, output_rising, after, before)
     return end - start
 
 

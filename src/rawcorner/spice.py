@@ -249,6 +249,12 @@ def model_includes(netlist):
 # ngspice 45 only warns on a PWL whose times do not increase, and runs the
 # transient with the source held flat
 PIPE_FAILURES = re.compile(LOG_FAILURES.pattern + r"|non-increasing PWL|warning", re.IGNORECASE)
+
+# The one warning a step may print: BSIM4's check of a model card, which
+# finds a negative Eta0 in some bins of the kit's ss and ff sections at
+# their temperatures (-0.0286127 at ss_100C_1v60; -0.0261666, -0.0328129 and
+# -0.0344511 at ff_n40C_1v95) and reports it on every transient.
+MODEL_CHECK = re.compile(r"^warning: eta0 = [-+0-9.e]+ is negative\.$", re.IGNORECASE)
 PIPE_PROMPT = re.compile(r"^ngspice \d+ -> ?")
 STEP_MARK = "rawcorner-step"
 
@@ -306,7 +312,8 @@ class Session:
             if text == mark:
                 finished = True
                 break
-            if problem is None and text not in echoed and PIPE_FAILURES.search(text):
+            if (problem is None and text not in echoed and PIPE_FAILURES.search(text)
+                    and not MODEL_CHECK.match(text)):
                 problem = text
         if problem is not None:
             self.fail(f"{where}: ngspice reports: {problem}")

@@ -19,7 +19,6 @@ from liberty.parser import parse_liberty
 
 from .. import kit
 from ..arcs import Function
-from ..liberty import DELAY_TABLES
 from .kernel import CheckError, Pipe, first_crossing
 from .table import lookup, read_table, read_thresholds, text_of
 from .zcheck import read_config, subckt_ports
@@ -66,6 +65,12 @@ FAR_EARLY = 2e-9           # beyond both ramps
 TAIL = 1e-9
 TAIL_DELAYS = 2            # far-early CLK-to-Q delays after the later edge
 REFERENCE_TAIL = 3e-9
+
+# The timeline above was set at tt, where Q's first CLK-to-Q entry (first
+# slew, first load) lies below this in every library. A slower library
+# stretches the loading high phase and the settling before the measured
+# edges by its own first entry over this figure.
+TIMELINE_CLOCK_TO_Q = 0.30     # ns
 CLOCK_TOLERANCE = 1e-12
 STEPS_PER_RAMP = 5
 STEP_FLOOR = 0.2e-12
@@ -115,6 +120,7 @@ class Library:
     supplies: dict             # pg pin: at the supply
     tables: dict               # (pin, timing type, name): Table, or the reason it is missing
     netlist: Path = None
+    stretch: float = 1.0       # of the loading high phase and the settling (TIMELINE_CLOCK_TO_Q)
 
 
 @dataclass(frozen=True)
@@ -294,10 +300,15 @@ def read_library(corner, path, netlist_pattern=None):
     pins = {str(pin.args[0]).strip('"'): pin for pin in cell.get_groups("pin")}
     if OUTPUT not in pins:
         raise HeldoutError(f"{where}: no pin {OUTPUT}")
-    loads = []
+    loads, firsts = [], []
     for timing in pins[OUTPUT].get_groups("timing"):
         if text_of(timing, "related_pin") == CLOCK and text_of(timing, "timing_type") == CLOCK_TO_Q:
-            loads += [read_table(found[0])[1][0] for name in DELAY_TABLES if (found := timing.get_groups(name))]
+            for name in ("cell_rise", "cell_fall"):
+                found = timing.get_groups(name)
+                if found:
+                    _, index_2, values = read_table(found[0])
+                    loads.append(index_2[0])
+                    firsts.append(float(values[0][0]))
     if not loads:
         raise HeldoutError(f"{where}: no {CLOCK}-to-{OUTPUT} {CLOCK_TO_Q} table to take the load from")
 
@@ -321,7 +332,8 @@ def read_library(corner, path, netlist_pattern=None):
     netlist = None
     if netlist_pattern is not None:
         netlist = Path(netlist_pattern.replace("{corner}", corner).replace("{cell}", CELL))
-    return Library(corner, path, thresholds, next_state, float(min(loads)), supplies, tables, netlist)
+    stretch = max(1.0, max(firsts) / TIMELINE_CLOCK_TO_Q)
+    return Library(corner, path, thresholds, next_state, float(min(loads)), supplies, tables, netlist, stretch)
 
 
 # ---- states ------------------------------------------------------------
@@ -368,13 +380,18 @@ def ramp(thresholds, slew, rising):
     return slew * 1e-9 * thresholds.derate / (upper - lower)
 
 
-def plan_probe(thresholds, state, clock_slew, data_slew, offset, tail):
+def quiet(stretch):
+    """Earliest start of the measured edges, with the high phase and the settling stretched."""
+    return LOAD_START + 2 * LOAD_RAMP + (QUIET - LOAD_START - 2 * LOAD_RAMP) * stretch
+
+
+def plan_probe(thresholds, state, clock_slew, data_slew, offset, tail, stretch=1.0):
     """Edges of one probe whose data 50% point lies offset (s) after the clock's."""
     clock_ramp = ramp(thresholds, clock_slew, True)
     data_ramp = ramp(thresholds, data_slew, state.rising)
     clock_share = thresholds.input_rise
     data_share = thresholds.input_rise if state.rising else thresholds.input_fall
-    clock_middle = QUIET + max(clock_share * clock_ramp, data_share * data_ramp - offset)
+    clock_middle = quiet(stretch) + max(clock_share * clock_ramp, data_share * data_ramp - offset)
     clock_start = clock_middle - clock_share * clock_ramp
     data_start = clock_middle + offset - data_share * data_ramp
     step = min(STEP_CEILING, max(STEP_FLOOR, min(clock_ramp, data_ramp) / STEPS_PER_RAMP))
@@ -390,9 +407,10 @@ def _pwl(points):
     return " ".join(f"{value:.12g}" for pair in points for value in pair)
 
 
-def source_shapes(vdd, state, probe):
+def source_shapes(vdd, state, probe, stretch=1.0):
     """PWL text of every source; each keeps its point count from probe to probe."""
-    load_fall = LOAD_START + LOAD_RAMP + LOAD_HIGH
+    high = LOAD_HIGH * stretch
+    load_fall = LOAD_START + LOAD_RAMP + high
     shapes = {CLOCK: _pwl([(0, 0), (LOAD_START, 0), (LOAD_START + LOAD_RAMP, vdd), (load_fall, vdd),
                            (load_fall + LOAD_RAMP, 0), (probe.clock_start, 0),
                            (probe.clock_start + probe.clock_ramp, vdd)])}
@@ -401,12 +419,13 @@ def source_shapes(vdd, state, probe):
     # Q loaded opposite: the pin holds its new level through the loading
     # edge and moves back while CLK is high
     start = new if state.opposite else old
-    move = LOAD_START + LOAD_RAMP + LOAD_HIGH / 2
+    move = LOAD_START + LOAD_RAMP + high / 2
     shapes[state.pin] = _pwl([(0, start), (move, start), (move + LOAD_RAMP, old), (probe.data_start, old),
                               (probe.data_start + probe.data_ramp, new)])
     for pin, level in state.held:
         held = vdd if level else 0.0
-        shapes[pin] = _pwl([(0, held), (LOAD_START, held), (move, held), (move + LOAD_RAMP, held), (QUIET, held)])
+        shapes[pin] = _pwl([(0, held), (LOAD_START, held), (move, held), (move + LOAD_RAMP, held),
+                            (quiet(stretch), held)])
     return shapes
 
 
@@ -418,8 +437,8 @@ def vectors(state):
     return [f"v({CLOCK.lower()})", f"v({OUTPUT.lower()})", f"v({state.pin.lower()})"]
 
 
-def probe_commands(vdd, state, probe):
-    shapes = source_shapes(vdd, state, probe)
+def probe_commands(vdd, state, probe, stretch=1.0):
+    shapes = source_shapes(vdd, state, probe, stretch)
     return ["destroy all",
             *(f"alter @{source_name(pin)}[pwl] = [ {shapes[pin]} ]" for pin in (CLOCK, *PINS)),
             f"tran {probe.step:.6g} {probe.tstop:.12g} 0 {probe.step:.6g}"]
@@ -538,9 +557,10 @@ class Prober:
         else:
             shift = -offset if kind == SETUP else offset
             tail = TAIL + TAIL_DELAYS * reference_delay
-        probe = plan_probe(thresholds, state, *point, shift, tail)
+        stretch = self.library.stretch
+        probe = plan_probe(thresholds, state, *point, shift, tail, stretch)
         label = f"{where}, {state.label}, {kind} at {offset_ps:+.2f} ps"
-        plot = self.step(label, probe_commands(thresholds.vdd, state, probe), vectors(state), probe.tstop)
+        plot = self.step(label, probe_commands(thresholds.vdd, state, probe, stretch), vectors(state), probe.tstop)
         try:
             return classify(plot, probe, state, kind, thresholds, reference_delay)
         except ProbeError as error:
@@ -614,8 +634,8 @@ def build_deck(library):
         supplies.append(f"vsupply_{port} {port} 0 {vdd if library.supplies[port] else 0.0:g}")
 
     rest = State("D", True, (("SCD", False), ("SCE", False)), False, True)
-    resting = plan_probe(library.thresholds, rest, 0.01, 0.01, 0.0, TAIL)
-    shapes = source_shapes(vdd, rest, resting)
+    resting = plan_probe(library.thresholds, rest, 0.01, 0.01, 0.0, TAIL, library.stretch)
+    shapes = source_shapes(vdd, rest, resting, library.stretch)
     sources = [f"{source_name(pin)} {pin} 0 pwl({shapes[pin]})" for pin in (CLOCK, *PINS)]
     conditions = kit.library_corner(library.corner)
     template = string.Template(resources.files("rawcorner.checks").joinpath("decks", "heldout.sp").read_text())

@@ -14,6 +14,9 @@ from ..raw import RawFileError, read_raw
 # ngspice exits 0 after a failed alter or an aborted transient
 LOG_PROBLEMS = re.compile(r"error|abort|timestep too small|singular matrix|no such|unknown|cannot|fatal|warning",
                           re.IGNORECASE)
+# BSIM4's check of the kit's ss and ff model cards reports a negative Eta0
+# in some bins on every run; no other warning is let through
+MODEL_WARNING = re.compile(r"^warning: eta0 = [-+0-9.e]+ is negative\.$", re.IGNORECASE)
 PROMPT = re.compile(r"^ngspice \d+ -> (.*)$")
 STEP_MARK = "pipe-step"
 
@@ -56,7 +59,7 @@ def run_deck(name, text, root, tstops, mark):
     for line in (log.read_text() + result.stderr).splitlines():
         if line.startswith(mark):
             current = line.split()[-1]
-        elif LOG_PROBLEMS.search(line):
+        elif LOG_PROBLEMS.search(line) and not MODEL_WARNING.match(line.strip()):
             where = f", run {current}" if current is not None else ""
             raise CheckError(f"deck {name}{where}: ngspice reports: {line.strip()}")
     if result.returncode != 0:
@@ -145,7 +148,8 @@ class Pipe:
                 break
             prompt = PROMPT.match(line)
             command = prompt.group(1).strip() if prompt else line
-            if problem is None and command not in sent and LOG_PROBLEMS.search(line):
+            if (problem is None and command not in sent and LOG_PROBLEMS.search(line)
+                    and not MODEL_WARNING.match(command)):
                 problem = line
         if problem is not None:
             self._fail(f"{where}: ngspice reports: {problem}")

@@ -44,8 +44,10 @@ ITEM_ROUNDING = 5e-4
 # A released output keeps its level on the load, so Z is pulled toward the
 # other rail through PULL_OHMS and the delay runs to a move of DISABLE_SHARE
 # of the swing from the driven level, which must lie within DRIVEN_SHARE of
-# its rail (Three-state outputs, section 5).
-PULL_OHMS = 25e3
+# its rail (Three-state outputs, section 5). The pull is that of the device
+# corner's process: ss takes 50 kOhm, where 25 kOhm holds Z high more than
+# a tenth of the swing from its rail.
+PULL_OHMS = {"tt": 25e3, "ss": 50e3, "ff": 25e3}
 DISABLE_SHARE = 0.1
 DRIVEN_SHARE = 0.1
 
@@ -453,13 +455,21 @@ class Window:
     tstop: float
 
 
+def pull_of(corner):
+    """The disable pull at a library corner, by its device corner's process."""
+    process = kit.library_corner(corner).process
+    if process not in PULL_OHMS:
+        raise ZCheckError(f"no disable pull for process {process}")
+    return PULL_OHMS[process]
+
+
 def window(output, run, point):
     """Input ramp, time step and stop time of one run at one point, in seconds."""
     slew, load = point
     lower, upper = output.thresholds.slew_points(run.input_rising)
     ramp = slew * 1e-9 * output.thresholds.derate / (upper - lower)
     if run.timing_type == DISABLE:
-        settle = SETTLE_BASE + PULL_SETTLE_SHARE * PULL_OHMS * load * 1e-12
+        settle = SETTLE_BASE + PULL_SETTLE_SHARE * pull_of(output.corner) * load * 1e-12
     else:
         settle = SETTLE_BASE + SETTLE_PER_FARAD * load * 1e-12
     step = min(STEP_CEILING, max(STEP_FLOOR, ramp / STEPS_PER_RAMP))
@@ -513,7 +523,7 @@ def build_deck(output, run, points):
     if run.timing_type == ENABLE:
         output_lines = f".ic v({output.pin})={0.0 if run.output_rising else vdd:g}"
     elif run.timing_type == DISABLE:
-        output_lines = (f"rpull {output.pin} pull {PULL_OHMS:g}\n"
+        output_lines = (f"rpull {output.pin} pull {pull_of(output.corner):g}\n"
                         f"vpull pull 0 {vdd if run.output_rising else 0.0:g}")
     else:
         output_lines = "* none"
@@ -742,7 +752,9 @@ def report_text(result, command):
         "with an external load equal to the load index less the pin's own capacitance, and measured by the "
         "check's own code at the trip points and derate of the library's header. The input is a straight "
         "ramp from the DC state. An enabled output starts at the other rail by an initial condition, and a "
-        f"released one is pulled toward the other rail through {PULL_OHMS / 1e3:g} kOhm and timed to a move "
+        "released one is pulled toward the other rail through "
+        + ", ".join(f"{ohms / 1e3:g} kOhm at {process}" for process, ohms in PULL_OHMS.items())
+        + f" and timed to a move "
         f"of {DISABLE_SHARE:.0%} of the swing. A group's value is the worst over the side states that it "
         "allows, and it is compared with the table's bilinear lookup. "
         f"A point passes within {RELATIVE_LIMIT:.0%} of ngspice or {ABSOLUTE_LIMIT_PS:g} ps, whichever is "

@@ -11,7 +11,7 @@ make
 make test
 ```
 
-The default job extracts the six cells with their class split, measures the wire model against Magic on every li1 and met1 piece, writes the netlists of tt_025C_1v80 and its cmax and cmin interconnect corners, and characterises the CI sample, the whole tt_025C_1v80_cmax library, into build/lib/. `make libs` runs the wire study and rebuilds the three committed libraries in lib/ and the shift report that compares the scaled libraries with the nominal one, `make reports` the other committed reports in reports/, and `make grids` refines and freezes the index grids in grids/. `rawcorner characterise` prints the decks done of the total as it runs.
+The default job extracts the six cells with their class split, measures the wire model against Magic on every li1 and met1 piece, writes the netlists of the ten library corners, and characterises the CI sample, the whole tt_025C_1v80_cmax library, into build/lib/. `make libs` runs the wire study and rebuilds every committed library in lib/, each device corner's nominal library first, and the three shift reports that compare each device corner's scaled libraries with its nominal one. `make reports` rebuilds the other committed reports in reports/, and `make grids` refines and freezes the index grids of the three device corners in grids/. `rawcorner characterise` prints the decks and the searches done of their totals as it runs.
 
 ## 2 Tools and packages
 
@@ -38,7 +38,7 @@ Each stage writes only under its own folder of build/, as the following table sh
 | 3 netlists | `rawcorner netlists` | build/netlists/CORNER/CELL.spice, build/rc/INTERCONNECT.csv, build/reports/corners.md |
 | 4 characterise | `rawcorner characterise --corner CORNER` | build/lib/, build/char/, build/reports/ |
 
-Stage 5 (timed paths) is not built yet. `rawcorner shifts` compares the scaled libraries with the nominal one and writes build/reports/shifts_tt_025C_1v80.md. `rawcorner grids --process tt` refines the index grids on the nominal netlists and writes grids/tt.toml.
+Stage 5 (timed paths) is not built yet. `rawcorner shifts --nominal CORNER --corner CORNER_cmax CORNER_cmin` compares a device corner's scaled libraries with its nominal one and writes build/reports/shifts_CORNER.md. `rawcorner grids --process tt` (or ss, ff) refines the index grids on the nominal netlists of that device corner and writes grids/tt.toml (ss.toml, ff.toml) and build/reports/grids_tt.md.
 
 ## 4 Sign-off
 
@@ -46,29 +46,38 @@ Stage 5 (timed paths) is not built yet. `rawcorner shifts` compares the scaled l
 
 ## 5 Libraries
 
-The libraries written so far are given in the following table.
+The ten libraries are described in doc/libraries.rst and given in the following table. Every library holds, for each of its cells, every side state with `when` and one worst group per output, pin, sense and timing type. On sdfxtp_1 it holds an ff group, CLK to Q (rising_edge), setup_rising and hold_rising on D, SCD and SCE, and min_pulse_width on CLK; on ebufn_4's Z it holds three_state_enable and three_state_disable.
 
-| library | interconnect | cells | arcs |
-|---|---|---|---|
-| lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80.lib | nominal | buf_8, mux2i_2, fa_1, sdfxtp_1 | every side state with `when`, and one worst group per output, pin, sense and timing type; on sdfxtp_1 an ff group, CLK to Q (rising_edge), setup_rising and hold_rising on D, SCD and SCE, and min_pulse_width on CLK |
-| lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80_cmax.lib | cmax, li1 scaled | buf_8, a2bb2o_1, mux2i_2, fa_1, ebufn_4, sdfxtp_1 | as at nominal, with three_state_enable and three_state_disable on ebufn_4's Z |
-| lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80_cmin.lib | cmin, li1 scaled | buf_8, a2bb2o_1, mux2i_2, fa_1, ebufn_4, sdfxtp_1 | as at nominal, with three_state_enable and three_state_disable on ebufn_4's Z |
+| library | interconnect | cells |
+|---|---|---|
+| lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80.lib | nominal | buf_8, mux2i_2, fa_1, sdfxtp_1 |
+| lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80_cmax.lib | cmax, li1 scaled | all six |
+| lib/rawcorner_sky130_fd_sc_hd__tt_025C_1v80_cmin.lib | cmin, li1 scaled | all six |
+| lib/rawcorner_sky130_fd_sc_hd__ss_100C_1v60.lib | nominal | a2bb2o_1, fa_1 |
+| lib/rawcorner_sky130_fd_sc_hd__ss_100C_1v60_cmax.lib | cmax, li1 scaled | all but sdfxtp_1 |
+| lib/rawcorner_sky130_fd_sc_hd__ss_100C_1v60_cmin.lib | cmin, li1 scaled | all but sdfxtp_1 |
+| lib/rawcorner_sky130_fd_sc_hd__ss_150C_1v60_cmax.lib | cmax, li1 scaled, 150 C (extrapolated) | all but sdfxtp_1 |
+| lib/rawcorner_sky130_fd_sc_hd__ff_n40C_1v95.lib | nominal | buf_8, mux2i_2, ebufn_4 |
+| lib/rawcorner_sky130_fd_sc_hd__ff_n40C_1v95_cmax.lib | cmax, li1 scaled | all six |
+| lib/rawcorner_sky130_fd_sc_hd__ff_n40C_1v95_cmin.lib | cmin, li1 scaled | all six |
+
+A nominal library leaves out each cell whose median error against the kit's tables of its corner exceeds 10%, by a rule fixed before any library was measured. The medians of the runs that wrote the nominal libraries (`rawcorner characterise --corner CORNER`, reports/kit_median_CORNER.md) are 9.36% (buf_8), 10.42% (a2bb2o_1), 9.75% (mux2i_2), 8.90% (fa_1), 10.18% (ebufn_4) and 4.53% (sdfxtp_1) at tt_025C_1v80; 22.84%, 6.70%, 22.56%, 7.68%, 22.91% and 13.59% at ss_100C_1v60; and 7.00%, 28.54%, 7.89%, 31.34%, 9.24% and 15.84% at ff_n40C_1v95. sdfxtp_1 is also left out of the ss cmax, cmin and 150 C libraries, because its ss constraint grids were refined for two rounds only and miss the direct search by up to 38 ps between grid points. Every left-out cell stands on signoff/pending with its figure. The 150 C library carries `extrapolated : true`, declared with `define`, and the word extrapolated in its comment.
 
 A pin whose output follows it with both senses (mux2i_2's S, and every input of fa_1 to SUM) gets a group without `when` for each sense, as the kit does. fa_1 has two outputs, and an input's capacitance is the greatest charge over its arcs to both.
 
-Every measured edge of a data arc starts from the DC state: each grid point runs one transient per input edge, with the input source starting at that edge's initial level. The scan flop sdfxtp_1 is described in doc/sequential.rst. From the DC state its Q settles opposite D, so each of its measured clock edges follows a loading clock edge that stores the old level, and Q is checked there before the edge. Setup, hold and pulse width are found by a bracketed search to 0.5 ps at every grid point, each table by one ngspice process in pipe mode, and each table writes the greatest value over its states: SCE's two states with D unequal to SCD, hold with Q kept at its level and with Q loaded at the other rail, and the pulse width's two captured values. ebufn_4's three-state output is described in doc/three_state.rst. Its Z carries its own capacitance, measured with the driver off, and its tables are indexed by the whole load with that capacitance in it, as OpenSTA looks them up. An enable edge starts with Z preset at the other rail, and the disable delay runs to a move of a tenth of the swing through a 25 kΩ pull. A released output has no transition, so the three_state_disable groups carry scalar zero transitions, as the kit writes them. No run makes these zeros, and the comment of each library that holds ebufn_4 says so.
+Every measured edge of a data arc starts from the DC state: each grid point runs one transient per input edge, with the input source starting at that edge's initial level. The scan flop sdfxtp_1 is described in doc/sequential.rst. From the DC state its Q settles opposite D, so each of its measured clock edges follows a loading clock edge that stores the old level, and Q is checked there before the edge. Setup, hold and pulse width are found by a bracketed search to 0.5 ps at every grid point, each table by one ngspice process in pipe mode, and each table writes the greatest value over its states: SCE's two states with D unequal to SCD, hold with Q kept at its level and with Q loaded at the other rail, and the pulse width's two captured values. ebufn_4's three-state output is described in doc/three_state.rst. Its Z carries its own capacitance, measured with the driver off, and its tables are indexed by the whole load with that capacitance in it, as OpenSTA looks them up. An enable edge starts with Z preset at the other rail, and the disable delay runs to a move of a tenth of the swing through a pull of 25 kΩ (50 kΩ at ss, where 25 kΩ holds Z high more than a tenth of the swing below the supply). A released output has no transition, so the three_state_disable groups carry scalar zero transitions, as the kit writes them. No run makes these zeros, and the comment of each library that holds ebufn_4 says so.
 
 Each transient's time step is bounded by the smaller of a fifth of the input ramp and a thirtieth of the expected output edge, 45 ps plus 7.5 ps per fF of load over the drive strength at tt, within 0.5 ps and 20 ps. A table transient stops once the input ramp has ended and the output lies within 0.1% of the swing of its new rail, and a disable edge once Z lies 30% of the swing from its rail, a fifth of the swing past the furthest driven level that the measurement accepts. The table's first point runs to the end of its window, because its input charge gives the pin capacitance, and a point whose stop never fires runs again with its window doubled. tests/test_time_step.py holds the policy to 0.2% or 0.2 ps of a reference run at a tenth of the step, on one arc of every cell and arc kind at tt, each at its grid's smallest slew with its largest load and its largest slew with its smallest load, the disable table's largest load among them. Against the libraries of the earlier policy (a tenth of the faster edge, no stop), the rebuilt tt tables moved by at most 0.34% (1.75 ps) in delay and 1.28% (1.15 ps) in transition, with fewer than a fifth of the transitions higher than before, and the disable delays by at most 0.53 ps (every table entry of the committed libraries compared before and after `make libs`).
 
 max_capacitance is the largest load at which the output transition at the smallest input slew stays within the header's default_max_transition of 1.5 ns, read from the project's own table. Where the transition stays within it up to the table's last load (mux2i_2's Y and ebufn_4's Z at the tt corners), the last load is written. That load is the edge of the characterised range, not a limit that a run found, so no run makes it either, and the library comment names the outputs that carry it. The disable groups' zero transitions and these last loads are the only written values that no run makes.
 
-The cmax and cmin libraries are characterised on the scaled netlists with the tt grids, and their comment says which layers were scaled. met1 is left out of the scaling (section 6), so only the li1 classes move. The corner netlists are described in doc/corner_netlists.rst.
+The cmax and cmin libraries are characterised on the scaled netlists with the grid of their device corner, and their comment says which layers were scaled and gives their device corner's kit medians. met1 is left out of the scaling (section 6), so only the li1 classes move. The corner netlists are described in doc/corner_netlists.rst.
 
-Each arc has its own index grid, frozen in grids/tt.toml. The grids start from the kit's tt indices and gain points until bilinear interpolation meets every edge midpoint and cell centre to 1.25% or 0.5 ps (`rawcorner grids --process tt`: buf_8 17 by 15 points, a2bb2o_1 9 by 7 for A1_N and A2_N, 10 by 8 for B1 and 11 by 7 for B2, mux2i_2 18 by 13 for A0 and A1 and 14 by 11 for S, fa_1 10 by 9 to 13 by 8; `rawcorner grids --process tt --cells ebufn_4`: 11 by 9 for A, 13 by 11 for TE_B's enable arcs and 27 by 24 for its disable arcs). The refinement that froze them applied the 1.25% bound alone, because its 0.5 ps floor was given in seconds to tables in ns; the floor is now applied in the tables' unit. sdfxtp_1's grids were refined by `rawcorner grids --process tt --cells sdfxtp_1`, its hold grids again by `rawcorner grids --process tt --cells sdfxtp_1 --timing-types hold_rising` once the probes' low phase had been lengthened (doc/sequential.rst): CLK to Q 8 by 7 points to 1.25% or 0.5 ps, and to 2.5 ps the setup grids of D 10 by 10, SCD 9 by 6 and SCE 15 by 15, the hold grids of D 9 by 10, SCD 8 by 7 and SCE 10 by 13, and the pulse width 7 points. SCE's setup and hold tables still miss by up to 3.23 ps at 1 or 2 test points, and the high pulse width by 18.74 ps where the flop's own need meets the ramp time; they stand in the grid file and on signoff/pending. `rawcorner grids --process tt --check` simulated every frozen grid again at its midpoints and centres, unchanged, under the corrected rule (reports/grids_tt.md): every table meets it but the ebufn_4 disable 1 to Z table, which misses at 2 test points by up to 0.56 ps where the delay is -12.1 ps, and stands in the grid file and on signoff/pending. A point whose output has not settled by the end of its window runs again with the window doubled, at most three times.
+Each arc has its own index grid at each device corner, frozen in grids/tt.toml, grids/ss.toml and grids/ff.toml; the ss and ff grids are described in doc/libraries.rst. The tt grids start from the kit's tt indices and gain points until bilinear interpolation meets every edge midpoint and cell centre to 1.25% or 0.5 ps (`rawcorner grids --process tt`: buf_8 17 by 15 points, a2bb2o_1 9 by 7 for A1_N and A2_N, 10 by 8 for B1 and 11 by 7 for B2, mux2i_2 18 by 13 for A0 and A1 and 14 by 11 for S, fa_1 10 by 9 to 13 by 8; `rawcorner grids --process tt --cells ebufn_4`: 11 by 9 for A, 13 by 11 for TE_B's enable arcs and 27 by 24 for its disable arcs). The refinement that froze them applied the 1.25% bound alone, because its 0.5 ps floor was given in seconds to tables in ns; the floor is now applied in the tables' unit. sdfxtp_1's grids were refined by `rawcorner grids --process tt --cells sdfxtp_1`, its hold grids again by `rawcorner grids --process tt --cells sdfxtp_1 --timing-types hold_rising` once the probes' low phase had been lengthened (doc/sequential.rst): CLK to Q 8 by 7 points to 1.25% or 0.5 ps, and to 2.5 ps the setup grids of D 10 by 10, SCD 9 by 6 and SCE 15 by 15, the hold grids of D 9 by 10, SCD 8 by 7 and SCE 10 by 13, and the pulse width 7 points. SCE's setup and hold tables still miss by up to 3.23 ps at 1 or 2 test points, and the high pulse width by 18.74 ps where the flop's own need meets the ramp time; they stand in the grid file and on signoff/pending. `rawcorner grids --process tt --check` simulated every frozen grid again at its midpoints and centres, unchanged, under the corrected rule (reports/grids_tt.md): every table meets it but the ebufn_4 disable 1 to Z table, which misses at 2 test points by up to 0.56 ps where the delay is -12.1 ps, and stands in the grid file and on signoff/pending. A point whose output has not settled by the end of its window runs again with the window doubled, at most three times.
 
-The kit median of each cell is in reports/kit_median_tt_025C_1v80.md, made by `rawcorner characterise --corner tt_025C_1v80` and copied by its `--install`: buf_8 9.36%, mux2i_2 9.75%, fa_1 8.90% and sdfxtp_1 4.53% (its CLK to Q tables) over the worst groups, within the 10% that keeps a cell in the library, and a2bb2o_1 10.42% and ebufn_4 10.18%, which leave them out of tt_025C_1v80. The same report compares sdfxtp_1's constraint tables with the kit's in ps: the project's setup values lie above the kit's by a median of +15.2 to +46.8 ps per table, its hold values from -24.8 to +35.2 ps, and its pulse widths equal the kit's ramp times at 0.5 and 1.5 ns. Both stand on signoff/pending with their medians. Their cmax and cmin tables stay, because the gate at those corners is the direct runs. `signoff run signoff/rawcorner.toml` puts the tt_025C_1v80 corner (buf_8, mux2i_2, fa_1 and sdfxtp_1) at 8.83% over 19536 entries from the kit's tables and passes its arcs check on 1288 of the 1327 items of the three tt libraries, where each table is simulated again on the netlist of its own corner; all 78 items of sdfxtp_1 pass (delay, slew, capacitance, and setup, hold and pulse width at one grid point each, which signoff compares only roughly). `rawcorner heldout` found every one of the 36 setup and hold tables of the three libraries within 5 ps of its direct search, the largest difference -2.0 ps, with every side probe on its side (reports/heldout.md). The 39 that miss are delay and slew items on ebufn_4's Z, which signoff simulates with the whole index as the external load; they stand on signoff/pending under a `tool:` row, and `rawcorner zcheck` runs the same points from its own decks with Z's own capacitance taken off the load (80 points, largest error 3.8 ps, `rawcorner zcheck --install` on the report of `signoff run signoff/rawcorner.toml`). signoff names mux2i_2 furthest, at 10.3% over all its groups; the project's leave-out rule, fixed before any library was measured, takes the worst groups, where mux2i_2 is at 9.75%.
+The kit medians of the tt cells and the comparison of sdfxtp_1's constraint tables with the kit's are in reports/kit_median_tt_025C_1v80.md, made by `rawcorner characterise --corner tt_025C_1v80` and copied by its `--install`. The project's setup values lie above the kit's by a median of +15.2 to +46.8 ps per table, its hold values from -24.8 to +35.2 ps, and its pulse widths equal the kit's ramp times at 0.5 and 1.5 ns. `signoff run signoff/rawcorner.toml` judges all ten libraries. Its reference check puts the cells kept at the three shipped corners at 8.83% (tt_025C_1v80), 8.68% (ss_100C_1v60) and 8.31% (ff_n40C_1v95) from the kit's tables. Its arcs check passes 4048 of the 4193 items, where each table is simulated again on the netlist of its own corner, and every item of sdfxtp_1 passes (delay, slew, capacitance, and setup, hold and pulse width at one grid point each, which signoff compares only roughly). The 145 that miss are delay and slew items on ebufn_4's Z, which signoff simulates with the whole index as the external load; they stand on signoff/pending under a `tool:` row. `rawcorner zcheck` runs the same points from its own decks with Z's own capacitance taken off the load (320 points over eight libraries, none failing, largest error -5.4 ps, `rawcorner zcheck --install` on the report of `signoff run signoff/rawcorner.toml`). `rawcorner heldout` found every one of the 60 setup and hold tables of the five libraries that hold sdfxtp_1 within 5 ps of its direct search, the largest difference -2.0 ps, with every side probe on its side (reports/heldout.md).
 
-From nominal to cmax the delays move by a median per arc of +0.42% for buf_8 (worst entry +7.94%), +0.97% to +1.29% for a2bb2o_1 (+2.14%), +0.27% to +0.49% for mux2i_2 (+4.39%) and +0.77% to +1.28% for fa_1 (+1.95%); cmin moves them by about as much the other way (`rawcorner shifts`, reports/shifts_tt_025C_1v80.md).
+From nominal to cmax the delays move by a median per arc of -0.00% to +1.29% at tt (worst entry +7.94%, buf_8), -0.00% to +1.30% at ss (+2.95%) and -0.02% to +1.29% at ff (+4.86%), and cmin moves them by about as much the other way (`rawcorner shifts --nominal CORNER`, reports/shifts_CORNER.md; doc/libraries.rst, section 5).
 
 ## 6 Wire model
 

@@ -12,6 +12,7 @@ A three-state output's tables are indexed by the whole load with the pin's own c
 | fa_1 | 1764 | 8.90 | 18.3 | yes |
 | ebufn_4 | 392 | 10.18 | 24.3 | no |
 | sdfxtp_1 | 196 | 4.53 | 15.4 | yes |
+| all cells | 4116 | 9.22 | 189.5 | - |
 
 The constraint tables of sdfxtp_1 are compared with the kit's as differences, ours less the kit's, in ps at the kit's index points. They do not enter the median, which takes the CLK to Q tables only.
 
