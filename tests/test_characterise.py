@@ -352,6 +352,16 @@ def test_output_without_crossing_fails_the_point():
         characterise.measure_edge(arc, corner, point, plot, strength, True)
 
 
+def test_output_crossing_before_the_input_edge_is_not_the_delay():
+    # a preset that lifts the output past 50% and takes it back before the edge starts
+    arc, corner, point, plot, strength, shape = buffer_plot("early")
+    time = plot["time"]
+    bump = (time > 0.2 * shape.edge_delay) & (time < 0.6 * shape.edge_delay)
+    plot["v(x)"] = np.where(bump, corner.vdd, plot["v(x)"])
+    results, _ = characterise.measure_edge(arc, corner, point, plot, strength, True)
+    assert results["cell_rise"] == pytest.approx(-0.4 * shape.ramp, rel=1e-3)
+
+
 def test_output_ahead_of_the_input_gives_a_delay_below_zero():
     # output at 50% a tenth of the ramp in, input at half of it
     arc, corner, point, plot, strength, shape = buffer_plot("early")

@@ -492,9 +492,11 @@ def measure_edge(arc, corner, point, plot, strength, input_rising, stretch=1, ar
             raise CharacteriseError(f"{where}: output not at its old level at {shape.edge_delay:.4g} s")
         if not measure.settled(time, response, after, tolerance, stop):
             raise Unsettled(f"{where}: output not settled at {stop:.4g} s")
+        # a delay may fall below zero, so its window opens where the input edge starts, not at its mid-point
         results = {
-            f"cell_{edge}": measure.delay(time, stimulus, response, vdd, input_rising, output_rising, 0.0, stop),
-            f"{edge}_transition": measure.transition(time, response, vdd, output_rising, 0.0, stop),
+            f"cell_{edge}": measure.delay(time, stimulus, response, vdd, input_rising, output_rising,
+                                          shape.edge_delay, stop),
+            f"{edge}_transition": measure.transition(time, response, vdd, output_rising, shape.edge_delay, stop),
         }
         charge = measure.charge(time, plot["i(vin)"], shape.edge_delay, stop)
     except measure.MeasureError as error:

@@ -67,7 +67,7 @@ TAIL_DELAYS = 2            # far-early CLK-to-Q delays after the later edge
 REFERENCE_TAIL = 3e-9
 
 # The timeline above was set at tt, where Q's first CLK-to-Q entry (first
-# slew, first load) lies below this in every library. A slower library
+# slew, first load) lies below this in each of the three tt libraries. A slower library
 # stretches the loading high phase and the settling before the measured
 # edges by its own first entry over this figure.
 TIMELINE_CLOCK_TO_Q = 0.30     # ns
