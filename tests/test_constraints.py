@@ -569,11 +569,59 @@ def test_states_of_one_table_hold_the_same_pins():
 
 # ---- searches of each pin --------------------------------------------
 
+def summary(searches):
+    """(held levels, history, old, new, Q loaded opposite) of each search, as 0 and 1."""
+    return [("".join(str(int(level)) for _, level in search.held), search.history, int(search.old), int(search.new),
+             search.timing_type == HOLD and search.captures) for search in searches]
+
+
+def test_d_setup_rise_adds_both_held_inputs_at_their_other_level():
+    # SCD=0, SCE=0 held; SCD=1 or SCE=1 during the loading edge still stores D=0
+    assert summary(data_searches(CELL, "D", SETUP, True)) == [
+        ("00", (), 0, 1, False), ("00", ("SCD",), 0, 1, False), ("00", ("SCE",), 0, 1, False)]
+
+
+def test_d_hold_rise_drops_the_history_that_would_store_the_other_level():
+    # loaded opposite, D sits at 1 through the loading edge: SCE=1 there would store SCD=0
+    assert summary(data_searches(CELL, "D", HOLD, True)) == [
+        ("00", (), 1, 0, True), ("00", (), 0, 0, False),
+        ("00", ("SCD",), 1, 0, True), ("00", ("SCD",), 0, 0, False), ("00", ("SCE",), 0, 0, False)]
+
+
+def test_sce_setup_rise_takes_scd_history_and_never_d():
+    # the issue's case: SCE rises with D=0 and SCD=1, SCD low at the loading edge
+    assert summary(data_searches(CELL, "SCE", SETUP, True)) == [
+        ("01", (), 0, 1, False), ("10", (), 1, 0, False), ("01", ("SCD",), 0, 1, False), ("10", ("SCD",), 1, 0, False)]
+
+
+def test_sce_hold_fall_takes_the_input_not_selected_at_the_loading_edge():
+    # SCE falls, Q must end at SCD; loaded opposite, SCE=0 selects D at the loading edge
+    assert summary(data_searches(CELL, "SCE", HOLD, False)) == [
+        ("01", (), 0, 1, True), ("01", (), 1, 1, False), ("10", (), 1, 0, True), ("10", (), 0, 0, False),
+        ("01", ("SCD",), 0, 1, True), ("01", ("D",), 1, 1, False), ("10", ("SCD",), 1, 0, True),
+        ("10", ("D",), 0, 0, False)]
+
+
+@pytest.mark.parametrize("pin", ["D", "SCD", "SCE"])
+@pytest.mark.parametrize("timing_type", [SETUP, HOLD])
+@pytest.mark.parametrize("rising", [True, False])
+def test_every_search_stores_its_old_level_at_the_loading_edge(pin, timing_type, rising):
+    searches = data_searches(CELL, pin, timing_type, rising)
+    assert all(constraints.stored(search.loading_levels()) == search.old for search in searches)
+    assert len({search.label for search in searches}) == len(searches)
+
+    # one flipped input a history, and no history whose flip would change Q
+    for search in (search for search in searches if not search.history):
+        for held_pin, _ in search.held:
+            moved = replace(search, history=(held_pin,))
+            assert (moved in searches) == (constraints.stored(moved.loading_levels()) == search.old)
+
+
 @pytest.mark.parametrize("pin", ["D", "SCD"])
 @pytest.mark.parametrize("rising", [True, False])
-def test_data_pin_has_one_setup_and_two_hold_searches(pin, rising):
-    setup = data_searches(CELL, pin, SETUP, rising)
-    hold = data_searches(CELL, pin, HOLD, rising)
+def test_data_pin_has_one_setup_and_two_hold_states(pin, rising):
+    setup = [search for search in data_searches(CELL, pin, SETUP, rising) if not search.history]
+    hold = [search for search in data_searches(CELL, pin, HOLD, rising) if not search.history]
     assert len(setup) == 1
     assert (setup[0].old, setup[0].new) == (not rising, rising)
 
@@ -586,9 +634,9 @@ def test_data_pin_has_one_setup_and_two_hold_searches(pin, rising):
 
 
 @pytest.mark.parametrize("rising", [True, False])
-def test_scan_enable_has_two_setup_and_four_hold_searches(rising):
-    setup = data_searches(CELL, "SCE", SETUP, rising)
-    hold = data_searches(CELL, "SCE", HOLD, rising)
+def test_scan_enable_has_two_setup_and_four_hold_states(rising):
+    setup = [search for search in data_searches(CELL, "SCE", SETUP, rising) if not search.history]
+    hold = [search for search in data_searches(CELL, "SCE", HOLD, rising) if not search.history]
     assert len(setup) == 2
     assert len(hold) == 4
     assert len({search.label for search in setup + hold}) == 6
@@ -716,7 +764,7 @@ def table_job(netlist, folder, searches=None):
 def test_failed_step_fails_its_table_by_name(fake_ngspice, sessions, tmp_path, fault, says):
     fake_ngspice(fault)
     job = table_job(fake_netlist(tmp_path), tmp_path, data_searches(CELL, "SCE", HOLD, True))
-    assert len(job.searches) == 4
+    assert len(job.searches) == 8
 
     # the first step is the reference probe of the leading state, Q loaded at the other rail
     table = rf"session {CORNER}__sdfxtp_1__{job.label}-\w+, step .*Q loaded opposite\) reference: .*{says}"
@@ -749,9 +797,9 @@ class ModelSession:
         pass
 
     def run(self, label, commands, vectors, tstop):
-        levels = [float(command.split("=")[1]) > VDD / 2
-                  for command in commands if command.startswith("alter vheld")]
-        clock, data = (pwl_pairs(command) for command in commands if "[pwl]" in command)
+        levels = [pwl_pairs(command)[-1][1] > VDD / 2 for command in commands if command.startswith("alter @vheld")]
+        (clock,) = [pwl_pairs(command) for command in commands if command.startswith("alter @vclk")]
+        (data,) = [pwl_pairs(command) for command in commands if command.startswith("alter @vdata")]
         (model,) = [model for model in self.models if [level for _, level in model.search.held] == levels]
         shape = SimpleNamespace(clock=clock, data=data, clock_edge=rising_middles(clock)[-1], tstop=tstop)
         return model.simulate(label, shape)

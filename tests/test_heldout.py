@@ -179,19 +179,104 @@ def levels(state):
     return dict(state.held), int(state.old), int(state.new)
 
 
+def static_states(pin, rising, kind=None):
+    return [state for state in heldout.side_states(pin, rising, NEXT_STATE, kind) if not state.history]
+
+
 def test_d_and_scd_tables_hold_the_other_data_pin_at_the_old_level():
-    (d_fall,) = heldout.side_states("D", False, NEXT_STATE)
+    (d_fall,) = static_states("D", False)
     assert levels(d_fall) == ({"SCE": False, "SCD": True}, 1, 0)
-    (scd_rise,) = heldout.side_states("SCD", True, NEXT_STATE)
+    (scd_rise,) = static_states("SCD", True)
     assert levels(scd_rise) == ({"SCE": True, "D": False}, 0, 1)
 
 
 def test_sce_tables_run_both_unequal_states():
-    rising = [levels(state) for state in heldout.side_states("SCE", True, NEXT_STATE)]
-    falling = [levels(state) for state in heldout.side_states("SCE", False, NEXT_STATE)]
+    rising = [levels(state) for state in static_states("SCE", True)]
+    falling = [levels(state) for state in static_states("SCE", False)]
     # rising SCE selects SCD, falling SCE selects D
     assert rising == [({"D": False, "SCD": True}, 0, 1), ({"D": True, "SCD": False}, 1, 0)]
     assert falling == [({"D": False, "SCD": True}, 1, 0), ({"D": True, "SCD": False}, 0, 1)]
+
+
+def spelled(states):
+    return [(state.held, state.history, state.old, state.new, state.opposite) for state in states]
+
+
+LOW_SCAN = (("SCD", False), ("SCE", False))
+D_LOW = (("D", False), ("SCD", True))
+D_HIGH = (("D", True), ("SCD", False))
+SCAN_LOW = (("D", False), ("SCE", True))
+
+HISTORIES = {
+    ("D", heldout.SETUP, True): [
+        (LOW_SCAN, (), False, True, False),
+        (LOW_SCAN, ("SCD",), False, True, False),
+        (LOW_SCAN, ("SCE",), False, True, False),
+    ],
+    ("SCE", heldout.SETUP, True): [
+        (D_LOW, (), False, True, False),
+        (D_HIGH, (), True, False, False),
+        (D_LOW, ("SCD",), False, True, False),
+        (D_HIGH, ("SCD",), True, False, False),
+    ],
+    ("SCE", heldout.HOLD, False): [
+        (D_LOW, (), True, True, False),
+        (D_LOW, (), False, True, True),
+        (D_HIGH, (), False, False, False),
+        (D_HIGH, (), True, False, True),
+        (D_LOW, ("D",), True, True, False),
+        (D_LOW, ("SCD",), False, True, True),
+        (D_HIGH, ("D",), False, False, False),
+        (D_HIGH, ("SCD",), True, False, True),
+    ],
+    ("SCD", heldout.HOLD, True): [
+        (SCAN_LOW, (), False, False, False),
+        (SCAN_LOW, (), True, False, True),
+        (SCAN_LOW, ("D",), False, False, False),
+        (SCAN_LOW, ("SCE",), False, False, False),
+        (SCAN_LOW, ("D",), True, False, True),
+    ],
+}
+
+
+@pytest.mark.parametrize("key", list(HISTORIES), ids=lambda key: "-".join(str(part) for part in key))
+def test_side_states_with_their_histories_spelled_out(key):
+    pin, kind, rising = key
+    assert spelled(heldout.side_states(pin, rising, NEXT_STATE, kind)) == HISTORIES[key]
+
+
+def mux(levels):
+    return levels["SCD"] if levels["SCE"] else levels["D"]
+
+
+# (static states, history states) of each table
+COUNTS = {("D", heldout.SETUP): (1, 2), ("D", heldout.HOLD): (2, 3), ("SCD", heldout.SETUP): (1, 2),
+          ("SCD", heldout.HOLD): (2, 3), ("SCE", heldout.SETUP): (2, 2), ("SCE", heldout.HOLD): (4, 4)}
+
+
+@pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
+@pytest.mark.parametrize("pin, kind", list(COUNTS), ids=str)
+def test_histories_follow_their_static_states_and_keep_the_loaded_q(pin, kind, rising):
+    states = heldout.side_states(pin, rising, NEXT_STATE, kind)
+    statics = [state for state in states if not state.history]
+    assert (len(statics), len(states) - len(statics)) == COUNTS[(pin, kind)]
+    assert states[:len(statics)] == statics
+
+    # the scan mux at the loading edge, Q-opposite probes with the pin at its new level
+    expected = []
+    for state in statics:
+        loading = {**dict(state.held), pin: rising if state.opposite else not rising}
+        assert mux(loading) == state.old
+        expected += [replace(state, history=(name,)) for name, level in state.held
+                     if mux({**loading, name: not level}) == state.old]
+    assert states[len(statics):] == expected
+
+
+def test_sce_setup_rise_with_d_low_has_the_scd_history_and_not_the_d_one():
+    states = [state for state in heldout.side_states("SCE", True, NEXT_STATE) if state.held == D_LOW]
+    assert [state.history for state in states] == [(), ("SCD",)]
+    assert states[1].label == "D=0 SCD=1, SCD=0 at the loading edge"
+    assert states[0].label == "D=0 SCD=1"
 
 
 def test_next_state_that_ignores_the_pin_fails():
@@ -202,6 +287,21 @@ def test_next_state_that_ignores_the_pin_fails():
 @pytest.mark.parametrize("values, expected", [([83.0, -41.0], (83.0, 0)), ([-41.0, 83.0], (83.0, 1))])
 def test_greater_of_the_two_states_in_either_order(values, expected):
     assert heldout.greater_state(values) == expected
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([None, 83.0, -41.0], (83.0, 1)),
+    ([83.0, None, -41.0], (83.0, 0)),
+    ([-41.0, None, 83.0, None], (83.0, 2)),
+])
+def test_greater_state_passes_over_states_not_searched(values, expected):
+    assert heldout.greater_state(values) == expected
+
+
+@pytest.mark.parametrize("values", [[None], [None, None], [], [None, float("nan")]])
+def test_greater_state_without_a_finite_value_fails(values):
+    with pytest.raises(heldout.HeldoutError, match="no finite state values"):
+        heldout.greater_state(values)
 
 
 # ---- search ------------------------------------------------------------
@@ -254,6 +354,25 @@ def test_window_that_never_brackets_fails_by_name(boundary):
 def test_window_that_passes_below_and_fails_above_fails_by_name():
     with pytest.raises(heldout.SearchError, match="where: passes at -50.0 ps but fails at \\+50.0 ps"):
         heldout.search(lambda offset: offset < 0, 0.0, "where")
+
+
+def test_history_that_passes_at_the_greatest_value_is_not_searched():
+    flop = Flop(80.0, 0.0)
+    assert heldout.history_outcomes(flop.setup, 90.0, 100.0, "history") == (None, True, None)
+    assert flop.offsets == [90.0, 105.0]
+
+
+@pytest.mark.parametrize("boundary", [97.0, 230.0])
+def test_history_that_fails_at_the_greatest_value_is_searched_above_it(boundary):
+    flop = Flop(boundary, 0.0)
+    value, safe, other = heldout.history_outcomes(flop.setup, 90.0, 100.0, "history")
+    assert 0 <= value - boundary <= heldout.RESOLUTION_PS
+    assert (safe, other) == (boundary <= 105.0, False)
+
+    # the window opens at the greatest value, whose probe is not run twice
+    assert flop.offsets[:2] == [90.0, 190.0]
+    assert flop.offsets.count(90.0) == 1 and min(flop.offsets) == 90.0
+    assert flop.offsets[-2:] == [105.0, 95.0]
 
 
 # A flop whose setup probes also pass in a band well below its limit (20 to
@@ -400,16 +519,50 @@ def test_side_probe_rule(safe, other, greater, reasons):
     assert len(found) == len(reasons) and all(reason in text for reason, text in zip(reasons, found))
 
 
-class Searches:
-    """Stands in for the prober: each state's direct value and side probes."""
+@pytest.mark.parametrize("safe, other, greater, reasons", [
+    ((True, True, True), (False, True, None), 0, []),
+    ((True, True, True), (True, None, False), 2, []),
+    ((True, True, True), (True, None, True), 0, ["other side passes"]),
+    ((True, True, True), (False, None), 0, []),
+    ((True, None, True), (False, None, None), 0, ["safe side was not run"]),
+    ((None,), (False,), 0, ["safe side was not run"]),
+    ((True, False, True), (False, None, None), 0, ["safe side fails"]),
+    ((True, True, True), (True, False, None), 2, ["not run in the state of the greater value"]),
+])
+def test_side_probe_rule_with_probes_not_run(safe, other, greater, reasons):
+    found = heldout.side_rule(safe, other, greater)
+    assert len(found) == len(reasons) and all(reason in text for reason, text in zip(reasons, found))
 
-    def __init__(self, library, results):
+
+class Searches:
+    """Stands in for the prober: each static state's direct value and side probes, and whether each
+    history state passes at an offset, everywhere unless given."""
+
+    def __init__(self, library, results, histories=()):
         self.library = library
         self.results = list(results)
+        self.histories = list(histories)
+        self.greatest = []         # greatest value handed to each history state
 
     def search_state(self, table, state, point, start_ps, where):
+        assert not state.history
         value, safe, other = self.results.pop(0)
         return value, safe, other, 13
+
+    def search_history(self, table, state, point, start_ps, greatest_ps, where):
+        assert state.history
+        passes = self.histories.pop(0) if self.histories else (lambda offset_ps: True)
+        self.greatest.append(greatest_ps)
+        offsets = []
+
+        def probe(offset_ps):
+            offsets.append(offset_ps)
+            return passes(offset_ps)
+
+        value, safe, other = heldout.history_outcomes(probe, greatest_ps, start_ps, where)
+
+        # one reference and the probes
+        return value, safe, other, 1 + len(offsets)
 
 
 def sce_table(library):
@@ -427,8 +580,10 @@ def test_sce_row_takes_the_greater_state(library, results):
     results = [(value - 290.0 + direct, safe, other) for value, safe, other in results]
     row = heldout.check_point(Searches(library, results), table, point)
     assert row.direct_ps == pytest.approx(direct)
-    assert row.searches == 2 and row.probes == 26
-    assert row.safe == (True, True) and sorted(row.other) == [False, True]
+
+    # the two histories pass at the greater value: a reference, that probe and the safe side each
+    assert row.searches == 2 and row.probes == 2 * 13 + 2 * 3
+    assert row.safe == (True,) * 4 and sorted(row.other[:2]) == [False, True] and row.other[2:] == (None, None)
     assert row.passed
 
 
@@ -443,6 +598,85 @@ def test_sce_row_fails_when_only_the_lesser_state_fails_the_other_side(library, 
     results = [(value - 290.0 + direct, safe, other) for value, safe, other in results]
     row = heldout.check_point(Searches(library, results), table, point)
     assert not row.passed and row.reason.endswith("passes in the state of the greater value")
+
+
+def above(boundary_ps):
+    return lambda offset_ps: offset_ps >= boundary_ps
+
+
+# static values and history boundaries in ps from the row's direct value,
+# the greatest value each history state is handed and whether it is searched
+@pytest.mark.parametrize("statics, histories, greatest, searched", [
+    # static greater, both histories pass at it
+    ((0.0, -12.0), (-7.0, -20.0), (0.0, 0.0), (False, False)),
+    # history of the second static state greater, found from the first's value
+    ((-7.0, -12.0), (-20.0, 0.0), (-7.0, -7.0), (False, True)),
+    # both histories greater, the second searched from the first's value
+    ((-12.0, -9.0), (-4.0, 0.0), (-9.0, -4.0), (True, True)),
+], ids=["static", "history", "both"])
+def test_history_searched_only_where_it_fails_at_the_greatest_value(library, statics, histories, greatest,
+                                                                       searched):
+    table = sce_table(library)
+    point = (0.2, 0.3)
+    limit = heldout.limit_ps(table, point)
+    direct = limit + 1.0
+
+    # the other side passes in a static state 5 ps or more below the table's
+    results = [(direct + shift, True, direct + shift <= limit - heldout.SIDE_PS) for shift in statics]
+    prober = Searches(library, results, [above(direct + shift) for shift in histories])
+    row = heldout.check_point(prober, table, point)
+
+    assert direct <= row.direct_ps <= direct + heldout.RESOLUTION_PS
+    assert prober.greatest == pytest.approx([direct + shift for shift in greatest], abs=heldout.RESOLUTION_PS)
+    assert row.searches == 2 + sum(searched)
+    assert [outcome is not None for outcome in row.other[2:]] == list(searched)
+    assert row.safe == (True,) * 4
+    assert row.passed, row.reason
+
+
+def test_history_passing_at_the_greatest_value_leaves_it_alone(library):
+    table = sce_table(library)
+    point = (0.2, 0.3)
+    direct = heldout.limit_ps(table, point) - 2.0
+    prober = Searches(library, [(direct, True, False), (direct - 20.0, True, True)],
+                      [above(direct - 0.2), above(direct - 30.0)])
+    row = heldout.check_point(prober, table, point)
+    assert row.direct_ps == direct and row.searches == 2
+    assert row.other == (False, True, None, None) and row.passed
+
+
+def test_row_fails_when_a_history_fails_its_safe_probe(library):
+    table = sce_table(library)
+    point = (0.2, 0.3)
+    limit = heldout.limit_ps(table, point)
+
+    # passes at the greatest value, fails 5 ps above the table's
+    def band(offset_ps):
+        return offset_ps < limit + 4.0
+
+    prober = Searches(library, [(limit, True, False), (limit - 20.0, True, True)], [above(limit - 30.0), band])
+    row = heldout.check_point(prober, table, point)
+    assert row.direct_ps == limit and row.safe == (True, True, True, False)
+    assert not row.passed and row.reason == "the probe 5 ps on the safe side fails"
+
+
+@pytest.mark.parametrize("broken", [False, True])
+def test_progress_ticks_every_state_histories_included(library, broken):
+    table = library.tables[("SCE", heldout.HOLD, "fall_constraint")]
+    point = (0.2, 0.3)
+    limit = heldout.limit_ps(table, point)
+
+    def fails_to_run(offset_ps):
+        raise heldout.SearchError("history: no boundary")
+
+    prober = Searches(library, [(limit, True, False)] + [(limit - 20.0, True, True)] * 3,
+                      [fails_to_run] if broken else [])
+    ticks = []
+    row = heldout.check_point(prober, table, point, lambda: ticks.append(1))
+    assert len(ticks) == 8 == heldout.search_count(library, [(table, point)])
+    assert row.passed is not broken
+    if broken:
+        assert row.reason == "history: no boundary" and row.direct_ps is None
 
 
 @pytest.mark.parametrize("shift_ps, passes", [(4.9, True), (5.1, False)])
@@ -506,7 +740,9 @@ def test_missing_netlist_fails_every_row(library, tmp_path):
                                  lambda: ticks.append(1))
     assert len(rows) == 12 and all("no netlist" in row.reason and str(tmp_path) in row.reason for row in rows)
     assert all(row.interpolated_ps is not None for row in rows)
-    assert len(ticks) == 24
+
+    # 24 static states and 32 histories
+    assert len(ticks) == 56
 
 
 def test_deck_sets_supplies_sources_and_load(library):
@@ -518,6 +754,32 @@ def test_deck_sets_supplies_sources_and_load(library):
         assert line in text
     for source in ("vclk CLK 0 pwl(", "vd D 0 pwl(", "vscd SCD 0 pwl(", "vsce SCE 0 pwl("):
         assert source in text
+
+
+@pytest.mark.parametrize("boundary, value, probes", [(60.0, None, 1 + 2), (97.0, 97.0, 1 + 1 + 1 + 8 + 2)])
+def test_prober_takes_a_history_state_from_its_own_reference(library, tmp_path, boundary, value, probes):
+    prober = heldout.Prober(replace(library, netlist=CASES / "ports.spice"), tmp_path)
+    table = sce_table(library)
+    state = heldout.side_states("SCE", True, NEXT_STATE)[2]
+    seen = []
+
+    def reference(state, point, where, kind=heldout.SETUP):
+        prober.count += 1
+        seen.append((heldout.REFERENCE, state))
+        return 250e-12
+
+    def probe(state, kind, point, offset_ps, reference_delay=None, where=""):
+        prober.count += 1
+        seen.append((kind, state, reference_delay))
+        return offset_ps >= boundary, None
+
+    prober.reference, prober.probe = reference, probe
+    found, safe, other, count = prober.search_history(table, state, (0.2, 0.3), 100.0, 90.0, "where")
+    assert found == (None if value is None else pytest.approx(value, abs=heldout.RESOLUTION_PS))
+    assert (safe, other) == (True, None if value is None else False)
+    assert count == probes == len(seen)
+    assert seen[0] == (heldout.REFERENCE, state)
+    assert all(entry == (heldout.SETUP, state, 250e-12) for entry in seen[1:])
 
 
 # ---- command -----------------------------------------------------------
@@ -544,7 +806,7 @@ def test_libraries_run_side_by_side_and_keep_their_order(tmp_path, monkeypatch, 
     assert all("reference at" in row.reason and "no such file" in row.reason for row in result.rows)
     assert not result.passed
     progress = capsys.readouterr().err.splitlines()
-    assert progress[-1] == "searches 72 of 72" and len(progress) == 72
+    assert progress[-1] == "searches 168 of 168" and len(progress) == 168
     for corner in corners:
         assert (tmp_path / "build" / "heldout" / corner / "deck.sp").exists()
 
@@ -583,6 +845,14 @@ def test_report_row_gives_point_values_and_probes():
                         "| +12.1 ps | pass / fail | pass / fail | fail: direct value off by more than 5 ps |")
 
 
+def test_report_marks_probes_not_run_and_names_the_histories():
+    row = heldout.Row(CORNER, "SCE", heldout.SETUP, "rise_constraint", (0.15771, 0.32604), 282.84, 284.93,
+                      (True, True, True, True), (False, True, None, True), verdict="pass")
+    assert heldout.row_lines([row])[2].endswith("| pass / pass / pass / pass | fail / pass / - / pass | pass |")
+    text = heldout.report_text(heldout.Result(rows=[row]), "rawcorner heldout")
+    assert "history states" in text and "loading edge" in text and "shown as -" in text
+
+
 # ---- one real search ---------------------------------------------------
 
 # Measured once by this search on the tt netlist of the shared extraction,
@@ -596,7 +866,8 @@ def test_real_search_of_d_setup_rise_at_the_fastest_slews(extraction, library, t
     _, netlist = corner_netlist(extraction, tmp_path, CORNER, heldout.CELL)
     table = library.tables[("D", heldout.SETUP, "rise_constraint")]
     point = (0.01, 0.01)
-    (state,) = heldout.side_states("D", True, library.next_state)
+    state, *_ = heldout.side_states("D", True, library.next_state)
+    assert not state.history
     prober = heldout.Prober(replace(library, netlist=netlist), tmp_path / "heldout")
     try:
         value, safe, other, probes = prober.search_state(table, state, point, heldout.limit_ps(table, point),
@@ -608,22 +879,82 @@ def test_real_search_of_d_setup_rise_at_the_fastest_slews(extraction, library, t
     assert prober.starts == 1
 
 
+# Measured once by these two searches on the tt netlist of the shared
+# extraction with ngspice 45: 242.9 ps with SCD static and 248.0 ps with SCD
+# low through the loading edge. The test asks for half the gap.
+HISTORY_GAP_PS = 2.5
+
+
+@pytest.mark.slow
+def test_real_scd_history_raises_sce_setup_rise_with_d_low(extraction, library, tmp_path):
+    _, netlist = corner_netlist(extraction, tmp_path, CORNER, heldout.CELL)
+    table = sce_table(library)
+    point = (0.2122, 0.5806)
+    limit = heldout.limit_ps(table, point)
+    static, _, history, _ = heldout.side_states("SCE", True, library.next_state)
+    where = "SCE setup_rising rise_constraint at 0.2122, 0.5806 ns"
+    prober = heldout.Prober(replace(library, netlist=netlist), tmp_path / "heldout")
+    try:
+        value, _, _, _ = prober.search_state(table, static, point, limit, where)
+        raised, safe, _, _ = prober.search_history(table, history, point, limit, value, where)
+    finally:
+        prober.close()
+    assert raised is not None and raised - value >= HISTORY_GAP_PS
+    assert safe
+
+
 # ---- hold from both loaded levels ------------------------------------------
 
 def test_hold_is_searched_keeping_and_moving_q():
-    keep, moving = heldout.side_states("D", True, NEXT_STATE, heldout.HOLD)
+    keep, moving = static_states("D", True, heldout.HOLD)
     assert (keep.old, keep.new, keep.opposite) == (False, False, False)
     assert (moving.old, moving.new, moving.opposite) == (True, False, True)
-    (setup,) = heldout.side_states("D", True, NEXT_STATE, heldout.SETUP)
+    (setup,) = static_states("D", True, heldout.SETUP)
     assert (setup.old, setup.new) == (False, True)
-    assert len(heldout.side_states("SCE", False, NEXT_STATE, heldout.HOLD)) == 4
+    assert len(static_states("SCE", False, heldout.HOLD)) == 4
 
 
 def test_q_loaded_opposite_takes_the_pin_at_its_new_level_through_the_loading_edge():
-    _, moving = heldout.side_states("D", True, NEXT_STATE, heldout.HOLD)
+    _, moving = static_states("D", True, heldout.HOLD)
     probe = heldout.plan_probe(thresholds(), moving, 0.01, 0.01, 50e-12, 1e-9)
     levels = [float(value) for value in heldout.source_shapes(VDD, moving, probe)["D"].split()[1::2]]
     assert levels == [VDD, VDD, 0.0, 0.0, VDD]
-    keep, _ = heldout.side_states("D", True, NEXT_STATE, heldout.HOLD)
+    keep, _ = static_states("D", True, heldout.HOLD)
     levels = [float(value) for value in heldout.source_shapes(VDD, keep, probe)["D"].split()[1::2]]
     assert levels == [0.0, 0.0, 0.0, 0.0, VDD]
+
+
+# ---- histories through the loading edge --------------------------------
+
+def points(shape):
+    values = [float(value) for value in shape.split()]
+    return values[::2], values[1::2]
+
+
+def test_history_pin_starts_at_its_other_level_and_moves_while_clk_is_high():
+    static, _, history, _ = heldout.side_states("SCE", True, NEXT_STATE)
+    assert history.history == ("SCD",) and static.held == history.held
+    probe = heldout.plan_probe(thresholds(), history, 0.01, 0.5, 80e-12, 1e-9)
+    shapes = heldout.source_shapes(VDD, history, probe)
+    move = heldout.LOAD_START + heldout.LOAD_RAMP + heldout.LOAD_HIGH / 2
+    times, levels = points(shapes["SCD"])
+    assert levels == [0.0, 0.0, 0.0, VDD, VDD]
+    assert times[2:4] == pytest.approx([move, move + heldout.LOAD_RAMP], abs=1e-21)
+    assert points(shapes["D"])[1] == [0.0] * 5
+
+    # the static twin keeps SCD at its held level, with as many points in every source
+    twin = heldout.source_shapes(VDD, static, probe)
+    assert points(twin["SCD"])[1] == [VDD] * 5
+    assert {pin: len(shapes[pin].split()) for pin in shapes} == {pin: len(twin[pin].split()) for pin in twin}
+
+
+def test_history_pin_moves_with_the_pin_of_a_q_opposite_probe():
+    history = heldout.side_states("SCE", False, NEXT_STATE, heldout.HOLD)[5]
+    assert history.opposite and history.history == ("SCD",)
+    probe = heldout.plan_probe(thresholds(), history, 0.01, 0.01, 50e-12, 1e-9, 2.0)
+    shapes = heldout.source_shapes(VDD, history, probe, 2.0)
+    pin_times, pin_levels = points(shapes["SCE"])
+    held_times, held_levels = points(shapes["SCD"])
+    assert pin_levels[:3] == [0.0, 0.0, VDD] and held_levels == [0.0, 0.0, 0.0, VDD, VDD]
+    assert held_times[2:4] == pin_times[1:3]
+    assert held_times[2] == pytest.approx(heldout.LOAD_START + heldout.LOAD_RAMP + heldout.LOAD_HIGH)

@@ -89,7 +89,8 @@ def test_each_table_of_a_key_is_one_job_over_its_states():
                                    "build", 0.5e-15, {"SCE-hold_rising-rise_constraint-01-keep": {(1, 2): 3e-12}})
     assert [table for table, _ in jobs] == ["rise_constraint", "fall_constraint"]
     rise = jobs[0][1]
-    assert len(rise.searches) == 4 and rise.label == "SCE-hold_rising-rise_constraint"
+    assert len(rise.searches) == 8 and rise.label == "SCE-hold_rising-rise_constraint"
+    assert len([search for search in rise.searches if search.history]) == 4
     assert np.allclose(rise.points, [(1e-11, 1e-11), (1e-11, 1.5e-9), (5e-10, 1e-11), (5e-10, 1.5e-9)], rtol=1e-12)
     assert rise.largest_slew == pytest.approx(1.5e-9)
     assert rise.known["SCE-hold_rising-rise_constraint-01-keep"] == {(1, 2): 3e-12}

@@ -7,7 +7,7 @@ import json
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor, as_completed
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -78,7 +78,9 @@ class Search:
 
     For setup and hold, pin is the data input whose edge is timed against
     CLK; for pulse width it is CLK and rising names a high pulse. old and
-    new are Q's levels before and after a capture.
+    new are Q's levels before and after a capture. The pins in history sit
+    at their other level through the loading edge and move to their held
+    level while CLK is high.
     """
     cell: str
     pin: str
@@ -87,6 +89,7 @@ class Search:
     held: tuple            # (pin, level) of every other input but CLK
     old: bool
     new: bool
+    history: tuple = ()    # held pins at their other level during the loading edge
 
     @property
     def captures(self):
@@ -99,14 +102,28 @@ class Search:
 
     @property
     def state(self):
-        return " ".join(f"{pin}={int(level)}" for pin, level in self.held)
+        text = " ".join(f"{pin}={int(level)}" for pin, level in self.held)
+        levels = dict(self.held)
+        moved = ", ".join(f"{pin}={int(not levels[pin])}" for pin in self.history)
+        return f"{text}, {moved} at the loading edge" if moved else text
 
     @property
     def label(self):
         states = "".join(str(int(level)) for _, level in self.held)
         if self.timing_type == HOLD:
             states += "-capture" if self.captures else "-keep"
+        levels = dict(self.held)
+        states += "".join(f"-after-{pin}{int(not levels[pin])}" for pin in self.history)
         return f"{self.pin}-{self.timing_type}-{self.table}-{states}"
+
+    def loading_levels(self):
+        """Every data input's level during the loading edge."""
+        levels = {pin: level != (pin in self.history) for pin, level in self.held}
+        if self.timing_type == PULSE:
+            return levels
+        before = not self.rising
+        levels[self.pin] = not before if opposite(self) else before
+        return levels
 
 
 def data_searches(cell, pin, timing_type, rising):
@@ -142,7 +159,29 @@ def data_searches(cell, pin, timing_type, rising):
             # Q moving from the other rail gives the greater value at most points, so it goes first
             found.append(Search(cell, pin, timing_type, rising, held, not before, before))
             found.append(Search(cell, pin, timing_type, rising, held, before, before))
-    return found
+    return found + [moved for search in found for moved in load_histories(search)]
+
+
+def stored(levels):
+    """Q after a clock edge with these data inputs: the scan mux's selection."""
+    return levels["SCD"] if levels["SCE"] else levels["D"]
+
+
+def load_histories(search):
+    """The search again with each held input at its other level through the loading edge.
+
+    A mux input that is not selected keeps charge on the node between its
+    own device and the select device (at least 10 ns), which the measured
+    edge can dump into the mux node, so each such history is searched. A
+    flip that changes the stored Q is no history of this probe: that input
+    is selected, and its nodes are driven through the open select.
+    """
+    histories = []
+    for pin, _ in search.held:
+        moved = replace(search, history=(pin,))
+        if stored(moved.loading_levels()) == search.old:
+            histories.append(moved)
+    return histories
 
 
 def pulse_searches(cell, rising):
@@ -163,6 +202,7 @@ class Probe:
     check_before: float    # Q must be at its old level here
     tstop: float
     tmax: float
+    held: list = field(default_factory=list)   # PWL pairs of each held input, in the search's order
 
 
 def printed(value):
@@ -180,6 +220,16 @@ def step_bound(*ramps):
 
 def _edge(start, ramp, low, high):
     return [(start, low), (start + ramp, high)]
+
+
+def held_shapes(search, vdd, scale=1.0):
+    """Each held input's PWL: its level throughout, or from the other level, moved while CLK is high."""
+    move = LOAD_START + LOAD_RAMP + LOAD_HIGH * scale / 2
+    shapes = []
+    for pin, level in search.held:
+        start = (not level) if pin in search.history else level
+        shapes.append([(0.0, vdd * start), *_edge(move, LOAD_RAMP, vdd * start, vdd * level)])
+    return shapes
 
 
 def phase_scale(process):
@@ -217,7 +267,8 @@ def data_probe(search, clock_slew, data_slew, offset, vdd, scale=1.0):
                 *_edge(data_mid - data_ramp / 2, data_ramp, old, new)]
     later = max(clock_edge + clock_ramp / 2, data_mid + data_ramp / 2)
     return Probe(clock, data, clock_edge, clock_ramp, clock_edge - clock_ramp / 2,
-                 printed(later + CLASSIFY_AFTER * scale), step_bound(clock_ramp, data_ramp, LOAD_RAMP))
+                 printed(later + CLASSIFY_AFTER * scale), step_bound(clock_ramp, data_ramp, LOAD_RAMP),
+                 held_shapes(search, vdd, scale))
 
 
 def pulse_probe(search, clock_slew, width, vdd, scale=1.0):
@@ -253,7 +304,7 @@ def pulse_probe(search, clock_slew, width, vdd, scale=1.0):
     old, new = (vdd, 0.0) if not search.new else (0.0, vdd)
     data = [(0.0, old), *_edge(data_move, LOAD_RAMP, old, new)]
     return Probe(clock, data, clock_edge, ramp, start, printed(end + CLASSIFY_AFTER * scale),
-                 step_bound(ramp, LOAD_RAMP))
+                 step_bound(ramp, LOAD_RAMP), held_shapes(search, vdd, scale))
 
 
 def check_pwl(pairs, where):
@@ -456,8 +507,8 @@ def probe_deck(job):
         shape = data_probe(search, first[0], first[1], 0.0, vdd, phase_scale(corner.process))
     data_pin = "D" if search.timing_type == PULSE else search.pin
     sources = [f"vdata {data_pin} 0 pwl({spice.pwl(shape.data)})"]
-    sources += [f"vheld{number} {pin} 0 {spice.number(vdd if level else 0.0)}"
-                for number, (pin, level) in enumerate(search.held)]
+    sources += [f"vheld{number} {pin} 0 pwl({spice.pwl(pairs)})"
+                for number, ((pin, _), pairs) in enumerate(zip(search.held, shape.held))]
     held_pins(job.searches)
     return spice.render(
         "probe.sp", cell=search.cell, label=f"{job.label}, {len(job.searches)} states",
@@ -513,13 +564,11 @@ def run_table(job):
     vectors = ["v(clk)", "v(q)"]
     with spice.Session(f"{name}-{key[:10]}", text, job.run_root) as session:
         def simulator(search):
-            levels = "".join(f"alter vheld{number} dc = {spice.number(vdd if level else 0.0)}\n"
-                             for number, (_, level) in enumerate(search.held))
-
             def simulate(label, shape):
-                check_pwl(shape.clock, label)
-                check_pwl(shape.data, label)
-                commands = [*levels.splitlines(),
+                for pairs in (shape.clock, shape.data, *shape.held):
+                    check_pwl(pairs, label)
+                commands = [*(f"alter @vheld{number}[pwl] = [ {spice.pwl(pairs)} ]"
+                              for number, pairs in enumerate(shape.held)),
                             f"alter @vclk[pwl] = [ {spice.pwl(shape.clock)} ]",
                             f"alter @vdata[pwl] = [ {spice.pwl(shape.data)} ]",
                             f"tran {spice.number(shape.tmax)} {spice.number(shape.tstop)} 0 "

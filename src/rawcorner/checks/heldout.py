@@ -132,11 +132,14 @@ class State:
     old: bool
     new: bool
     opposite: bool = False     # Q loaded at the other rail from the value it must end at
+    history: tuple = ()        # held pins at their other level through the loading edge
 
     @property
     def label(self):
         text = " ".join(f"{pin}={int(level)}" for pin, level in self.held)
-        return text + (" Q opposite" if self.opposite else "")
+        text += " Q opposite" if self.opposite else ""
+        flipped = [f"{pin}={int(not level)}" for pin, level in self.held if pin in self.history]
+        return text + (f", {' '.join(flipped)} at the loading edge" if flipped else "")
 
 
 @dataclass(frozen=True)
@@ -221,24 +224,29 @@ def within_limit(interpolated_ps, direct_ps):
 
 def side_rule(safe, other, greater=0):
     """Reasons the side probes break the rule: the safe side must pass in every state, and the other
-    side fail in the state of the greater value."""
+    side fail in the state of the greater value. None stands for a probe that was not run, which only
+    the other side allows."""
     reasons = []
-    if not all(safe):
+    if any(outcome is None for outcome in safe):
+        reasons.append(f"the probe {SIDE_PS:g} ps on the safe side was not run in every state")
+    if not all(outcome for outcome in safe if outcome is not None):
         reasons.append(f"the probe {SIDE_PS:g} ps on the safe side fails")
-    if all(other):
+    if all(outcome for outcome in other if outcome is not None):
         reasons.append(f"the probe {SIDE_PS:g} ps on the other side passes")
+    elif other[greater] is None:
+        reasons.append(f"the probe {SIDE_PS:g} ps on the other side was not run in the state of the greater value")
     elif other[greater]:
         reasons.append(f"the probe {SIDE_PS:g} ps on the other side passes in the state of the greater value")
     return reasons
 
 
 def greater_state(values):
-    """The greater of the states' values and the number of the state that gives it."""
-    values = [float(value) for value in values]
-    if not values or not all(math.isfinite(value) for value in values):
-        raise HeldoutError(f"no finite state values to take the greater of: {values}")
-    number = max(range(len(values)), key=lambda k: values[k])
-    return values[number], number
+    """The greater of the states' values and the number of the state that gives it; None is passed over."""
+    found = [(number, float(value)) for number, value in enumerate(values) if value is not None]
+    if not found or not all(math.isfinite(value) for _, value in found):
+        raise HeldoutError(f"no finite state values to take the greater of: {list(values)}")
+    number, value = max(found, key=lambda pair: pair[1])
+    return value, number
 
 
 def limit_ps(table, point):
@@ -344,6 +352,10 @@ def side_states(pin, rising, next_state, kind=None):
     A hold probe must end at the value selected before the edge, and is
     searched twice in each side state: with Q keeping that level, and with Q
     loaded at the other rail so that it moves to it at the clock.
+
+    The static states come first. Then, for each static state in turn, one
+    history state per held pin that can sit at its other level through the
+    loading edge without changing the level Q is loaded at.
     """
     old = not rising
     if pin == "D":
@@ -369,7 +381,17 @@ def side_states(pin, rising, next_state, kind=None):
             states += [State(pin, rising, held, before, before), State(pin, rising, held, not before, before, True)]
         else:
             states.append(State(pin, rising, held, before, after))
-    return states
+
+    # A node of an unselected mux input floats and keeps charge from that
+    # input's level at the loading edge. A flip that would change the loaded Q
+    # is left out, as the selected input is driven through the open select.
+    histories = []
+    for state in states:
+        loading = {**dict(state.held), pin: rising if state.opposite else not rising}
+        for name, level in state.held:
+            if function({**loading, name: not level}) == state.old:
+                histories.append(replace(state, history=(name,)))
+    return states + histories
 
 
 # ---- probes ------------------------------------------------------------
@@ -422,9 +444,12 @@ def source_shapes(vdd, state, probe, stretch=1.0):
     move = LOAD_START + LOAD_RAMP + high / 2
     shapes[state.pin] = _pwl([(0, start), (move, start), (move + LOAD_RAMP, old), (probe.data_start, old),
                               (probe.data_start + probe.data_ramp, new)])
+
+    # held pins, those in the history from their other level
     for pin, level in state.held:
         held = vdd if level else 0.0
-        shapes[pin] = _pwl([(0, held), (LOAD_START, held), (move, held), (move + LOAD_RAMP, held),
+        start = vdd - held if pin in state.history else held
+        shapes[pin] = _pwl([(0, start), (LOAD_START, start), (move, start), (move + LOAD_RAMP, held),
                             (quiet(stretch), held)])
     return shapes
 
@@ -536,6 +561,27 @@ def search(passes, start_ps, where):
     return high
 
 
+def history_outcomes(passes, greatest_ps, start_ps, where):
+    """Value and side probes' outcomes of a history state, searched only where it fails at greatest_ps.
+
+    A state that passes at the greatest value so far is taken not to raise
+    it, so its value and its probe on the other side are None. One that fails
+    there is searched in a window whose low end is greatest_ps. The safe side
+    is always probed, start_ps being the table's value.
+    """
+    if passes(greatest_ps):
+        return None, passes(start_ps + SIDE_PS), None
+
+    # The window's low end is greatest_ps, which already failed, so it is not
+    # run again. It is matched to 1e-6 ps, as adding and taking off the half
+    # window need not give it back exactly.
+    def above(offset_ps):
+        return False if math.isclose(offset_ps, greatest_ps, rel_tol=0, abs_tol=1e-6) else passes(offset_ps)
+
+    value = search(above, greatest_ps + HALF_WINDOW_PS, where)
+    return value, passes(start_ps + SIDE_PS), passes(start_ps - SIDE_PS)
+
+
 class Prober:
     """Probes of one library, run step by step by one ngspice process in pipe mode."""
 
@@ -612,6 +658,17 @@ class Prober:
         safe, other = passes(start_ps + SIDE_PS), passes(start_ps - SIDE_PS)
         return value, safe, other, self.count - first
 
+    def search_history(self, table, state, point, start_ps, greatest_ps, where):
+        """Value or None, the side probes' outcomes or None and the probe count of one history state."""
+        first = self.count
+        delay = self.reference(state, point, where, table.timing_type)
+
+        def passes(offset_ps):
+            return self.probe(state, table.timing_type, point, offset_ps, delay, where)[0]
+
+        value, safe, other = history_outcomes(passes, greatest_ps, start_ps, f"{where}, {state.label}")
+        return value, safe, other, self.count - first
+
 
 def build_deck(library):
     """The library's pipe deck from the check's own template, its sources at rest."""
@@ -648,7 +705,11 @@ def build_deck(library):
 # ---- rows --------------------------------------------------------------
 
 def check_point(prober, table, point, progress=None):
-    """The row of one table at one point, from a direct search in each side state."""
+    """The row of one table at one point, from a direct search in each side state.
+
+    Static states come first in the list and are searched in full. A history
+    state is searched only where it fails at the greatest value so far.
+    """
     library = prober.library
     row = Row(library.corner, table.pin, table.timing_type, table.name, point)
     states, values, safe, other = [], [], [], []
@@ -656,12 +717,18 @@ def check_point(prober, table, point, progress=None):
         row.interpolated_ps = limit_ps(table, point)
         states = side_states(table.pin, table.rising, library.next_state, table.timing_type)
         for state in states:
-            value, state_safe, state_other, count = prober.search_state(
-                table, state, point, row.interpolated_ps, row.label)
+            if state.history:
+                greatest, _ = greater_state(values)
+                value, state_safe, state_other, count = prober.search_history(
+                    table, state, point, row.interpolated_ps, greatest, row.label)
+            else:
+                value, state_safe, state_other, count = prober.search_state(
+                    table, state, point, row.interpolated_ps, row.label)
             values.append(value)
             safe.append(state_safe)
             other.append(state_other)
-            row.searches += 1
+            if value is not None:
+                row.searches += 1
             row.probes += count
             if progress:
                 progress()
@@ -670,8 +737,8 @@ def check_point(prober, table, point, progress=None):
         row.reason = str(error)
         return row
     finally:
-        # searches that did not run still count toward the total
-        for _ in range(max(len(states), 1) - row.searches):
+        # states that did not run still count toward the total
+        for _ in range(max(len(states), 1) - len(values)):
             if progress:
                 progress()
 
@@ -705,7 +772,7 @@ def plan_library(library, generator=None):
 
 
 def search_count(library, plans):
-    """Searches of the planned points; a point whose states cannot be had counts as one."""
+    """States of the planned points, histories included; a point whose states cannot be had counts as one."""
     count = 0
     for table, _ in plans:
         try:
@@ -807,7 +874,8 @@ def _figure(value, format_spec, unit=""):
 
 
 def _outcomes(outcomes):
-    return " / ".join("pass" if outcome else "fail" for outcome in outcomes) or "-"
+    words = ["-" if outcome is None else "pass" if outcome else "fail" for outcome in outcomes]
+    return " / ".join(words) or "-"
 
 
 def row_lines(rows):
@@ -841,10 +909,19 @@ def report_text(result, command):
         f"loaded at that level, it passes when {OUTPUT} stays within {LEVEL_SHARE:.0%} of the swing of it, "
         f"and loaded at the other rail, when {OUTPUT} moves to it within {PUSH_OUT:g} times the CLK-to-Q delay "
         "of a far-late data edge. Each table takes the greater over its states, SCE's two with D unequal to SCD "
-        f"and hold's two loaded levels. A row passes when the direct value lies within {LIMIT_PS:g} ps of the "
-        f"table's, the probe {SIDE_PS:g} ps on the safe side passes in every state and the one {SIDE_PS:g} ps on "
-        "the other side fails in the state of the greater value. The probe columns give the states in the order "
-        "D=0, SCD=1 before D=1, SCD=0, and for hold the loaded level kept before the other rail.",
+        "and hold's two loaded levels, in which every held pin stays at its level from the start. Each of these "
+        "static states also has history states, one for every held pin that can sit at its other level through "
+        "the loading edge without changing the level Q is loaded at. Such a pin moves to its held level while "
+        f"{CLOCK} is still high, which leaves charge from its earlier level on a floating node of the mux input "
+        "that is not selected. A history state gets its own far reference and one probe at the greatest value "
+        "found so far. Where that probe passes the state is taken to give no greater value and is not searched. "
+        "Where it fails the state is searched upwards from there. "
+        f"A row passes when the direct value lies within {LIMIT_PS:g} ps of the table's, the probe "
+        f"{SIDE_PS:g} ps on the safe side passes in every state, history states included, and the one "
+        f"{SIDE_PS:g} ps on the other side fails in the state of the greater value. The other side is not probed "
+        "in a history state that was not searched, shown as -. The probe columns give the static states first, "
+        "D=0, SCD=1 before D=1, SCD=0, and for hold the loaded level kept before the other rail, then the "
+        "history states in the order of the static states they come from.",
         "",
         f"{len(result.checked)} tables searched, {len(result.failed)} rows failed: "
         f"{'pass' if result.passed else 'FAIL'}.",
