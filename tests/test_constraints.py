@@ -12,7 +12,7 @@ import numpy as np
 import pytest
 
 from conftest import corner_netlist
-from rawcorner import constraints, kit, spice
+from rawcorner import constraints, grids, kit, measure, spice
 from rawcorner.constraints import (
     EDGE_SLACK, GLITCH_SHARE, HOLD, LEVEL_SHARE, PULSE, PUSH_OUT, SETUP, STEP_CEILING, STEP_FLOOR,
     STEPS_PER_RAMP, ProbeError, Search, SearchError, TableResult, bracket, classify, data_probe, data_searches,
@@ -836,6 +836,110 @@ def test_cached_table_gives_back_what_its_run_found(model_table):
     assert again.cached
     assert (again.values, again.states, again.at_floor, again.probes) == (
         found.values, found.states, found.at_floor, found.probes)
+
+
+# ---- a pulse width's bend ----------------------------------------------
+
+@dataclass
+class Need(Threshold):
+    """A pulse state whose need is a straight line over the CLK slew, in seconds."""
+    intercept: float = 0.0
+    slope: float = 0.0
+
+    def simulate(self, label, shape):
+        (start, _), (end, _) = shape.clock[-4:-2]
+        self.value = self.need((end - start) * (measure.SLEW_UPPER - measure.SLEW_LOWER))
+        return super().simulate(label, shape)
+
+    def need(self, slew):
+        return self.intercept + self.slope * slew
+
+
+PULSE_GRID = [0.01e-9, 0.07125e-9, 0.1325e-9, 0.19375e-9]
+
+# The steeper need lies above the flatter one at every slew and meets the ramp
+# time at 0.150 / (1 / 0.6 - 0.2) = 0.102273 ns, the flatter one at
+# 0.140 / (1 / 0.6 - 0.05) = 0.086598 ns.
+STEEP, FLAT = (0.150e-9, 0.2), (0.140e-9, 0.05)
+BEND = 0.150e-9 / (1 / 0.6 - 0.2)
+
+
+def written_width(models, slew):
+    return max(constraints.ramp_of(slew), *(model.need(slew) for model in models))
+
+
+@pytest.fixture(params=[(STEEP, FLAT), (FLAT, STEEP)], ids=["steep-first", "flat-first"])
+def pulse_table(request, monkeypatch, tmp_path):
+    """A high pulse table whose two states bend apart, the steeper one greater at its bend."""
+    searches = pulse_searches(CELL, True)
+    models = [Need(search, 0.0, intercept=line[0], slope=line[1]) for search, line in zip(searches, request.param)]
+    monkeypatch.setattr(spice, "Session", lambda name, text, run_root: ModelSession(models))
+    job = replace(table_job(fake_netlist(tmp_path), tmp_path, searches), points=[(slew, None) for slew in PULSE_GRID],
+                  bend=True)
+    return job, models
+
+
+def test_bend_lies_within_the_resolution_of_the_greater_need(pulse_table):
+    job, models = pulse_table
+    found = constraints.run_table(job)
+    ((slew, _),) = found.bends
+    assert BEND <= slew and constraints.ramp_of(slew - BEND) <= constraints.RESOLUTION
+    assert found.values[(slew, None)] == pytest.approx(constraints.ramp_of(slew))
+    assert (slew, None) in found.at_floor
+    assert found.probes == simulated(models)
+
+
+def test_bend_makes_the_table_meet_the_bound_between_its_points(pulse_table):
+    job, models = pulse_table
+    found = constraints.run_table(job)
+    slews = sorted(point[0] for point in found.values)
+    assert len(slews) == len(PULSE_GRID) + 1
+    values = [found.values[(slew, None)] for slew in slews]
+
+    # within a resolution step at every midpoint, the two halves of the bend's interval included
+    for lower, upper in zip(slews, slews[1:]):
+        middle = (lower + upper) / 2
+        error = grids.interpolate_1d(slews, values, middle) - written_width(models, middle)
+        assert abs(error) <= constraints.RESOLUTION * (1 + 1e-9), (middle, error)
+
+    # the frozen grid alone misses by far more than the bound at the same interval's centre
+    frozen = [found.values[(slew, None)] for slew in PULSE_GRID]
+    middle = (PULSE_GRID[1] + PULSE_GRID[2]) / 2
+    assert grids.interpolate_1d(PULSE_GRID, frozen, middle) - written_width(models, middle) > 10e-12
+
+
+def test_cached_table_gives_back_its_bend(pulse_table):
+    job, models = pulse_table
+    found = constraints.run_table(job)
+    count = simulated(models)
+    again = constraints.run_table(job)
+    assert simulated(models) == count and again.cached
+    assert (again.bends, again.values, again.at_floor) == (found.bends, found.values, found.at_floor)
+
+
+def test_pulse_table_without_bend_adds_no_point(pulse_table):
+    job, _ = pulse_table
+    found = constraints.run_table(replace(job, bend=False))
+    assert found.bends == [] and len(found.values) == len(PULSE_GRID)
+
+
+@pytest.mark.parametrize("floors, intervals", [
+    ([1, 2, 3], [(0, 1)]),
+    ([2, 3], [(1, 2)]),
+    ([3], [(2, 3)]),
+    ([1, 3], [(0, 1), (2, 3)]),
+    ([0, 1, 2, 3], []),
+    ([0, 1], []),
+    ([], []),
+])
+def test_bend_interval_runs_from_above_the_ramp_time_onto_it(floors, intervals):
+    points = [(slew, None) for slew in PULSE_GRID]
+    at_floor = [points[number] for number in floors]
+    expected = [(PULSE_GRID[lower], PULSE_GRID[upper]) for lower, upper in intervals]
+    assert constraints.bend_intervals(points, at_floor) == expected
+
+    # the order of the points does not matter
+    assert constraints.bend_intervals(points[::-1], at_floor[::-1]) == expected
 
 
 # ---- real ngspice ----------------------------------------------------

@@ -90,7 +90,7 @@ def test_each_table_of_a_key_is_one_job_over_its_states():
     assert [table for table, _ in jobs] == ["rise_constraint", "fall_constraint"]
     rise = jobs[0][1]
     assert len(rise.searches) == 8 and rise.label == "SCE-hold_rising-rise_constraint"
-    assert len([search for search in rise.searches if search.history]) == 4
+    assert len([search for search in rise.searches if search.history]) == 4 and not rise.bend
     assert np.allclose(rise.points, [(1e-11, 1e-11), (1e-11, 1.5e-9), (5e-10, 1e-11), (5e-10, 1.5e-9)], rtol=1e-12)
     assert rise.largest_slew == pytest.approx(1.5e-9)
     assert rise.known["SCE-hold_rising-rise_constraint-01-keep"] == {(1, 2): 3e-12}
@@ -100,6 +100,14 @@ def test_each_table_of_a_key_is_one_job_over_its_states():
     assert [point[1] for point in pulse.points] == [None, None] and len(pulse.searches) == 2
     assert np.allclose([point[0] for point in pulse.points], [1e-11, 5e-10], rtol=1e-12)
 
+    # a library's pulse tables search their bends, a setup or hold table never
+    jobs = library.constraint_jobs(PlanStub(), (CELL, "CLK", "CLK", "min_pulse_width"), [0.01, 0.5], None, corner,
+                                   "build", 0.5e-15, bend=True)
+    assert [job.bend for _, job in jobs] == [True, True] and not pulse.bend
+    jobs = library.constraint_jobs(PlanStub(), (CELL, "CLK", "D", "setup_rising"), [0.01, 0.5], [0.01, 1.5], corner,
+                                   "build", 0.5e-15, bend=True)
+    assert [job.bend for _, job in jobs] == [False, False]
+
 
 def test_tables_are_written_in_ns_in_point_order_with_their_ramp_times():
     points = [(1e-11, None), (5e-10, None)]
@@ -107,10 +115,26 @@ def test_tables_are_written_in_ns_in_point_order_with_their_ramp_times():
     results = [TableResult("CLK-min_pulse_width-rise_constraint", {points[1]: 833.3e-12, points[0]: 160e-12},
                            at_floor=[points[1]]),
                TableResult("CLK-min_pulse_width-fall_constraint", {points[0]: 262e-12, points[1]: 833.3e-12})]
-    tables, at_floor = library.constraint_tables(jobs, results, points)
+    tables, indices, at_floor = library.constraint_tables(jobs, results, points)
     assert tables["rise_constraint"] == pytest.approx([0.160, 0.8333])
     assert tables["fall_constraint"] == pytest.approx([0.262, 0.8333])
     assert at_floor == [("rise_constraint", 0.5)]
+    assert indices == {}
+
+
+def test_a_bend_is_a_point_of_its_own_table_only():
+    points = [(1e-11, None), (5e-10, None)]
+    bend = (0.1051234e-9, None)
+    jobs = [("rise_constraint", None), ("fall_constraint", None)]
+    results = [TableResult("CLK-min_pulse_width-rise_constraint",
+                           {points[1]: 833.3e-12, points[0]: 260e-12, bend: 175.2057e-12},
+                           at_floor=[points[1], bend], bends=[bend]),
+               TableResult("CLK-min_pulse_width-fall_constraint", {points[0]: 262e-12, points[1]: 833.3e-12})]
+    tables, indices, at_floor = library.constraint_tables(jobs, results, points)
+    assert indices == {"rise_constraint": [0.01, 0.1051234, 0.5]}
+    assert tables["rise_constraint"] == pytest.approx([0.260, 0.1752057, 0.8333])
+    assert tables["fall_constraint"] == pytest.approx([0.262, 0.8333])
+    assert at_floor == [("rise_constraint", 0.1051234), ("rise_constraint", 0.5)]
 
 
 # ---- interpolation of a constraint table -----------------------------------
@@ -150,6 +174,96 @@ def test_constraint_refinement_floor_just_inside_and_past(error_ps, missed):
     floor = library.TABLE_FLOORS["constraint"]
     assert floor == pytest.approx(2.5e-3)
     assert grids.misses(0.300 + error_ps * 1e-3, 0.300, rel=0.0, abs_=floor) is missed
+
+
+# ---- pulse width's bend in the grid rule ------------------------------------
+
+PULSE_KEY = (CELL, "CLK", "CLK", "min_pulse_width")
+PULSE_GRID = [0.01, 0.07125, 0.1325, 0.19375, 0.255]
+
+# each table's need in ns over the CLK slew in ns, and where it meets slew / 0.6
+NEEDS = {"rise_constraint": (0.150, 0.2), "fall_constraint": (0.250, 0.3)}
+BENDS = {name: intercept / (1 / 0.6 - slope) for name, (intercept, slope) in NEEDS.items()}
+
+
+def width(name, slew):
+    intercept, slope = NEEDS[name]
+    return max(slew / 0.6, intercept + slope * slew)
+
+
+def stub_run(with_bends):
+    """Stands in for the searches: each table's width at its points, and its bend where asked."""
+    def run(jobs):
+        results = []
+        for job in jobs:
+            name = job.searches[0].table
+            values = {point: width(name, point[0] * 1e9) * 1e-9 for point in job.points}
+            at_floor = [point for point in job.points if abs(values[point] - point[0] / 0.6) < 1e-18]
+            bends = [(round(BENDS[name], 7) * 1e-9, None)] if job.bend and with_bends else []
+            for point in bends:
+                values[point] = point[0] / 0.6
+            results.append(TableResult(job.label, values, {search.label: dict(values) for search in job.searches},
+                                       at_floor=at_floor + bends, bends=bends))
+        return results
+    return run
+
+
+def test_pulse_grid_is_judged_with_each_tables_own_bend():
+    corner = kit.library_corner("tt_025C_1v80")
+    result = library.refine_constraint(PlanStub(), PULSE_KEY, corner, "build", 0.5e-15, stub_run(True),
+                                       axes=(PULSE_GRID, None), rounds=0)
+    assert result.bends == {name: [round(slew, 7)] for name, slew in BENDS.items()}
+    assert result.index_1 == PULSE_GRID and result.index_2 is None
+    assert result.misses == {}
+    assert set(result.worst) == set(NEEDS)
+
+
+def test_pulse_grid_without_its_bend_misses_where_the_table_bends():
+    corner = kit.library_corner("tt_025C_1v80")
+    result = library.refine_constraint(PlanStub(), PULSE_KEY, corner, "build", 0.5e-15, stub_run(False),
+                                       axes=(PULSE_GRID, None), rounds=0)
+    assert result.bends == {"rise_constraint": [], "fall_constraint": []}
+    assert set(result.misses) == {"rise_constraint", "fall_constraint"}
+    assert all(lower < BENDS[name] < upper for name, points in result.misses.items() for x, _, _, _ in points
+               for lower, upper in zip(PULSE_GRID, PULSE_GRID[1:]) if lower < x < upper)
+
+
+def test_pulse_tables_are_written_with_their_own_index(tmp_path):
+    model = flop_model()
+    width = model.pins[0].constraints[0]
+    width.indices = {"rise_constraint": [0.01, 0.105, 0.5, 1.5]}
+    width.tables["rise_constraint"] = np.array([0.160, 0.175, 0.8333, 2.5])
+    parsed = parse_liberty(write_flop(tmp_path, model).read_text())
+    templates = {str(group.args[0]).strip('"') for group in parsed.get_groups("lu_table_template")}
+    assert {"constraint_3_0_1", "constraint_4_0_1"} <= templates
+    clock = [pin for pin in parsed.get_groups("cell")[0].get_groups("pin") if str(pin.args[0]).strip('"') == "CLK"][0]
+    (timing,) = clock.get_groups("timing")
+    rise, fall = timing.get_groups("rise_constraint")[0], timing.get_groups("fall_constraint")[0]
+    assert str(rise.args[0]) == "constraint_4_0_1" and str(fall.args[0]) == "constraint_3_0_1"
+    index_1, _, values = shipped.table(rise)
+    assert list(index_1) == pytest.approx([0.01, 0.105, 0.5, 1.5]) and values.ravel()[1] == pytest.approx(0.175)
+
+    # a table over two slews has one index for both of its tables
+    model = flop_model()
+    model.pins[1].constraints[0].indices = {"rise_constraint": [0.01, 0.2, 0.5, 1.5]}
+    with pytest.raises(liberty.WriterError, match="only a one-axis table"):
+        write_flop(tmp_path, model)
+
+
+def test_kit_comparison_reads_a_pulse_table_on_its_own_index(kit_flop):
+    index_1, _, values = shipped.constraint_tables(kit_flop, "CLK", "min_pulse_width")["rise_constraint"]
+    _, _, falls = shipped.constraint_tables(kit_flop, "CLK", "min_pulse_width")["fall_constraint"]
+
+    # the kit's own entries on an index with one more point between its first two
+    extra = (index_1[0] + index_1[1]) / 2
+    own = [index_1[0], extra, *index_1[1:]]
+    rise = [values[0], (values[0] + values[1]) / 2 + 0.040, *values[1:]]
+    model = liberty.ConstraintModel("CLK", "CLK", "min_pulse_width", list(index_1), None,
+                                    {"rise_constraint": np.array(rise), "fall_constraint": np.array(falls)},
+                                    {"rise_constraint": own})
+    (rise_row, fall_row) = library.constraint_comparison(kit_flop, [model])
+    assert rise_row[3] == len(index_1) and rise_row[4] == pytest.approx(0.0, abs=1e-9)
+    assert fall_row[5] == pytest.approx(0.0, abs=1e-9)
 
 
 # ---- grid file -------------------------------------------------------------

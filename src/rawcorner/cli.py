@@ -88,7 +88,9 @@ def command_netlists(arguments):
 
 def grid_size(result):
     if result.index_2 is None:
-        return f"{len(result.index_1)} points"
+        bends = "; ".join(f"{name} bends at {', '.join(f'{slew:.6g}' for slew in slews) or 'no slew'} ns"
+                          for name, slews in sorted((result.bends or {}).items()))
+        return f"{len(result.index_1)} points" + (f" ({bends})" if bends else "")
     return f"{len(result.index_1)} x {len(result.index_2)}"
 
 
@@ -105,10 +107,12 @@ def command_grids(arguments):
         command += " --timing-types " + " ".join(arguments.timing_types)
     if arguments.constraint_rounds != 3:
         command += f" --constraint-rounds {arguments.constraint_rounds}"
+    # a check of some cells reports beside the whole process's report, not over it
+    report = f"grids_{arguments.process}" + "".join(f"_{kit.short_name(cell)}" for cell in arguments.cells or [])
     if arguments.check:
         command += " --check"
         checked = check_grids(arguments.process, cells, arguments.build, arguments.jobs)
-        target = Path(arguments.build) / "reports" / f"grids_{arguments.process}.md"
+        target = Path(arguments.build) / "reports" / f"{report}.md"
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(grid_report(arguments.process, checked, command))
         for key, result in checked:
@@ -122,7 +126,7 @@ def command_grids(arguments):
         return
     refined = refine_grids(arguments.process, cells, arguments.build, arguments.jobs, command, arguments.timing_types,
                            arguments.constraint_rounds)
-    target = Path(arguments.build) / "reports" / f"grids_{arguments.process}.md"
+    target = Path(arguments.build) / "reports" / f"{report}.md"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(grid_report(arguments.process, refined, command, refined=True,
                                   constraint_rounds=arguments.constraint_rounds))

@@ -471,6 +471,7 @@ class TableJob:
     cache_dir: str
     largest_slew: float    # of the table's axes, for the first window
     known: dict = field(default_factory=dict)   # label -> {point: value} found before, as neighbours only
+    bend: bool = False     # a pulse width: also search the slew where the width meets the ramp time
 
     @property
     def label(self):
@@ -488,6 +489,7 @@ class TableResult:
     probes: int = 0
     cpu_seconds: float = 0.0
     cached: bool = False
+    bends: list = field(default_factory=list)    # points added where a pulse width meets its ramp time
 
 
 def held_pins(searches):
@@ -529,7 +531,8 @@ def search_key(job, text):
     """Cache key of a table's search: its deck, its points, and the code that runs and judges its probes."""
     digest = hashlib.sha256(text.encode())
     digest.update(json.dumps([[search.label for search in job.searches], job.load, job.points, job.largest_slew,
-                              sorted((label, sorted(values.items())) for label, values in job.known.items())]).encode())
+                              sorted((label, sorted(values.items())) for label, values in job.known.items()),
+                              job.bend]).encode())
     for module in (__file__, measure.__file__):
         digest.update(Path(module).read_bytes())
     settings = {name: value for name, value in sorted(globals().items()) if name.isupper()}
@@ -558,7 +561,7 @@ def run_table(job):
                            states={label: {tuple(point): value for point, value in found}
                                    for label, found in stored["states"].items()},
                            at_floor=[tuple(point) for point in stored["at_floor"]], probes=stored["probes"],
-                           cached=True)
+                           cached=True, bends=[tuple(point) for point in stored["bends"]])
 
     result = TableResult(job.label, {}, {search.label: {} for search in job.searches})
     vectors = ["v(clk)", "v(q)"]
@@ -587,6 +590,9 @@ def run_table(job):
             result.values[point] = written
             if floor:
                 result.at_floor.append(point)
+        if job.bend:
+            for lower, upper in bend_intervals(job.points, result.at_floor):
+                add_bend(job, lower, upper, simulator, vdd, result, name, phase_scale(job.corner.process))
 
     result.cpu_seconds = session.cpu_seconds
     cached.parent.mkdir(parents=True, exist_ok=True)
@@ -595,8 +601,66 @@ def run_table(job):
         "states": {label: [[list(point), value] for point, value in found.items()]
                    for label, found in result.states.items()},
         "at_floor": [list(point) for point in result.at_floor],
+        "bends": [list(point) for point in result.bends],
         "probes": result.probes}))
     return result
+
+
+# ---- pulse width's bend --------------------------------------------------
+
+# The written width is the greater of the flop's own need and the ramp time,
+# which meet between two grid slews in a corner that no linear interpolation
+# follows. The slew where they meet is searched until its ramp time is known
+# to RESOLUTION, and becomes a point of the table's own index.
+BEND_DIGITS = 7            # the slew in ns as the Liberty writer prints it
+
+
+def bend_intervals(points, at_floor):
+    """(lower, upper) slews where a pulse width leaves its ramp time: above it at lower, on it at upper."""
+    slews = sorted(point[0] for point in points)
+    floors = {point[0] for point in at_floor}
+    return [(lower, upper) for lower, upper in zip(slews, slews[1:]) if lower not in floors and upper in floors]
+
+
+def passes_at_ramp(slew, order, simulator, vdd, result, where, scale=1.0):
+    """Whether every state captures with a pulse of the ramp time at this slew, and the state that failed."""
+    point = (slew, None)
+    for search in order:
+        simulate = simulator(search)
+        reference = shared_reference(search, point, vdd, simulate, result, where, scale=scale)
+        passes, _ = probe_passes(search, point, ramp_of(slew), vdd, simulate, reference, where, scale=scale)
+        result.probes += 1
+        if not passes:
+            return False, search
+    return True, None
+
+
+def add_bend(job, lower, upper, simulator, vdd, result, name, scale=1.0):
+    """Bisect the slew between lower and upper where the table meets its ramp time, and add it as a point.
+
+    The upper end passes at its ramp time and stays the written point, so
+    the table is exactly the ramp time from the bend upward.
+    """
+    order = list(job.searches)
+    while ramp_of(upper - lower) > RESOLUTION:
+        middle = round((lower + upper) / 2 * 1e9, BEND_DIGITS) * 1e-9
+        if not lower < middle < upper:
+            break
+        where = f"{name} bend at {point_text((middle, None))}"
+        passes, failed = passes_at_ramp(middle, order, simulator, vdd, result, where, scale)
+        if passes:
+            upper = middle
+        else:
+            lower = middle
+            order = [failed] + [search for search in order if search is not failed]
+
+    point = (upper, None)
+    if point not in result.values:
+        result.values[point] = ramp_of(upper)
+        result.at_floor.append(point)
+        for search in job.searches:
+            result.states[search.label][point] = ramp_of(upper)
+        result.bends.append(point)
 
 
 def table_point(job, point, leader, simulator, vdd, result, where, scale=1.0):

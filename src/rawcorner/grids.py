@@ -156,6 +156,7 @@ class RefineResult:
     misses: dict
     worst: dict
     self_capacitance: float = None   # pF, of a three-state output, in index_2
+    bends: dict = None               # table -> slews (ns) each table adds to index_1 for itself
 
 
 def round_significant(value):

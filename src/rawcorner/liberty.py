@@ -38,6 +38,10 @@ class ConstraintModel:
     index_1: list          # ns, the related pin's slew
     index_2: list          # ns, the constrained pin's slew; None for a pulse width
     tables: dict           # rise_constraint, fall_constraint in ns
+    indices: dict = field(default_factory=dict)   # a table's own index_1 where it has points of its own
+
+    def index_of(self, name):
+        return self.indices.get(name, self.index_1)
 
 
 @dataclass
@@ -246,23 +250,26 @@ def _constraint_group(model):
     missing = set(CONSTRAINT_TABLES) - set(model.tables)
     if missing:
         raise WriterError(f"{model.timing_type} from {model.related} lacks {sorted(missing)}")
+    if model.indices and model.index_2 is not None:
+        raise WriterError(f"{model.timing_type} from {model.related}: only a one-axis table has an index of its own")
     groups = []
     for name in CONSTRAINT_TABLES:
-        attributes = [Attribute("index_1", _index(model.index_1))]
+        index_1 = model.index_of(name)
+        attributes = [Attribute("index_1", _index(index_1))]
         values = np.asarray(model.tables[name], dtype=float)
         if model.index_2 is None:
-            if values.shape != (len(model.index_1),):
+            if values.shape != (len(index_1),):
                 raise WriterError(f"{model.timing_type} {name} does not fit its index")
             values = [_quoted(", ".join(_number(value) for value in values))]
             if not np.all(np.isfinite(model.tables[name])):
                 raise WriterError("a table holds NaN or infinity")
         else:
-            if values.shape != (len(model.index_1), len(model.index_2)):
+            if values.shape != (len(index_1), len(model.index_2)):
                 raise WriterError(f"{model.timing_type} {name} does not fit its indices")
             attributes.append(Attribute("index_2", _index(model.index_2)))
             values = _values(values)
         attributes.append(Attribute("values", values))
-        groups.append(Group(name, [constraint_template_name(model.index_1, model.index_2)], attributes, []))
+        groups.append(Group(name, [constraint_template_name(index_1, model.index_2)], attributes, []))
     attributes = [Attribute("related_pin", _quoted(model.related)),
                   Attribute("timing_type", _quoted(model.timing_type))]
     return Group("timing", [], attributes, groups)
@@ -322,8 +329,8 @@ def write(path, shipped, corner, comment, cells):
         for cell in cells for pin in cell.pins for model in pin.timing
     }
     constraint_templates = {
-        (len(model.index_1), None if model.index_2 is None else len(model.index_2))
-        for cell in cells for pin in cell.pins for model in pin.constraints
+        (len(model.index_of(name)), None if model.index_2 is None else len(model.index_2))
+        for cell in cells for pin in cell.pins for model in pin.constraints for name in CONSTRAINT_TABLES
     }
     library = header(shipped, corner, comment, templates, constraint_templates)
     library.groups += [cell_group(cell) for cell in cells]

@@ -227,25 +227,34 @@ def search_load(grid, plan):
     return grid[next(iter(keys))][1][0] * 1e-12
 
 
-def constraint_jobs(plan, key, index_1, index_2, corner, build, load, known=None):
-    """(table, job) of each table of one key over its grid; known maps a state's label to values found."""
+def constraint_jobs(plan, key, index_1, index_2, corner, build, load, known=None, bend=False):
+    """(table, job) of each table of one key over its grid; known maps a state's label to values found.
+
+    With bend, a pulse width's table also gets the slew where it meets its
+    ramp time as a point of its own.
+    """
     points = search_points(index_1, index_2)
     largest = max(index_1 + ([] if index_2 is None else index_2)) * 1e-9
     return [(table, constraints.TableJob(
         searches=searches, corner=corner, netlist=str(plan.netlist.resolve()), ports=list(plan.ports),
         load=load, points=points, run_root=str(Path(build, "runs").resolve()),
         cache_dir=str(Path(build, "cache").resolve()), largest_slew=largest,
-        known={search.label: dict((known or {}).get(search.label, {})) for search in searches}))
+        known={search.label: dict((known or {}).get(search.label, {})) for search in searches},
+        bend=bend and key[3] == constraints.PULSE))
         for table, searches in key_searches(key).items()]
 
 
 def constraint_tables(jobs, results, points):
-    """Each table's values in ns, point by point, and (table, clock slew in ns) where a pulse's ramp time is written."""
-    tables, at_floor = {}, []
+    """Each table's values in ns, point by point, the own index_1 (ns) of each table with a bend, and
+    (table, clock slew in ns) where a pulse's ramp time is written."""
+    tables, indices, at_floor = {}, {}, []
     for (table, _), result in zip(jobs, results):
-        tables[table] = np.array([result.values[point] for point in points]) * 1e9
+        own = sorted(set(points) | set(result.bends), key=lambda point: point[0]) if result.bends else points
+        tables[table] = np.array([result.values[point] for point in own]) * 1e9
+        if result.bends:
+            indices[table] = [round(point[0] * 1e9, constraints.BEND_DIGITS + 2) for point in own]
         at_floor += [(table, point[0] * 1e9) for point in result.at_floor]
-    return tables, sorted(at_floor)
+    return tables, indices, sorted(at_floor)
 
 
 def build_sequential(plan, corner, grid, build, workers):
@@ -256,7 +265,8 @@ def build_sequential(plan, corner, grid, build, workers):
         if key not in grid:
             raise LibraryError(f"no frozen grid for {' '.join(key)}")
         index_1, index_2 = grid[key]
-        entries.append((key, index_1, index_2, constraint_jobs(plan, key, index_1, index_2, corner, build, load)))
+        entries.append((key, index_1, index_2, constraint_jobs(plan, key, index_1, index_2, corner, build, load,
+                                                               bend=True)))
     flat = [job for *_, jobs in entries for _, job in jobs]
     results = iter(constraints.run_tables(flat, workers or characterise.workers_available()))
 
@@ -268,11 +278,11 @@ def build_sequential(plan, corner, grid, build, workers):
             usage["probes"] += result.probes
             usage["cpu_seconds"] += result.cpu_seconds
             usage["cached"] += result.cached
-        tables, at_floor = constraint_tables(jobs, found, search_points(index_1, index_2))
+        tables, indices, at_floor = constraint_tables(jobs, found, search_points(index_1, index_2))
         if index_2 is not None:
             tables = {name: values.reshape(len(index_1), len(index_2)) for name, values in tables.items()}
         models.append(liberty.ConstraintModel(key[2], key[1], key[3], list(index_1),
-                                              None if index_2 is None else list(index_2), tables))
+                                              None if index_2 is None else list(index_2), tables, indices))
         floors += [(f"{key[2]} {key[3]} {table}", slew) for table, slew in at_floor]
     charges = characterise.input_charges(plan, plan.cell.inputs, corner, build, load)
     return Sequential(models, charges, usage, floors)
@@ -318,7 +328,7 @@ def write_constraints(path, models):
         for model in models:
             for name, table in model.tables.items():
                 values = np.atleast_1d(np.asarray(table, dtype=float))
-                for row, related_slew in enumerate(model.index_1):
+                for row, related_slew in enumerate(model.index_of(name)):
                     if model.index_2 is None:
                         writer.writerow([model.pin, model.related, model.timing_type, name, related_slew, "",
                                          f"{values[row]:.7f}"])
@@ -341,7 +351,7 @@ def constraint_comparison(shipped_cell, models):
             differences = []
             for row, related_slew in enumerate(kit_index_1):
                 if model.index_2 is None:
-                    ours = grids.interpolate_1d(model.index_1, model.tables[name], related_slew)
+                    ours = grids.interpolate_1d(model.index_of(name), model.tables[name], related_slew)
                     differences.append(ours - kit_values[row])
                     continue
                 for column, pin_slew in enumerate(kit_index_2):
@@ -725,29 +735,57 @@ def refine_constraint(plan, key, corner, build, load, run, axes=None, rounds=3):
         index_1 = [float(value) for value in axes[0]]
         index_2 = None if axes[1] is None else [float(value) for value in axes[1]]
     known = defaultdict(dict)
+    largest = max(max(index_1), max(index_2 or [0.0])) * 1e-9
 
-    def simulate(points):
-        slews_1 = sorted({x for x, _ in points})
-        wanted = [(x * 1e-9, None if one_axis else y * 1e-9) for x, y in points]
-        jobs = constraint_jobs(plan, key, slews_1, None if one_axis else sorted({y for _, y in points}),
-                               corner, build, load, known)
-        for _, job in jobs:
-            job.points = wanted
-            job.largest_slew = max(max(index_1), max(index_2 or [0.0])) * 1e-9
-        results = run([job for _, job in jobs])
-        print(f"grid {' '.join(key[1:])}: {len(points)} points searched in {len(jobs)} tables", file=sys.stderr,
-              flush=True)
-        for result in results:
-            for label, values in result.states.items():
-                known[label].update(values)
-        tables, _ = constraint_tables(jobs, results, wanted)
-        return tables
+    def simulator(names):
+        def simulate(points):
+            slews_1 = sorted({x for x, _ in points})
+            wanted = [(x * 1e-9, None if one_axis else y * 1e-9) for x, y in points]
+            jobs = [(table, job) for table, job in constraint_jobs(
+                plan, key, slews_1, None if one_axis else sorted({y for _, y in points}), corner, build, load, known)
+                if table in names]
+            for _, job in jobs:
+                job.points = wanted
+                job.largest_slew = largest
+            results = run([job for _, job in jobs])
+            print(f"grid {' '.join(key[1:])}: {len(points)} points searched in {len(jobs)} tables", file=sys.stderr,
+                  flush=True)
+            for result in results:
+                for label, values in result.states.items():
+                    known[label].update(values)
+            tables, _, _ = constraint_tables(jobs, results, wanted)
+            return tables
+        return simulate
 
-    result = grids.refine(index_1, index_2 or [0.0], simulate, rounds=rounds, rel=0.0,
-                          abs_=TABLE_FLOORS["constraint"])
     if one_axis:
-        result.index_2 = None
-    return result
+        return refine_pulse(plan, key, corner, build, load, run, index_1, rounds, simulator)
+    return grids.refine(index_1, index_2, simulator(liberty.CONSTRAINT_TABLES), rounds=rounds, rel=0.0,
+                        abs_=TABLE_FLOORS["constraint"])
+
+
+def refine_pulse(plan, key, corner, build, load, run, index_1, rounds, simulator):
+    """A pulse width's grid, each table refined with its own bend and the bends left out of the shared grid.
+
+    The bend moves from library to library, so each library finds its own;
+    here it is found on the nominal netlist so that the rule judges the
+    tables as the libraries write them.
+    """
+    jobs = constraint_jobs(plan, key, index_1, None, corner, build, load, bend=True)
+    bends = {}
+    for (table, _), result in zip(jobs, run([job for _, job in jobs])):
+        bends[table] = [round(point[0] * 1e9, constraints.BEND_DIGITS) for point in result.bends]
+
+    parts = []
+    for table, _ in jobs:
+        axis = sorted(set(index_1) | set(bends[table]))
+        parts.append(grids.refine(axis, [0.0], simulator([table]), rounds=rounds, rel=0.0,
+                                  abs_=TABLE_FLOORS["constraint"]))
+    added = {slew for slews in bends.values() for slew in slews}
+    shared = sorted({slew for part in parts for slew in part.index_1} - added)
+    return grids.RefineResult(
+        shared, None, max(part.rounds_run for part in parts),
+        {name: points for part in parts for name, points in part.misses.items()},
+        {name: worst for part in parts for name, worst in part.worst.items()}, bends=bends)
 
 
 def timing_type_of(key):
@@ -883,6 +921,10 @@ def grid_report(process, checked, command, refined=False, constraint_rounds=3):
             count, where, tables = 0, "-", "none"
         size = (f"{len(result.index_1)} points" if result.index_2 is None
                 else f"{len(result.index_1)} x {len(result.index_2)}")
+        if result.bends:
+            size += " and its bend in " + ", ".join(
+                f"{name} ({', '.join(f'{slew:.6g}' for slew in slews)} ns)" if slews else f"{name} (none)"
+                for name, slews in sorted(result.bends.items()))
         if timing_type in liberty.CONSTRAINT_TYPES:
             where = where.replace(" pF", " ns")
             relative_text = "-"
