@@ -414,3 +414,31 @@ The findings made while the ss and ff corners were built are listed in the follo
      - The ss constraint grids were refined for two rounds (``--constraint-rounds 2``) and frozen as they stand, and sdfxtp_1 is left out of the four ss libraries by ``rawcorner characterise --leave-out sdfxtp_1``, which still characterises it and compares it with the kit. It stands on signoff/pending with its largest miss until a third round and the held-out check pass.
      - 7.4, 11
      - Run: ``rawcorner grids --process ss --constraint-rounds 2``. tests/test_corners.py: test_cell_to_leave_out_must_be_one_characterised and test_kit_report_names_a_cell_left_out_by_another_gate.
+
+8 Findings on the written flop
+==============================
+
+The findings on the setup, hold and pulse-width tables of the written libraries are listed in the following table.
+
+.. list-table:: Findings on the written flop
+   :header-rows: 1
+   :widths: 6 7 27 27 8 25
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - section
+     - test or run
+   * - DR-57
+     - high
+     - At tt the high pulse width bent between grid points, and the table lay 19 ps above the direct search at 0.101875 ns.
+     - Each table bisects its own bend into its index_1.
+     - 7.5
+     - tests/test_pulse_bend.py
+   * - DR-63
+     - high
+     - SCE's setup rise at tt was 8.6 ps short once SCD had been low: a floating scan-mux node kept its charge.
+     - Searches and the held-out check take each held input's history.
+     - 7.5
+     - tests/test_scan_history.py

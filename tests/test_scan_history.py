@@ -63,6 +63,13 @@ def sources(slew, lead):
     }
 
 
+def deck_text(netlist, slew):
+    first = sources(slew, 0.0)
+    return string.Template(DECK.read_text()).substitute(
+        models=kit.combined_models(), netlist=netlist.resolve(), clock=pwl(first["clock"]), scd=pwl(first["scd"]),
+        sce=pwl(first["sce"]))
+
+
 def clock_to_q(pipe, slew, lead, label):
     """CLK to Q of one probe, or None where Q does not reach its new rail."""
     shape = sources(slew, lead)
@@ -128,11 +135,7 @@ def test_sce_setup_rise_after_scd_was_low_at_the_loading_edge(extraction, tmp_pa
     _, netlist = corner_netlist(extraction, tmp_path, CORNER, CELL)
     slew = 1.5e-9
     table = written_ps(LIBRARY, (1.5, 1.5))
-    first = sources(slew, 0.0)
-    text = string.Template(DECK.read_text()).substitute(
-        models=kit.combined_models(), netlist=netlist.resolve(), clock=pwl(first["clock"]), scd=pwl(first["scd"]),
-        sce=pwl(first["sce"]))
-    with Pipe("scan-history", text, tmp_path / "runs") as pipe:
+    with Pipe("scan-history", deck_text(netlist, slew), tmp_path / "runs") as pipe:
         direct = direct_setup_ps(pipe, slew, table)
     assert abs(direct - table) <= LIMIT_PS, f"direct {direct:.1f} ps, table {table:.1f} ps"
 
@@ -151,11 +154,7 @@ def test_characteriser_search_takes_the_scan_data_history(extraction, tmp_path):
     found = constraints.run_table(job)
     written = found.values[(slew, slew)] * 1e12
 
-    first = sources(slew, 0.0)
-    text = string.Template(DECK.read_text()).substitute(
-        models=kit.combined_models(), netlist=netlist.resolve(), clock=pwl(first["clock"]), scd=pwl(first["scd"]),
-        sce=pwl(first["sce"]))
-    with Pipe("scan-history", text, tmp_path / "own") as pipe:
+    with Pipe("scan-history", deck_text(netlist, slew), tmp_path / "own") as pipe:
         direct = direct_setup_ps(pipe, slew, written)
     assert abs(direct - written) <= 2 * RESOLUTION_PS + 1.0, f"direct {direct:.1f} ps, search {written:.1f} ps"
 

@@ -65,7 +65,7 @@ A nominal library leaves out each cell whose median error against the kit's tabl
 
 A pin whose output follows it with both senses (mux2i_2's S, and every input of fa_1 to SUM) gets a group without `when` for each sense, as the kit does. fa_1 has two outputs, and an input's capacitance is the greatest charge over its arcs to both.
 
-Every measured edge of a data arc starts from the DC state: each grid point runs one transient per input edge, with the input source starting at that edge's initial level. The scan flop sdfxtp_1 is described in doc/sequential.rst. From the DC state its Q settles opposite D, so each of its measured clock edges follows a loading clock edge that stores the old level, and Q is checked there before the edge. Setup, hold and pulse width are found by a bracketed search to 0.5 ps at every grid point, each table by one ngspice process in pipe mode, and each table writes the greatest value over its states: SCE's two states with D unequal to SCD, hold with Q kept at its level and with Q loaded at the other rail, and the pulse width's two captured values. ebufn_4's three-state output is described in doc/three_state.rst. Its Z carries its own capacitance, measured with the driver off, and its tables are indexed by the whole load with that capacitance in it, as OpenSTA looks them up. An enable edge starts with Z preset at the other rail, and the disable delay runs to a move of a tenth of the swing through a pull of 25 kΩ (50 kΩ at ss, where 25 kΩ holds Z high more than a tenth of the swing below the supply). A released output has no transition, so the three_state_disable groups carry scalar zero transitions, as the kit writes them. No run makes these zeros, and the comment of each library that holds ebufn_4 says so.
+Every measured edge of a data arc starts from the DC state: each grid point runs one transient per input edge, with the input source starting at that edge's initial level. The scan flop sdfxtp_1 is described in doc/sequential.rst. From the DC state its Q settles opposite D, so each of its measured clock edges follows a loading clock edge that stores the old level, and Q is checked there before the edge. Setup, hold and pulse width are found by a bracketed search to 0.5 ps at every grid point, each table by one ngspice process in pipe mode, and each table writes the greatest value over its states: SCE's two states with D unequal to SCD, hold with Q kept at its level and with Q loaded at the other rail, and the pulse width's two captured values. Setup and hold take each of these states again with every held input that can carry charge at its other level through the loading edge, moved to its level while CLK is high, because a floating node of the scan mux keeps that charge and slows the capture. Each pulse-width table adds the slew where the flop's own need meets the ramp time to its own index_1, found by its own search in each library. ebufn_4's three-state output is described in doc/three_state.rst. Its Z carries its own capacitance, measured with the driver off, and its tables are indexed by the whole load with that capacitance in it, as OpenSTA looks them up. An enable edge starts with Z preset at the other rail, and the disable delay runs to a move of a tenth of the swing through a pull of 25 kΩ (50 kΩ at ss, where 25 kΩ holds Z high more than a tenth of the swing below the supply). A released output has no transition, so the three_state_disable groups carry scalar zero transitions, as the kit writes them. No run makes these zeros, and the comment of each library that holds ebufn_4 says so.
 
 Each transient's time step is bounded by the smaller of a fifth of the input ramp and a thirtieth of the expected output edge, 45 ps plus 7.5 ps per fF of load over the drive strength at tt, within 0.5 ps and 20 ps. A table transient stops once the input ramp has ended and the output lies within 0.1% of the swing of its new rail, and a disable edge once Z lies 30% of the swing from its rail, a fifth of the swing past the furthest driven level that the measurement accepts. The table's first point runs to the end of its window, because its input charge gives the pin capacitance, and a point whose stop never fires runs again with its window doubled. tests/test_time_step.py holds the policy to 0.2% or 0.2 ps of a reference run at a tenth of the step, on one arc of every cell and arc kind at tt, each at its grid's smallest slew with its largest load and its largest slew with its smallest load, the disable table's largest load among them. Against the libraries of the earlier policy (a tenth of the faster edge, no stop), the rebuilt tt tables moved by at most 0.34% (1.75 ps) in delay and 1.28% (1.15 ps) in transition, with fewer than a fifth of the transitions higher than before, and the disable delays by at most 0.53 ps (every table entry of the committed libraries compared before and after `make libs`).
 
@@ -75,7 +75,7 @@ The cmax and cmin libraries are characterised on the scaled netlists with the gr
 
 Each arc has its own index grid at each device corner, frozen in grids/tt.toml, grids/ss.toml and grids/ff.toml; the ss and ff grids are described in doc/libraries.rst. The tt grids start from the kit's tt indices and gain points until bilinear interpolation meets every edge midpoint and cell centre to 1.25% or 0.5 ps (`rawcorner grids --process tt`: buf_8 17 by 15 points, a2bb2o_1 9 by 7 for A1_N and A2_N, 10 by 8 for B1 and 11 by 7 for B2, mux2i_2 18 by 13 for A0 and A1 and 14 by 11 for S, fa_1 10 by 9 to 13 by 8; `rawcorner grids --process tt --cells ebufn_4`: 11 by 9 for A, 13 by 11 for TE_B's enable arcs and 27 by 24 for its disable arcs). The refinement that froze them applied the 1.25% bound alone, because its 0.5 ps floor was given in seconds to tables in ns; the floor is now applied in the tables' unit. sdfxtp_1's grids were refined by `rawcorner grids --process tt --cells sdfxtp_1`, its hold grids again by `rawcorner grids --process tt --cells sdfxtp_1 --timing-types hold_rising` once the probes' low phase had been lengthened (doc/sequential.rst): CLK to Q 8 by 7 points to 1.25% or 0.5 ps, and to 2.5 ps the setup grids of D 10 by 10, SCD 9 by 6 and SCE 15 by 15, the hold grids of D 9 by 10, SCD 8 by 7 and SCE 10 by 13, and the pulse width 7 points. SCE's setup and hold tables still miss by up to 3.23 ps at 1 or 2 test points, and the high pulse width by 18.74 ps where the flop's own need meets the ramp time; they stand in the grid file and on signoff/pending. `rawcorner grids --process tt --check` simulated every frozen grid again at its midpoints and centres, unchanged, under the corrected rule (reports/grids_tt.md): every table meets it but the ebufn_4 disable 1 to Z table, which misses at 2 test points by up to 0.56 ps where the delay is -12.1 ps, and stands in the grid file and on signoff/pending. A point whose output has not settled by the end of its window runs again with the window doubled, at most three times.
 
-The kit medians of the tt cells and the comparison of sdfxtp_1's constraint tables with the kit's are in reports/kit_median_tt_025C_1v80.md, made by `rawcorner characterise --corner tt_025C_1v80` and copied by its `--install`. The project's setup values lie above the kit's by a median of +15.2 to +46.8 ps per table, its hold values from -24.8 to +35.2 ps, and its pulse widths equal the kit's ramp times at 0.5 and 1.5 ns. `signoff run signoff/rawcorner.toml` judges all ten libraries. Its reference check puts the cells kept at the three shipped corners at 8.83% (tt_025C_1v80), 8.68% (ss_100C_1v60) and 8.31% (ff_n40C_1v95) from the kit's tables. Its arcs check passes 4048 of the 4193 items, where each table is simulated again on the netlist of its own corner, and every item of sdfxtp_1 passes (delay, slew, capacitance, and setup, hold and pulse width at one grid point each, which signoff compares only roughly). The 145 that miss are delay and slew items on ebufn_4's Z, which signoff simulates with the whole index as the external load; they stand on signoff/pending under a `tool:` row. `rawcorner zcheck` runs the same points from its own decks with Z's own capacitance taken off the load (320 points over eight libraries, none failing, largest error -5.4 ps, `rawcorner zcheck --install` on the report of `signoff run signoff/rawcorner.toml`). `rawcorner heldout` found every one of the 60 setup and hold tables of the five libraries that hold sdfxtp_1 within 5 ps of its direct search, the largest difference -2.0 ps, with every side probe on its side (reports/heldout.md).
+The kit medians of the tt cells and the comparison of sdfxtp_1's constraint tables with the kit's are in reports/kit_median_tt_025C_1v80.md, made by `rawcorner characterise --corner tt_025C_1v80` and copied by its `--install`. The project's setup values lie above the kit's by a median of +15.2 to +46.7 ps per table, its hold values from -24.8 to +35.4 ps, and its pulse widths equal the kit's ramp times at 0.5 and 1.5 ns. `signoff run signoff/rawcorner.toml` judges all ten libraries. Its reference check puts the cells kept at the three shipped corners at 8.83% (tt_025C_1v80), 8.68% (ss_100C_1v60) and 8.31% (ff_n40C_1v95) from the kit's tables. Its arcs check passes 4048 of the 4193 items, where each table is simulated again on the netlist of its own corner, and every item of sdfxtp_1 passes (delay, slew, capacitance, and setup, hold and pulse width at one grid point each, which signoff compares only roughly). The 145 that miss are delay and slew items on ebufn_4's Z, which signoff simulates with the whole index as the external load; they stand on signoff/pending under a `tool:` row. `rawcorner zcheck` runs the same points from its own decks with Z's own capacitance taken off the load (320 points over eight libraries, none failing, largest error -5.4 ps, `rawcorner zcheck --install` on the report of `signoff run signoff/rawcorner.toml`). `rawcorner heldout` found every one of the 60 setup and hold tables of the five libraries that hold sdfxtp_1 within 5 ps of its direct search, the largest difference -2.0 ps, with every side probe on its side (reports/heldout.md). Its probes take the held inputs' histories as the characteriser's do: each history state gets its own far reference and one probe at the greatest value found so far, and is searched only where that probe fails, so the five libraries took 130 full searches and 2158 probes.
 
 From nominal to cmax the delays move by a median per arc of -0.00% to +1.29% at tt (worst entry +7.94%, buf_8), -0.00% to +1.30% at ss (+2.95%) and -0.02% to +1.29% at ff (+4.86%), and cmin moves them by about as much the other way (`rawcorner shifts --nominal CORNER`, reports/shifts_CORNER.md; doc/libraries.rst, section 5).
 

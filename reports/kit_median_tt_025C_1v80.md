@@ -18,17 +18,17 @@ The constraint tables of sdfxtp_1 are compared with the kit's as differences, ou
 
 | pin | timing type | table | entries | median difference (ps) | largest difference (ps) |
 |---|---|---|---|---|---|
-| D | setup_rising | rise_constraint | 9 | +46.8 | +69.6 |
+| D | setup_rising | rise_constraint | 9 | +46.7 | +69.5 |
 | D | setup_rising | fall_constraint | 9 | +15.2 | +36.2 |
 | D | hold_rising | rise_constraint | 9 | -24.8 | -52.1 |
-| D | hold_rising | fall_constraint | 9 | +17.4 | +97.8 |
+| D | hold_rising | fall_constraint | 9 | +17.8 | +99.5 |
 | SCD | setup_rising | rise_constraint | 9 | +25.5 | +41.9 |
-| SCD | setup_rising | fall_constraint | 9 | +43.5 | +72.1 |
-| SCD | hold_rising | rise_constraint | 9 | -9.3 | -33.5 |
-| SCD | hold_rising | fall_constraint | 9 | -0.7 | -37.4 |
-| SCE | setup_rising | rise_constraint | 9 | +29.8 | +118.3 |
+| SCD | setup_rising | fall_constraint | 9 | +43.5 | +72.2 |
+| SCD | hold_rising | rise_constraint | 9 | -9.2 | -33.4 |
+| SCD | hold_rising | fall_constraint | 9 | -0.4 | -37.1 |
+| SCE | setup_rising | rise_constraint | 9 | +37.8 | +126.8 |
 | SCE | setup_rising | fall_constraint | 9 | +27.8 | +114.3 |
 | SCE | hold_rising | rise_constraint | 9 | -0.6 | +93.6 |
-| SCE | hold_rising | fall_constraint | 9 | +35.2 | +103.5 |
+| SCE | hold_rising | fall_constraint | 9 | +35.4 | +104.8 |
 | CLK | min_pulse_width | rise_constraint | 3 | +0.0 | -7.6 |
 | CLK | min_pulse_width | fall_constraint | 3 | +0.0 | +22.0 |
