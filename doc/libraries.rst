@@ -64,7 +64,7 @@ Each device corner has its own frozen grid, because the kit's indices differ bet
 
 Slow corners need longer windows. The expected output edge, which bounds the time step, scales with the kit's transition ratio to tt (1.734 at ss and 0.730 at ff, the median over the transition entries of the six cells), the settling window per farad is tt's times 1.75 at ss, and a constraint probe's loading phases and its tail after the later edge are tt's times 1.75 at ss. The disable pull is 50 kΩ at ss, where 25 kΩ holds ebufn_4's Z high more than a tenth of the swing below the supply (doc/three_state.rst).
 
-The grids of ss and ff were refined by ``rawcorner grids --process ff`` and ``rawcorner grids --process ss --constraint-rounds 2``. Every delay and slew grid took its three rounds. At ff the constraint and pulse-width grids took three rounds as at tt. At ss they took two, because the session that built the ss corners could not afford the third: after two rounds the 9 by 9 constraint grids miss the direct search by up to 38 ps at 56 to 79 test points a table, and the pulse width by up to 205 ps, so sdfxtp_1 is left out of the four ss libraries (section 4). The grid sizes and the tables that still miss are given in the following table. The tables that miss stand on signoff/pending by name, each with its largest miss.
+The grids of ss and ff were refined by ``rawcorner grids --process ff`` and ``rawcorner grids --process ss --constraint-rounds 2``. Every delay and slew grid took its three rounds. At ff the constraint and pulse-width grids took three rounds as at tt. At ss they took two, because the session that built the ss corners could not afford the third: after two rounds the 9 by 9 constraint grids miss the direct search by up to 38 ps at 56 to 79 test points a table, and the pulse width by up to 205 ps, so sdfxtp_1 is left out of the four ss libraries (section 4). The grid sizes and the tables that still miss are given in the following table. The ff entries of sdfxtp_1 come from ``rawcorner grids --process ff --cells sdfxtp_1 --check`` (reports/grids_ff_sdfxtp_1.md), which judged the frozen grids with the held inputs' histories and each pulse-width table's bend (doc/sequential.rst). The tables that miss stand on signoff/pending by name, each with its largest miss.
 
 .. list-table:: Refined grids of ss and ff
    :header-rows: 1
@@ -92,10 +92,10 @@ The grids of ss and ff were refined by ``rawcorner grids --process ff`` and ``ra
      - 9 by 7
    * - sdfxtp_1 setup and hold
      - 8 by 9 to 9 by 9 after two rounds, every table misses (up to +38.00 ps)
-     - 7 by 7 to 11 by 13, D setup and hold fall, SCE setup and SCE hold rise miss by up to +3.24 ps
+     - 7 by 7 to 11 by 13, D setup and hold fall and SCE setup fall miss by up to -3.20 ps
    * - sdfxtp_1 pulse width
      - 5 points after two rounds, misses by up to +205.13 ps
-     - 7 points, misses by +4.72 ps (high) and +3.21 ps (low)
+     - 7 points and a bend per table, within the rule (largest error 2.18 ps)
 
 4 Kit median and left-out cells
 ===============================
@@ -182,7 +182,7 @@ The shift barely depends on the device corner, because only the li1 capacitors m
 6 Sign-off
 ==========
 
-``signoff run signoff/rawcorner.toml`` judges all ten libraries. Its reference check put the cells kept at the three shipped corners at 8.83% (tt_025C_1v80), 8.68% (ss_100C_1v60) and 8.31% (ff_n40C_1v95) from the kit's tables at the median, all within 10%. Its arcs check passed 4048 of 4193 items. The 145 that fail are all delay and slew items on ebufn_4's Z, which signoff simulates with the whole index as the external load, so they stand under the ``tool:`` row of signoff/pending, and ``rawcorner zcheck`` runs the same points with Z's own capacitance taken off the load: 320 points over the eight libraries that hold ebufn_4, none failing, the largest error -5.4 ps (-0.4%) on an A to Z fall delay between grid points of ss_100C_1v60_cmax (reports/zcheck.md). ``rawcorner heldout`` searched every setup and hold table of the five libraries that hold sdfxtp_1 directly at one off-grid point each: 60 tables, none failing, the largest difference -2.0 ps (reports/heldout.md).
+``signoff run signoff/rawcorner.toml`` judges all ten libraries. Its reference check put the cells kept at the three shipped corners at 8.83% (tt_025C_1v80), 8.68% (ss_100C_1v60) and 8.31% (ff_n40C_1v95) from the kit's tables at the median, all within 10%. Its arcs check passed 4048 of 4193 items. The 145 that fail are all delay and slew items on ebufn_4's Z, which signoff simulates with the whole index as the external load, so they stand under the ``tool:`` row of signoff/pending, and ``rawcorner zcheck`` runs the same points with Z's own capacitance taken off the load: 320 points over the eight libraries that hold ebufn_4, none failing, the largest error -5.4 ps (-0.4%) on an A to Z fall delay between grid points of ss_100C_1v60_cmax (reports/zcheck.md). ``rawcorner heldout`` searched every setup and hold table of the five libraries that hold sdfxtp_1 directly at one off-grid point each, with the held inputs' histories: 60 tables, none failing, the largest difference -2.0 ps (reports/heldout.md).
 
 7 Costs
 =======

@@ -95,7 +95,7 @@ The written width is therefore the greater of the flop's own need and the ramp t
 6 Grids
 =======
 
-Every table starts from the kit's tt indices and is refined on the nominal tt netlist, by the rule of the other tables: a point is inserted where bilinear interpolation misses the simulated value at an edge midpoint or a cell centre, at most three rounds. The limit is 1.25% or 0.5 ps for CLK to Q and 2.5 ps for the constraint and pulse-width tables. The grids are frozen in grids/tt.toml with the other arcs' grids unchanged. A pulse-width table is judged on the frozen grid plus the bend that it finds on the nominal netlist, as a library writes it, and the grid file keeps the shared grid without the bends.
+Every table starts from the kit's tt indices and is refined on the nominal tt netlist, by the rule of the other tables: a point is inserted where bilinear interpolation misses the simulated value at an edge midpoint or a cell centre, at most three rounds. The limit is 1.25% or 0.5 ps for CLK to Q and 2.5 ps for the constraint and pulse-width tables. The grids are frozen in grids/tt.toml with the other arcs' grids unchanged. A pulse-width table is judged on the frozen grid plus the bend that it finds on the nominal netlist, as a library writes it, and the grid file keeps the shared grid without the bends. ``rawcorner grids --process tt --cells sdfxtp_1 --check`` judged the frozen tt grids with the held inputs' histories and the bends (reports/grids_tt_sdfxtp_1.md). The pulse width meets the rule, its largest error 1.92 ps, where the frozen grid alone had missed by +18.74 ps. SCE's setup tables miss at 9 test points by up to +3.59 ps, SCE's hold rise table at 2 by up to +3.34 ps and SCD's setup rise table at 1 by -2.51 ps; they stand on signoff/pending. These misses are against the 2.5 ps rule of the refinement, and the held-out check holds the tables to 5 ps (section 7).
 
 7 Results
 =========

@@ -73,7 +73,7 @@ max_capacitance is the largest load at which the output transition at the smalle
 
 The cmax and cmin libraries are characterised on the scaled netlists with the grid of their device corner, and their comment says which layers were scaled and gives their device corner's kit medians. met1 is left out of the scaling (section 6), so only the li1 classes move. The corner netlists are described in doc/corner_netlists.rst.
 
-Each arc has its own index grid at each device corner, frozen in grids/tt.toml, grids/ss.toml and grids/ff.toml; the ss and ff grids are described in doc/libraries.rst. The tt grids start from the kit's tt indices and gain points until bilinear interpolation meets every edge midpoint and cell centre to 1.25% or 0.5 ps (`rawcorner grids --process tt`: buf_8 17 by 15 points, a2bb2o_1 9 by 7 for A1_N and A2_N, 10 by 8 for B1 and 11 by 7 for B2, mux2i_2 18 by 13 for A0 and A1 and 14 by 11 for S, fa_1 10 by 9 to 13 by 8; `rawcorner grids --process tt --cells ebufn_4`: 11 by 9 for A, 13 by 11 for TE_B's enable arcs and 27 by 24 for its disable arcs). The refinement that froze them applied the 1.25% bound alone, because its 0.5 ps floor was given in seconds to tables in ns; the floor is now applied in the tables' unit. sdfxtp_1's grids were refined by `rawcorner grids --process tt --cells sdfxtp_1`, its hold grids again by `rawcorner grids --process tt --cells sdfxtp_1 --timing-types hold_rising` once the probes' low phase had been lengthened (doc/sequential.rst): CLK to Q 8 by 7 points to 1.25% or 0.5 ps, and to 2.5 ps the setup grids of D 10 by 10, SCD 9 by 6 and SCE 15 by 15, the hold grids of D 9 by 10, SCD 8 by 7 and SCE 10 by 13, and the pulse width 7 points. SCE's setup and hold tables still miss by up to 3.23 ps at 1 or 2 test points, and the high pulse width by 18.74 ps where the flop's own need meets the ramp time; they stand in the grid file and on signoff/pending. `rawcorner grids --process tt --check` simulated every frozen grid again at its midpoints and centres, unchanged, under the corrected rule (reports/grids_tt.md): every table meets it but the ebufn_4 disable 1 to Z table, which misses at 2 test points by up to 0.56 ps where the delay is -12.1 ps, and stands in the grid file and on signoff/pending. A point whose output has not settled by the end of its window runs again with the window doubled, at most three times.
+Each arc has its own index grid at each device corner, frozen in grids/tt.toml, grids/ss.toml and grids/ff.toml; the ss and ff grids are described in doc/libraries.rst. The tt grids start from the kit's tt indices and gain points until bilinear interpolation meets every edge midpoint and cell centre to 1.25% or 0.5 ps (`rawcorner grids --process tt`: buf_8 17 by 15 points, a2bb2o_1 9 by 7 for A1_N and A2_N, 10 by 8 for B1 and 11 by 7 for B2, mux2i_2 18 by 13 for A0 and A1 and 14 by 11 for S, fa_1 10 by 9 to 13 by 8; `rawcorner grids --process tt --cells ebufn_4`: 11 by 9 for A, 13 by 11 for TE_B's enable arcs and 27 by 24 for its disable arcs). The refinement that froze them applied the 1.25% bound alone, because its 0.5 ps floor was given in seconds to tables in ns; the floor is now applied in the tables' unit. sdfxtp_1's grids were refined by `rawcorner grids --process tt --cells sdfxtp_1`, its hold grids again by `rawcorner grids --process tt --cells sdfxtp_1 --timing-types hold_rising` once the probes' low phase had been lengthened (doc/sequential.rst): CLK to Q 8 by 7 points to 1.25% or 0.5 ps, and to 2.5 ps the setup grids of D 10 by 10, SCD 9 by 6 and SCE 15 by 15, the hold grids of D 9 by 10, SCD 8 by 7 and SCE 10 by 13, and the pulse width 7 points. With the held inputs' histories and each pulse-width table's bend, `rawcorner grids --process tt --cells sdfxtp_1 --check` simulated these grids again at their midpoints and centres (reports/grids_tt_sdfxtp_1.md): the pulse width meets the rule, its largest error 1.92 ps, while SCE's setup tables miss at 9 test points by up to +3.59 ps, SCE's hold rise table at 2 by up to +3.34 ps and SCD's setup rise table at 1 by -2.51 ps; they stand on signoff/pending. The same check at ff (reports/grids_ff_sdfxtp_1.md) puts D's setup and hold fall tables and SCE's setup fall table at up to -3.20 ps off at 2 or 3 test points each, also on signoff/pending, and every other table of the flop within the rule. `rawcorner grids --process tt --check` simulated every frozen grid again at its midpoints and centres, unchanged, under the corrected rule (reports/grids_tt.md): every table meets it but the ebufn_4 disable 1 to Z table, which misses at 2 test points by up to 0.56 ps where the delay is -12.1 ps, and stands in the grid file and on signoff/pending. A point whose output has not settled by the end of its window runs again with the window doubled, at most three times.
 
 The kit medians of the tt cells and the comparison of sdfxtp_1's constraint tables with the kit's are in reports/kit_median_tt_025C_1v80.md, made by `rawcorner characterise --corner tt_025C_1v80` and copied by its `--install`. The project's setup values lie above the kit's by a median of +15.2 to +46.7 ps per table, its hold values from -24.8 to +35.4 ps, and its pulse widths equal the kit's ramp times at 0.5 and 1.5 ns. `signoff run signoff/rawcorner.toml` judges all ten libraries. Its reference check puts the cells kept at the three shipped corners at 8.83% (tt_025C_1v80), 8.68% (ss_100C_1v60) and 8.31% (ff_n40C_1v95) from the kit's tables. Its arcs check passes 4048 of the 4193 items, where each table is simulated again on the netlist of its own corner, and every item of sdfxtp_1 passes (delay, slew, capacitance, and setup, hold and pulse width at one grid point each, which signoff compares only roughly). The 145 that miss are delay and slew items on ebufn_4's Z, which signoff simulates with the whole index as the external load; they stand on signoff/pending under a `tool:` row. `rawcorner zcheck` runs the same points from its own decks with Z's own capacitance taken off the load (320 points over eight libraries, none failing, largest error -5.4 ps, `rawcorner zcheck --install` on the report of `signoff run signoff/rawcorner.toml`). `rawcorner heldout` found every one of the 60 setup and hold tables of the five libraries that hold sdfxtp_1 within 5 ps of its direct search, the largest difference -2.0 ps, with every side probe on its side (reports/heldout.md). Its probes take the held inputs' histories as the characteriser's do: each history state gets its own far reference and one probe at the greatest value found so far, and is searched only where that probe fails, so the five libraries took 130 full searches and 2158 probes.
 
