@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 
 PYTHON       ?= python3
-SAMPLE       ?= tt_025C_1v80_cmax
+SAMPLE       ?= ff_n40C_1v95
 # each nominal corner first: its kit report is quoted by its cmax and cmin
 # libraries; sdfxtp_1 is left out at ss, whose constraint grids miss (signoff/pending)
 CORNERS      ?= tt_025C_1v80 tt_025C_1v80_cmax tt_025C_1v80_cmin \

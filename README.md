@@ -11,7 +11,7 @@ make
 make test
 ```
 
-The default job extracts the six cells with their class split, measures the wire model against Magic on every li1 and met1 piece, writes the netlists of the ten library corners, and characterises the CI sample, the whole tt_025C_1v80_cmax library, into build/lib/. `make libs` runs the wire study and rebuilds every committed library in lib/, each device corner's nominal library first, and the three shift reports that compare each device corner's scaled libraries with its nominal one. `make reports` rebuilds the other committed reports in reports/, and `make grids` refines and freezes the index grids of the three device corners in grids/. `rawcorner characterise` prints the decks and the searches done of their totals as it runs.
+The default job extracts the six cells with their class split, measures the wire model against Magic on every li1 and met1 piece, writes the netlists of the ten library corners, and characterises the CI sample, the whole ff_n40C_1v95 library, into build/lib/. That library is the cheapest to rebuild that holds a three-state output and cells with several `when` states (buf_8, mux2i_2 and ebufn_4). The flop's searches are exercised in CI by their tests, by signoff's setup, hold and pulse-width items on every library that holds the flop, and by the held-out check's own searches, not by a rebuild: with tt_025C_1v80_cmax as the sample, a clean-clone run of `.ci/run` on 2 cores (`taskset -c 0,1`, the other six cores running grid checks for most of it) took 4179 s in its job step, of which the flop's searches were 6135 s of ngspice CPU. `make libs` runs the wire study and rebuilds every committed library in lib/, each device corner's nominal library first, and the three shift reports that compare each device corner's scaled libraries with its nominal one. `make reports` rebuilds the other committed reports in reports/, and `make grids` refines and freezes the index grids of the three device corners in grids/. `rawcorner characterise` prints the decks and the searches done of their totals as it runs.
 
 ## 2 Tools and packages
 
